@@ -1,0 +1,7 @@
+* ==============================================================================
+* tap.cdl  Substrate and well tie
+* ==============================================================================
+
+.SUBCKT tap VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS tap

@@ -1,0 +1,168 @@
+=============================
+vorsa Design Review Findings
+=============================
+
+This document keeps the faults found by reading the plan of the library, each entered with the test or run
+that covers it. Findings R1 to R10 come from a review of the vorsa architecture before any design work.
+Cases S1 to S3 come from a second reading of the vorsa architecture and the specification, in which nothing
+was simulated. A row whose test is not built yet names the row of the pending list (signoff/pending) that
+stands for it. Section numbers in the table refer to the vorsa architecture unless another document is named.
+
+The library now holds the row template and the cells inv_x1, nand2_x1 and tap. Every other cell, study and
+fault is held on the pending list.
+
+
+1. Findings
+===========
+
+The findings and their coverage are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 34 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - The stage times were counted on 8 cores. On the 2-core machine that CI may get, the same run counts
+       take about 72 to 170 min, and the strike benches alone came to about 194 core-minutes.
+     - high
+     - The budget is counted in core-minutes with a total below 100 (Section 12). The spec benches use a
+       fixed 8-point grid, bisection takes 4 steps inside the first failing interval, and each issue measures
+       the stage it builds again.
+     - doc/ci_budget.md, measured by every issue; .ci/run prints the wall and CPU time of each stage
+   * - R2
+     - Strikes that pushed a node towards the rail it already held were counted as survivals. An unhardened
+       c2_x1 then scored above the 90 % mark, so cutting the cross-coupling of c2h_x1 went unnoticed.
+     - high
+     - Only reverse-biased junctions are struck, NMOS on a high node and PMOS on a low node (Section 8).
+       The benches also print upset_points for the stretch rows.
+     - Strike runs on c2_x1 at tt and ss, and the fault c2h_uncoupled. Pending rows ``brief:strike`` and
+       ``brief:fault:c2h_uncoupled``.
+   * - R3
+     - With E = 1, the legal sequence (R, S) = (1,0), (0,0), (0,1) ends at Q = 1, QB = 0 in the rbit_x1
+       table and at Q = QB = 1 in the two-C-element form. The statetable, the UDP and the transistors
+       cannot all agree in signoff logic.
+     - high
+     - rbit_x1 is an RS latch in which S with E sets Q and clears QB (Section 4.3). The two-C-element bit
+       matches it only along the handshake and is used only inside the demonstrator.
+     - Test of that vector sequence on the statetable, the UDP and ngspice, and signoff logic on rbit_x1.
+       Pending row ``brief:rbit_x1``.
+   * - R4
+     - The state was read a fixed number of tau_f after the strike. At ss a thick-oxide DICE node can still
+       be recovering at that time, so the outcome was undecided or not monotonic in charge.
+     - medium
+     - The state is read only after every storage node and output has stayed within 10 % of a rail for a
+       settle interval. The window grows by a counted number of steps, and a run that never settles is
+       listed as a miss (Section 8).
+     - Strike test at ss with the shortest documented tau, and an unsettled case in tests/cases. Pending
+       row ``brief:strike``.
+   * - R5
+     - The demonstrator had no power-up state. The DICE operating point sits near mid-rail, so the unstruck
+       reference run was set by numerical noise, and a start from .ic with uic failed at ss.
+     - medium
+     - Every pipe run starts from the all-spacer state set on every named storage node. The unstruck run
+       must deliver exactly the tokens sent, or the campaign fails (Section 10.2).
+     - Unstruck pipe run at tt and ss in CI. Pending row ``brief:pipe``.
+   * - R6
+     - The outcome classes overlapped and left gaps. A late last token counted as deadlock, a partial code
+       latched after the last token counted as masked, and an early token had no class.
+     - medium
+     - A drain interval and a probe token end every run. The classes are ranked deadlock, corrupted,
+       stall-and-recover and masked, and masked requires every value correct and no token late
+       (Section 10.2).
+     - One fixed trace for each class in tests/cases. Pending row ``brief:pipe``.
+   * - R7
+     - The rule table loader rejected every hardening value below its kit rule, which is wrong for a
+       maximum rule. A tap distance of 5 um against the 20 um latch-up bound stopped ``vorsa build``.
+     - medium
+     - Each hardening entry names the kit rule it refines and the sense of that rule. The loader rejects
+       only values looser than the kit in that sense (Section 3).
+     - tests/test_rules.py: a hardening value just past a min rule (ring width against Act_a) and just
+       past a max rule (tap distance against LU_b) both fail to load, and both load at the kit value
+   * - R8
+     - verilog/vorsa.v took its delays from whichever corner ``vorsa lib`` ran last. The tt and ss delays
+       differ by 30 to 40 %, so the rebuilt view differed from the committed one.
+     - medium
+     - Specify delays are min:typ:max triplets written from every Liberty file in lib/, at one stated table
+       point (Section 7).
+     - Rebuilt verilog/vorsa.v and a test that reads the table point back. Pending row ``brief:lib``.
+   * - R9
+     - Contacted ring sides on the cell edges are 0.30 um wide. Two sides one site apart leave a 0.18 um
+       Activ notch against Act.b = 0.21 um, so a one-site fill or an unfilled one-site gap fails DRC.
+     - medium
+     - Option one of Section 2.3 is taken. Vertical ring sides carry no contacts and are 0.25 um wide (rule
+       table entry ring_side_width_um), so two sides one site apart leave 0.23 um against Act.b = 0.21 um.
+       The fill cell is one site wide, and until it exists the one-site tap cell fills gaps.
+     - The signoff abutment check on inv_x1, nand2_x1 and tap, in every pair and flip. The fill and routed-block part
+       is held by pending rows ``brief:fill`` and ``vorsa:routed``.
+   * - R10
+     - The pipe campaign had no cost. About 1,400 strikes on a block of about 940 transistors take about
+       80 core-hours, while CI has 8 min for its list.
+     - medium
+     - One pipeline copy is simulated at a time. The full campaign runs on a process pool or a Dask cluster
+       as a documented run, and CI runs a fixed list sized to its budget (Section 10.2).
+     - Documented full campaign run and the fixed CI list. Pending row ``brief:pipe``.
+   * - S1
+     - No storage cell has a reset. At power-up a phase C-element and a register bit can each come up
+       holding 1, so the next stage takes a token that was never sent. The campaign forces the all-spacer
+       state, which silicon cannot do, so it never shows this hazard.
+     - high
+     - Not built yet. The descriptions of the pending rows carry the rule that c2_x1, c2h_x1 and rbit_x1
+       get a reset input that forces 0, wired through the demonstrator, and that campaign runs start from
+       mixed node states followed by reset.
+     - Pending rows ``brief:c2_x1``, ``brief:c2h_x1``, ``brief:rbit_x1`` and ``brief:pipe``.
+   * - S2
+     - Every device was drawn at a gate length of 0.45 um, below the length that the process rates for
+       VGS = 3.3 V. No check models wear-out, so every row would pass while the parts degrade in service.
+     - high
+     - Fixed. The rule table draws sg13_hv_nmos at 0.60 um and sg13_hv_pmos at 0.50 um (entries
+       gate_length_nmos_um refining Gat_a3 and gate_length_pmos_um refining Gat_a4, both of sense min),
+       after SG13G2 Process Specification, Sections 2.4 and 2.5. The loader rejects shorter values.
+     - tests/test_rules.py (a gate length just below its rated value fails to load) and signoff lvs on every
+       cell (device sizes).
+   * - S3
+     - A strike that moves two neighbouring DICE nodes of opposite value turns on the devices that drive
+       the other two nodes, and the cell flips. Only the two redundant pairs are spaced and struck, so the
+       four neighbouring pairs can lie closer than node_spacing_um without notice.
+     - high
+     - Not built yet. The pending rows carry the rule that the pair study runs on all six pairs of the four
+       storage nodes in both stored states, and that every pair that flips the cell goes into node_pairs.
+       rbit_x1 is treated in the same way.
+     - Pending rows ``brief:c2h_x1``, ``brief:pair`` and ``brief:rbit_x1``.
+
+
+2. Pending Rows
+===============
+
+The findings that each pending row must cover when its part is built are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Pending row
+     - Findings
+   * - ``brief:c2_x1``
+     - S1
+   * - ``brief:c2h_x1``
+     - S1, S3
+   * - ``brief:rbit_x1``
+     - R3, S1, S3
+   * - ``brief:strike``
+     - R2, R4
+   * - ``brief:fault:c2h_uncoupled``
+     - R2
+   * - ``brief:pair``
+     - S3
+   * - ``brief:lib``
+     - R8
+   * - ``brief:fill``
+     - R9
+   * - ``vorsa:routed``
+     - R9
+   * - ``brief:pipe``
+     - R5, R6, R10, S1

@@ -1,0 +1,15 @@
+# ==============================================================================
+# gate_below_rating.toml  Hardening entry gate_length_nmos_um = 0.595 against Gat_a3 (min)
+# ==============================================================================
+
+kit    = "ihp-sg13g2"
+values = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+[kit_rules]
+use = ["grid", "Act_b"]
+
+[hardening.gate_length_nmos_um]
+value   = 0.595
+refines = "Gat_a3"
+sense   = "min"
+reason  = "test case"

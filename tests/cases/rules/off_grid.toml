@@ -1,0 +1,13 @@
+# ==============================================================================
+# off_grid.toml  A template value off the 5 nm grid
+# ==============================================================================
+
+kit    = "ihp-sg13g2"
+values = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+[kit_rules]
+use = ["grid", "Act_b"]
+
+[template.site_width_um]
+value  = 0.482
+reason = "Metal2 pitch"

@@ -1,0 +1,110 @@
+# ==============================================================================
+# test_layout.py  Template stack, cells and their views
+# ==============================================================================
+
+import copy
+import os
+import stat
+from pathlib import Path
+
+import pytest
+
+from vorsa import build, cells, cli, rules, views
+from vorsa.layout import Template
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "cdl"
+
+
+@pytest.fixture(scope="module")
+def table():
+    return rules.load(ROOT / "rules" / "sg13g2_hv.toml")
+
+
+# template stack
+def test_nwell_edge_by_hand(table):
+    # strip half 0.15 + pSD.c1 0.03 + pSD.j1 0.40 + NMOS 1.20 + Cnt.e 0.14 + Cnt.a 0.16
+    # + Cnt.d 0.07 + Gat.d 0.07 + ring 0.30 + NW.f1 0.62 = 3.14 um
+    assert Template(table).nwell_edge == 3140
+
+
+def test_pmos_top_by_hand(table):
+    # NWell edge 3.14 + NW.e1 0.62 + ring 0.30 + Gat.d 0.07 + Cnt.d 0.07 + Cnt.a 0.16
+    # + Cnt.e 0.14 + PMOS 2.40 = 6.90 um
+    assert Template(table).pmos_top == 6900
+
+
+def test_height_one_track_short_fails(table):
+    short = copy.deepcopy(table)
+    short.template["height_um"].value = 7.14
+    with pytest.raises(ValueError, match="no room for the PMOS pSD"):
+        Template(short)
+
+
+def test_missing_template_entry_fails(table):
+    partial = copy.deepcopy(table)
+    del partial.template["pmos_width_um"]
+    with pytest.raises(KeyError):
+        Template(partial)
+
+
+# cells against their schematics
+@pytest.mark.parametrize("name", cells.NAMES)
+def test_layout_ports_equal_cdl(table, name):
+    cell = cells.draw(name, Template(table))
+    ports, _ = views.read_ports(ROOT / "cells" / f"{name}.cdl", name)
+    assert cell.ports == ports
+    assert cell.width % Template(table).site == 0
+
+
+def test_unknown_cell_fails(table):
+    with pytest.raises(KeyError):
+        cells.draw("nokit_inv", Template(table))
+
+
+# CDL reading
+@pytest.mark.parametrize("case, message", [
+    ("pininfo_mismatch", "PININFO names"),
+    ("bad_direction", "not I, O or B"),
+    ("no_pininfo", "no \\*.PININFO"),
+])
+def test_broken_cdl_fails(case, message):
+    with pytest.raises(ValueError, match=message):
+        views.read_ports(CASES / f"{case}.cdl", "inv_x1")
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(ValueError, match="no .SUBCKT nand2_x1"):
+        views.read_ports(ROOT / "cells" / "inv_x1.cdl", "nand2_x1")
+
+
+# LEF
+def test_lef_has_every_port_and_tap_class(table):
+    template = Template(table)
+    for name in cells.NAMES:
+        cell = cells.draw(name, template)
+        _, directions = views.read_ports(ROOT / "cells" / f"{name}.cdl", name)
+        text = views.cell_lef(cell, directions)
+        assert all(f"  PIN {port}\n" in text for port in cell.ports)
+    assert "CLASS CORE WELLTAP" in views.cell_lef(cells.draw("tap", template), {"VDD": "INOUT", "VSS": "INOUT"})
+
+
+# kit areas for the comparison
+def test_kit_inverter_area_by_hand():
+    # sg13g2_inv_1 is 1.44 by 3.78 um in the kit's LEF
+    assert build.kit_area(os.environ["PDK_ROOT"], "sg13g2_inv_1") == pytest.approx(5.4432)
+
+
+def test_kit_area_of_unknown_cell_fails():
+    with pytest.raises(ValueError, match="no SIZE"):
+        build.kit_area(os.environ["PDK_ROOT"], "sg13g2_nokit_1")
+
+
+# vorsa check hands signoff's exit code back unchanged
+def test_check_passes_exit_code_through(tmp_path, monkeypatch, capfd):
+    fake = tmp_path / "signoff"
+    fake.write_text("#!/bin/sh\necho \"called with $*\"\nexit 3\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    assert cli.main(["check", "drc", "lvs"]) == 3
+    assert "called with run signoff/vorsa.toml --only drc,lvs" in capfd.readouterr().out

@@ -1,0 +1,83 @@
+# ==============================================================================
+# test_rules.py  Rule table loader
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from vorsa import rules
+
+CASES = Path(__file__).parent / "cases" / "rules"
+TABLE = Path(__file__).parent.parent / "rules" / "sg13g2_hv.toml"
+
+
+def load(name):
+    return rules.load(CASES / f"{name}.toml")
+
+
+def test_project_table_loads():
+    table = rules.load(TABLE)
+    assert table["Act_b"] == 0.21
+    assert table["gate_length_nmos_um"] == 0.60
+    assert table["gate_length_pmos_um"] == 0.50
+    assert all(entry.reason for entry in table.template.values())
+
+
+def test_minimal_table_loads():
+    assert load("minimal")["site_width_um"] == 0.48
+
+
+# kit rules in the min sense
+def test_min_rule_at_kit_value_loads():
+    assert load("min_at_rule")["ring_width_um"] == 0.15
+
+
+def test_min_rule_just_past_fails():
+    with pytest.raises(rules.RuleError, match="below the kit's minimum Act_a"):
+        load("min_past_rule")
+
+
+# kit rules in the max sense
+def test_max_rule_at_kit_value_loads():
+    assert load("tap_at_bound")["tap_distance_um"] == 20.0
+
+
+def test_max_rule_just_past_fails():
+    with pytest.raises(rules.RuleError, match="above the kit's maximum LU_b"):
+        load("tap_past_max")
+
+
+# rated gate length
+def test_rated_gate_length_loads():
+    assert load("gate_rated")["gate_length_nmos_um"] == 0.60
+
+
+def test_gate_length_below_rating_fails():
+    with pytest.raises(rules.RuleError, match="rated for 3.3 V"):
+        load("gate_below_rating")
+
+
+# broken tables
+@pytest.mark.parametrize("name, message", [
+    ("garbled", "not valid TOML"),
+    ("nokit", "kit 'nokit' is not installed"),
+    ("unknown_key", "'Act_zz' is not defined"),
+    ("unknown_refines", "refines 'Gat_zz'"),
+    ("bad_sense", "is not min or max"),
+    ("off_grid", "off the 0.005 um grid"),
+    ("no_reason", "no written reason"),
+])
+def test_broken_table_fails(name, message):
+    with pytest.raises(rules.RuleError, match=message):
+        load(name)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(rules.RuleError, match="does not exist"):
+        rules.load(tmp_path / "absent.toml")
+
+
+def test_missing_kit_values_fail(tmp_path):
+    with pytest.raises(rules.RuleError, match="not installed"):
+        rules.load(TABLE, pdk_root=tmp_path)

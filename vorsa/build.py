@@ -1,0 +1,156 @@
+# ==============================================================================
+# build.py  GDS, LEF, CDL and the template report
+# ==============================================================================
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+from vorsa import cells, rules, views
+from vorsa.layout import Template
+
+ROOT = Path(__file__).resolve().parent.parent
+RULES = ROOT / "rules" / "sg13g2_hv.toml"
+KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT_PEERS = {"inv_x1": "sg13g2_inv_1", "nand2_x1": "sg13g2_nand2_1"}
+
+
+def kit_area(pdk_root, macro):
+    """Area in um2 of a kit cell, read from the kit's LEF."""
+    text = (Path(pdk_root) / KIT_LEF).read_text()
+    match = re.search(rf"MACRO {macro}\n(?:.*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+) ;", text)
+    if not match:
+        raise ValueError(f"kit LEF has no SIZE for {macro}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+def build(names, out=ROOT / "build", update=False):
+    table = rules.load(RULES)
+    template = Template(table)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "lef").mkdir(parents=True, exist_ok=True)
+    (out / "doc").mkdir(parents=True, exist_ok=True)
+
+    drawn = {}
+    for name in names:
+        cell = cells.draw(name, template)
+        ports, directions = views.read_ports(ROOT / "cells" / f"{name}.cdl", name)
+        if ports != cell.ports:
+            raise ValueError(f"{name}: layout ports {cell.ports} differ from the CDL ports {ports}")
+        cell.write(out / "gds" / f"{name}.gds")
+        (out / "lef" / f"{name}.lef").write_text(views.cell_lef(cell, directions))
+        drawn[name] = cell
+
+    # library views over every cell, drawn now or before
+    (out / "lef" / "vorsa_site.lef").write_text(views.site_lef(template))
+    (out / "vorsa.cdl").write_text(views.library_cdl(ROOT / "cells" / f"{name}.cdl" for name in cells.NAMES))
+    every = {name: drawn.get(name) or cells.draw(name, template) for name in cells.NAMES}
+    (out / "doc" / "template.md").write_text(report(table, template, every))
+
+    if update:
+        for path in (out / "lef").glob("*.lef"):
+            shutil.copy(path, ROOT / "lef" / path.name)
+        shutil.copy(out / "doc" / "template.md", ROOT / "doc" / "template.md")
+    return drawn
+
+
+# ------------------------------------------------------------------------------
+# Template report
+# ------------------------------------------------------------------------------
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def report(table, template, drawn):
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    figures = template.figures()
+    stack = [
+        ("Substrate strip (P+) and VSS rail, centred on", "0"),
+        ("pSD top of the substrate strip", figures["psd_low_top"]),
+        ("NMOS Activ", f"{figures['nmos_bottom']} to {figures['nmos_top']}"),
+        ("NMOS gate contacts, lower edge", figures["gate_contact_n"]),
+        ("P+ ring inner side", f"{figures['ring_p']} to {figures['ring_p_top']}"),
+        ("pSD of the P+ ring inner side", f"{template.psd_ring[0] / 1000} to {template.psd_ring[1] / 1000}"),
+        ("NWell edge", figures["nwell_edge"]),
+        ("N+ ring inner side", f"{figures['ring_n']} to {figures['ring_n_top']}"),
+        ("pSD of the PMOS row", f"{figures['psd_pmos_bottom']} to {figures['psd_pmos_top']}"),
+        ("PMOS gate contacts, lower edge", figures["gate_contact_p"]),
+        ("PMOS Activ", f"{figures['pmos_bottom']} to {figures['pmos_top']}"),
+        ("Well strip (N+) and VDD rail, centred on", template.height / 1000),
+        ("NWell top, above the cell", figures["nwell_top"]),
+    ]
+    edges = [
+        ("Vertical ring side, half width", template.side / 2000),
+        ("pSD leg over a P+ ring side, half width", figures["psd_leg"]),
+        ("NWell past the cell edge", figures["nwell_side"]),
+        ("ThickGateOx past the cell edge (x, y)", f"{figures['tgo_x']}, {figures['tgo_y']}"),
+        ("Least distance of NMOS Activ from the cell edge", figures["nmos_edge"]),
+        ("Least distance of an NMOS gate from the cell edge", figures["ngate_edge"]),
+        ("Least distance of PMOS Activ from the cell edge", figures["pmos_edge"]),
+        ("Least distance of a PMOS gate from the cell edge", figures["pgate_edge"]),
+    ]
+    chosen = [(name, entry.value, entry.reason) for name, entry in table.template.items()]
+    hardening = [
+        (name, entry.value, f"{entry.refines} = {table.kit_values[entry.refines]}", entry.sense, entry.reason)
+        for name, entry in table.hardening.items()
+    ]
+    policies = [(name, entry.value, entry.reason) for name, entry in table.policy.items()]
+
+    cells_rows = []
+    for name, cell in drawn.items():
+        area = cell.width * template.height / 1e6
+        peer = KIT_PEERS.get(name)
+        if peer:
+            kit = kit_area(pdk_root, peer)
+            beside = f"{peer}, {kit:.2f} um2 ({area / kit:.2f} times)"
+        else:
+            beside = "none"
+        count = len(cell.transistors)
+        cells_rows.append((name, cell.sites, f"{cell.width / 1000:.2f}", f"{area:.2f}", count, beside))
+
+    return "\n\n".join([
+        "<!-- " + views.GENERATED + " -->",
+        "# vorsa Row Template",
+        "Every row cell of vorsa is drawn on one ringed thick-oxide template. "
+        "A P+ guard ring encloses the NMOS row and an N+ guard ring encloses the PMOS row. "
+        "The outer sides of both rings lie under the rails, and the vertical sides lie centred on the cell edges, "
+        "so abutted cells share them in every flip. Gates are straight and split at the rings, "
+        "and each input joins its NMOS and PMOS gate contacts on Metal1.",
+        "These figures were made by `vorsa build --all` from rules/sg13g2_hv.toml, with the kit rule values read from "
+        f"{table.values_path.name} of the {table.kit} KLayout DRC deck.",
+        "## 1. Devices",
+        f"The cells use sg13_hv_nmos at a gate length of {template.ln / 1000:.2f} um and sg13_hv_pmos at "
+        f"{template.lp / 1000:.2f} um, under ThickGateOx, at a nominal supply of 3.3 V. "
+        "The SG13G2 Process Specification (Sections 2.4 and 2.5) rates VGS = 3.3 V at gate lengths of at least "
+        "0.6 um (NMOS) and 0.5 um (PMOS), so every device is drawn at its rated length. "
+        "The vorsa architecture gave 0.45 um for both, which is below that rating, and the rule table replaced it "
+        "(design review S2). The loader rejects a shorter gate length.",
+        "## 2. Chosen Template Figures",
+        "The following table lists the template figures written in the rule table, with their reasons.",
+        _table(["Entry", "Value (um)", "Reason"], chosen),
+        "## 3. Vertical Stack",
+        "The following table gives the y positions in um that the template derives from the chosen figures and the kit rules. "
+        "They are the same in every cell.",
+        _table(["Layer or region", "y (um)"], stack),
+        "The following table gives the horizontal figures at every cell edge.",
+        _table(["Figure", "um"], edges),
+        "## 4. Hardening Rules",
+        "The following table lists the hardening rules, each with the kit rule that it refines and the sense in which it may only be tighter.",
+        _table(["Entry", "Value (um)", "Kit rule", "Sense", "Reason"], hardening),
+        "## 5. Policies",
+        "The following table lists the template policies.",
+        _table(["Policy", "Choice", "Reason"], policies),
+        "## 6. Cells",
+        "The following table gives the size and transistor count of each cell, beside the kit's thin-oxide cell of the same function "
+        "(area from the kit's LEF).",
+        _table(["Cell", "Sites", "Width (um)", "Area (um2)", "Transistors", "Kit cell"], cells_rows),
+        "",
+    ])

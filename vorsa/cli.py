@@ -1,0 +1,46 @@
+# ==============================================================================
+# cli.py  The vorsa command
+# ==============================================================================
+
+import argparse
+import subprocess
+import sys
+
+from vorsa import cells
+from vorsa.build import ROOT, build
+
+CONFIG = "signoff/vorsa.toml"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="vorsa")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    build_parser = commands.add_parser("build", help="draw cells and write their views")
+    build_parser.add_argument("cells", nargs="*")
+    build_parser.add_argument("--all", action="store_true")
+    build_parser.add_argument("--update", action="store_true", help="also refresh the committed lef/ and doc/template.md")
+
+    check_parser = commands.add_parser("check", help="signoff run on some checks")
+    check_parser.add_argument("checks", nargs="+")
+
+    args = parser.parse_args(argv)
+
+    if args.command == "build":
+        names = list(cells.NAMES) if args.all else args.cells
+        if not names:
+            parser.error("name cells or give --all")
+        unknown = [name for name in names if name not in cells.NAMES]
+        if unknown:
+            parser.error(f"unknown cells: {', '.join(unknown)}")
+        for name in build(names, update=args.update):
+            print(f"built {name}")
+        return 0
+
+    # signoff judges; its output and exit code pass through unchanged
+    command = ["signoff", "run", CONFIG, "--only", ",".join(args.checks)]
+    return subprocess.call(command, cwd=ROOT)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,326 @@
+# ==============================================================================
+# layout.py  Row template and drawing helpers in klayout.db
+# ==============================================================================
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "Metal1":      (8, 0),
+    "Metal1.pin":  (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD":         (14, 0),
+    "NWell":       (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary":  (189, 4),
+}
+
+SUPPLIES = ("VDD", "VSS")
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+# ------------------------------------------------------------------------------
+# Template stack
+# ------------------------------------------------------------------------------
+
+class Template:
+    """Vertical stack and x limits of the ringed row template, in nm."""
+
+    def __init__(self, rules):
+        self.rules = rules
+        r = {key: nm(value) for key, value in rules.kit_values.items()}
+        t = {key: nm(entry.value) for key, entry in rules.template.items()}
+        h = {key: nm(entry.value) for key, entry in rules.hardening.items()}
+        self.r, self.t, self.h = r, t, h
+
+        self.site = t["site_width_um"]
+        self.height = t["height_um"]
+        self.rail = t["rail_width_um"]
+        self.pin_offset = t["pin_offset_um"]
+        self.wire = t["wire_width_um"]
+        self.pin = t["pin_width_um"]
+        self.ln = h["gate_length_nmos_um"]
+        self.lp = h["gate_length_pmos_um"]
+        self.ring = h["ring_width_um"]
+        self.side = h["ring_side_width_um"]
+        self.wn = t["nmos_width_um"]
+        self.wp = t["pmos_width_um"]
+        self.contact = r["Cnt_a"]
+        self.pad = r["Cnt_a"] + 2 * r["Cnt_d"]
+
+        # strips centred on the rails
+        self.strip_half = self.ring // 2
+
+        # NMOS row and its gate contacts
+        self.psd_low_top = self.strip_half + r["pSD_c1"]
+        self.nmos_bottom = self.psd_low_top + r["pSD_j1"]
+        self.nmos_top = self.nmos_bottom + self.wn
+        self.gate_contact_n = self.nmos_top + r["Cnt_e"]
+        self.pad_n = (self.gate_contact_n - r["Cnt_d"], self.gate_contact_n + self.contact + r["Cnt_d"])
+
+        # inner side of the P+ ring
+        self.ring_p = max(self.pad_n[1] + r["Gat_d"], self.nmos_top + r["pSD_j1"] + r["pSD_c1"])
+        self.ring_p_top = self.ring_p + self.ring
+        self.psd_ring = (self.ring_p - r["pSD_c1"], self.ring_p_top + r["pSD_c1"])
+
+        # NWell edge and inner side of the N+ ring
+        self.nwell_edge = max(self.ring_p_top + r["NW_f1"], self.nmos_top + r["NW_d1"])
+        self.ring_n = self.nwell_edge + r["NW_e1"]
+        self.ring_n_top = self.ring_n + self.ring
+
+        # PMOS gate contacts and row
+        self.pad_p = (self.ring_n_top + r["Gat_d"], self.ring_n_top + r["Gat_d"] + self.pad)
+        self.gate_contact_p = self.pad_p[0] + r["Cnt_d"]
+        self.psd_pmos_bottom = self.ring_n_top + r["pSD_d1"]
+        self.pmos_bottom = max(self.gate_contact_p + self.contact + r["Cnt_e"], self.psd_pmos_bottom + r["pSD_i1"])
+        self.pmos_top = self.pmos_bottom + self.wp
+        self.psd_pmos_top = self.pmos_top + r["pSD_i1"]
+
+        # rows that run into the N+ strip under VDD
+        strip_low = self.height - self.strip_half
+        top_limit = min(strip_low - r["pSD_d1"], self.height - self.contact // 2 - r["Cnt_g1"])
+        if self.psd_pmos_top > top_limit:
+            raise ValueError(f"height {self.height} nm leaves no room for the PMOS pSD (needs {self.psd_pmos_top} <= {top_limit})")
+        if self.pmos_top + r["Gat_c"] + r["Gat_d"] > strip_low:
+            raise ValueError("PMOS gate end cap runs into the N+ strip")
+
+        # outer layers
+        self.psd_leg = max(r["pSD_a"] // 2, self.side // 2 + r["pSD_c1"])
+        self.nwell_top = self.height + self.strip_half + r["NW_e1"]
+        self.nwell_side = self.side // 2 + r["NW_e1"]
+        self.tgo_x = self.side // 2 + r["TGO_a"]
+        self.tgo_y = self.strip_half + r["TGO_a"]
+
+        # x limits of devices from a cell edge
+        self.nmos_edge = self.psd_leg + r["pSD_d"]
+        self.ngate_edge = self.psd_leg + r["pSD_j1"]
+        self.pmos_edge = self.side // 2 + r["Act_b"]
+        self.pgate_edge = self.side // 2 + r["pSD_d1"] + r["pSD_i1"]
+
+    def figures(self):
+        """Every derived template figure in um, for the report."""
+        names = [
+            "strip_half", "psd_low_top", "nmos_bottom", "nmos_top", "gate_contact_n",
+            "ring_p", "ring_p_top", "nwell_edge", "ring_n", "ring_n_top", "gate_contact_p",
+            "psd_pmos_bottom", "pmos_bottom", "pmos_top", "psd_pmos_top", "psd_leg",
+            "nwell_top", "nwell_side", "tgo_x", "tgo_y", "nmos_edge", "ngate_edge",
+            "pmos_edge", "pgate_edge",
+        ]
+        return {name: getattr(self, name) / 1000 for name in names}
+
+
+# ------------------------------------------------------------------------------
+# Cell builder
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Wire:
+    net: str
+    box: db.Box
+    pin: bool = False
+
+
+@dataclass
+class Transistor:
+    kind: str
+    gate: str
+    width: int
+    length: int
+
+
+class Cell:
+    """One row cell drawn on the template; coordinates in nm."""
+
+    def __init__(self, template, name, sites, ports):
+        self.template = template
+        self.name = name
+        self.sites = sites
+        self.width = sites * template.site
+        self.ports = list(ports)
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.wires = []
+        self.transistors = []
+        self.labels = {}
+
+    # primitives
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layers[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def metal(self, net, x1, y1, x2, y2):
+        box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.layers["Metal1"]).insert(box)
+        self.wires.append(Wire(net, box))
+
+    def contact_at(self, x, y):
+        half = self.template.contact // 2
+        self.box("Cont", x - half, y - half, x + half, y + half)
+
+    def grid_x(self, column):
+        return self.template.pin_offset + column * self.template.site
+
+    # template frame
+    def frame(self, solid_p=False, solid_n=False, pmos_psd=True):
+        t, w, h = self.template, self.width, self.template.height
+        side, half = t.side // 2, t.strip_half
+
+        self.box("prBoundary", 0, 0, w, h)
+
+        # rails with their strip contacts
+        self.metal("VSS", 0, -t.rail // 2, w, t.rail // 2)
+        self.metal("VDD", 0, h - t.rail // 2, w, h + t.rail // 2)
+        for column in range(self.sites):
+            self.contact_at(self.grid_x(column), 0)
+            self.contact_at(self.grid_x(column), h)
+
+        # P+ ring around the NMOS row
+        if solid_p:
+            self.box("Activ", -side, -half, w + side, t.ring_p_top)
+        else:
+            self.box("Activ", -side, -half, w + side, half)
+            self.box("Activ", -side, t.ring_p, w + side, t.ring_p_top)
+            self.box("Activ", -side, -half, side, t.ring_p_top)
+            self.box("Activ", w - side, -half, w + side, t.ring_p_top)
+        leg, enc = t.psd_leg, t.r["pSD_c1"]
+        if solid_p:
+            self.box("pSD", -leg, -half - enc, w + leg, t.psd_ring[1])
+        else:
+            self.box("pSD", -leg, -half - enc, w + leg, t.psd_low_top)
+            self.box("pSD", -leg, t.psd_ring[0], w + leg, t.psd_ring[1])
+            self.box("pSD", -leg, -half - enc, leg, t.psd_ring[1])
+            self.box("pSD", w - leg, -half - enc, w + leg, t.psd_ring[1])
+
+        # N+ ring around the PMOS row
+        if solid_n:
+            self.box("Activ", -side, t.ring_n, w + side, h + half)
+        else:
+            self.box("Activ", -side, h - half, w + side, h + half)
+            self.box("Activ", -side, t.ring_n, w + side, t.ring_n_top)
+            self.box("Activ", -side, t.ring_n, side, h + half)
+            self.box("Activ", w - side, t.ring_n, w + side, h + half)
+        if pmos_psd:
+            edge = side + t.r["pSD_d1"]
+            self.box("pSD", edge, t.psd_pmos_bottom, w - edge, t.psd_pmos_top)
+
+        # wells and oxide
+        self.box("NWell", -t.nwell_side, t.nwell_edge, w + t.nwell_side, t.nwell_top)
+        self.box("ThickGateOx", -t.tgo_x, -t.tgo_y, w + t.tgo_x, h + t.tgo_y)
+
+    # diffusion rows
+    def contacts_along(self, x, y1, y2, skip_low=0):
+        """Column of contacts inside the span y1..y2 (Activ edges); returns the Metal1 span."""
+        r = self.template.r
+        pitch = r["Cnt_a"] + r["Cnt_b"]
+        room = y2 - y1 - 2 * r["Cnt_c"]
+        count = (room + r["Cnt_b"]) // pitch
+        if count < 1:
+            raise ValueError(f"{self.name}: no room for a contact between {y1} and {y2}")
+        span = count * r["Cnt_a"] + (count - 1) * r["Cnt_b"]
+        start = y1 + (y2 - y1 - span) // 2
+        start -= start % 5
+        centres = [start + r["Cnt_a"] // 2 + k * pitch for k in range(count)][skip_low:]
+        for y in centres:
+            self.contact_at(x, y)
+        end = r["M1_c1"]
+        return centres[0] - r["Cnt_a"] // 2 - end, centres[-1] + r["Cnt_a"] // 2 + end
+
+    def row(self, kind, left, items):
+        """Draw a diffusion row from its left Activ edge.
+
+        items: ("c", net[, skip]) a contact column, ("g", net, pad_x) a gate with its pad centre,
+        ("d", length) bare diffusion between two gates. Returns {net: [(x, y1, y2)]} of the
+        contact columns and {gate net: pad box}.
+        """
+        t, r = self.template, self.template.r
+        if kind == "n":
+            y1, y2, length, pad = t.nmos_bottom, t.nmos_top, t.ln, t.pad_n
+            contact_y = t.gate_contact_n
+        else:
+            y1, y2, length, pad = t.pmos_bottom, t.pmos_top, t.lp, t.pad_p
+            contact_y = t.gate_contact_p
+        x = left
+        columns, gates = {}, {}
+        for position, item in enumerate(items):
+            if item[0] == "c":
+                first = position == 0
+                last = position == len(items) - 1
+                lead = r["Cnt_c"] if first else r["Cnt_f"]
+                trail = r["Cnt_c"] if last else r["Cnt_f"]
+                centre = x + lead + r["Cnt_a"] // 2
+                skip = item[2] if len(item) > 2 else 0
+                low, high = self.contacts_along(centre, y1, y2, skip)
+                columns.setdefault(item[1], []).append((centre, low, high))
+                x += lead + r["Cnt_a"] + trail
+            elif item[0] == "d":
+                x += item[1]
+            elif item[0] == "g":
+                net, pad_x = item[1], item[2]
+                gate_right = x + length
+                if kind == "n":
+                    self.box("GatPoly", x, y1 - r["Gat_c"], gate_right, pad[1])
+                else:
+                    self.box("GatPoly", x, pad[0], gate_right, y2 + r["Gat_c"])
+                half = t.pad // 2
+                self.box("GatPoly", min(x, pad_x - half), pad[0], max(gate_right, pad_x + half), pad[1])
+                self.contact_at(pad_x, contact_y + r["Cnt_a"] // 2)
+                gates.setdefault(net, []).append(pad_x)
+                self.transistors.append(Transistor(kind, net, y2 - y1, length))
+                x = gate_right
+            else:
+                raise ValueError(f"{self.name}: unknown row item {item!r}")
+        self.box("Activ", left, y1, x, y2)
+        return columns, gates
+
+    # wiring helpers
+    def column_metal(self, net, x, y1, y2):
+        half = self.template.wire // 2
+        self.metal(net, x - half, y1, x + half, y2)
+
+    def pad_span(self, kind):
+        """Metal1 span over a gate contact, with end caps."""
+        t = self.template
+        y = t.gate_contact_n if kind == "n" else t.gate_contact_p
+        cap = t.r["M1_c1"]
+        return y - cap, y + t.contact + cap
+
+    def ring_contact(self, net, x):
+        """Contact on an inner ring side, strapped on Metal1 to its rail."""
+        t, cap = self.template, self.template.r["M1_c1"]
+        if net == "VSS":
+            y = (t.ring_p + t.ring_p_top) // 2
+            self.contact_at(x, y)
+            self.column_metal("VSS", x, 0, y + t.contact // 2 + cap)
+        else:
+            y = (t.ring_n + t.ring_n_top) // 2
+            self.contact_at(x, y)
+            self.column_metal("VDD", x, y - t.contact // 2 - cap, t.height)
+
+    def pin(self, net, x1, y1, x2, y2):
+        box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.layers["Metal1.pin"]).insert(box)
+        self.labels[net] = box.center()
+
+    # finish
+    def finish(self):
+        t = self.template
+        self.pin("VSS", 0, -t.rail // 2, self.width, t.rail // 2)
+        self.pin("VDD", 0, t.height - t.rail // 2, self.width, t.height + t.rail // 2)
+        for net, point in self.labels.items():
+            self.top.shapes(self.layers["Metal1.text"]).insert(db.Text(net, db.Trans(point)))
+        missing = set(self.ports) - set(self.labels)
+        if missing:
+            raise ValueError(f"{self.name}: ports without a pin: {sorted(missing)}")
+        return self
+
+    def write(self, path):
+        self.layout.write(str(path))
