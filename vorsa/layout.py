@@ -14,6 +14,8 @@ LAYERS = {
     "Metal1":      (8, 0),
     "Metal1.pin":  (8, 2),
     "Metal1.text": (8, 25),
+    "Via1":        (19, 0),
+    "Metal2":      (10, 0),
     "pSD":         (14, 0),
     "NWell":       (31, 0),
     "ThickGateOx": (44, 0),
@@ -47,6 +49,8 @@ class Template:
         self.pin_offset = t["pin_offset_um"]
         self.wire = t["wire_width_um"]
         self.pin = t["pin_width_um"]
+        self.metal2 = t["metal2_width_um"]
+        self.metal2_end = t["metal2_endcap_um"]
         self.ln = h["gate_length_nmos_um"]
         self.lp = h["gate_length_pmos_um"]
         self.ring = h["ring_width_um"]
@@ -54,6 +58,7 @@ class Template:
         self.wn = t["nmos_width_um"]
         self.wp = t["pmos_width_um"]
         self.contact = r["Cnt_a"]
+        self.metal1_area = round(rules.kit_values["M1_d"] * 1e6)
         self.pad = r["Cnt_a"] + 2 * r["Cnt_d"]
 
         # strips centred on the rails
@@ -92,6 +97,14 @@ class Template:
         if self.pmos_top + r["Gat_c"] + r["Gat_d"] > strip_low:
             raise ValueError("PMOS gate end cap runs into the N+ strip")
 
+        # horizontal Metal1 tracks under the NMOS row and over the PMOS row
+        low = self.rail // 2 + r["M1_e"]
+        self.under_track = (low, low + r["M1_a"])
+        high = self.height - self.rail // 2 - r["M1_e"]
+        self.over_track = (high - r["M1_a"], high)
+        self.n_contact_floor = self.under_track[1] + r["M1_b"] + r["M1_c1"] - r["Cnt_c"]
+        self.p_contact_roof = self.over_track[0] - r["M1_b"] - r["M1_c1"] + r["Cnt_c"]
+
         # outer layers
         self.psd_leg = max(r["pSD_a"] // 2, self.side // 2 + r["pSD_c1"])
         self.nwell_top = self.height + self.strip_half + r["NW_e1"]
@@ -125,7 +138,21 @@ class Template:
 class Wire:
     net: str
     box: db.Box
-    pin: bool = False
+    layer: str = "Metal1"
+
+
+class Strip:
+    def __init__(self, edges):
+        self.edges = edges
+        self.gates = {}
+        self.gate_nets = {}
+        self.columns = {}
+
+    def x(self, index):
+        return (self.edges[index] + self.edges[index + 1]) // 2
+
+    def column(self, row, index, part=0):
+        return self.columns[(row, index)][part]
 
 
 @dataclass
@@ -157,10 +184,10 @@ class Cell:
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.layers[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
-    def metal(self, net, x1, y1, x2, y2):
+    def metal(self, net, x1, y1, x2, y2, layer="Metal1"):
         box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.layers["Metal1"]).insert(box)
-        self.wires.append(Wire(net, box))
+        self.top.shapes(self.layers[layer]).insert(box)
+        self.wires.append(Wire(net, box, layer))
 
     def contact_at(self, x, y):
         half = self.template.contact // 2
@@ -280,6 +307,138 @@ class Cell:
                 raise ValueError(f"{self.name}: unknown row item {item!r}")
         self.box("Activ", left, y1, x, y2)
         return columns, gates
+
+    # aligned strips
+    def strip(self, left, slots):
+        """Draw the NMOS and PMOS diffusion strips slot by slot from x = left.
+
+        Each slot is (kind, nmos item, pmos item). kind "g": the items are gate nets,
+        and both gates share the slot centre, so one Metal1 bar joins their pads.
+        kind "c": the items are nets of a contact column. kind "b": bare diffusion
+        between two gates (item "b"). kind "x": a diffusion break, item (left net,
+        right net), or a plain contact net in a row that does not break there.
+        None leaves the row without Activ in that slot. Returns a Strip.
+        """
+        t, r = self.template, self.template.r
+        gate = max(t.ln, t.lp)
+        inset = {"n": (gate - t.ln) // 2, "p": (gate - t.lp) // 2}
+        rows = {"n": [slot[1] for slot in slots], "p": [slot[2] for slot in slots]}
+        kinds = [slot[0] for slot in slots]
+
+        def gated(row, index):
+            return 0 <= index < len(slots) and kinds[index] == "g" and rows[row][index] is not None
+
+        def need(row, index):
+            item, kind = rows[row][index], kinds[index]
+            if item is None or kind == "g":
+                return 0
+            lead = r["Cnt_f"] - inset[row] if gated(row, index - 1) else r["Cnt_c"]
+            trail = r["Cnt_f"] - inset[row] if gated(row, index + 1) else r["Cnt_c"]
+            if kind == "b":
+                return max(r["Gat_b1"] - 2 * inset[row], 0)
+            if kind == "x" and isinstance(item, tuple):
+                return lead + 2 * r["Cnt_a"] + 2 * r["Cnt_c"] + r["Act_b"] + trail
+            return lead + r["Cnt_a"] + trail
+
+        widths = []
+        for index, kind in enumerate(kinds):
+            width = gate if kind == "g" else max(need("n", index), need("p", index))
+            widths.append(-(-width // 10) * 10)
+        edges = [left]
+        for width in widths:
+            edges.append(edges[-1] + width)
+
+        result = Strip(edges)
+        for row in ("n", "p"):
+            if row == "n":
+                y1, y2, pad, contact_y = t.nmos_bottom, t.nmos_top, t.pad_n, t.gate_contact_n
+                floor, roof = t.n_contact_floor, y2
+            else:
+                y1, y2, pad, contact_y = t.pmos_bottom, t.pmos_top, t.pad_p, t.gate_contact_p
+                floor, roof = y1, t.p_contact_roof
+            start = None
+            for index, kind in enumerate(kinds):
+                item = rows[row][index]
+                x1, x2 = edges[index], edges[index + 1]
+                if item is None:
+                    if start is not None:
+                        self.box("Activ", start, y1, x1, y2)
+                        start = None
+                    continue
+                if start is None:
+                    start = x1
+                if kind == "g":
+                    padless = isinstance(item, tuple)
+                    item = item[0] if padless else item
+                    length = t.ln if row == "n" else t.lp
+                    g1, g2 = x1 + inset[row], x2 - inset[row]
+                    if row == "n":
+                        self.box("GatPoly", g1, y1 - r["Gat_c"], g2, pad[1])
+                    else:
+                        self.box("GatPoly", g1, pad[0], g2, y2 + r["Gat_c"])
+                    centre = (x1 + x2) // 2
+                    if not padless:
+                        self.contact_at(centre, contact_y + r["Cnt_a"] // 2)
+                        low, high = self.pad_span(row)
+                        self.column_metal(item, centre, low, high)
+                    self.transistors.append(Transistor(row, item, y2 - y1, length))
+                    result.gates[(row, index)] = centre
+                    result.gate_nets[(row, index)] = item
+                    continue
+                if kind == "b":
+                    continue
+                nets = item if isinstance(item, tuple) else (item,)
+                xs = self._contact_xs(kind, row, nets, index, x1, x2, gated, inset, rows)
+                for net, x in zip(nets, xs):
+                    low, high = self.contacts_along(x, floor, roof)
+                    self.column_metal(net, x, low, high)
+                    result.columns.setdefault((row, index), []).append((net, x, low, high))
+                if len(nets) == 2:
+                    self.box("Activ", start, y1, xs[0] + r["Cnt_a"] // 2 + r["Cnt_c"], y2)
+                    start = xs[1] - r["Cnt_a"] // 2 - r["Cnt_c"]
+            if start is not None:
+                self.box("Activ", start, y1, edges[-1], y2)
+        return result
+
+    def _contact_xs(self, kind, row, nets, index, x1, x2, gated, inset, rows):
+        r, half = self.template.r, self.template.r["Cnt_a"] // 2
+
+        def margins(members):
+            lead = max([r["Cnt_f"] - inset[m] for m in members if gated(m, index - 1)] or [r["Cnt_c"]])
+            trail = max([r["Cnt_f"] - inset[m] for m in members if gated(m, index + 1)] or [r["Cnt_c"]])
+            return lead, trail
+
+        # a break is placed for its own row; a single column lines up on both rows
+        if len(nets) == 2:
+            lead, trail = margins([row])
+            return x1 + lead + half, x2 - trail - half
+        present = [m for m in ("n", "p") if rows[m][index] is not None and not isinstance(rows[m][index], tuple)]
+        lead, trail = margins(present)
+        left_gate = any(gated(m, index - 1) for m in present)
+        right_gate = any(gated(m, index + 1) for m in present)
+        if left_gate and right_gate:
+            return ((x1 + x2) // 2,)
+        if left_gate:
+            return (x1 + lead + half,)
+        return (x2 - trail - half,)
+
+    def bridge(self, row, first, last, strip):
+        """Poly in the gate-contact row joining two gates of one net."""
+        t = self.template
+        pad = t.pad_n if row == "n" else t.pad_p
+        self.box("GatPoly", strip.edges[first], pad[0], strip.edges[last + 1], pad[1])
+
+    def via(self, net, x, y):
+        half = self.template.r["V1_a"] // 2
+        self.box("Via1", x - half, y - half, x + half, y + half)
+
+    def track(self, net, xs, y):
+        """Inner Metal2 join at height y, with a Via1 on each listed x."""
+        t = self.template
+        reach = t.r["V1_a"] // 2 + t.metal2_end
+        self.metal(net, min(xs) - reach, y - t.metal2 // 2, max(xs) + reach, y + t.metal2 // 2, layer="Metal2")
+        for x in xs:
+            self.via(net, x, y)
 
     # wiring helpers
     def column_metal(self, net, x, y1, y2):

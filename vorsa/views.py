@@ -74,9 +74,12 @@ def _rects(boxes, indent):
 
 
 def cell_lef(cell, directions, site="vorsa_site"):
-    nets = {}
+    nets, inner = {}, {}
     for wire in cell.wires:
-        nets.setdefault(wire.net, []).append(wire.box)
+        if wire.layer == "Metal1" and wire.net in cell.ports:
+            nets.setdefault(wire.net, []).append(wire.box)
+        else:
+            inner.setdefault(wire.layer, []).append(wire.box)
     lines = [
         f"# {GENERATED}",
         "VERSION 5.8 ;",
@@ -102,8 +105,10 @@ def cell_lef(cell, directions, site="vorsa_site"):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += _rects(nets[port], "        ")
         lines += ["    END", f"  END {port}"]
-    inner = [box for net, boxes in nets.items() if net not in cell.ports for box in boxes]
     if inner:
-        lines += ["  OBS", "    LAYER Metal1 ;"] + _rects(inner, "      ") + ["  END"]
+        lines.append("  OBS")
+        for layer in sorted(inner):
+            lines += [f"    LAYER {layer} ;"] + _rects(inner[layer], "      ")
+        lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

@@ -4,7 +4,7 @@
 
 import importlib
 
-NAMES = ("inv_x1", "nand2_x1", "tap")
+NAMES = ("inv_x1", "nand2_x1", "c2_x1", "c2h_x1", "tap")
 
 
 def draw(name, template):

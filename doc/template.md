@@ -20,8 +20,10 @@ The following table lists the template figures written in the rule table, with t
 | height_um | 7.56 | 18 Metal1 pitches of 0.42 um; the least multiple that holds a 1.2 um NMOS and a 2.4 um PMOS row inside their rings under the thick-oxide well rules |
 | rail_width_um | 0.44 | Metal1 rail centred on the cell edge, as wide as the kit's core rails, so a shared rail is 0.44 um in every flip |
 | pin_offset_um | 0.24 | Metal2 tracks run on site centres, x = 0.24 + k * 0.48 um, so a pin never lies on a cell edge |
-| pin_width_um | 0.2 | Metal1 pin bars 0.20 um wide hold a contact with 0.02 um to spare and take a Via1 (0.19 um) with Metal1 end cap on the bar's long axis |
-| wire_width_um | 0.2 | Inner Metal1 wires and straps at the pin width keep one width for every vertical bar |
+| pin_width_um | 0.22 | Metal1 pin bars take a Via1 (0.19 um) anywhere along them with V1.c on both sides, so the router lands on a pin without a patch |
+| wire_width_um | 0.22 | Inner Metal1 bars and straps at the pin width, so an inner Metal2 join can drop a Via1 on any of them |
+| metal2_width_um | 0.2 | Inner Metal2 joins of the complex cells at Mn.a |
+| metal2_endcap_um | 0.05 | Mn.c1 of the SG13G2 Layout Rules (Section 5.17), Metal2 end cap over Via1, which the kit's rule values file does not list |
 | nmos_width_um | 1.2 | x1 NMOS width; 0.5 of the PMOS width, near the kit's ratio of NMOS to PMOS saturation current at 3.3 V |
 | pmos_width_um | 2.4 | x1 PMOS width; fills the PMOS row to pSD.i1 under the pSD top |
 
@@ -79,6 +81,7 @@ The following table lists the template policies.
 |---|---|---|
 | ring_sides | uncontacted vertical sides | Design review R9: the vertical ring sides carry no contacts and are ring_side_width_um wide, so every gap that a placed row holds is clean, and a one-site fill closes it |
 | ring_contacts | rail strips on every site, inner sides at the source straps | Metal1 on an inner ring side would cut every signal between the NMOS and PMOS rows, so the inner sides are contacted only where a source strap already runs from the rail |
+| inner_metal2 | horizontal joins in complex cells | Gates are split at the rings, so every input and every shared drain crosses the band between the rings as a vertical Metal1 bar; joins that must pass other bars run on short horizontal Metal2 over the band, and every pin stays on Metal1 |
 | tap_cell | one site, solid P+ and N+ ties | Every row cell ties its own wells through its rings; tap adds a solid tie of both wells and fills one-site gaps until the fill cell exists |
 | thick_oxide | whole cell | ThickGateOx covers the cell and reaches TGO.a past every Activ, so it merges across every abutment and holds at row ends |
 | digibnd | not drawn | The analog NWell rules (NW.c1, NW.d1 at 0.62 um) then hold, which buys latch-up margin |
@@ -91,5 +94,7 @@ The following table gives the size and transistor count of each cell, beside the
 |---|---|---|---|---|---|
 | inv_x1 | 5 | 2.40 | 18.14 | 2 | sg13g2_inv_1, 5.44 um2 (3.33 times) |
 | nand2_x1 | 7 | 3.36 | 25.40 | 4 | sg13g2_nand2_1, 7.26 um2 (3.50 times) |
+| c2_x1 | 17 | 8.16 | 61.69 | 14 | none |
+| c2h_x1 | 36 | 17.28 | 130.64 | 30 | none |
 | tap | 1 | 0.48 | 3.63 | 0 | none |
 
