@@ -5,11 +5,13 @@ vorsa Design Review Findings
 This document keeps the faults found by reading the plan of the library, each entered with the test or run
 that covers it. Findings R1 to R10 come from a review of the vorsa architecture before any design work.
 Cases S1 to S3 come from a second reading of the vorsa architecture and the specification, in which nothing
-was simulated. A row whose test is not built yet names the row of the pending list (signoff/pending) that
-stands for it. Section numbers in the table refer to the vorsa architecture unless another document is named.
+was simulated. Findings T1 to T8 come from a review of the drawn row template (rule table, inv_x1, nand2_x1
+and tap) by an engineer who had no part in it, after the gate lengths and the ring policy had moved away from
+the plan. A row whose test is not built yet names the row of the pending list (signoff/pending) that stands
+for it. Section numbers in the table refer to the vorsa architecture unless another document is named.
 
-The library now holds the row template and the cells inv_x1, nand2_x1 and tap. Every other cell, study and
-fault is held on the pending list.
+The library now holds the row template and the central cells inv_x1, nand2_x1, c2_x1, c2h_x1 and tap. Every
+other cell, study and fault is held on the pending list.
 
 
 1. Findings
@@ -111,10 +113,13 @@ The findings and their coverage are listed in the following table.
        holding 1, so the next stage takes a token that was never sent. The campaign forces the all-spacer
        state, which silicon cannot do, so it never shows this hazard.
      - high
-     - Not built yet. The descriptions of the pending rows carry the rule that c2_x1, c2h_x1 and rbit_x1
-       get a reset input that forces 0, wired through the demonstrator, and that campaign runs start from
-       mixed node states followed by reset.
-     - Pending rows ``brief:c2_x1``, ``brief:c2h_x1``, ``brief:rbit_x1`` and ``brief:pipe``.
+     - Fixed in c2_x1 and c2h_x1, which have an active-low reset RN that cuts the pull-down of every yb node
+       and pulls it high, so Y = 0 whatever A and B are. rbit_x1 and the demonstrator are not built yet, and
+       their pending rows carry the rule that rbit_x1 gets the same reset, that it is wired through the
+       demonstrator, and that campaign runs start from mixed node states followed by reset.
+     - vorsa cstate (doc/c_elements.md): reset from Y = 1 with A = B = 1 held, on both schematics at tt and
+       ss; signoff logic on c2_x1 and c2h_x1 against the UDP with RN. Pending rows ``brief:rbit_x1`` and
+       ``brief:pipe``.
    * - S2
      - Every device was drawn at a gate length of 0.45 um, below the length that the process rates for
        VGS = 3.3 V. No check models wear-out, so every row would pass while the parts degrade in service.
@@ -131,9 +136,70 @@ The findings and their coverage are listed in the following table.
      - high
      - Not built yet. The pending rows carry the rule that the pair study runs on all six pairs of the four
        storage nodes in both stored states, and that every pair that flips the cell goes into node_pairs.
-       rbit_x1 is treated in the same way.
-     - Pending rows ``brief:c2h_x1``, ``brief:pair`` and ``brief:rbit_x1``.
-
+       rbit_x1 is treated in the same way. In the drawn c2h_x1 a pair of opposite value collects through
+       the NMOS drain of its high node and the PMOS drain of its low node, and the template keeps every NMOS
+       diffusion 2.72 um from every PMOS diffusion, above node_spacing_um (doc/template.md, Section 7).
+     - Pending rows ``brief:pair`` and ``brief:rbit_x1``.
+   * - T1
+     - An empty gap of one to four sites between ringed cells is not clean: pSD legs 0.17 um apart (pSD.b),
+       ThickGateOx 0.17 and 0.65 um apart (TGO.e), NWell 0.43 um apart (NW.b). The ring policy claimed every
+       gap clean. A one-site fill drawn with the ringed frame fails pSD.b by itself.
+     - high
+     - The policy now says that every gap of a placed row must be filled, with the one-site tap until the
+       fill cell exists, and the fill's pending row asks for solid pSD over its P+ half. Gaps filled with 1 to
+       4 taps were measured clean by the reviewer.
+     - Pending rows ``brief:fill`` and ``vorsa:routed`` (routed block DRC after filler placement).
+   * - T2
+     - nand2_x1 left a point of its N+ ring 3.33 um from any contact, past ring_contact_pitch_um = 3.0, and
+       no code measured the tie rules. The larger C-elements leave longer uncontacted runs on their inner
+       ring sides.
+     - medium
+     - nand2_x1 gets a contact and strap on each inner ring side near its right edge, and c2_x1 and c2h_x1
+       get straps at their supply columns and over bare diffusion between gates. vorsa build now measures
+       the tie rules on every built GDS (the distance along tie Activ to the nearest contact, counted in
+       10 nm steps, and the straight distance from every MOS diffusion to a tie contact of its well) and
+       fails past either rule. The largest figure is 3.00 um, on the N+ ring of c2_x1.
+     - vorsa/ties.py and tests/test_ties.py; the figures of every cell in doc/template.md.
+   * - T3
+     - nand2_x1's B pin (x = 2.76 um) held no Via1 on a Metal2 track, and Y offered a narrow via window.
+     - medium
+     - nand2_x1 is 8 sites wide with B on the track at x = 3.12 um, and the Y jog is 0.28 um tall with the
+       track at x = 2.16 um inside it.
+     - Pin access of the routed central-cell block, pending row ``vorsa:routed``.
+   * - T4
+     - Metal1 bars 0.20 um wide cannot enclose a Via1 (V1.c needs 0.21 um across).
+     - medium
+     - Pins and inner bars are 0.22 um wide (rule table entries pin_width_um and wire_width_um).
+     - signoff drc on every cell, including the Metal2 joins of c2_x1 and c2h_x1.
+   * - T5
+     - The rule table could hold neither node_pairs nor node_spacing_um.
+     - medium
+     - node_spacing_um = 2.0 um and node_pairs of c2h_x1 are in the rule table. The loader reads the pairs,
+       and vorsa build checks that every pair names nets of the cell's schematic.
+     - tests/test_rules.py (a pair of one net and a pair naming one net twice fail), tests/test_layout.py (an
+       unknown net and an undrawn cell fail).
+   * - T6
+     - A DICE C-element with reset might not route on the template, which had no crossing layer but poly in
+       the gate-contact rows.
+     - medium
+     - Inner joins of the complex cells run on short horizontal Metal2 (policy inner_metal2), and the strip
+       builder places the NMOS and PMOS gates of one input in one column. c2_x1 and c2h_x1 are drawn.
+     - signoff drc, lvs, lef and abutment on c2_x1 and c2h_x1.
+   * - T7
+     - The process rates VGS = 3.3 V at 27 °C. The ss corner at 125 °C lies outside that condition, and the
+       planned ff corner at 3.6 V exceeds the rated VGS at any gate length.
+     - low
+     - Stated in doc/template.md. The ff corner's pending row says it is a stress corner and that the
+       datasheets must say so.
+     - Pending rows ``brief:corner:ff`` and ``brief:datasheets``.
+   * - T8
+     - tap_distance_um refined only LU.b although its reason covered both wells, ring_contact_pitch_um
+       refined the NWell tie rule alone, and doc/template.md cited a case missing from the plan's review.
+     - low
+     - The tap distance is two entries (tap_distance_pwell_um on LU_b, tap_distance_nwell_um on LU_a). The
+       ring contact entry names LU.d and says that the P+ ring is held to it too, because the kit's rule
+       values do not list LU.d1. The report cites this document for S2 and T7.
+     - tests/test_rules.py loads the project table.
 
 2. Pending Rows
 ===============
@@ -146,10 +212,6 @@ The findings that each pending row must cover when its part is built are listed 
 
    * - Pending row
      - Findings
-   * - ``brief:c2_x1``
-     - S1
-   * - ``brief:c2h_x1``
-     - S1, S3
    * - ``brief:rbit_x1``
      - R3, S1, S3
    * - ``brief:strike``
@@ -161,8 +223,12 @@ The findings that each pending row must cover when its part is built are listed 
    * - ``brief:lib``
      - R8
    * - ``brief:fill``
-     - R9
+     - R9, T1
    * - ``vorsa:routed``
-     - R9
+     - R9, T1, T3
+   * - ``brief:corner:ff``
+     - T7
+   * - ``brief:datasheets``
+     - T7
    * - ``brief:pipe``
      - R5, R6, R10, S1

@@ -108,3 +108,51 @@ def test_check_passes_exit_code_through(tmp_path, monkeypatch, capfd):
     monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
     assert cli.main(["check", "drc", "lvs"]) == 3
     assert "called with run signoff/vorsa.toml --only drc,lvs" in capfd.readouterr().out
+
+
+# redundant node pairs against the schematics
+def test_project_pairs_name_schematic_nets(table):
+    build.check_pairs(table)
+
+
+def test_pair_with_unknown_net_fails(table):
+    broken = copy.deepcopy(table)
+    broken.node_pairs["c2h_x1"].value = [["yb0", "yb9"]]
+    with pytest.raises(ValueError, match="yb9 not in its schematic"):
+        build.check_pairs(broken)
+
+
+def test_pair_of_undrawn_cell_fails(table):
+    broken = copy.deepcopy(table)
+    broken.node_pairs["nokit_cell"] = broken.node_pairs["c2h_x1"]
+    with pytest.raises(ValueError, match="has no layout script"):
+        build.check_pairs(broken)
+
+
+def test_schematic_nets_by_hand():
+    assert views.read_nets(ROOT / "cells" / "nand2_x1.cdl", "nand2_x1") == {"A", "B", "Y", "VDD", "VSS", "n1"}
+
+
+# tie figures against the hardening rules
+def ties_of(ring_p, ring_n, tap_p, tap_n):
+    from vorsa.ties import CellTies, WellTies
+    return CellTies("case", WellTies(ring_p, tap_p), WellTies(ring_n, tap_n))
+
+
+def test_ties_at_limits_pass(table):
+    build.check_ties("case", ties_of(3.0, 3.0, 5.0, 5.0), table)
+
+
+@pytest.mark.parametrize("figures, message", [
+    ((3.01, 1.0, 1.0, 1.0), "p tie Activ lies 3.010 um"),
+    ((1.0, 3.01, 1.0, 1.0), "n tie Activ lies 3.010 um"),
+    ((1.0, 1.0, 5.01, 1.0), "p diffusion lies 5.010 um"),
+    ((1.0, 1.0, 1.0, 5.01), "n diffusion lies 5.010 um"),
+])
+def test_ties_just_past_a_limit_fail(table, figures, message):
+    with pytest.raises(ValueError, match=message):
+        build.check_ties("case", ties_of(*figures), table)
+
+
+def test_tap_cell_without_transistors_passes(table):
+    build.check_ties("tap", ties_of(0.4, 0.35, None, None), table)

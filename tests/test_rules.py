@@ -24,6 +24,11 @@ def test_project_table_loads():
     assert all(entry.reason for entry in table.template.values())
 
 
+def test_project_pairs_load():
+    pairs = rules.load(TABLE).node_pairs["c2h_x1"].value
+    assert sorted(map(sorted, pairs)) == [["y1", "y3"], ["yb0", "yb2"]]
+
+
 def test_minimal_table_loads():
     assert load("minimal")["site_width_um"] == 0.48
 
@@ -67,6 +72,8 @@ def test_gate_length_below_rating_fails():
     ("bad_sense", "is not min or max"),
     ("off_grid", "off the 0.005 um grid"),
     ("no_reason", "no written reason"),
+    ("pair_single", "is not a pair of two net names"),
+    ("pair_same", "is not a pair of two net names"),
 ])
 def test_broken_table_fails(name, message):
     with pytest.raises(rules.RuleError, match=message):

@@ -7,7 +7,7 @@ import re
 import shutil
 from pathlib import Path
 
-from vorsa import cells, rules, views
+from vorsa import cells, rules, ties, views
 from vorsa.layout import Template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,8 +29,33 @@ def kit_area(pdk_root, macro):
 # Build
 # ------------------------------------------------------------------------------
 
+def check_pairs(table, cdl_folder=ROOT / "cells"):
+    """Every redundant node pair names a drawn cell and two nets of its schematic."""
+    for cell, entry in table.node_pairs.items():
+        if cell not in cells.NAMES:
+            raise ValueError(f"node_pairs names {cell}, which has no layout script")
+        nets = views.read_nets(Path(cdl_folder) / f"{cell}.cdl", cell)
+        for pair in entry.value:
+            missing = [net for net in pair if net not in nets]
+            if missing:
+                raise ValueError(f"node_pairs of {cell}: {', '.join(missing)} not in its schematic")
+
+
+def check_ties(name, figures, table):
+    """Tie figures of one cell against the hardening rules; raises on the first breach."""
+    limits = {"p": table["tap_distance_pwell_um"], "n": table["tap_distance_nwell_um"]}
+    pitch = table["ring_contact_pitch_um"]
+    for well in ("p", "n"):
+        figure = figures.well(well)
+        if figure.ring_contact_um > pitch + 1e-9:
+            raise ValueError(f"{name}: {well} tie Activ lies {figure.ring_contact_um:.3f} um from a contact, past ring_contact_pitch_um = {pitch}")
+        if figure.tap_distance_um is not None and figure.tap_distance_um > limits[well] + 1e-9:
+            raise ValueError(f"{name}: {well} diffusion lies {figure.tap_distance_um:.3f} um from a tie contact, past {limits[well]}")
+
+
 def build(names, out=ROOT / "build", update=False):
     table = rules.load(RULES)
+    check_pairs(table)
     template = Template(table)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "lef").mkdir(parents=True, exist_ok=True)
@@ -43,6 +68,7 @@ def build(names, out=ROOT / "build", update=False):
         if ports != cell.ports:
             raise ValueError(f"{name}: layout ports {cell.ports} differ from the CDL ports {ports}")
         cell.write(out / "gds" / f"{name}.gds")
+        check_ties(name, ties.measure(out / "gds" / f"{name}.gds"), table)
         (out / "lef" / f"{name}.lef").write_text(views.cell_lef(cell, directions))
         drawn[name] = cell
 
@@ -50,7 +76,13 @@ def build(names, out=ROOT / "build", update=False):
     (out / "lef" / "vorsa_site.lef").write_text(views.site_lef(template))
     (out / "vorsa.cdl").write_text(views.library_cdl(ROOT / "cells" / f"{name}.cdl" for name in cells.NAMES))
     every = {name: drawn.get(name) or cells.draw(name, template) for name in cells.NAMES}
-    (out / "doc" / "template.md").write_text(report(table, template, every))
+    figures = {}
+    for name in cells.NAMES:
+        gds = out / "gds" / f"{name}.gds"
+        if not gds.is_file():
+            every[name].write(gds)
+        figures[name] = ties.measure(gds)
+    (out / "doc" / "template.md").write_text(report(table, template, every, figures))
 
     if update:
         for path in (out / "lef").glob("*.lef"):
@@ -69,7 +101,7 @@ def _table(header, rows):
     return "\n".join(lines)
 
 
-def report(table, template, drawn):
+def report(table, template, drawn, tie_figures):
     pdk_root = os.environ.get("PDK_ROOT", "")
     figures = template.figures()
     stack = [
@@ -116,6 +148,26 @@ def report(table, template, drawn):
         count = len(cell.transistors)
         cells_rows.append((name, cell.sites, f"{cell.width / 1000:.2f}", f"{area:.2f}", count, beside))
 
+    counts = {name: len(cell.transistors) for name, cell in drawn.items()}
+    two_c = 2 * counts["c2_x1"] + 4 + counts["inv_x1"]
+    reset_devices = 2 * 2
+    rule = table["node_spacing_um"]
+    pair_rows = []
+    for name, entry in table.node_pairs.items():
+        strip = drawn[name].strips[0]
+        for first, second in entry.value:
+            spacing = strip.spacing(first, second) / 1000
+            pair_rows.append((name, f"{first}, {second}", f"{spacing:.2f}", rule, f"{spacing - rule:.2f}"))
+
+    def figure(value):
+        return "none" if value is None else f"{value:.2f}"
+
+    tie_rows = []
+    for name, found in tie_figures.items():
+        p, n = found.p, found.n
+        tie_rows.append((name, figure(p.ring_contact_um), figure(n.ring_contact_um),
+                         figure(p.tap_distance_um), figure(n.tap_distance_um)))
+
     return "\n\n".join([
         "<!-- " + views.GENERATED + " -->",
         "# vorsa Row Template",
@@ -132,7 +184,9 @@ def report(table, template, drawn):
         "The SG13G2 Process Specification (Sections 2.4 and 2.5) rates VGS = 3.3 V at gate lengths of at least "
         "0.6 um (NMOS) and 0.5 um (PMOS), so every device is drawn at its rated length. "
         "The vorsa architecture gave 0.45 um for both, which is below that rating, and the rule table replaced it "
-        "(design review S2). The loader rejects a shorter gate length.",
+        "(doc/design_review.rst, case S2). The loader rejects a shorter gate length. "
+        "Note that the rating is stated at 27 °C. The ss corner (3.0 V, 125 °C) lies outside that condition, "
+        "and the planned ff corner at 3.6 V exceeds the rated VGS at any gate length (doc/design_review.rst, case T7).",
         "## 2. Chosen Template Figures",
         "The following table lists the template figures written in the rule table, with their reasons.",
         _table(["Entry", "Value (um)", "Reason"], chosen),
@@ -152,5 +206,26 @@ def report(table, template, drawn):
         "The following table gives the size and transistor count of each cell, beside the kit's thin-oxide cell of the same function "
         "(area from the kit's LEF).",
         _table(["Cell", "Sites", "Width (um)", "Area (um2)", "Transistors", "Kit cell"], cells_rows),
+        "Section 3.2 of the reference paper (Improving the Soft-Error Tolerance of Self-Timed Circuits) gives "
+        "30 transistors for the register bit of two C-elements and 44 for the single-stage RS bit with enable. "
+        f"The same two-C-element bit built from this library (two c2_x1, one nor2_x1 and one inv_x1, counting four "
+        f"transistors for nor2_x1, which is not drawn yet) takes "
+        f"{two_c} transistors, of which {reset_devices} are the reset devices that the paper's bit does not have. "
+        "The counts are compared and not gated.",
+        "## 7. Redundant Node Pairs",
+        "The following table gives each redundant node pair of the rule table with the least distance between "
+        "the drain diffusions of its two nets, taken from the diffusions that the layout script draws for each net. "
+        "The pair study, which is not built yet, measures the same spacing from a netlist comparison of the layout.",
+        _table(["Cell", "Pair", "Spacing (um)", f"Rule (um)", "Margin (um)"], pair_rows),
+        "Nodes of opposite value in a DICE cell collect a strike through the NMOS drain of the high node and the "
+        "PMOS drain of the low node. Every NMOS diffusion of the template lies at least "
+        f"{(template.pmos_bottom - template.nmos_top) / 1000:.2f} um from every PMOS diffusion, "
+        "so such pairs keep that distance whatever their columns.",
+        "## 8. Ties",
+        "The following table gives the tie figures that `vorsa build` measures on each built GDS and holds to the "
+        f"hardening rules: the distance along tie Activ from any point to its nearest contact (rule {table['ring_contact_pitch_um']} um), "
+        "counted in 10 nm steps inside the cell boundary, and the straight distance from any MOS diffusion to a tie "
+        f"contact of its own well (rules {table['tap_distance_pwell_um']} um for NMOS and {table['tap_distance_nwell_um']} um for PMOS).",
+        _table(["Cell", "P+ ring to contact (um)", "N+ ring to contact (um)", "NMOS to tie (um)", "PMOS to tie (um)"], tie_rows),
         "",
     ])

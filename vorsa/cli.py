@@ -24,6 +24,12 @@ def main(argv=None):
     check_parser = commands.add_parser("check", help="signoff run on some checks")
     check_parser.add_argument("checks", nargs="+")
 
+    commands.add_parser("cstate", help="C-element state table, reset and power-up on the schematics", add_help=False)
+
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["cstate"]:
+        from vorsa import cstate
+        return cstate.main(argv[1:])
     args = parser.parse_args(argv)
 
     if args.command == "build":

@@ -147,9 +147,23 @@ class Strip:
         self.gates = {}
         self.gate_nets = {}
         self.columns = {}
+        self.diffusions = {}
 
     def x(self, index):
         return (self.edges[index] + self.edges[index + 1]) // 2
+
+    def spacing(self, first, second):
+        """Least distance in nm between the drawn diffusions of two nets."""
+        if first not in self.diffusions or second not in self.diffusions:
+            raise KeyError(f"no drawn diffusion for {first if first not in self.diffusions else second}")
+        least = None
+        for a in self.diffusions[first]:
+            for b in self.diffusions[second]:
+                dx = max(0, b.left - a.right, a.left - b.right)
+                dy = max(0, b.bottom - a.top, a.bottom - b.top)
+                distance = math.hypot(dx, dy)
+                least = distance if least is None else min(least, distance)
+        return least
 
     def column(self, row, index, part=0):
         return self.columns[(row, index)][part]
@@ -179,6 +193,7 @@ class Cell:
         self.wires = []
         self.transistors = []
         self.labels = {}
+        self.strips = []
 
     # primitives
     def box(self, layer, x1, y1, x2, y2):
@@ -349,6 +364,7 @@ class Cell:
             edges.append(edges[-1] + width)
 
         result = Strip(edges)
+        self.strips.append(result)
         for row in ("n", "p"):
             if row == "n":
                 y1, y2, pad, contact_y = t.nmos_bottom, t.nmos_top, t.pad_n, t.gate_contact_n
@@ -389,10 +405,16 @@ class Cell:
                     continue
                 nets = item if isinstance(item, tuple) else (item,)
                 xs = self._contact_xs(kind, row, nets, index, x1, x2, gated, inset, rows)
-                for net, x in zip(nets, xs):
+                edge = r["Cnt_a"] // 2 + r["Cnt_c"]
+                for part, (net, x) in enumerate(zip(nets, xs)):
                     low, high = self.contacts_along(x, floor, roof)
                     self.column_metal(net, x, low, high)
                     result.columns.setdefault((row, index), []).append((net, x, low, high))
+                    left_end = x1 - inset[row] if gated(row, index - 1) else x1
+                    right_end = x2 + inset[row] if gated(row, index + 1) else x2
+                    if len(nets) == 2:
+                        left_end, right_end = (left_end, x + edge) if part == 0 else (x - edge, right_end)
+                    result.diffusions.setdefault(net, []).append(db.Box(left_end, y1, right_end, y2))
                 if len(nets) == 2:
                     self.box("Activ", start, y1, xs[0] + r["Cnt_a"] // 2 + r["Cnt_c"], y2)
                     start = xs[1] - r["Cnt_a"] // 2 - r["Cnt_c"]

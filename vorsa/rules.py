@@ -40,6 +40,7 @@ class Rules:
     template: dict = field(default_factory=dict)
     hardening: dict = field(default_factory=dict)
     policy: dict = field(default_factory=dict)
+    node_pairs: dict = field(default_factory=dict)
 
     def __getitem__(self, name):
         for table in (self.template, self.hardening):
@@ -156,7 +157,19 @@ def load(path, pdk_root=None):
     for name, body in table.get("policy", {}).items():
         rules.policy[name] = _entry("policy", name, body, need_number=False)
 
-    unknown = set(table) - {"kit", "values", "kit_rules", "template", "hardening", "policy"}
+    # redundant node pairs by cell
+    for cell, body in table.get("node_pairs", {}).items():
+        entry = _entry("node_pairs", cell, body, need_number=False)
+        pairs = entry.value
+        if not isinstance(pairs, list) or not pairs:
+            raise RuleError(f"[node_pairs.{cell}] value is not a list of pairs")
+        for pair in pairs:
+            if (not isinstance(pair, list) or len(pair) != 2 or len(set(pair)) != 2
+                    or not all(isinstance(net, str) and net for net in pair)):
+                raise RuleError(f"[node_pairs.{cell}] {pair!r} is not a pair of two net names")
+        rules.node_pairs[cell] = entry
+
+    unknown = set(table) - {"kit", "values", "kit_rules", "template", "hardening", "policy", "node_pairs"}
     if unknown:
         raise RuleError(f"{path} has unknown sections {sorted(unknown)}")
     return rules

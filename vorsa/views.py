@@ -40,6 +40,21 @@ def read_ports(cdl_path, cell):
     return ports, directions
 
 
+def read_nets(cdl_path, cell):
+    """Every net of a hand-written CDL subcircuit, ports included."""
+    text = Path(cdl_path).read_text()
+    match = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*?)^\.ENDS", text, re.M | re.S | re.I)
+    if not match:
+        raise ValueError(f"{cdl_path}: no .SUBCKT {cell} ... .ENDS")
+    lines = match.group(1).splitlines()
+    nets = set(lines[0].split())
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and fields[0][0] in "MmXx":
+            nets.update(fields[1:5])
+    return nets
+
+
 def library_cdl(paths):
     parts = [f"* {GENERATED}\n"]
     for path in paths:

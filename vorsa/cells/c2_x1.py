@@ -51,6 +51,11 @@ def draw(template):
         cell.column_metal("VDD", x, high, t.height)
     cell.ring_contact("VDD", s.column("p", 4)[1])
 
+    # more ring contacts where a column or a bare slot leaves room
+    cell.ring_contact("VSS", s.x(10))
+    for x in (s.column("p", 2, 0)[1], s.column("p", 8)[1], s.x(10)):
+        cell.ring_contact("VDD", x)
+
     # foot under the NMOS row
     feet = [s.column("n", index)[1] for index in (4, 8)]
     for index in (4, 8):

@@ -145,6 +145,12 @@ def draw(template):
     for index in (2, 28):
         cell.ring_contact("VDD", column("p", index)[0])
 
+    # more ring contacts at supply columns and over bare slots
+    for x in (column("n", 14)[0], column("n", 16)[0], s.x(8), s.x(22)):
+        cell.ring_contact("VSS", x)
+    for x in (column("p", 6)[0], column("p", 14)[0], column("p", 16)[0], column("p", 24)[0], s.x(8), s.x(22)):
+        cell.ring_contact("VDD", x)
+
     # pins
     for index, net in ((1, "RN"), (3, "A"), (5, "B"), (9, "A"), (21, "A"), (25, "B"), (27, "A"), (29, "RN")):
         cell.pin(net, s.x(index) - t.pin // 2, n_pad[0], s.x(index) + t.pin // 2, p_pad[1])

@@ -6,9 +6,9 @@ from vorsa.layout import Cell
 
 
 def draw(template):
-    cell = Cell(template, "nand2_x1", sites=7, ports=["A", "B", "Y", "VDD", "VSS"])
+    cell = Cell(template, "nand2_x1", sites=8, ports=["A", "B", "Y", "VDD", "VSS"])
     cell.frame()
-    pin_a, pin_b = cell.grid_x(2), 2760
+    pin_a, pin_b = cell.grid_x(2), cell.grid_x(6)
 
     # rows
     # B's pads sit right of the NMOS drain so that Y and B never cross on Metal1;
@@ -20,6 +20,8 @@ def draw(template):
     (source_n, _, _), = nmos["VSS"]
     cell.ring_contact("VSS", source_n)
     cell.ring_contact("VDD", 520)
+    for net in ("VSS", "VDD"):
+        cell.ring_contact(net, cell.width - 290)
     for x, low, _ in pmos["VDD"]:
         cell.column_metal("VDD", x, low, template.height)
 
@@ -34,8 +36,9 @@ def draw(template):
     (drain_n, low, _), = nmos["Y"]
     (drain_p, _, high), = pmos["Y"]
     jog = (template.ring_p_top + template.ring_n) // 2
-    cell.column_metal("Y", drain_n, low, jog + 120)
-    cell.column_metal("Y", drain_p, jog - 120, high)
-    cell.metal("Y", drain_p - 100, jog - 120, drain_n + 100, jog + 120)
-    cell.pin("Y", drain_p - 100, jog - 120, drain_n + 100, jog + 120)
+    half, edge = 140, template.wire // 2
+    cell.column_metal("Y", drain_n, low, jog + half)
+    cell.column_metal("Y", drain_p, jog - half, high)
+    cell.metal("Y", drain_p - edge, jog - half, drain_n + edge, jog + half)
+    cell.pin("Y", drain_p - edge, jog - half, drain_n + edge, jog + half)
     return cell.finish()

@@ -39,6 +39,7 @@ The `vorsa` command is installed with the package.
 |---|---|
 | `vorsa build --all` | GDS under build/gds/, LEF under build/lef/, build/vorsa.cdl and build/doc/template.md |
 | `vorsa build CELL --update` | The same for one cell, and refreshes the committed lef/ and doc/template.md |
+| `vorsa cstate --cell c2h_x1 --corner ss` | C-element state table, reset and power-up on the schematic (doc/c_elements.md) |
 | `vorsa check drc lvs` | `signoff run signoff/vorsa.toml --only drc,lvs`, with its output and exit code unchanged |
 
 The committed LEF and template report must equal the rebuilt ones, which the sign-off compares.

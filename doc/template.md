@@ -8,7 +8,7 @@ These figures were made by `vorsa build --all` from rules/sg13g2_hv.toml, with t
 
 ## 1. Devices
 
-The cells use sg13_hv_nmos at a gate length of 0.60 um and sg13_hv_pmos at 0.50 um, under ThickGateOx, at a nominal supply of 3.3 V. The SG13G2 Process Specification (Sections 2.4 and 2.5) rates VGS = 3.3 V at gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), so every device is drawn at its rated length. The vorsa architecture gave 0.45 um for both, which is below that rating, and the rule table replaced it (design review S2). The loader rejects a shorter gate length.
+The cells use sg13_hv_nmos at a gate length of 0.60 um and sg13_hv_pmos at 0.50 um, under ThickGateOx, at a nominal supply of 3.3 V. The SG13G2 Process Specification (Sections 2.4 and 2.5) rates VGS = 3.3 V at gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), so every device is drawn at its rated length. The vorsa architecture gave 0.45 um for both, which is below that rating, and the rule table replaced it (doc/design_review.rst, case S2). The loader rejects a shorter gate length. Note that the rating is stated at 27 °C. The ss corner (3.0 V, 125 °C) lies outside that condition, and the planned ff corner at 3.6 V exceeds the rated VGS at any gate length (doc/design_review.rst, case T7).
 
 ## 2. Chosen Template Figures
 
@@ -70,8 +70,10 @@ The following table lists the hardening rules, each with the kit rule that it re
 | gate_length_pmos_um | 0.5 | Gat_a4 = 0.4 | min | SG13G2 Process Specification, Section 2.5, rates VGS = 3.3 V for sg13_hv_pmos only at gate lengths of 0.5 um or more |
 | ring_width_um | 0.3 | Act_a = 0.15 | min | Horizontal ring sides carry contacts, so they are Cnt.a plus twice Cnt.c wide |
 | ring_side_width_um | 0.25 | Act_a = 0.15 | min | Vertical ring sides lie centred on the cell edges without contacts; at 0.25 um two sides one site apart leave 0.23 um of Act.b space, and the pSD over a P+ side (pSD.a wide) still encloses it by pSD.c1 |
-| ring_contact_pitch_um | 3.0 | LU_d = 6.0 | max | Largest distance along a ring to its next contact; rail strips are contacted on every site and the inner sides at the source straps, so no ring Activ lies far from a contact |
-| tap_distance_um | 5.0 | LU_b = 20.0 | max | Every diffusion lies within one row half of a contact of its own well tie, a quarter of the kit's latch-up bound, to hold the well potential during a strike |
+| ring_contact_pitch_um | 3.0 | LU_d = 6.0 | max | Largest distance along the Activ of a ring from any point to its nearest contact; refines the NWell tie rule LU.d, and the same bound is held on the P+ ring, whose rule LU.d1 the kit's rule values do not list |
+| tap_distance_pwell_um | 5.0 | LU_b = 20.0 | max | Every NMOS diffusion lies within 5 um of a contact on a substrate tie, a quarter of the kit's latch-up bound, to hold the substrate potential near a struck drain |
+| tap_distance_nwell_um | 5.0 | LU_a = 20.0 | max | Every PMOS diffusion lies within 5 um of a contact on an NWell tie, a quarter of the kit's latch-up bound, to hold the well potential near a struck drain |
+| node_spacing_um | 2.0 | Act_b = 0.21 | min | Least spacing of the drain diffusions of a redundant node pair, a round figure of about two gate pitches set before any double-node strike was simulated; the pair study sets each pair's critical charge beside its spacing, and the rule is raised where a pair upsets at low charge |
 
 ## 5. Policies
 
@@ -79,8 +81,8 @@ The following table lists the template policies.
 
 | Policy | Choice | Reason |
 |---|---|---|
-| ring_sides | uncontacted vertical sides | Design review R9: the vertical ring sides carry no contacts and are ring_side_width_um wide, so every gap that a placed row holds is clean, and a one-site fill closes it |
-| ring_contacts | rail strips on every site, inner sides at the source straps | Metal1 on an inner ring side would cut every signal between the NMOS and PMOS rows, so the inner sides are contacted only where a source strap already runs from the rail |
+| ring_sides | uncontacted vertical sides | Design review R9: the vertical ring sides carry no contacts and are ring_side_width_um wide, so their Activ is clean across any gap; pSD, ThickGateOx and NWell are not clean across an empty gap of one to four sites, so every gap of a placed row must be filled with the one-site fill (or tap until fill exists) |
+| ring_contacts | rail strips on every site, inner sides at supply columns and over bare diffusion | Metal1 along an inner ring side would cut every signal between the NMOS and PMOS rows, so the inner sides are contacted only where a strap can reach them from the rail: a source column, or a column over diffusion between two gates that has no contact |
 | inner_metal2 | horizontal joins in complex cells | Gates are split at the rings, so every input and every shared drain crosses the band between the rings as a vertical Metal1 bar; joins that must pass other bars run on short horizontal Metal2 over the band, and every pin stays on Metal1 |
 | tap_cell | one site, solid P+ and N+ ties | Every row cell ties its own wells through its rings; tap adds a solid tie of both wells and fills one-site gaps until the fill cell exists |
 | thick_oxide | whole cell | ThickGateOx covers the cell and reaches TGO.a past every Activ, so it merges across every abutment and holds at row ends |
@@ -93,8 +95,33 @@ The following table gives the size and transistor count of each cell, beside the
 | Cell | Sites | Width (um) | Area (um2) | Transistors | Kit cell |
 |---|---|---|---|---|---|
 | inv_x1 | 5 | 2.40 | 18.14 | 2 | sg13g2_inv_1, 5.44 um2 (3.33 times) |
-| nand2_x1 | 7 | 3.36 | 25.40 | 4 | sg13g2_nand2_1, 7.26 um2 (3.50 times) |
+| nand2_x1 | 8 | 3.84 | 29.03 | 4 | sg13g2_nand2_1, 7.26 um2 (4.00 times) |
 | c2_x1 | 17 | 8.16 | 61.69 | 14 | none |
 | c2h_x1 | 36 | 17.28 | 130.64 | 30 | none |
 | tap | 1 | 0.48 | 3.63 | 0 | none |
+
+Section 3.2 of the reference paper (Improving the Soft-Error Tolerance of Self-Timed Circuits) gives 30 transistors for the register bit of two C-elements and 44 for the single-stage RS bit with enable. The same two-C-element bit built from this library (two c2_x1, one nor2_x1 and one inv_x1, counting four transistors for nor2_x1, which is not drawn yet) takes 34 transistors, of which 4 are the reset devices that the paper's bit does not have. The counts are compared and not gated.
+
+## 7. Redundant Node Pairs
+
+The following table gives each redundant node pair of the rule table with the least distance between the drain diffusions of its two nets, taken from the diffusions that the layout script draws for each net. The pair study, which is not built yet, measures the same spacing from a netlist comparison of the layout.
+
+| Cell | Pair | Spacing (um) | Rule (um) | Margin (um) |
+|---|---|---|---|---|
+| c2h_x1 | yb0, yb2 | 5.95 | 2.0 | 3.95 |
+| c2h_x1 | y1, y3 | 2.97 | 2.0 | 0.97 |
+
+Nodes of opposite value in a DICE cell collect a strike through the NMOS drain of the high node and the PMOS drain of the low node. Every NMOS diffusion of the template lies at least 2.72 um from every PMOS diffusion, so such pairs keep that distance whatever their columns.
+
+## 8. Ties
+
+The following table gives the tie figures that `vorsa build` measures on each built GDS and holds to the hardening rules: the distance along tie Activ from any point to its nearest contact (rule 3.0 um), counted in 10 nm steps inside the cell boundary, and the straight distance from any MOS diffusion to a tie contact of its own well (rules 5.0 um for NMOS and 5.0 um for PMOS).
+
+| Cell | P+ ring to contact (um) | N+ ring to contact (um) | NMOS to tie (um) | PMOS to tie (um) |
+|---|---|---|---|---|
+| inv_x1 | 2.00 | 2.61 | 1.35 | 1.88 |
+| nand2_x1 | 1.51 | 2.05 | 1.57 | 2.04 |
+| c2_x1 | 2.42 | 3.00 | 1.71 | 2.30 |
+| c2h_x1 | 1.92 | 2.69 | 1.71 | 2.11 |
+| tap | 0.40 | 0.35 | none | none |
 
