@@ -49,24 +49,24 @@ def test_wrong_rail_fails():
 
 # ngspice output
 def test_complete_output_parses():
-    values = cstate.parse((CASES / "complete.log").read_text(), NAMES + ["steps", "tend"])
+    values = cstate.parse((CASES / "complete.out").read_text(), NAMES + ["steps", "tend"])
     assert values["y_4"] == pytest.approx(3.299995)
     assert values["steps"] == 1874
 
 
 def test_garbled_value_fails():
     with pytest.raises(cstate.SimulationError, match="y_5: value '3.2999-99e\\+00' is not a number"):
-        cstate.parse((CASES / "garbled.log").read_text(), NAMES)
+        cstate.parse((CASES / "garbled.out").read_text(), NAMES)
 
 
 def test_missing_value_fails():
     with pytest.raises(cstate.SimulationError, match="no value for y_5"):
-        cstate.parse((CASES / "missing.log").read_text(), NAMES)
+        cstate.parse((CASES / "missing.out").read_text(), NAMES)
 
 
 def test_run_stopped_at_step_limit_fails():
     run = cstate.vector_run("table", cstate.TABLE, TT.vdd)
-    finish = cstate.parse((CASES / "stopped.log").read_text(), ["steps", "tend"])
+    finish = cstate.parse((CASES / "stopped.out").read_text(), ["steps", "tend"])
     with pytest.raises(cstate.SimulationError, match="after 200 steps"):
         cstate.check_finished(finish, run)
 
