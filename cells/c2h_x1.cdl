@@ -7,7 +7,8 @@
 * and whose PMOS keeper by the other, and each y node is driven by a PMOS from
 * one yb node and an NMOS from the other. A single struck node is restored by
 * the three it does not drive. RN low cuts both pull-downs and pulls yb0 and
-* yb2 high, so reset forces Y = 0.
+* yb2 high, so reset forces Y = 0. The output is a guard gate on yb0 and yb2 in
+* series, so one struck yb node leaves Y floating instead of driving it.
 .SUBCKT c2h_x1 A B RN Y VDD VSS
 *.PININFO A:I B:I RN:I Y:O VDD:B VSS:B
 
@@ -45,7 +46,9 @@ MP12 y1 yb0 VDD VDD sg13_hv_pmos m=1 w=2.4u l=0.5u ng=1
 MN13 y3 yb0 VSS VSS sg13_hv_nmos m=1 w=1.2u l=0.6u ng=1
 MP13 y3 yb2 VDD VDD sg13_hv_pmos m=1 w=2.4u l=0.5u ng=1
 
-* output
-MN14 Y yb0 VSS VSS sg13_hv_nmos m=1 w=1.2u l=0.6u ng=1
-MP14 Y yb0 VDD VDD sg13_hv_pmos m=1 w=2.4u l=0.5u ng=1
+* output guard gate
+MN14 Y yb0 ny VSS sg13_hv_nmos m=1 w=1.2u l=0.6u ng=1
+MN15 ny yb2 VSS VSS sg13_hv_nmos m=1 w=1.2u l=0.6u ng=1
+MP14 Y yb0 py VDD sg13_hv_pmos m=1 w=2.4u l=0.5u ng=1
+MP15 py yb2 VDD VDD sg13_hv_pmos m=1 w=2.4u l=0.5u ng=1
 .ENDS c2h_x1

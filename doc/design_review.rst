@@ -7,7 +7,8 @@ that covers it. Findings R1 to R10 come from a review of the vorsa architecture 
 Cases S1 to S3 come from a second reading of the vorsa architecture and the specification, in which nothing
 was simulated. Findings T1 to T8 come from a review of the drawn row template (rule table, inv_x1, nand2_x1
 and tap) by an engineer who had no part in it, after the gate lengths and the ring policy had moved away from
-the plan. A row whose test is not built yet names the row of the pending list (signoff/pending) that stands
+the plan. Findings U1 to U5 come from a review of the drawn C-elements by another engineer with no part in
+them, who ran short strike simulations on the extracted netlists of the version with an inverter output. A row whose test is not built yet names the row of the pending list (signoff/pending) that stands
 for it. Section numbers in the table refer to the vorsa architecture unless another document is named.
 
 The library now holds the row template and the central cells inv_x1, nand2_x1, c2_x1, c2h_x1 and tap. Every
@@ -200,6 +201,49 @@ The findings and their coverage are listed in the following table.
        ring contact entry names LU.d and says that the P+ ring is held to it too, because the kit's rule
        values do not list LU.d1. The report cites this document for S2 and T7.
      - tests/test_rules.py loads the project table.
+   * - U1
+     - c2h_x1 drove Y from yb0 alone. A strike on yb0 never upset the cell, but at 148 to 154 fC (tt) and 104
+       to 114 fC (ss) it sent a full pulse of 0.55 to 1.17 ns out on Y, and two chained c2h_x1 showed the
+       second cell flipped for good. The strike bench judges only the end state, so it would count these
+       points as survivals.
+     - high
+     - Fixed. The output is a guard gate, with yb0 and yb2 in series in both the pull-up and the pull-down,
+       so one struck yb node leaves Y floating for the length of the strike. c2h_x1 has 32 transistors.
+     - vorsa cstate on the new schematic (doc/c_elements.md); signoff lvs and logic on c2h_x1. The output
+       pulse of each strike point is a figure of the strike study, pending row ``brief:strike``.
+   * - U2
+     - RN drives both yb nodes. A low pulse on RN of 200 ps (tt) or 300 ps (ss) resets c2h_x1 from Y = 1,
+       exactly as it resets c2_x1, and a 200 fC strike on the output of an inv_x1 driving RN reset it at ss.
+       One strike in a shared reset tree resets every cell on its branch.
+     - high
+     - Not fixed. A fix needs two reset pins, one for each yb node, fed from separate drivers, or a filter
+       on RN, and either changes the cell's pins and the demonstrator. The case stands on the pending list.
+     - Pending row ``brief:reset``.
+   * - U3
+     - The bare internal nodes n0, p0, n2 and p2 sit at mid levels in some holding states (n0 at 2.40 V at
+       tt when Y = 0 at input 10) and act as their yb node when struck. A strike study that picks the
+       struck junction by a 10 % band around the rails would skip them.
+     - medium
+     - The strike study's pending row carries the rule that the struck junction is chosen by comparing the
+       node with VDD/2. The layout script now records the bare diffusions under their net names.
+     - Pending row ``brief:strike``.
+   * - U4
+     - Double strikes flip c2h_x1 on every pair of its four storage nodes in one stored state or the other,
+       at 100 to 200 fC each, which confirms S3 with numbers.
+     - medium
+     - All six pairs are in node_pairs, each marked as holding the same or opposite values. The spacing of
+       a pair is measured between the drains that collect (NMOS drains of a high node, PMOS drains of a low
+       node), and every pair meets node_spacing_um (least 2.93 um, yb0 and y1).
+     - doc/template.md, Section 7; tests/test_layout.py (pair spacing by hand and in both orders). The
+       double-strike figures themselves belong to pending row ``brief:pair``.
+   * - U5
+     - The Verilog primitive sees A and B one at a time when both change in one time step, so a step from 01
+       to 10 sets or clears Y by the order of the assignments. The transistors hold through simultaneous
+       edges of 0.1, 1 and 5 ns at tt and ss.
+     - low
+     - No fix in the model, because a level-sensitive primitive cannot see both changes. Vectors and
+       testbench environments must change one input per time step, which doc/c_elements.md states.
+     - Pending row ``brief:pipe`` (the d_cosim environment changes one input per step).
 
 2. Pending Rows
 ===============
@@ -215,11 +259,13 @@ The findings that each pending row must cover when its part is built are listed 
    * - ``brief:rbit_x1``
      - R3, S1, S3
    * - ``brief:strike``
-     - R2, R4
+     - R2, R4, U1, U3
+   * - ``brief:reset``
+     - U2
    * - ``brief:fault:c2h_uncoupled``
      - R2
    * - ``brief:pair``
-     - S3
+     - S3, U4
    * - ``brief:lib``
      - R8
    * - ``brief:fill``
@@ -231,4 +277,4 @@ The findings that each pending row must cover when its part is built are listed 
    * - ``brief:datasheets``
      - T7
    * - ``brief:pipe``
-     - R5, R6, R10, S1
+     - R5, R6, R10, S1, U5

@@ -79,7 +79,7 @@ def test_deck_makes_kit_devices_instances():
     assert lines[0] == "* c2h_x1 ss table"
     assert '.lib "/kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib" mos_ss' in lines
     assert ".temp 125" in lines
-    assert sum(line.startswith(("XMN", "XMP")) for line in lines) == 30
+    assert sum(line.startswith(("XMN", "XMP")) for line in lines) == 32
     assert not any(line.startswith(("MN", "MP")) for line in lines)
     assert "XDUT a b rn y vdd 0 c2h_x1" in lines
 

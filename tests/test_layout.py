@@ -117,7 +117,7 @@ def test_project_pairs_name_schematic_nets(table):
 
 def test_pair_with_unknown_net_fails(table):
     broken = copy.deepcopy(table)
-    broken.node_pairs["c2h_x1"].value = [["yb0", "yb9"]]
+    broken.node_pairs["c2h_x1"].value = [["yb0", "yb9", "same"]]
     with pytest.raises(ValueError, match="yb9 not in its schematic"):
         build.check_pairs(broken)
 
@@ -156,3 +156,30 @@ def test_ties_just_past_a_limit_fail(table, figures, message):
 
 def test_tap_cell_without_transistors_passes(table):
     build.check_ties("tap", ties_of(0.4, 0.35, None, None), table)
+
+
+# pair spacing between collecting junctions
+def test_pair_spacing_by_hand(table):
+    template = Template(table)
+    strip = cells.draw("c2h_x1", template).strips[0]
+    rows = template.pmos_bottom - template.nmos_top
+    # opposite values meet across the rows at no less than the NMOS-to-PMOS distance
+    assert strip.spacing("yb0", "y1", "opposite") >= rows
+    # same values: yb0 and yb2 drains sit in slots 10 and 22; the least gap is on the PMOS row,
+    # whose gates are shorter by ln - lp, so each drain reaches half of that past its slot
+    between = strip.edges[22] - strip.edges[11] - (template.ln - template.lp)
+    assert strip.spacing("yb0", "yb2", "same") == between
+
+
+def test_pair_spacing_picks_least_in_both_orders(table):
+    strip = cells.draw("c2h_x1", Template(table)).strips[0]
+    assert strip.spacing("y1", "y3", "same") == strip.spacing("y3", "y1", "same")
+    assert strip.spacing("yb0", "y3", "opposite") == strip.spacing("y3", "yb0", "opposite")
+
+
+def test_pair_spacing_unknown_relation_or_net_fails(table):
+    strip = cells.draw("c2h_x1", Template(table)).strips[0]
+    with pytest.raises(ValueError, match="not same or opposite"):
+        strip.spacing("yb0", "yb2", "alike")
+    with pytest.raises(KeyError, match="no drawn diffusion for yb9"):
+        strip.spacing("yb0", "yb9", "same")

@@ -26,7 +26,8 @@ def test_project_table_loads():
 
 def test_project_pairs_load():
     pairs = rules.load(TABLE).node_pairs["c2h_x1"].value
-    assert sorted(map(sorted, pairs)) == [["y1", "y3"], ["yb0", "yb2"]]
+    assert len(pairs) == 6
+    assert sorted(pair[:2] for pair in pairs if pair[2] == "same") == [["y1", "y3"], ["yb0", "yb2"]]
 
 
 def test_minimal_table_loads():
@@ -72,8 +73,9 @@ def test_gate_length_below_rating_fails():
     ("bad_sense", "is not min or max"),
     ("off_grid", "off the 0.005 um grid"),
     ("no_reason", "no written reason"),
-    ("pair_single", "is not a pair of two net names"),
-    ("pair_same", "is not a pair of two net names"),
+    ("pair_single", "is not two net names and a relation"),
+    ("pair_same", "is not two net names and a relation"),
+    ("pair_relation", "relation 'alike' is not same or opposite"),
 ])
 def test_broken_table_fails(name, message):
     with pytest.raises(rules.RuleError, match=message):

@@ -36,7 +36,7 @@ def check_pairs(table, cdl_folder=ROOT / "cells"):
             raise ValueError(f"node_pairs names {cell}, which has no layout script")
         nets = views.read_nets(Path(cdl_folder) / f"{cell}.cdl", cell)
         for pair in entry.value:
-            missing = [net for net in pair if net not in nets]
+            missing = [net for net in pair[:2] if net not in nets]
             if missing:
                 raise ValueError(f"node_pairs of {cell}: {', '.join(missing)} not in its schematic")
 
@@ -155,9 +155,9 @@ def report(table, template, drawn, tie_figures):
     pair_rows = []
     for name, entry in table.node_pairs.items():
         strip = drawn[name].strips[0]
-        for first, second in entry.value:
-            spacing = strip.spacing(first, second) / 1000
-            pair_rows.append((name, f"{first}, {second}", f"{spacing:.2f}", rule, f"{spacing - rule:.2f}"))
+        for first, second, relation in entry.value:
+            spacing = strip.spacing(first, second, relation) / 1000
+            pair_rows.append((name, f"{first}, {second}", relation, f"{spacing:.2f}", rule, f"{spacing - rule:.2f}"))
 
     def figure(value):
         return "none" if value is None else f"{value:.2f}"
@@ -213,14 +213,15 @@ def report(table, template, drawn, tie_figures):
         f"{two_c} transistors, of which {reset_devices} are the reset devices that the paper's bit does not have. "
         "The counts are compared and not gated.",
         "## 7. Redundant Node Pairs",
-        "The following table gives each redundant node pair of the rule table with the least distance between "
-        "the drain diffusions of its two nets, taken from the diffusions that the layout script draws for each net. "
-        "The pair study, which is not built yet, measures the same spacing from a netlist comparison of the layout.",
-        _table(["Cell", "Pair", "Spacing (um)", f"Rule (um)", "Margin (um)"], pair_rows),
-        "Nodes of opposite value in a DICE cell collect a strike through the NMOS drain of the high node and the "
-        "PMOS drain of the low node. Every NMOS diffusion of the template lies at least "
-        f"{(template.pmos_bottom - template.nmos_top) / 1000:.2f} um from every PMOS diffusion, "
-        "so such pairs keep that distance whatever their columns.",
+        "A double strike flips a cell only through junctions that collect: the NMOS drains of a node that is high "
+        "and the PMOS drains of a node that is low. The spacing of a pair is therefore the least distance between "
+        "NMOS drains or between PMOS drains where its two nodes hold the same value, and between the NMOS drains "
+        "of one and the PMOS drains of the other where they hold opposite values. Every NMOS diffusion of the "
+        f"template lies at least {(template.pmos_bottom - template.nmos_top) / 1000:.2f} um from every PMOS diffusion. "
+        "The following table gives the pairs of the rule table with their spacing, taken from the diffusions that "
+        "the layout script draws for each net. The pair study, which is not built yet, measures the same spacing "
+        "from a netlist comparison of the layout.",
+        _table(["Cell", "Pair", "Values", "Spacing (um)", f"Rule (um)", "Margin (um)"], pair_rows),
         "## 8. Ties",
         "The following table gives the tie figures that `vorsa build` measures on each built GDS and holds to the "
         f"hardening rules: the distance along tie Activ from any point to its nearest contact (rule {table['ring_contact_pitch_um']} um), "

@@ -152,17 +152,33 @@ class Strip:
     def x(self, index):
         return (self.edges[index] + self.edges[index + 1]) // 2
 
-    def spacing(self, first, second):
-        """Least distance in nm between the drawn diffusions of two nets."""
-        if first not in self.diffusions or second not in self.diffusions:
-            raise KeyError(f"no drawn diffusion for {first if first not in self.diffusions else second}")
+    def spacing(self, first, second, relation):
+        """Least distance in nm between the drains of two nets that collect a double strike.
+
+        Nodes that hold the same value collect through drains of one kind (both NMOS when high,
+        both PMOS when low); nodes of opposite value through the NMOS drain of the high one and
+        the PMOS drain of the low one.
+        """
+        for net in (first, second):
+            if net not in self.diffusions:
+                raise KeyError(f"no drawn diffusion for {net}")
+        if relation == "same":
+            kinds = (("n", "n"), ("p", "p"))
+        elif relation == "opposite":
+            kinds = (("n", "p"), ("p", "n"))
+        else:
+            raise ValueError(f"pair relation {relation!r} is not same or opposite")
         least = None
-        for a in self.diffusions[first]:
-            for b in self.diffusions[second]:
+        for row_a, a in self.diffusions[first]:
+            for row_b, b in self.diffusions[second]:
+                if (row_a, row_b) not in kinds:
+                    continue
                 dx = max(0, b.left - a.right, a.left - b.right)
                 dy = max(0, b.bottom - a.top, a.bottom - b.top)
                 distance = math.hypot(dx, dy)
                 least = distance if least is None else min(least, distance)
+        if least is None:
+            raise ValueError(f"{first} and {second} have no drains that collect as {relation}")
         return least
 
     def column(self, row, index, part=0):
@@ -402,6 +418,8 @@ class Cell:
                     result.gate_nets[(row, index)] = item
                     continue
                 if kind == "b":
+                    if item != "b":
+                        result.diffusions.setdefault(item, []).append((row, db.Box(x1 - inset[row], y1, x2 + inset[row], y2)))
                     continue
                 nets = item if isinstance(item, tuple) else (item,)
                 xs = self._contact_xs(kind, row, nets, index, x1, x2, gated, inset, rows)
@@ -414,7 +432,7 @@ class Cell:
                     right_end = x2 + inset[row] if gated(row, index + 1) else x2
                     if len(nets) == 2:
                         left_end, right_end = (left_end, x + edge) if part == 0 else (x - edge, right_end)
-                    result.diffusions.setdefault(net, []).append(db.Box(left_end, y1, right_end, y2))
+                    result.diffusions.setdefault(net, []).append((row, db.Box(left_end, y1, right_end, y2)))
                 if len(nets) == 2:
                     self.box("Activ", start, y1, xs[0] + r["Cnt_a"] // 2 + r["Cnt_c"], y2)
                     start = xs[1] - r["Cnt_a"] // 2 - r["Cnt_c"]

@@ -15,6 +15,7 @@ class RuleError(Exception):
 
 
 SENSES = ("min", "max")
+RELATIONS = ("same", "opposite")
 
 # SG13G2 Process Specification, Sections 2.4 and 2.5: VGS = 3.3 V is rated only
 # at these gate lengths, which the kit's DRC deck does not enforce.
@@ -164,9 +165,11 @@ def load(path, pdk_root=None):
         if not isinstance(pairs, list) or not pairs:
             raise RuleError(f"[node_pairs.{cell}] value is not a list of pairs")
         for pair in pairs:
-            if (not isinstance(pair, list) or len(pair) != 2 or len(set(pair)) != 2
-                    or not all(isinstance(net, str) and net for net in pair)):
-                raise RuleError(f"[node_pairs.{cell}] {pair!r} is not a pair of two net names")
+            if (not isinstance(pair, list) or len(pair) != 3 or len(set(pair[:2])) != 2
+                    or not all(isinstance(net, str) and net for net in pair[:2])):
+                raise RuleError(f"[node_pairs.{cell}] {pair!r} is not two net names and a relation")
+            if pair[2] not in RELATIONS:
+                raise RuleError(f"[node_pairs.{cell}] relation {pair[2]!r} is not same or opposite")
         rules.node_pairs[cell] = entry
 
     unknown = set(table) - {"kit", "values", "kit_rules", "template", "hardening", "policy", "node_pairs"}

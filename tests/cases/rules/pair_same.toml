@@ -9,5 +9,5 @@ values = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech
 use = ["grid", "Act_b"]
 
 [node_pairs.c2h_x1]
-value  = [["yb0", "yb0"]]
+value  = [["yb0", "yb0", "same"]]
 reason = "test case"

@@ -73,7 +73,7 @@ The following table lists the hardening rules, each with the kit rule that it re
 | ring_contact_pitch_um | 3.0 | LU_d = 6.0 | max | Largest distance along the Activ of a ring from any point to its nearest contact; refines the NWell tie rule LU.d, and the same bound is held on the P+ ring, whose rule LU.d1 the kit's rule values do not list |
 | tap_distance_pwell_um | 5.0 | LU_b = 20.0 | max | Every NMOS diffusion lies within 5 um of a contact on a substrate tie, a quarter of the kit's latch-up bound, to hold the substrate potential near a struck drain |
 | tap_distance_nwell_um | 5.0 | LU_a = 20.0 | max | Every PMOS diffusion lies within 5 um of a contact on an NWell tie, a quarter of the kit's latch-up bound, to hold the well potential near a struck drain |
-| node_spacing_um | 2.0 | Act_b = 0.21 | min | Least spacing of the drain diffusions of a redundant node pair, a round figure of about two gate pitches set before any double-node strike was simulated; the pair study sets each pair's critical charge beside its spacing, and the rule is raised where a pair upsets at low charge |
+| node_spacing_um | 2.0 | Act_b = 0.21 | min | Least spacing of the drains through which a node pair collects a double strike (NMOS drains of a high node, PMOS drains of a low node), a round figure of about two gate pitches set before any double-node strike was simulated; the pair study sets each pair's critical charge beside its spacing, and the rule is raised where a pair upsets at low charge |
 
 ## 5. Policies
 
@@ -97,21 +97,23 @@ The following table gives the size and transistor count of each cell, beside the
 | inv_x1 | 5 | 2.40 | 18.14 | 2 | sg13g2_inv_1, 5.44 um2 (3.33 times) |
 | nand2_x1 | 8 | 3.84 | 29.03 | 4 | sg13g2_nand2_1, 7.26 um2 (4.00 times) |
 | c2_x1 | 17 | 8.16 | 61.69 | 14 | none |
-| c2h_x1 | 36 | 17.28 | 130.64 | 30 | none |
+| c2h_x1 | 38 | 18.24 | 137.89 | 32 | none |
 | tap | 1 | 0.48 | 3.63 | 0 | none |
 
 Section 3.2 of the reference paper (Improving the Soft-Error Tolerance of Self-Timed Circuits) gives 30 transistors for the register bit of two C-elements and 44 for the single-stage RS bit with enable. The same two-C-element bit built from this library (two c2_x1, one nor2_x1 and one inv_x1, counting four transistors for nor2_x1, which is not drawn yet) takes 34 transistors, of which 4 are the reset devices that the paper's bit does not have. The counts are compared and not gated.
 
 ## 7. Redundant Node Pairs
 
-The following table gives each redundant node pair of the rule table with the least distance between the drain diffusions of its two nets, taken from the diffusions that the layout script draws for each net. The pair study, which is not built yet, measures the same spacing from a netlist comparison of the layout.
+A double strike flips a cell only through junctions that collect: the NMOS drains of a node that is high and the PMOS drains of a node that is low. The spacing of a pair is therefore the least distance between NMOS drains or between PMOS drains where its two nodes hold the same value, and between the NMOS drains of one and the PMOS drains of the other where they hold opposite values. Every NMOS diffusion of the template lies at least 2.72 um from every PMOS diffusion. The following table gives the pairs of the rule table with their spacing, taken from the diffusions that the layout script draws for each net. The pair study, which is not built yet, measures the same spacing from a netlist comparison of the layout.
 
-| Cell | Pair | Spacing (um) | Rule (um) | Margin (um) |
-|---|---|---|---|---|
-| c2h_x1 | yb0, yb2 | 5.95 | 2.0 | 3.95 |
-| c2h_x1 | y1, y3 | 2.97 | 2.0 | 0.97 |
-
-Nodes of opposite value in a DICE cell collect a strike through the NMOS drain of the high node and the PMOS drain of the low node. Every NMOS diffusion of the template lies at least 2.72 um from every PMOS diffusion, so such pairs keep that distance whatever their columns.
+| Cell | Pair | Values | Spacing (um) | Rule (um) | Margin (um) |
+|---|---|---|---|---|---|
+| c2h_x1 | yb0, yb2 | same | 6.80 | 2.0 | 4.80 |
+| c2h_x1 | y1, y3 | same | 3.82 | 2.0 | 1.82 |
+| c2h_x1 | yb0, y1 | opposite | 2.93 | 2.0 | 0.93 |
+| c2h_x1 | y1, yb2 | opposite | 6.01 | 2.0 | 4.01 |
+| c2h_x1 | yb2, y3 | opposite | 2.93 | 2.0 | 0.93 |
+| c2h_x1 | y3, yb0 | opposite | 6.01 | 2.0 | 4.01 |
 
 ## 8. Ties
 
@@ -122,6 +124,6 @@ The following table gives the tie figures that `vorsa build` measures on each bu
 | inv_x1 | 2.00 | 2.61 | 1.35 | 1.88 |
 | nand2_x1 | 1.51 | 2.05 | 1.57 | 2.04 |
 | c2_x1 | 2.42 | 3.00 | 1.71 | 2.30 |
-| c2h_x1 | 1.92 | 2.69 | 1.71 | 2.11 |
+| c2h_x1 | 1.92 | 2.75 | 1.71 | 2.11 |
 | tap | 0.40 | 0.35 | none | none |
 
