@@ -2,10 +2,16 @@
 
 c2_x1 and c2h_x1 are the two Muller C-elements of vorsa, with an active-low reset. c2_x1 is the classic
 hysteresis C-element, a complex gate yb = !(A·B + Y·(A + B)) followed by an output inverter, in 14
-transistors. c2h_x1 stores its state on four interlocked nodes in the manner of the DICE cell, in 30
-transistors. Its nodes yb0 and yb2 hold !Y and its nodes y1 and y3 hold Y, and the output inverter is
-driven from yb0. In both cells RN low cuts the pull-down of every yb node and pulls it high, so Y goes
-to 0. Every NMOS is sg13_hv_nmos at W/L = 1.2/0.6 um and every PMOS is sg13_hv_pmos at W/L = 2.4/0.5 um.
+transistors. c2h_x1 stores its state on four interlocked nodes in the manner of the DICE cell, in 32
+transistors. Its nodes yb0 and yb2 hold !Y and its nodes y1 and y3 hold Y. In both cells RN low cuts the
+pull-down of every yb node and pulls it high, so Y goes to 0. Every NMOS is sg13_hv_nmos at W/L =
+1.2/0.6 um and every PMOS is sg13_hv_pmos at W/L = 2.4/0.5 um.
+
+The output of c2h_x1 is a guard gate on yb0 and yb2. Y is pulled down through two NMOS in series, gated
+by yb0 and yb2 and joined at node ny, and pulled up through two PMOS in series, gated by the same two
+nodes and joined at node py. Y is driven only while yb0 and yb2 agree. A strike on a single yb node
+leaves Y floating on its load for the length of the strike instead of driving a pulse into the next
+cell (doc/design_review.rst, case U1).
 
 The figures below come from the hand-written schematics (cells/c2_x1.cdl and cells/c2h_x1.cdl) with the
 kit's device models. No layout parasitics are included.
@@ -63,17 +69,26 @@ The fixed settings of every run are listed in the following table.
 | Step limit | 50,000 time points a run |
 | Supply ramp for power-up | 0 V to VDD, linear, in 100 ns or 2 us, then 500 ns held |
 
-Every result in this datasheet was produced by the following command, run from the repository root
-with ngspice-45 and PDK_ROOT=/opt/pdk. It ended with `cstate: 80 of 80 steps pass, 0 fail` and exit
-code 0, after about 50 s on one core. Every judged step passed at both corners, so no miss is listed.
+Every figure of sections 4 to 7 was produced by one run of the following command, from the repository
+root with ngspice-45 and PDK_ROOT=/opt/pdk, on the 32-transistor schematic of c2h_x1. It ended with
+`cstate: 80 of 80 steps pass, 0 fail` and exit code 0, after about 52 s on one core. Every judged step
+passed at both corners, so no miss is listed. The edge times cited from case U5 in section 4 come from
+the review and not from this run.
 
-    python3 -m vorsa.cstate
+    python3 -m vorsa cstate
 
 ## 4. State Table
 
 The state table is walked from a start at A = B = 0, and each holding state is entered once with Y = 0
 and once with Y = 1. Inputs always pass through 00 or 11 between the two holding states, so that no
 vector depends on the order of two edges. RN is high throughout.
+
+The Verilog primitive (vorsa_c2 in verilog/vorsa_udp.v) sees A and B one at a time when both change in
+the same time step. A step from 01 to 10 then passes through 11 or 00 and sets or clears Y by the order
+of the assignments. The transistors hold Y through simultaneous edges of 0.1, 1 and 5 ns at tt and ss
+(doc/design_review.rst, case U5). Vectors and testbench environments must therefore change one input per
+time step. The ngspice bench is not bound by this, and step 6 of the reset sequence in section 5 moves A
+and B together from 10 to 01 with 1 ns edges, where both cells hold Y = 0 at both corners.
 
 The results for c2_x1 are given in the following table.
 
@@ -97,7 +112,7 @@ The results for c2h_x1 are given in the following table.
 | 2 | 0 | 1 | Hold 0 | 0 | 0.00000 | pass | 0.00000 | pass |
 | 3 | 0 | 0 | Clear | 0 | 0.00000 | pass | 0.00000 | pass |
 | 4 | 1 | 0 | Hold 0 | 0 | 0.00000 | pass | 0.00000 | pass |
-| 5 | 1 | 1 | Set | 1 | 3.29998 | pass | 2.99999 | pass |
+| 5 | 1 | 1 | Set | 1 | 3.30000 | pass | 2.99999 | pass |
 | 6 | 0 | 1 | Hold 1 | 1 | 3.30000 | pass | 3.00000 | pass |
 | 7 | 1 | 1 | Set | 1 | 3.30000 | pass | 3.00000 | pass |
 | 8 | 1 | 0 | Hold 1 | 1 | 3.30000 | pass | 3.00000 | pass |
@@ -125,7 +140,7 @@ The results for c2h_x1 are given in the following table.
 | No. | A | B | RN | Case | Expected Y | Y at tt (V) | tt | Y at ss (V) | ss |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 0 | 0 | 1 | Clear | 0 | 0.00000 | pass | 0.00000 | pass |
-| 2 | 1 | 1 | 1 | Set | 1 | 3.29998 | pass | 2.99998 | pass |
+| 2 | 1 | 1 | 1 | Set | 1 | 3.30002 | pass | 3.00000 | pass |
 | 3 | 1 | 1 | 0 | Reset against 11 | 0 | 0.00000 | pass | 0.00001 | pass |
 | 4 | 1 | 0 | 0 | Reset held | 0 | 0.00000 | pass | 0.00000 | pass |
 | 5 | 1 | 0 | 1 | RN released, hold 0 | 0 | 0.00000 | pass | 0.00000 | pass |
@@ -173,28 +188,29 @@ it is yb0 − y1 and yb2 − y3.
 | c2_x1 | ss | 100 ns | 119.9 | 367.3 | 0.0000 |
 | c2_x1 | ss | 100 ns, step / 10 | 119.8 | 366.8 | 0.0000 |
 | c2_x1 | ss | 2 us | 120.4 | 748.7 | 0.0000 |
-| c2h_x1 | tt | 100 ns | −0.4 and 20.3 | 36.1 and 59.4 | 0.0000 |
-| c2h_x1 | tt | 100 ns, step / 10 | −0.4 and 20.3 | 36.0 and 59.3 | 0.0000 |
-| c2h_x1 | tt | 2 us | −0.5 and 20.2 | 261.8 and 149.9 | 0.0000 |
-| c2h_x1 | ss | 100 ns | 1.1 and 19.2 | 36.7 and 59.1 | 0.0000 |
-| c2h_x1 | ss | 100 ns, step / 10 | 1.1 and 19.2 | 36.6 and 59.0 | 0.0000 |
-| c2h_x1 | ss | 2 us | 0.1 and 18.4 | 510.7 and 468.0 | 0.0000 |
+| c2h_x1 | tt | 100 ns | 3.5 and 10.5 | 28.4 and 39.4 | 0.0000 |
+| c2h_x1 | tt | 100 ns, step / 10 | 3.5 and 10.5 | 28.3 and 39.3 | 0.0000 |
+| c2h_x1 | tt | 2 us | 3.4 and 10.4 | 134.4 and 99.4 | 0.0000 |
+| c2h_x1 | ss | 100 ns | 4.3 and 10.0 | 30.5 and 39.8 | 0.0000 |
+| c2h_x1 | ss | 100 ns, step / 10 | 4.2 and 10.0 | 30.5 and 39.8 | 0.0000 |
+| c2h_x1 | ss | 2 us | 3.2 and 8.8 | 532.3 and 497.9 | 0.0000 |
 
-The margin of c2h_x1 is small. At 10 % of the ramp yb0 and y1 are still within about 1 mV of each
-other, and only yb2 leads y3 by about 20 mV. The runs use the nominal corner models without mismatch,
-so this landing must not be relied on in silicon. A design that needs a known state after power-up must
-hold RN low during the ramp.
+The margin of c2h_x1 is small. At 10 % of the ramp yb0 leads y1 by only 3 to 4 mV and yb2 leads y3 by
+9 to 11 mV. The runs use the nominal corner models without mismatch, so this landing must not be
+relied on in silicon. A design that needs a known state after power-up must hold RN low during the
+ramp.
 
 ## 7. Hand Check
 
-In a holding state with Y = 1, the output PMOS is on and the output NMOS is off, and the only current
-out of Y is leakage of the order of picoamperes. Through an on PMOS of a few kilohms that drops well
-below 1 uV, so Y must equal VDD within 1 mV. The bench reads Y = 3.30000 V at tt and 3.00000 V at ss in
-both holding steps with Y = 1 (steps 6 and 8 of section 4) of both cells. The difference from VDD is
-therefore below 10 uV, which agrees with the hand calculation. The holding steps with Y = 0 (steps 2
-and 4) read 0.00000 V in the same way.
+In a holding state with Y = 1, the pull-up of the output stage is on and its pull-down is off, and the
+only current out of Y is leakage of the order of picoamperes. The pull-up is one on PMOS of a few
+kilohms in c2_x1 and two in series in c2h_x1. Either drops well below 1 uV at that current, so Y must
+equal VDD within 1 mV. The bench reads Y = 3.30000 V at tt and 3.00000 V at ss in both holding steps
+with Y = 1 (steps 6 and 8 of section 4) of both cells. The difference from VDD is therefore below
+10 uV, which agrees with the hand calculation. The holding steps with Y = 0 (steps 2 and 4) read
+0.00000 V in the same way.
 
 ## 8. Scope
 
-The results hold for the schematics only. The layout, its parasitics, device mismatch and the ff corner
-were not simulated, and power-up with RN held low was run only with A = B = 0.
+The results hold for the schematics only. The layout, its parasitics, device mismatch, strikes and the
+ff corner were not simulated, and power-up with RN held low was run only with A = B = 0.
