@@ -7,10 +7,10 @@ PYTHON := $(VENV)/bin/python
 STAGE  := python3 .ci/stage
 CONFIG := signoff/vorsa.toml
 
-.PHONY: all install build signoff test clean
+.PHONY: all install build lib block signoff test clean
 
 # main job
-all: install build signoff
+all: install build lib block signoff
 
 install: $(VENV)/.installed
 
@@ -21,7 +21,15 @@ $(VENV)/.installed: pyproject.toml
 build: install
 	$(STAGE) build $(PYTHON) -m vorsa build --all
 
-signoff: build
+# Liberty at tt and ss from the netlists of signoff extract, and verilog/vorsa.v
+lib: build
+	$(STAGE) lib $(PYTHON) -m vorsa lib --corner tt --corner ss
+
+# routed block of the central cells, which the sign-off judges
+block: build
+	$(STAGE) block $(MAKE) --no-print-directory -C flow central
+
+signoff: build lib block
 	$(STAGE) signoff signoff run $(CONFIG)
 
 # tests: unit tests, a rebuild of every cell and the whole sign-off

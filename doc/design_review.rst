@@ -92,7 +92,10 @@ The findings and their coverage are listed in the following table.
      - medium
      - Specify delays are min:typ:max triplets written from every Liberty file in lib/, at one stated table
        point (Section 7).
-     - Rebuilt verilog/vorsa.v and a test that reads the table point back. Pending row ``brief:lib``.
+     - ``vorsa lib`` writes verilog/vorsa.v from every Liberty file in lib/ whichever corner it ran, and
+       [[rebuilt]] holds the committed file to the rebuilt one. tests/test_verilog_lib.py reads every specify
+       delay back from the committed Liberty at index_1[2] and index_2[2], and checks that the order of the
+       files does not change the result.
    * - R9
      - Contacted ring sides on the cell edges are 0.30 um wide. Two sides one site apart leave a 0.18 um
        Activ notch against Act.b = 0.21 um, so a one-site fill or an unfilled one-site gap fails DRC.
@@ -266,8 +269,6 @@ The findings that each pending row must cover when its part is built are listed 
      - R2
    * - ``brief:pair``
      - S3, U4
-   * - ``brief:lib``
-     - R8
    * - ``brief:fill``
      - R9, T1
    * - ``vorsa:routed``

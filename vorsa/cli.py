@@ -25,11 +25,15 @@ def main(argv=None):
     check_parser.add_argument("checks", nargs="+")
 
     commands.add_parser("cstate", help="C-element state table, reset and power-up on the schematics", add_help=False)
+    commands.add_parser("lib", help="characterise the extracted cells and write Liberty", add_help=False)
 
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["cstate"]:
         from vorsa import cstate
         return cstate.main(argv[1:])
+    if argv[:1] == ["lib"]:
+        from vorsa import lib
+        return lib.main(argv[1:])
     args = parser.parse_args(argv)
 
     if args.command == "build":

@@ -1,0 +1,3 @@
+/* garbled.lib  Not Liberty */
+library (x) {
+  cell (inv_x1 {

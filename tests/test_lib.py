@@ -1,0 +1,413 @@
+# ==============================================================================
+# test_lib.py  Liberty characterisation: limits, picks, writer, hand check
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from vorsa import lib
+from vorsa.build import build
+from vorsa.cstate import SimulationError
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "lib"
+TT = lib.CORNERS["tt"]
+LOG = (CASES / "inv_x1_A.out").read_text()
+LOAD = 0.06307
+
+# the fixture log: inv_x1 case A at the fourth slew into one load, at tt
+JOB = lib.Job("inv_x1_A_c3", "timing", "inv_x1", "tt", "inv_x1.spice", "A", (lib.SLEWS[3],), LOAD, 5.0, 0.05)
+EDGES = lib.schedule(lib.CELLS["inv_x1"], lib.case_named(lib.CELLS["inv_x1"], "A"), JOB.slews, JOB.settle)
+
+
+def results(text):
+    return lib.timing_results(JOB, TT, EDGES, text)
+
+
+def set_value(text, name, value):
+    """The log with the printed value of name replaced."""
+    changed, count = re.subn(rf"^{name}\s*=\s*\S+$", f"{name} = {value}", text, flags=re.M)
+    assert count >= 1
+    return changed
+
+
+# ------------------------------------------------------------------------------
+# ngspice output
+# ------------------------------------------------------------------------------
+
+def test_steps_follow_each_other():
+    ramp = lib.SLEWS[3] / 0.6
+    assert [(edge.start, edge.end) for edge in EDGES] == [
+        pytest.approx((1.0, 1.0 + ramp + 5.0)), pytest.approx((1.0 + ramp + 5.0, 1.0 + 2 * (ramp + 5.0)))]
+    assert lib.stop_time(EDGES) == pytest.approx(EDGES[-1].end + lib.LEAD)
+
+
+def test_complete_log_gives_delay_from_input_midpoint():
+    found = results(LOG)
+    ramp = lib.SLEWS[3] / 0.6
+    assert found[(0, 0)]["delay"] == pytest.approx(1.595343 - (1.0 + ramp / 2), abs=1e-6)
+    assert found[(0, 1)]["delay"] == pytest.approx(7.204248 - (EDGES[1].start + ramp / 2), abs=1e-6)
+    assert found[(0, 0)]["slew"] == pytest.approx(1.753485 - 1.450441, abs=1e-6)
+    assert found[(0, 1)]["slew"] == pytest.approx(7.409978 - 7.042475, abs=1e-6)
+
+
+def test_energy_takes_out_load_charge_on_the_rising_edge():
+    found = results(LOG)
+    supplied = 3.3 * 2.32437e-13
+    leakage = 3.3 * 2.73418e-14 * (EDGES[1].end - EDGES[1].start) * 1e-9
+    stored = LOAD * 1e-12 * 3.3 ** 2
+    assert found[(0, 1)]["energy"] == pytest.approx((supplied - leakage - stored) * 1e12, rel=1e-6)
+    assert found[(0, 0)]["charge"] == pytest.approx(2.88062e-2)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(SimulationError, match="cross_1: value '7.2042-48e-09' is not a number"):
+        results(set_value(LOG, "cross_1", "7.2042-48e-09"))
+
+
+def test_missing_value_fails():
+    text = re.sub(r"^high_0\s*=.*\n", "", LOG, flags=re.M)
+    with pytest.raises(SimulationError, match="no value for high_0"):
+        results(text)
+
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+def test_transient_at_its_end_passes():
+    results(set_value(LOG, "tend", f"{lib.stop_time(EDGES) * 1e-9:.9e}"))
+
+
+def test_transient_just_short_of_its_end_fails():
+    with pytest.raises(SimulationError, match="at the limit of 100000 time points"):
+        results(set_value(LOG, "tend", f"{lib.stop_time(EDGES) * 1e-9 * (1 - 2e-6):.9e}"))
+
+
+@pytest.mark.parametrize("vdd", [3.3, 3.0])
+def test_settle_band_edges(vdd):
+    band = lib.SETTLE_BAND * vdd
+    assert lib.settled(band - 1e-6, 0, vdd)
+    assert lib.settled(vdd - band + 1e-6, 1, vdd)
+    assert not lib.settled(band + 1e-6, 0, vdd)
+    assert not lib.settled(vdd - band - 1e-6, 1, vdd)
+
+
+def test_output_just_inside_band_at_next_edge_passes():
+    results(set_value(LOG, "level_0", f"{0.033 - 1e-5:.6e}"))
+
+
+def test_output_just_past_band_at_next_edge_fails():
+    with pytest.raises(SimulationError, match="Y is 0.03301 V at the next edge"):
+        results(set_value(LOG, "level_0", f"{0.033 + 1e-5:.6e}"))
+
+
+def test_crossing_just_inside_its_step_passes():
+    results(set_value(LOG, "cross_0", f"{(EDGES[0].end - 1e-6) * 1e-9:.9e}"))
+
+
+def test_crossing_just_after_its_step_fails():
+    with pytest.raises(SimulationError, match="cross crossing at 6.549e-09 s lies outside its step"):
+        results(set_value(LOG, "cross_0", f"{(EDGES[0].end + 1e-6) * 1e-9:.9e}"))
+
+
+def test_slew_of_wrong_sign_fails():
+    with pytest.raises(SimulationError, match="slew .* is not positive"):
+        results(set_value(LOG, "high_1", "7.042474e-09"))
+
+
+def test_held_output_in_leakage_state_fails():
+    states = lib.leakage_states(lib.CELLS["inv_x1"])
+    text = "leak_0 = 9.0e-14\nlevel_0 = 3.3\nleak_1 = 7.4e-13\nlevel_1 = 3.3\n"
+    job = lib.Job("inv_x1_leakage", "leakage", "inv_x1", "tt", "inv_x1.spice")
+    with pytest.raises(SimulationError, match=f"state {states[1].when}: Y is 3.3 V"):
+        lib.leakage_results(job, TT, text)
+
+
+# ------------------------------------------------------------------------------
+# Greatest and least picks
+# ------------------------------------------------------------------------------
+
+def test_slowest_takes_greatest_point_in_either_order():
+    first = [[1.0, 5.0], [3.0, 2.0]]
+    second = [[2.0, 4.0], [3.5, 1.0]]
+    assert lib.slowest([first, second]) == [[2.0, 5.0], [3.5, 2.0]]
+    assert lib.slowest([second, first]) == [[2.0, 5.0], [3.5, 2.0]]
+
+
+def clear_results(values):
+    """Results of the three clear cases of c2_x1, each a constant per quantity."""
+    found = {}
+    for case, value in values.items():
+        step = lib.measured_step(lib.CELLS["c2_x1"], lib.case_named(lib.CELLS["c2_x1"], case), "RN", "fall")
+        for k in range(7):
+            found[(case, k)] = {(i, step): {"delay": value, "slew": value / 2, "energy": value / 4}
+                                for i in range(len(lib.SLEWS))}
+    return found
+
+
+@pytest.mark.parametrize("order", [("RN_AB", "RN_A", "RN_B"), ("RN_B", "RN_A", "RN_AB")])
+def test_clear_arc_takes_slowest_side_state_in_either_order(order):
+    cell = lib.CELLS["c2_x1"]
+    arc = next(arc for arc in cell.arcs if arc.kind == "clear")
+    arc = lib.Arc(arc.pin, arc.sense, arc.kind, arc.when, fall=order)
+    tables = lib.arc_tables(cell, arc, clear_results({"RN_AB": 1.0, "RN_A": 3.0, "RN_B": 2.0}), 7)
+    assert tables["cell_fall"][0][0] == 3.0
+    assert tables["fall_transition"][6][6] == 1.5
+    assert tables["fall_power"][3][3] == 0.75
+    assert set(tables) == {"cell_fall", "fall_transition", "fall_power"}
+
+
+def probe_limit(first, second):
+    low, high = lib.PROBE_LOADS
+    return low + (lib.SLEWS[-1] - first) * (high - low) / (second - first)
+
+
+@pytest.mark.parametrize("names", [("a", "b"), ("b", "a")])
+def test_load_index_follows_weaker_edge_in_either_order(names):
+    weak, strong = (0.9, 2.5), (0.7, 1.9)
+    found = lib.drive({names[0]: weak, names[1]: strong})
+    largest = probe_limit(*weak)
+    assert found.loads[-1] == pytest.approx(int(largest * 1000) / 1000)
+    assert found.loads[0] == lib.LOAD_FIRST
+    assert found.loads[1] == pytest.approx(found.loads[-1] * 0.6 ** 5, rel=1e-3)
+    assert len(found.loads) == 7 and list(found.loads) == sorted(found.loads)
+
+
+@pytest.mark.parametrize("names", [("a", "b"), ("b", "a")])
+def test_settle_follows_steeper_edge_in_either_order(names):
+    # the edge that reaches the last slew first is not the steeper one here
+    early, steep = (0.9, 2.1), (0.1, 1.8)
+    found = lib.drive({names[0]: early, names[1]: steep})
+    assert found.gradient == pytest.approx(8.5)
+    assert probe_limit(*early) < probe_limit(*steep)
+    assert found.loads[-1] == pytest.approx(int(probe_limit(*early) * 1000) / 1000)
+    assert found.settle(0.2) == pytest.approx(lib.SETTLE + lib.SETTLE_SLEWS * 8.5 * 0.2)
+
+
+def test_largest_time_step_stays_in_range():
+    found = lib.Drive((0.001,), 10.0)
+    assert found.max_step(0.001) == lib.STEP_RANGE[0]
+    assert found.max_step(0.05) == pytest.approx(0.05)
+    assert found.max_step(1.0) == lib.STEP_RANGE[1]
+
+
+def test_load_index_just_above_its_floor_passes():
+    assert lib.drive({"a": (2.6, 2.6 + 1.08 * 0.2)}).loads[-1] == 0.014
+
+
+def test_load_index_below_its_floor_fails():
+    with pytest.raises(SimulationError, match="largest load 0.012 pF is too small"):
+        lib.drive({"a": (2.6, 2.6 + 1.06 * 0.2)})
+
+
+def test_load_index_rejects_slew_that_does_not_grow():
+    with pytest.raises(SimulationError, match="does not grow with load"):
+        lib.drive({"a": (0.9, 0.9)})
+
+
+# ------------------------------------------------------------------------------
+# Cases and states
+# ------------------------------------------------------------------------------
+
+def test_case_outputs_follow_the_c_element():
+    cell = lib.CELLS["c2_x1"]
+    assert lib.walk(cell, lib.case_named(cell, "A")) == [0, 0, 1, 1, 0]
+    assert lib.walk(cell, lib.case_named(cell, "RN_A")) == [1, 1, 0]
+
+
+def test_case_returns_to_its_start_between_slews():
+    cell = lib.CELLS["c2_x1"]
+    case = lib.case_named(cell, "RN_A")
+    assert lib.sequence(cell, case)[2:] == (lib.Step("B", 1), lib.Step("RN", 1))
+    edges = lib.schedule(cell, case, lib.SLEWS[:2], 3.0)
+    assert [edge.after for edge in edges] == [1, 0, 0, 1] * 2
+    assert [edge.slew for edge in edges if edge.measured] == [0, 1]
+
+
+def test_measured_step_that_holds_fails():
+    cell = lib.CELLS["c2_x1"]
+    case = lib.Case("bad", {"A": 0, "B": 0, "RN": 1}, (lib.Step("A", 1, True),))
+    with pytest.raises(ValueError, match="does not move Y"):
+        lib.walk(cell, case)
+
+
+def test_start_in_holding_state_fails():
+    cell = lib.CELLS["c2_x1"]
+    case = lib.Case("bad", {"A": 1, "B": 0, "RN": 1}, (lib.Step("B", 1, True),))
+    with pytest.raises(ValueError, match="holds, so Y is not known"):
+        lib.walk(cell, case)
+
+
+def test_c_element_leakage_states():
+    states = lib.leakage_states(lib.CELLS["c2_x1"])
+    assert len(states) == 10
+    held = {state.when: state.sweep for state in states if state.sweep}
+    assert held == {"!A&B&RN&!Y": "B", "!A&B&RN&Y": "A", "A&!B&RN&!Y": "A", "A&!B&RN&Y": "B"}
+
+
+def test_area_from_lef():
+    assert lib.read_area(ROOT / "lef" / "inv_x1.lef") == pytest.approx(2.4 * 7.56)
+
+
+def test_library_names():
+    assert lib.library_name(lib.CORNERS["tt"]) == "vorsa_tt_3p30V_25C"
+    assert lib.library_name(lib.CORNERS["ss"]) == "vorsa_ss_3p00V_125C"
+
+
+# ------------------------------------------------------------------------------
+# Decks and runs
+# ------------------------------------------------------------------------------
+
+def test_leakage_deck_sweeps_into_holding_states(tmp_path):
+    netlist = tmp_path / "c2_x1.spice"
+    netlist.write_text(".subckt c2_x1 A B RN Y VDD VSS\n.ends c2_x1\n")
+    job = lib.Job("c2_x1_leakage", "leakage", "c2_x1", "ss", str(netlist))
+    lines = lib.leakage_deck(job, lib.CORNERS["ss"], "/kit").splitlines()
+    assert "XDUT a b rn y vdd vss c2_x1" in lines
+    assert lines.count("op") == 6
+    assert lines.count("dc vb 0 3 0.3") == 1 and lines.count("dc va 3 0 -0.3") == 1
+
+
+def test_timing_deck_ramps_the_measured_edge(tmp_path):
+    netlist = tmp_path / "inv_x1.spice"
+    netlist.write_text(".subckt inv_x1 A Y VDD VSS\n.ends inv_x1\n")
+    job = lib.Job("inv_x1_A_c3", "timing", "inv_x1", "tt", str(netlist), "A", (lib.SLEWS[3],), LOAD, 5.0, 0.05)
+    text, _ = lib.timing_deck(job, TT, "/kit")
+    assert "VA a 0 PWL(0 0 1e-09 0 1.549e-09 3.3 6.549e-09 3.3 7.098e-09 0)" in text
+    assert "tran 0.002n 13.098n 0 0.05n" in text
+    assert f"stop after {lib.STEP_LIMIT}" in text
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    """A stand-in ngspice on PATH and a kit holding only its .spiceinit."""
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(script)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    kit = tmp_path / "kit"
+    (kit / lib.SPICEINIT).parent.mkdir(parents=True)
+    (kit / lib.SPICEINIT).write_text("* kit\n")
+    return kit
+
+
+def test_each_run_has_its_own_folder_and_one_thread(tmp_path, monkeypatch):
+    kit = fake_ngspice(tmp_path, monkeypatch, "#!/bin/sh\npwd\n")
+    output = lib.run_ngspice(tmp_path / "run", "* deck\n", kit)
+    assert output.strip() == str(tmp_path / "run")
+    assert (tmp_path / "run" / ".spiceinit").read_text().endswith("set num_threads=1\n")
+
+
+def test_ngspice_failure_fails(tmp_path, monkeypatch):
+    kit = fake_ngspice(tmp_path, monkeypatch, "#!/bin/sh\necho 'tend = 1e-08'\nexit 1\n")
+    with pytest.raises(SimulationError, match="ngspice exited with 1"):
+        lib.run_ngspice(tmp_path / "run", "* deck\n", kit)
+
+
+# ------------------------------------------------------------------------------
+# Liberty writer
+# ------------------------------------------------------------------------------
+
+def fixture_cells():
+    loads = (0.001, 0.01, 0.02, 0.04, 0.08, 0.16, 0.3)
+
+    def grid(base):
+        return [[round(base + 0.1 * i + 0.01 * k, 4) for k in range(7)] for i in range(7)]
+
+    def tables(arc):
+        found = {}
+        for sense, cases in (("rise", arc.rise), ("fall", arc.fall)):
+            if cases:
+                found[f"cell_{sense}"] = grid(1.0)
+                found[f"{sense}_transition"] = grid(2.0)
+                found[f"{sense}_power"] = grid(3.0)
+        return found
+
+    cells = []
+    for name, leakage in (("inv_x1", [("!A", 0.5), ("A", 1.5)]), ("c2_x1", [("!A&!B&!RN", 2.0), ("A&B&RN", 4.0)])):
+        cell = lib.CELLS[name]
+        data = lib.CellData(name, 10.0, loads, {pin: {"rise": 0.002, "fall": 0.004} for pin in cell.inputs},
+                            [(arc, tables(arc)) for arc in cell.arcs], leakage)
+        cells.append(data)
+    cells.append(lib.CellData("tap", 3.6288))
+    return cells
+
+
+def test_writer_matches_fixture():
+    text = lib.liberty(TT, fixture_cells())
+    assert text == (CASES / "small.lib").read_text()
+
+
+def test_writer_fixture_reads_as_meant():
+    text = (CASES / "small.lib").read_text()
+    assert "Do not edit." in text.split("library (")[0]
+    assert text.count("{") == text.count("}")
+    c_element = text[text.index("cell (c2_x1)"):text.index("cell (tap)")]
+    assert 'statetable ("A B RN", "IQ")' in c_element
+    assert 'when : "!B&RN";' in c_element and "timing_type : clear;" in c_element
+    assert "cell_leakage_power : 3;" in c_element
+    assert "capacitance : 0.003;" in c_element
+    tap = text[text.index("cell (tap)"):]
+    assert "timing" not in tap and "pg_pin (VDD)" in tap and "pg_pin (VSS)" in tap
+
+
+# ------------------------------------------------------------------------------
+# Hand comparison
+# ------------------------------------------------------------------------------
+
+def liberty_entry(text, cell, key, slew_index, load_index):
+    body = text[text.index(f"cell ({cell})"):]
+    group = body[body.index(f"{key} ("):]
+    index = re.search(r'index_2 \("([^"]+)"\)', group).group(1).split(", ")
+    rows = re.findall(r'^\s*"([-\d.e, ]+)"', group[group.index("values"):], re.M)[:7]
+    return float(rows[slew_index].split(", ")[load_index]), float(index[load_index])
+
+
+PLAIN = """* inv_x1 plain transient
+.lib "{models}" mos_tt
+.temp 25
+.include "{netlist}"
+X1 a y vdd 0 inv_x1
+V1 vdd 0 3.3
+V2 a 0 PULSE(0 3.3 2n {ramp}n {ramp}n 10n 30n)
+C1 y 0 {load}p
+.tran 1p 24n 0 2p
+.meas tran fall TRIG v(a) VAL=1.65 RISE=1 TARG v(y) VAL=1.65 FALL=1
+.meas tran rise TRIG v(a) VAL=1.65 FALL=1 TARG v(y) VAL=1.65 RISE=1
+.meas tran ramp TRIG v(a) VAL=0.66 RISE=1 TARG v(a) VAL=2.64 RISE=1
+.end
+"""
+
+
+def test_inv_x1_delay_against_plain_transient(tmp_path):
+    pdk_root = Path(os.environ["PDK_ROOT"])
+    build(["inv_x1"], out=tmp_path)
+    config = tmp_path / "lib_hand.toml"
+    config.write_text(f'include = "signoff/vorsa.limits.toml"\n[library]\ncells = ["inv_x1"]\n'
+                      f'layout = "{tmp_path}/gds/{{cell}}.gds"\nschematic = "cells/{{cell}}.cdl"\n')
+    subprocess.run(["signoff", "extract", str(config), "inv_x1", "--to", str(tmp_path / "extracted")],
+                   cwd=ROOT, check=True, capture_output=True)
+
+    text = (ROOT / "lib" / "vorsa_tt_3p30V_25C.lib").read_text()
+    fall, load = liberty_entry(text, "inv_x1", "cell_fall", 3, 3)
+    rise, _ = liberty_entry(text, "inv_x1", "cell_rise", 3, 3)
+
+    deck = PLAIN.format(models=pdk_root / lib.MODELS, netlist=tmp_path / "extracted" / "inv_x1.spice",
+                        ramp=lib.SLEWS[3] / 0.6, load=load)
+    (tmp_path / "plain.sp").write_text(deck)
+    shutil.copy(pdk_root / lib.SPICEINIT, tmp_path / ".spiceinit")
+    output = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=tmp_path, env=dict(os.environ, PDK=lib.KIT),
+                            capture_output=True, text=True, check=True).stdout
+    measured = {name: float(value) * 1e9 for name, value in re.findall(r"^(fall|rise|ramp)\s*=\s*(\S+)", output, re.M)}
+
+    # the two edges differ by more than the tolerance, so a swapped edge fails too
+    assert measured["ramp"] == pytest.approx(lib.SLEWS[3], rel=1e-3)
+    assert abs(rise - fall) > 0.05 * fall
+    assert fall == pytest.approx(measured["fall"], rel=0.02)
+    assert rise == pytest.approx(measured["rise"], rel=0.02)

@@ -9,7 +9,8 @@ hand-written CDL in cells/.
 ## 1. Set-up
 
 Two commands set up a fresh machine and run everything. The first runs the main job: it installs the
-package in build/venv, draws every cell and its views, and signs the library off. The second runs the
+package in build/venv, draws every cell and its views, characterises them at tt and ss, places and routes
+the block of central cells, and signs the library off. The second runs the
 unit tests, rebuilds every cell and runs the whole sign-off, failing when it fails.
 
     make all
@@ -39,7 +40,11 @@ The `vorsa` command is installed with the package.
 |---|---|
 | `vorsa build --all` | GDS under build/gds/, LEF under build/lef/, build/vorsa.cdl and build/doc/template.md |
 | `vorsa build CELL --update` | The same for one cell, and refreshes the committed lef/ and doc/template.md |
+| `vorsa lib --corner tt --corner ss` | build/lib/*.lib from the netlists of `signoff extract`, and build/verilog/vorsa.v with specify delays from every Liberty in lib/; `--update` refreshes lib/ and verilog/vorsa.v |
+| `make block` | The routed block of the central cells in build/block/ (flow/README.md) |
 | `vorsa cstate --cell c2h_x1 --corner ss` | C-element state table, reset and power-up on the schematic (doc/c_elements.md) |
 | `vorsa check drc lvs` | `signoff run signoff/vorsa.toml --only drc,lvs`, with its output and exit code unchanged |
 
-The committed LEF and template report must equal the rebuilt ones, which the sign-off compares.
+The committed LEF, Liberty, Verilog and template report must equal the rebuilt ones, which the sign-off
+compares. A layout change therefore needs `vorsa build --all --update` and then
+`vorsa lib --corner tt --corner ss --update`.
