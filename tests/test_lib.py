@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from vorsa import lib
+from vorsa import lib, spice
 from vorsa.build import build
 from vorsa.cstate import SimulationError
 
@@ -284,32 +284,6 @@ def test_timing_deck_ramps_the_measured_edge(tmp_path):
     assert f"stop after {lib.STEP_LIMIT}" in text
 
 
-def fake_ngspice(tmp_path, monkeypatch, script):
-    """A stand-in ngspice on PATH and a kit holding only its .spiceinit."""
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text(script)
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
-    kit = tmp_path / "kit"
-    (kit / lib.SPICEINIT).parent.mkdir(parents=True)
-    (kit / lib.SPICEINIT).write_text("* kit\n")
-    return kit
-
-
-def test_each_run_has_its_own_folder_and_one_thread(tmp_path, monkeypatch):
-    kit = fake_ngspice(tmp_path, monkeypatch, "#!/bin/sh\npwd\n")
-    output = lib.run_ngspice(tmp_path / "run", "* deck\n", kit)
-    assert output.strip() == str(tmp_path / "run")
-    assert (tmp_path / "run" / ".spiceinit").read_text().endswith("set num_threads=1\n")
-
-
-def test_ngspice_failure_fails(tmp_path, monkeypatch):
-    kit = fake_ngspice(tmp_path, monkeypatch, "#!/bin/sh\necho 'tend = 1e-08'\nexit 1\n")
-    with pytest.raises(SimulationError, match="ngspice exited with 1"):
-        lib.run_ngspice(tmp_path / "run", "* deck\n", kit)
-
-
 # ------------------------------------------------------------------------------
 # Liberty writer
 # ------------------------------------------------------------------------------
@@ -401,8 +375,8 @@ def test_inv_x1_delay_against_plain_transient(tmp_path):
     deck = PLAIN.format(models=pdk_root / lib.MODELS, netlist=tmp_path / "extracted" / "inv_x1.spice",
                         ramp=lib.SLEWS[3] / 0.6, load=load)
     (tmp_path / "plain.sp").write_text(deck)
-    shutil.copy(pdk_root / lib.SPICEINIT, tmp_path / ".spiceinit")
-    output = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=tmp_path, env=dict(os.environ, PDK=lib.KIT),
+    shutil.copy(pdk_root / spice.SPICEINIT, tmp_path / ".spiceinit")
+    output = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=tmp_path, env=dict(os.environ, PDK=spice.KIT),
                             capture_output=True, text=True, check=True).stdout
     measured = {name: float(value) * 1e9 for name, value in re.findall(r"^(fall|rise|ramp)\s*=\s*(\S+)", output, re.M)}
 

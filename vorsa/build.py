@@ -221,7 +221,7 @@ def report(table, template, drawn, tie_figures):
         "The following table gives the pairs of the rule table with their spacing, taken from the diffusions that "
         "the layout script draws for each net. The pair study, which is not built yet, measures the same spacing "
         "from a netlist comparison of the layout.",
-        _table(["Cell", "Pair", "Values", "Spacing (um)", f"Rule (um)", "Margin (um)"], pair_rows),
+        _table(["Cell", "Pair", "Values", "Spacing (um)", "Rule (um)", "Margin (um)"], pair_rows),
         "## 8. Ties",
         "The following table gives the tie figures that `vorsa build` measures on each built GDS and holds to the "
         f"hardening rules: the distance along tie Activ from any point to its nearest contact (rule {table['ring_contact_pitch_um']} um), "

@@ -4,19 +4,16 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from vorsa import spice
+from vorsa.spice import KIT, SimulationError
 from vorsa.views import read_ports
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = "ihp-sg13g2"
-SPICEINIT = f"{KIT}/libs.tech/ngspice/.spiceinit"
 MODELS = f"{KIT}/libs.tech/ngspice/models/cornerMOShv.lib"
 
 CELLS = ("c2_x1", "c2h_x1")
@@ -90,9 +87,6 @@ POWER_UP = (
     ("powerup_10_fine",   1, 0, 1, "fast", FINE, "powerup_10_fast"),
 )
 
-
-class SimulationError(Exception):
-    pass
 
 
 @dataclass
@@ -279,33 +273,12 @@ def check_finished(values, run):
 
 
 def simulate(cell, corner, run, out=ROOT / "build" / "cstate", cdl_path=None):
-    if shutil.which("ngspice") is None:
-        raise SimulationError("ngspice is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SimulationError("PDK_ROOT is not set")
+    pdk_root = spice.kit_root()
     cdl_path = cdl_path or ROOT / "cells" / f"{cell}.cdl"
-
     folder = Path(out) / f"{cell}_{corner.name}_{run.name}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(Path(pdk_root) / SPICEINIT, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as init:
-        init.write("\nset num_threads=1\n")
-    deck_path = folder / f"{cell}_{corner.name}_{run.name}.sp"
-    deck_path.write_text(deck(cell, corner, run, cdl_path, pdk_root))
-
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}\n{tail}")
-
-    check_finished(parse(result.stdout, ["steps", "tend"]), run)
-    return parse(result.stdout, [probe.name for probe in run.probes])
+    output = spice.run(folder, deck(cell, corner, run, cdl_path, pdk_root), f"{cell}_{corner.name}_{run.name}.sp")
+    check_finished(parse(output, ["steps", "tend"]), run)
+    return parse(output, [probe.name for probe in run.probes])
 
 
 def steps(cell, corner, run, values, landings):

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 

@@ -14,7 +14,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vorsa.cstate import CORNERS, KIT, MODELS, SPICEINIT, SimulationError, parse
+from vorsa import spice
+from vorsa.cstate import CORNERS, MODELS, parse
+from vorsa.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/vorsa.toml"
@@ -401,39 +403,14 @@ def leakage_deck(job, corner, pdk_root):
 # Running
 # ------------------------------------------------------------------------------
 
-def run_ngspice(folder, deck_text, pdk_root):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(Path(pdk_root) / SPICEINIT, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as init:
-        init.write("\nset num_threads=1\n")
-    deck_path = folder / "deck.sp"
-    deck_path.write_text(deck_text)
-
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}\n{tail}")
-    return result.stdout
-
-
 def run_job(arguments):
     job, folder = arguments
-    if shutil.which("ngspice") is None:
-        raise SimulationError("ngspice is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SimulationError("PDK_ROOT is not set")
+    pdk_root = spice.kit_root()
     corner = CORNERS[job.corner]
     if job.kind == "leakage":
-        return leakage_results(job, corner, run_ngspice(folder, leakage_deck(job, corner, pdk_root), pdk_root))
+        return leakage_results(job, corner, spice.run(folder, leakage_deck(job, corner, pdk_root)))
     text, edges = timing_deck(job, corner, pdk_root)
-    return timing_results(job, corner, edges, run_ngspice(folder, text, pdk_root))
+    return timing_results(job, corner, edges, spice.run(folder, text))
 
 
 # ------------------------------------------------------------------------------

@@ -232,7 +232,7 @@ def write(lib_paths, cells, verilog_folder=ROOT / "verilog"):
     udp = Path(verilog_folder) / "vorsa_udp.v"
     parts = [
         f"// {GENERATED}",
-        f"// Each specify delay is min:typ:max in ns from ff (tt until ff exists), tt and ss, read from the",
+        "// Each specify delay is min:typ:max in ns from ff (tt until ff exists), tt and ss, read from the",
         f"// delay table of its arc at index_1[{POINT[0]}] (input slew) and index_2[{POINT[1]}] (output load).",
         "// A conditional arc that moves its output one way only gives that one delay for both edges.",
         "",
