@@ -8,29 +8,33 @@ every child process.
 ## 1. Measured Stages
 
 The following table gives the stages of `.ci/run` as measured on a clean clone of main with an empty
-HOME, on an 8-core machine, in the run of the first issue (row template, inv_x1, nand2_x1 and tap).
+HOME, on an 8-core machine that was also running another engineer's strike simulations, in the run that
+closed the characterisation and routed-block issues (commit dde9246).
 
 | Stage | Content | Wall (s) | CPU (s) | Core-minutes |
 |---|---|---|---|---|
-| install | venv and `pip install -e .[test]` | 17.9 | 17.5 | 0.3 |
-| unit-tests | pytest, 33 tests | 1.2 | 1.3 | 0.0 |
-| build | `vorsa build --all`, 3 cells | 0.4 | 0.5 | 0.0 |
-| signoff | `signoff run signoff/vorsa.toml`, whole | 19.6 | 71.5 | 1.2 |
-| Total | | 40 | 91 | 1.5 |
+| install | venv and `pip install -e .[test]` | 19.3 | 18.2 | 0.3 |
+| unit-tests | pytest, 166 tests | 5.2 | 7.4 | 0.1 |
+| build | `vorsa build --all`, 5 cells with tie measurement | 2.5 | 3.2 | 0.1 |
+| lib | `vorsa lib --corner tt --corner ss`, 242 ngspice runs | 101.0 | 531.5 | 8.9 |
+| block | `make -C flow central`, from an empty work area | 43.9 | 51.7 | 0.9 |
+| signoff | `signoff run signoff/vorsa.toml`, whole | 28.7 | 168.3 | 2.8 |
+| Total | | 203 | 780 | 13.1 |
+
+On 2 cores the CPU time is spread over two workers, so the run takes about 7 minutes of wall time.
 
 ## 2. Plan
 
-The following table sets the measured total beside the budget of the vorsa architecture (Section 12)
-for the stages not built yet.
+The following table sets the measured stages beside the budget of the vorsa architecture (Section 12).
 
 | Stage | Budget (core-minutes) | Measured (core-minutes) |
 |---|---|---|
-| Install and build all cells | 2 | 0.3 for 3 cells |
-| Characterise tt and ss | 20 | not built |
-| Place and route the block | 5 | not built |
-| Own tests | 8 | 0.0 |
+| Install and build all cells | 2 | 0.4 for 5 cells |
+| Characterise tt and ss | 20 | 8.9 |
+| Place and route the block | 5 | 0.9 |
+| Own tests | 8 | 0.1 |
 | Fixed pipe list | 12 | not built |
-| signoff drawn, logic, arcs, routed | 20 | 1.2 (drawn checks only) |
+| signoff drawn, logic, arcs, routed | 20 | 2.8 |
 | Strike benches at 2 corners, with the fault copy | 28 | not built |
 | Pair benches and pair_too_close | 5 | not built |
-| Total | 100 | 1.5 |
+| Total | 100 | 13.1 |
