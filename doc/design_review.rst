@@ -8,7 +8,8 @@ Cases S1 to S3 come from a second reading of the vorsa architecture and the spec
 was simulated. Findings T1 to T8 come from a review of the drawn row template (rule table, inv_x1, nand2_x1
 and tap) by an engineer who had no part in it, after the gate lengths and the ring policy had moved away from
 the plan. Findings U1 to U5 come from a review of the drawn C-elements by another engineer with no part in
-them, who ran short strike simulations on the extracted netlists of the version with an inverter output. A row whose test is not built yet names the row of the pending list (signoff/pending) that stands
+them, who ran short strike simulations on the extracted netlists of the version with an inverter output.
+Findings W1 to W3 were met while the block of central cells was placed and routed. A row whose test is not built yet names the row of the pending list (signoff/pending) that stands
 for it. Section numbers in the table refer to the vorsa architecture unless another document is named.
 
 The library now holds the row template and the central cells inv_x1, nand2_x1, c2_x1, c2h_x1 and tap. Every
@@ -247,6 +248,26 @@ The findings and their coverage are listed in the following table.
      - No fix in the model, because a level-sensitive primitive cannot see both changes. Vectors and
        testbench environments must change one input per time step, which doc/c_elements.md states.
      - Pending row ``brief:pipe`` (the d_cosim environment changes one input per step).
+   * - W1
+     - The pins of c2_x1 and c2h_x1 sit where the strip builder puts their gate columns, 0.12 to 0.24 um off
+       the Metal2 tracks at x = 0.24 + k * 0.48 um, against the template's pin rule. Only inv_x1 and
+       nand2_x1 hold every pin on a track.
+     - low
+     - No fix yet. The router reached every pin of the block with no violation. Moving the columns onto
+       the tracks would widen both cells.
+     - The check routed on the central block; ``make block`` reports 0 routing violations.
+   * - W2
+     - The inner Metal2 joins of c2_x1 and c2h_x1 (y = 0.85 to 6.15 um) block vertical Metal2 across the
+       cells, so routes cross them on Metal4.
+     - low
+     - No fix yet. The central block routed with no violation, and the cost will show in larger blocks.
+     - The check routed on the central block, and the demonstrator's block (pending row ``brief:pipe``).
+   * - W3
+     - The library has no buffer, so the flow's floorplan and clock-tree steps stop (RSZ-0022, RSZ-0110).
+     - medium
+     - flow/platform/keep_netlist.tcl replaces those steps, so the netlist is routed exactly as written.
+       It is to be removed once buf_x4 and tie exist.
+     - Pending rows ``brief:buf_x4`` and ``brief:tie``.
 
 2. Pending Rows
 ===============
