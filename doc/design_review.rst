@@ -44,8 +44,10 @@ The findings and their coverage are listed in the following table.
      - high
      - Only reverse-biased junctions are struck, NMOS on a high node and PMOS on a low node (Section 8).
        The benches also print upset_points for the stretch rows.
-     - Strike runs on c2_x1 at tt and ss, and the fault c2h_uncoupled. Pending rows ``brief:strike`` and
-       ``brief:fault:c2h_uncoupled``.
+     - ``vorsa strike`` on c2_x1 at tt and ss (doc/strike.md) and [[fault]] c2h_uncoupled, which signoff's
+       faults check catches. With only reverse-biased junctions struck, c2_x1 keeps 92.5 % of its points at
+       tt and 80.0 % at ss, and the uncoupled c2h_x1 keeps 91.67 % at tt and 83.33 % at ss, so the 90 %
+       mark separates a hardened from an unhardened cell at ss only (row X1).
    * - R3
      - With E = 1, the legal sequence (R, S) = (1,0), (0,0), (0,1) ends at Q = 1, QB = 0 in the rbit_x1
        table and at Q = QB = 1 in the two-C-element form. The statetable, the UDP and the transistors
@@ -62,8 +64,8 @@ The findings and their coverage are listed in the following table.
      - The state is read only after every storage node and output has stayed within 10 % of a rail for a
        settle interval. The window grows by a counted number of steps, and a run that never settles is
        listed as a miss (Section 8).
-     - Strike test at ss with the shortest documented tau, and an unsettled case in tests/cases. Pending
-       row ``brief:strike``.
+     - tests/test_strike.py: the settle rule at ss with the shortest documented tau, and unsettled, stopped
+       and slow runs from tests/cases/strike. No point of the study was unsettled (doc/strike.md).
    * - R5
      - The demonstrator had no power-up state. The DICE operating point sits near mid-rail, so the unstruck
        reference run was set by numerical noise, and a start from .ic with uic failed at ss.
@@ -213,8 +215,9 @@ The findings and their coverage are listed in the following table.
      - high
      - Fixed. The output is a guard gate, with yb0 and yb2 in series in both the pull-up and the pull-down,
        so one struck yb node leaves Y floating for the length of the strike. c2h_x1 has 32 transistors.
-     - vorsa cstate on the new schematic (doc/c_elements.md); signoff lvs and logic on c2h_x1. The output
-       pulse of each strike point is a figure of the strike study, pending row ``brief:strike``.
+     - vorsa cstate on the new schematic (doc/c_elements.md); signoff lvs and logic on c2h_x1. The strike
+       study reports the output pulse of every point: strikes on the yb nodes of c2h_x1 give none, and a
+       strike on Y itself gives 587 ps (tt) and 809 ps (ss) at 200 fC (doc/strike.md).
    * - U2
      - RN drives both yb nodes. A low pulse on RN of 200 ps (tt) or 300 ps (ss) resets c2h_x1 from Y = 1,
        exactly as it resets c2_x1, and a 200 fC strike on the output of an inv_x1 driving RN reset it at ss.
@@ -228,9 +231,11 @@ The findings and their coverage are listed in the following table.
        tt when Y = 0 at input 10) and act as their yb node when struck. A strike study that picks the
        struck junction by a 10 % band around the rails would skip them.
      - medium
-     - The strike study's pending row carries the rule that the struck junction is chosen by comparing the
-       node with VDD/2. The layout script now records the bare diffusions under their net names.
-     - Pending row ``brief:strike``.
+     - The strike study chooses the struck junction by comparing the node's unstruck level with VDD/2, so
+       n0 (2.38 V at tt) is struck like yb0. The layout script records the bare diffusions under their net
+       names.
+     - tests/test_strike.py (a node held high, one held low, and mid-level nodes above and below VDD/2);
+       doc/strike.md, Section 2.1.
    * - U4
      - Double strikes flip c2h_x1 on every pair of its four storage nodes in one stored state or the other,
        at 100 to 200 fC each, which confirms S3 with numbers.
@@ -268,6 +273,15 @@ The findings and their coverage are listed in the following table.
      - flow/platform/keep_netlist.tcl replaces those steps, so the netlist is routed exactly as written.
        It is to be removed once buf_x4 and tie exist.
      - Pending rows ``brief:buf_x4`` and ``brief:tie``.
+   * - X1
+     - On the strike grid of the plan, the classic c2_x1 keeps 92.5 % of its sensitive points at tt, above
+       the 90 % of the specification row, and the planted c2h_uncoupled keeps 91.67 %. Only the ss corner
+       (80.0 % and 83.33 %) shows the difference, so the row would pass an unhardened cell at tt.
+     - medium
+     - No change to the row, which is locked, nor to the grid. The row holds at every corner, so the fault
+       is still caught. The stretch row c2h_single_upsets (16 upset points of the uncoupled cell at tt, 0 of
+       c2h_x1) tells the two apart at both corners and is printed.
+     - signoff faults (c2h_uncoupled caught by spec:c2h_single_survival at ss); doc/strike.md.
 
 2. Pending Rows
 ===============
@@ -282,12 +296,8 @@ The findings that each pending row must cover when its part is built are listed 
      - Findings
    * - ``brief:rbit_x1``
      - R3, S1, S3
-   * - ``brief:strike``
-     - R2, R4, U1, U3
    * - ``brief:reset``
      - U2
-   * - ``brief:fault:c2h_uncoupled``
-     - R2
    * - ``brief:pair``
      - S3, U4
    * - ``brief:fill``

@@ -26,6 +26,7 @@ def main(argv=None):
 
     commands.add_parser("cstate", help="C-element state table, reset and power-up on the schematics", add_help=False)
     commands.add_parser("lib", help="characterise the extracted cells and write Liberty", add_help=False)
+    commands.add_parser("strike", help="single-node strikes on an extracted cell", add_help=False)
 
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["cstate"]:
@@ -34,6 +35,9 @@ def main(argv=None):
     if argv[:1] == ["lib"]:
         from vorsa import lib
         return lib.main(argv[1:])
+    if argv[:1] == ["strike"]:
+        from vorsa import strike
+        return strike.main(argv[1:])
     args = parser.parse_args(argv)
 
     if args.command == "build":

@@ -1,0 +1,291 @@
+# ==============================================================================
+# test_strike.py  Strike study: charge, rules, bisection and inputs
+# ==============================================================================
+
+import csv
+import os
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vorsa import cli, spice, strike
+from vorsa.cstate import CORNERS
+
+CASES = Path(__file__).parent / "cases" / "strike"
+TT = CORNERS["tt"]
+SS = CORNERS["ss"]
+C2 = strike.CELLS["c2_x1"]
+C2H = strike.CELLS["c2h_x1"]
+
+
+def state_named(cell, name):
+    return next(state for state in cell.states if state.name == name)
+
+
+def setup_for(cell, corner, netlist, **pulse):
+    ports = tuple(strike.read_netlist(netlist, cell.name).ports)
+    header = strike.kit_header(corner, os.environ["PDK_ROOT"])
+    return strike.Setup(cell, corner.name, corner.vdd, header, str(netlist), ports, **pulse)
+
+
+# ------------------------------------------------------------------------------
+# Injected charge
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, k, step", [("p", 1.0, 0.5), ("n", 1.0, -0.5), ("p", 0.5, 0.25)])
+def test_bare_capacitor_moves_by_charge_over_capacitance(tmp_path, kind, k, step):
+    # 50 fC into 100 fF
+    cell = strike.Cell("capnode", ("A",), states=(strike.State("0", (0,), (0,), 0),))
+    setup = strike.Setup(cell, "tt", 3.3, (), str(CASES / "capacitor.spice"), ("A", "Y", "VDD", "VSS"), k=k)
+    probes = ["v(xdut.n)"]
+    text = strike.deck(setup, cell.states[0], "capacitor", [("q0.txt", 50e-15)], probes, setup.stop, ("n", kind))
+    spice.run(tmp_path, text)
+    time, traces = strike.read_traces(tmp_path / "q0.txt", probes, setup.stop)
+    assert strike.level_at(time, traces["v(xdut.n)"], strike.STRIKE_AT) == pytest.approx(0.0, abs=1e-3)
+    assert traces["v(xdut.n)"][-1] == pytest.approx(step, rel=0.01)
+
+
+def test_exp_source_carries_peak_of_the_pulse():
+    setup = strike.Setup(C2, "tt", 3.3, (), "unused", ())
+    words = strike.exp_source(150e-15, setup).split()
+    assert float(words[1]) == pytest.approx(1e-3)
+    assert [float(word) for word in words[2:]] == [strike.STRIKE_AT, 50e-12, strike.STRIKE_AT, 200e-12]
+
+
+# ------------------------------------------------------------------------------
+# Sensitive polarity
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, level, kind", [
+    (TT, 3.3, "n"), (TT, 0.0, "p"), (TT, 2.40, "n"), (TT, 1.20, "p"),
+    (SS, 3.0, "n"), (SS, 0.0, "p"), (SS, 1.55, "n"), (SS, 1.45, "p"),
+])
+def test_junction_follows_half_supply(corner, level, kind):
+    assert strike.junction(level, corner.vdd, {"n", "p"}) == kind
+
+
+def test_node_without_collecting_junction_is_not_struck():
+    assert strike.junction(3.3, 3.3, {"p"}) is None
+    assert strike.junction(0.0, 3.3, {"n"}) is None
+    assert strike.junction(2.4, 3.3, {"n"}) == "n"
+
+
+def test_high_node_is_pulled_to_vss_and_low_node_from_vdd():
+    setup = strike.Setup(C2, "tt", 3.3, (), "unused", ())
+    assert strike.strike_line(setup, "yb", "n").startswith("ISTRIKE xdut.yb 0 EXP(")
+    assert strike.strike_line(setup, "yb", "p").startswith("ISTRIKE vdd xdut.yb EXP(")
+    assert strike.strike_line(setup, "Y", "n").startswith("ISTRIKE y 0 EXP(")
+
+
+def test_mid_level_nodes_are_struck_by_their_side_of_half_supply():
+    netlist = strike.read_netlist(CASES / "c2h_x1.spice", "c2h_x1")
+    setup = strike.Setup(C2H, "tt", 3.3, (), "unused", ())
+    levels = {"yb0": 3.3, "y1": 0.0, "n0": 2.40, "p0": 1.20, "k0": 0.0, "m0": 3.3}
+    reference = strike.Reference(state_named(C2H, "10 Y0"), levels, {})
+    found = {node: kind for _, node, kind in strike.targets(setup, [reference], list(levels), netlist)}
+    assert found == {"yb0": "n", "y1": "p", "n0": "n", "p0": "p"}
+
+
+# ------------------------------------------------------------------------------
+# Settle rule
+# ------------------------------------------------------------------------------
+
+def case_traces(name):
+    return strike.read_traces(CASES / name, ["v(y)", "v(xdut.yb)"], 26.5e-9)
+
+
+def judge_case(name):
+    time, traces = case_traces(name)
+    watched = {"yb": traces["v(xdut.yb)"], "Y": traces["v(y)"]}
+    return strike.judge(time, watched, {"yb": 1, "Y": 0}, "Y", SS.vdd, strike.STRIKE_AT, 50e-12)
+
+
+def test_slow_recovery_is_read_only_after_it_settles():
+    # ss with the shortest documented tau_f, read times 6.5 ns, 8.5 ns, 10.5 ns and on
+    time, traces = case_traces("slow.txt")
+    early = strike.level_at(time, traces["v(xdut.yb)"], strike.STRIKE_AT + 3 * 50e-12)
+    assert strike.rail(early, SS.vdd) is None
+    outcome = judge_case("slow.txt")
+    assert outcome.settled and outcome.survived
+    assert outcome.read_at == pytest.approx(10.5e-9)
+
+
+def test_run_that_never_settles_is_an_unsettled_miss():
+    outcome = judge_case("unsettled.txt")
+    assert not outcome.settled and not outcome.survived
+    point = strike.Point("c2_x1", "ss", "01 Y0", "yb", "n", 1e-13, outcome.survived, outcome.settled,
+                         outcome.read_at, outcome.pulse)
+    assert point.result == "unsettled"
+
+
+def test_settle_at_ss_with_shortest_tau_on_c2h_x1(tmp_path):
+    assert strike.FALL_RANGE[0] == 50e-12
+    setup = setup_for(C2H, SS, CASES / "c2h_x1.spice", tau_fall=50e-12, tau_rise=10e-12)
+    cell = replace(C2H, states=(state_named(C2H, "01 Y0"),))
+    setup = replace(setup, cell=cell)
+    reference = strike.reference_job((setup, cell.states[0], list(strike.observed(cell)), tmp_path / "reference"))
+    [point] = strike.strike_job((setup, reference, "yb0", "n", (200e-15,), tmp_path / "yb0"))
+    assert point.settled and point.survived
+
+    # every observed node within the band over the settle interval before the read
+    probes = [strike.probe(cell, node) for node in strike.observed(cell)]
+    time, traces = strike.read_traces(tmp_path / "yb0" / "q0.txt", probes, setup.stop)
+    for node in strike.observed(cell):
+        trace = traces[strike.probe(cell, node)]
+        assert strike.held(time, trace, point.read_at - strike.SETTLE, point.read_at, SS.vdd) == reference.before[node]
+
+
+def test_pulse_shorter_than_documented_fails():
+    with pytest.raises(strike.StrikeError, match="tau_f"):
+        strike.check_pulse(40e-12, 10e-12, 1.0)
+    with pytest.raises(strike.StrikeError, match="tau_r"):
+        strike.check_pulse(200e-12, 200e-12, 1.0)
+    with pytest.raises(strike.StrikeError, match="tau_r"):
+        strike.check_pulse(50e-12, 5e-12, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Grid, bisection and critical charge
+# ------------------------------------------------------------------------------
+
+def test_grid_is_eight_points_on_a_log_scale():
+    points = strike.grid(5e-15, 200e-15)
+    assert len(points) == 8
+    assert points[0] == pytest.approx(5e-15) and points[-1] == pytest.approx(200e-15)
+    assert np.allclose(np.diff(np.log(points)), np.log(40) / 7)
+
+
+@pytest.mark.parametrize("threshold", [37.31e-15, 24.9e-15, 40.8e-15])
+def test_bisection_brackets_first_upset_of_fine_sweep(threshold):
+    points = strike.grid(5e-15, 200e-15)
+    first = next(i for i, charge in enumerate(points) if charge >= threshold)
+    low, high = strike.bisect(points[first - 1], points[first], lambda charge: charge >= threshold)
+    assert high - low == pytest.approx((points[first] - points[first - 1]) / 16)
+    sweep = np.linspace(points[first - 1], points[first], 100001)
+    found = sweep[np.argmax(sweep >= threshold)]
+    assert low < found <= high + 1e-21
+
+
+def test_bisection_matches_sweep_on_c2_x1(tmp_path):
+    cell = replace(C2, states=(state_named(C2, "10 Y0"),))
+    setup = replace(setup_for(C2, SS, CASES / "c2_x1.spice"), cell=cell)
+    netlist = strike.read_netlist(CASES / "c2_x1.spice", "c2_x1")
+    charges = strike.grid(5e-15, 200e-15)
+    result = strike.study(setup, netlist, ["yb"], charges, tmp_path / "study", 1)
+    low, high = result.brackets[("10 Y0", "yb")]
+    first = next(i for i, point in enumerate(result.points) if not point.survived)
+    assert charges[first - 1] <= low < high <= charges[first]
+    assert high - low == pytest.approx((charges[first] - charges[first - 1]) / 16)
+
+    # linear sweep on the bisection's own steps over the failing interval
+    sweep = tuple(np.linspace(charges[first - 1], charges[first], 17))
+    points = strike.strike_job((setup, result.references[0], "yb", "n", sweep, tmp_path / "sweep"))
+    upset = next(point.charge for point in points if not point.survived)
+    assert upset == pytest.approx(high, rel=1e-9)
+
+
+def test_least_critical_charge_in_both_orders():
+    entries = [(80e-15, "01 Y1"), (60e-15, "10 Y0")]
+    assert strike.least(entries) == (60e-15, "10 Y0")
+    assert strike.least(entries[::-1]) == (60e-15, "10 Y0")
+    assert strike.least([(None, "01 Y0"), (90e-15, "10 Y1")]) == (90e-15, "10 Y1")
+    assert strike.least([(90e-15, "10 Y1"), (None, "01 Y0")]) == (90e-15, "10 Y1")
+    assert strike.least([(None, "01 Y0"), (None, "10 Y1")]) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_node_critical_charge_is_least_over_states(order):
+    result = strike.Result(strike.Setup(C2, "tt", 3.3, (), "unused", ()), (), [])
+    brackets = [(("01 Y0", "yb"), (117e-15, 123e-15)), (("10 Y1", "yb"), (84e-15, 90e-15)),
+                (("01 Y1", "yb"), None), (("01 Y0", "Y"), None)]
+    result.brackets = dict(brackets[::order])
+    assert strike.critical(result, "yb") == ((84e-15, 90e-15), "10 Y1")
+    assert strike.critical(result, "Y") == "above"
+    assert strike.critical(result, "n1") is None
+
+
+# ------------------------------------------------------------------------------
+# Survival share and output pulse
+# ------------------------------------------------------------------------------
+
+def test_survival_share_counts_each_record(tmp_path):
+    outcomes = [(True, True), (False, True), (True, True), (False, False), (True, True)]
+    result = strike.Result(strike.Setup(C2, "tt", 3.3, (), "unused", ()), (), [])
+    result.points = [strike.Point("c2_x1", "tt", "01 Y0", "yb", "n", 1e-14 * (i + 1), survived, settled, 8e-9, 0.0)
+                     for i, (survived, settled) in enumerate(outcomes)]
+    strike.write_points(result, tmp_path / "points.csv")
+    with open(tmp_path / "points.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    held = sum(row["result"] == "holds" for row in rows)
+    assert [row["result"] for row in rows] == ["holds", "upset", "holds", "unsettled", "holds"]
+    assert result.survival == pytest.approx(100.0 * held / len(rows)) == pytest.approx(60.0)
+    assert len(result.misses) == 2
+
+
+def test_output_pulse_is_time_past_half_supply():
+    # Y holds 0, rises through 1.65 V at 5.5 ns and falls back through it at 6.5 ns
+    time = np.array([0, 5e-9, 6e-9, 7e-9, 10e-9])
+    trace = np.array([0.0, 0.0, 3.3, 0.0, 0.0])
+    assert strike.time_away(time, trace, 0, 3.3, 5e-9, 10e-9) == pytest.approx(1e-9)
+    assert strike.time_away(time, 3.3 - trace, 1, 3.3, 5e-9, 10e-9) == pytest.approx(1e-9)
+    assert strike.time_away(time, trace, 0, 3.3, 5e-9, 6e-9) == pytest.approx(0.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+
+def test_missing_node_name_fails():
+    netlist = strike.read_netlist(CASES / "c2h_x1.spice", "c2h_x1")
+    with pytest.raises(strike.StrikeError, match="no node yb4"):
+        strike.struck_nodes(C2H, netlist, "yb0,yb4")
+    with pytest.raises(strike.StrikeError, match="RN is a supply or a driven input"):
+        strike.struck_nodes(C2H, netlist, "RN")
+
+
+def test_missing_node_name_fails_on_the_command_line(capsys):
+    status = cli.main(["strike", "c2h_x1", "--node", "yb4", "--corner", "tt",
+                       "--netlist", str(CASES / "c2h_x1.spice")])
+    assert status == 1
+    assert "no node yb4" in capsys.readouterr().err
+
+
+def test_every_node_but_supplies_and_driven_inputs():
+    netlist = strike.read_netlist(CASES / "c2h_x1.spice", "c2h_x1")
+    nodes = strike.struck_nodes(C2H, netlist)
+    assert nodes[:5] == ["yb0", "y1", "yb2", "y3", "Y"]
+    assert sorted(nodes[5:]) == ["foot0", "foot2", "k0", "k2", "m0", "m2", "n0", "n2", "ny", "p0", "p2", "py"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled.spice", "not a device of the kit"),
+    ("no_ends.spice", "has no .ends"),
+    ("missing.spice", "No such file"),
+])
+def test_garbled_netlist_fails(name, message):
+    with pytest.raises(strike.StrikeError, match=message):
+        strike.read_netlist(CASES / name, "inv_x1")
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(strike.StrikeError, match="no .subckt c2h_x1"):
+        strike.read_netlist(CASES / "c2_x1.spice", "c2h_x1")
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(strike.SimulationError):
+        strike.read_traces(CASES / "garbled.txt", ["v(y)", "v(xdut.yb)"], 1e-9)
+
+
+def test_run_that_stops_early_fails():
+    with pytest.raises(strike.SimulationError, match="stopped at 6e-09 s"):
+        strike.read_traces(CASES / "stopped.txt", ["v(y)", "v(xdut.yb)"], 26.5e-9)
+
+
+def test_bench_without_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert strike.main(["c2h_x1", "--bench"]) == 1
+    assert "--bench needs SIGNOFF_NETLIST" in capsys.readouterr().err

@@ -1,0 +1,814 @@
+# ==============================================================================
+# strike.py  Single-node strikes on the extracted cells
+# ==============================================================================
+
+import argparse
+import csv
+import multiprocessing
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from vorsa import spice
+from vorsa.cstate import CORNERS, MODELS, Corner
+from vorsa.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/vorsa.toml"
+EXTRACTED = Path("build") / "extracted"
+RUNS = Path("build") / "strike"
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+# current pulse
+TAU_FALL    = 200e-12
+TAU_RISE    = 50e-12
+K           = 1.0
+FALL_RANGE  = (50e-12, 1e-9)          # documented tau_f
+RISE_LEAST  = 10e-12                  # shortest documented tau_r
+
+# charge
+Q_RANGE     = (5e-15, 200e-15)
+GRID_POINTS = 8
+BISECTIONS  = 4
+
+# bench timing
+HOLD_AT     = 1e-9                    # inputs leave the entry vector
+EDGE        = 0.1e-9
+STRIKE_AT   = 5e-9
+LOAD        = 10e-15
+
+# reading the state
+BAND        = 0.10                    # of VDD around a rail
+SETTLE      = 1e-9
+READ_TAUS   = 10                      # first read this many tau_f after the strike, plus SETTLE
+EXTEND      = 2e-9
+EXTENSIONS  = 10
+
+# ngspice
+TIME_STEP   = 1e-12
+MAX_STEP    = 200e-12
+STEP_LIMIT  = 20000                   # time points a transient
+OPTIONS     = "method=gear reltol=1e-4 trtol=1"
+
+SUPPLIES    = {"VDD": "vdd", "VSS": "0"}
+JUNCTIONS   = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+
+
+class StrikeError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Cells and their holding states
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class State:
+    name: str
+    entry: tuple
+    hold: tuple
+    output: int
+
+    @property
+    def key(self):
+        return self.name.replace(" ", "_").lower()
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple
+    tied: tuple = ()                  # (pin, level) held for the whole run
+    output: str = "Y"
+    storage: tuple = ()
+    states: tuple = ()
+
+
+def c_element_states():
+    """Both holding vectors, each entered from 00 (Y = 0) and from 11 (Y = 1)."""
+    states = []
+    for stored in (0, 1):
+        for hold in ((0, 1), (1, 0)):
+            states.append(State(f"{hold[0]}{hold[1]} Y{stored}", (stored, stored), hold, stored))
+    return tuple(states)
+
+
+def logic_states(inputs, function):
+    states = []
+    for number in range(2 ** len(inputs)):
+        vector = tuple((number >> (len(inputs) - 1 - i)) & 1 for i in range(len(inputs)))
+        states.append(State("".join(map(str, vector)), vector, vector, function(vector)))
+    return tuple(states)
+
+
+CELLS = {
+    "inv_x1":   Cell("inv_x1", ("A",), states=logic_states("A", lambda v: 1 - v[0])),
+    "nand2_x1": Cell("nand2_x1", ("A", "B"), states=logic_states("AB", lambda v: 1 - (v[0] & v[1]))),
+    "c2_x1":    Cell("c2_x1", ("A", "B"), (("RN", 1),), "Y", ("yb",), c_element_states()),
+    "c2h_x1":   Cell("c2h_x1", ("A", "B"), (("RN", 1),), "Y", ("yb0", "y1", "yb2", "y3"), c_element_states()),
+}
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Netlist:
+    path: str
+    cell: str
+    ports: list
+    junctions: dict                   # net: set of "n" and "p"
+    nets: list                        # every net in order of appearance
+
+
+def read_netlist(path, cell):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise StrikeError(f"{path}: {error.strerror}") from None
+
+    # join continuation lines
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    start = next((i for i, line in enumerate(lines)
+                  if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)), None)
+    if start is None:
+        raise StrikeError(f"{path}: no .subckt {cell}")
+    end = next((i for i in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[i], re.I)), None)
+    if end is None:
+        raise StrikeError(f"{path}: .subckt {cell} has no .ends")
+
+    ports = lines[start].split()[2:]
+    junctions, nets = {}, list(ports)
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind in ("x", "m"):
+            if len(words) < 6 or "=" in "".join(words[:6]) or words[5] not in JUNCTIONS:
+                raise StrikeError(f"{path}: not a device of the kit: {line.strip()}")
+            if any("=" not in word for word in words[6:]):
+                raise StrikeError(f"{path}: parameter without a value: {line.strip()}")
+            for net in (words[1], words[3]):
+                junctions.setdefault(net, set()).add(JUNCTIONS[words[5]])
+            terminals = words[1:5]
+        elif kind in ("c", "r"):
+            if len(words) < 4:
+                raise StrikeError(f"{path}: incomplete element: {line.strip()}")
+            terminals = words[1:3]
+        else:
+            raise StrikeError(f"{path}: unknown element: {line.strip()}")
+        nets += [net for net in terminals if net not in nets]
+    if not junctions:
+        raise StrikeError(f"{path}: .subckt {cell} holds no device")
+    return Netlist(str(path), cell, ports, junctions, nets)
+
+
+def bench_nets(cell):
+    nets = dict(SUPPLIES)
+    for pin in cell.inputs + tuple(pin for pin, _ in cell.tied) + (cell.output,):
+        nets[pin] = pin.lower()
+    return nets
+
+
+def struck_nodes(cell, netlist, asked="all"):
+    """Every net but supplies and driven inputs, storage nodes and output first."""
+    driven = set(SUPPLIES) | set(cell.inputs) | {pin for pin, _ in cell.tied}
+    unknown = [port for port in netlist.ports if port not in bench_nets(cell)]
+    if unknown:
+        raise StrikeError(f"{cell.name}: ports {', '.join(unknown)} have no bench net")
+    missing = [node for node in cell.storage + (cell.output,) if node not in netlist.nets]
+    if missing:
+        raise StrikeError(f"{cell.name}: netlist has no net {', '.join(missing)}")
+
+    nodes = list(cell.storage) + [cell.output]
+    nodes += sorted(net for net in netlist.nets if net not in driven and net not in nodes)
+    if asked == "all":
+        return nodes
+    names = [name for name in asked.split(",") if name]
+    for name in names:
+        if name in driven:
+            raise StrikeError(f"{cell.name}: {name} is a supply or a driven input and is not struck")
+        if name not in nodes:
+            raise StrikeError(f"{cell.name}: no node {name} (nodes: {' '.join(nodes)})")
+    return [node for node in nodes if node in names]
+
+
+def observed(cell):
+    return cell.storage + (cell.output,)
+
+
+def net_of(cell, node):
+    # an inner net is reached from the top level by its flattened name
+    return node.lower() if node == cell.output else f"xdut.{node.lower()}"
+
+
+def probe(cell, node):
+    return f"v({net_of(cell, node)})"
+
+
+# ------------------------------------------------------------------------------
+# Rules
+# ------------------------------------------------------------------------------
+
+def junction(level, vdd, kinds):
+    """The junction that collects: NMOS above VDD/2, PMOS at or below, None if the node has none."""
+    kind = "n" if level > vdd / 2 else "p"
+    return kind if kind in kinds else None
+
+
+def grid(low, high, points=GRID_POINTS):
+    ratio = (high / low) ** (1 / (points - 1))
+    return tuple(low * ratio ** i for i in range(points))
+
+
+def peak(charge, tau_fall, tau_rise, k):
+    return charge * k / (tau_fall - tau_rise)
+
+
+def bisect(low, high, upsets, steps=BISECTIONS):
+    """Bracket of the critical charge, given that low holds and high upsets."""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if upsets(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def least(entries):
+    """The entry of least critical charge. Each entry is (charge or None when above range, label)."""
+    found = [entry for entry in entries if entry[0] is not None]
+    if not found:
+        return None
+    return min(found, key=lambda entry: entry[0])
+
+
+def rail(value, vdd):
+    if abs(value) <= BAND * vdd:
+        return 0
+    if abs(value - vdd) <= BAND * vdd:
+        return 1
+    return None
+
+
+def level_at(time, trace, moment):
+    return float(np.interp(moment, time, trace))
+
+
+def held(time, trace, start, end, vdd):
+    """The rail that a trace stays within the band of from start to end, or None."""
+    inside = (time > start) & (time < end)
+    values = np.concatenate(([level_at(time, trace, start)], trace[inside], [level_at(time, trace, end)]))
+    kind = rail(values[-1], vdd)
+    if kind is None:
+        return None
+    return kind if np.all(np.abs(values - kind * vdd) <= BAND * vdd) else None
+
+
+def read_times(strike_at, tau_fall):
+    first = strike_at + READ_TAUS * tau_fall + SETTLE
+    return [first + k * EXTEND for k in range(EXTENSIONS + 1)]
+
+
+def time_away(time, trace, level, vdd, start, end):
+    """Time that a trace spends past VDD/2 away from its level (0 or 1) between start and end."""
+    distance = (trace - vdd / 2) * (1 if level == 0 else -1)
+    total = 0.0
+    for i in range(len(time) - 1):
+        t0, t1 = max(time[i], start), min(time[i + 1], end)
+        if t1 <= t0 or time[i + 1] <= time[i]:
+            continue
+        slope = (distance[i + 1] - distance[i]) / (time[i + 1] - time[i])
+        d0 = distance[i] + slope * (t0 - time[i])
+        d1 = distance[i] + slope * (t1 - time[i])
+        if d0 > 0 and d1 > 0:
+            total += t1 - t0
+        elif d0 > 0 or d1 > 0:
+            crossing = t0 + (t1 - t0) * d0 / (d0 - d1)
+            total += (crossing - t0) if d0 > 0 else (t1 - crossing)
+    return total
+
+
+@dataclass(frozen=True)
+class Outcome:
+    survived: bool
+    settled: bool
+    read_at: float
+    pulse: float
+    changed: tuple
+
+
+def judge(time, traces, before, output, vdd, strike_at, tau_fall):
+    """Read the state once every observed node has held a rail for SETTLE, at the first read time that allows it."""
+    read_at = None
+    for moment in read_times(strike_at, tau_fall):
+        if moment > time[-1] * (1 + 1e-9):
+            raise SimulationError(f"run ends at {time[-1]:.4g} s, before the read at {moment:.4g} s")
+        levels = {node: held(time, trace, moment - SETTLE, moment, vdd) for node, trace in traces.items()}
+        if all(level is not None for level in levels.values()):
+            read_at = moment
+            break
+
+    end = read_at if read_at is not None else time[-1]
+    pulse = time_away(time, traces[output], before[output], vdd, strike_at, end)
+    if read_at is None:
+        return Outcome(False, False, end, pulse, ())
+    changed = tuple(node for node in traces if levels[node] != before[node])
+    return Outcome(not changed, True, read_at, pulse, changed)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Setup:
+    """What every deck of one cell at one corner shares."""
+    cell: Cell
+    corner: str
+    vdd: float
+    header: tuple
+    netlist: str
+    ports: tuple
+    tau_fall: float = TAU_FALL
+    tau_rise: float = TAU_RISE
+    k: float = K
+
+    # Steps much longer than tau_f can pass over the pulse. At 20 ps every
+    # bracket of c2_x1 came out as at 200 ps.
+    @property
+    def max_step(self):
+        return min(MAX_STEP, self.tau_fall)
+
+    @property
+    def stop(self):
+        return read_times(STRIKE_AT, self.tau_fall)[-1]
+
+
+def kit_header(corner, pdk_root):
+    return (f".lib \"{Path(pdk_root) / MODELS}\" {corner.section}", f".temp {corner.temperature:g}")
+
+
+def pwl(entry, hold, vdd):
+    if entry == hold:
+        return f"{hold * vdd:.6g}"
+    return (f"PWL(0 {entry * vdd:.6g} {HOLD_AT:.6g} {entry * vdd:.6g} "
+            f"{HOLD_AT + EDGE:.6g} {hold * vdd:.6g})")
+
+
+def exp_source(charge, setup):
+    """ngspice EXP(V1 V2 TD1 TAU1 TD2 TAU2) with TD1 = TD2 gives (V2 - V1)(exp(-t/TAU2) - exp(-t/TAU1))."""
+    amplitude = peak(charge, setup.tau_fall, setup.tau_rise, setup.k)
+    return (f"0 {amplitude:.9g} {STRIKE_AT:.6g} {setup.tau_rise:.6g} "
+            f"{STRIKE_AT:.6g} {setup.tau_fall:.6g}")
+
+
+def strike_line(setup, node, kind):
+    """Current out of the node into VSS through NMOS junctions, or into it from VDD through PMOS junctions."""
+    where = net_of(setup.cell, node)
+    ends = f"{where} 0" if kind == "n" else f"vdd {where}"
+    return f"ISTRIKE {ends} EXP({exp_source(0.0, setup)})"
+
+
+def deck(setup, state, title, runs, probes, stop, strike=None):
+    """One deck that runs a transient for each (file, charge) in runs."""
+    cell = setup.cell
+    nets = bench_nets(cell)
+    lines = [f"* {title}", *setup.header, f".option {OPTIONS}", f".include \"{setup.netlist}\"", "",
+             f"XDUT {' '.join(nets[port] for port in setup.ports)} {cell.name}",
+             f"VVDD vdd 0 {setup.vdd:.6g}"]
+    for pin, entry, hold in zip(cell.inputs, state.entry, state.hold):
+        lines.append(f"V{pin} {pin.lower()} 0 {pwl(entry, hold, setup.vdd)}")
+    for pin, level in cell.tied:
+        lines.append(f"V{pin} {pin.lower()} 0 {level * setup.vdd:.6g}")
+    lines.append(f"CLOAD {nets[cell.output]} 0 {LOAD:.6g}")
+    if strike:
+        lines.append(strike_line(setup, *strike))
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    for name, charge in runs:
+        lines += ["delete all", f"stop after {STEP_LIMIT}"]
+        if strike:
+            lines.append(f"alter @istrike[exp] = [ {exp_source(charge, setup)} ]")
+        lines += [f"tran {TIME_STEP:.6g} {stop:.6g} 0 {setup.max_step:.6g}",
+                  f"wrdata {name} {' '.join(probes)}", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------------------
+
+def read_traces(path, probes, stop):
+    """Time and one trace per probe from a wrdata file that must reach stop."""
+    path = Path(path)
+    try:
+        head = path.open().readline().split()
+    except OSError:
+        raise SimulationError(f"{path}: ngspice wrote no data") from None
+    if head != ["time"] + [name.lower() for name in probes]:
+        raise SimulationError(f"{path}: columns {' '.join(head)} are not time and {' '.join(probes)}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: no usable data")
+    if data[-1, 0] < stop * (1 - 1e-6):
+        raise SimulationError(f"{path}: stopped at {data[-1, 0]:.4g} s of {stop:.4g} s after {data.shape[0]} points")
+    return data[:, 0], {name: data[:, i + 1] for i, name in enumerate(probes)}
+
+
+@dataclass(frozen=True)
+class Reference:
+    state: State
+    levels: dict                      # node: level just before the strike
+    before: dict                      # observed node: rail
+
+
+def reference_job(arguments):
+    """Levels of every node in a holding state with no strike."""
+    setup, state, nodes, folder = arguments
+    probes = [probe(setup.cell, node) for node in nodes]
+    title = f"{setup.cell.name} {setup.corner} {state.name} reference"
+    spice.run(folder, deck(setup, state, title, [("levels.txt", 0.0)], probes, STRIKE_AT))
+    time, traces = read_traces(Path(folder) / "levels.txt", probes, STRIKE_AT)
+
+    cell = setup.cell
+    levels = {node: level_at(time, traces[probe(cell, node)], STRIKE_AT) for node in nodes}
+    before = {}
+    for node in observed(cell):
+        before[node] = held(time, traces[probe(cell, node)], STRIKE_AT - SETTLE, STRIKE_AT, setup.vdd)
+        if before[node] is None:
+            raise SimulationError(f"{cell.name} {setup.corner} {state.name}: {node} at {levels[node]:.4f} V "
+                                  f"has not held a rail for {SETTLE * 1e9:g} ns before the strike")
+    if before[cell.output] != state.output:
+        raise SimulationError(f"{cell.name} {setup.corner} {state.name}: {cell.output} holds "
+                              f"{before[cell.output]}, not {state.output}")
+    return Reference(state, levels, before)
+
+
+@dataclass(frozen=True)
+class Point:
+    cell: str
+    corner: str
+    state: str
+    node: str
+    junction: str
+    charge: float
+    survived: bool
+    settled: bool
+    read_at: float
+    pulse: float
+    changed: tuple = ()
+
+    @property
+    def result(self):
+        if not self.settled:
+            return "unsettled"
+        return "holds" if self.survived else "upset"
+
+
+def strike_job(arguments):
+    """Every charge of one node in one holding state, one transient each."""
+    setup, reference, node, kind, charges, folder = arguments
+    cell = setup.cell
+    probes = [probe(cell, name) for name in observed(cell)]
+    runs = [(f"q{i}.txt", charge) for i, charge in enumerate(charges)]
+    title = f"{cell.name} {setup.corner} {reference.state.name} {node} {kind}"
+    spice.run(folder, deck(setup, reference.state, title, runs, probes, setup.stop, (node, kind)))
+
+    points = []
+    for name, charge in runs:
+        time, traces = read_traces(Path(folder) / name, probes, setup.stop)
+        watched = {}
+        for observed_node in observed(cell):
+            trace = traces[probe(cell, observed_node)]
+            if rail(level_at(time, trace, STRIKE_AT), setup.vdd) != reference.before[observed_node]:
+                raise SimulationError(f"{folder}/{name}: {observed_node} differs from the reference before the strike")
+            watched[observed_node] = trace
+        outcome = judge(time, watched, reference.before, cell.output, setup.vdd, STRIKE_AT, setup.tau_fall)
+        points.append(Point(cell.name, setup.corner, reference.state.name, node, kind, charge,
+                            outcome.survived, outcome.settled, outcome.read_at, outcome.pulse, outcome.changed))
+    return points
+
+
+def run_pool(function, jobs, processes):
+    if processes == 1 or len(jobs) <= 1:
+        return [function(job) for job in jobs]
+    with multiprocessing.Pool(min(processes, len(jobs))) as pool:
+        return pool.map(function, jobs, chunksize=1)
+
+
+# ------------------------------------------------------------------------------
+# Study
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Result:
+    setup: Setup
+    charges: tuple
+    references: list
+    points: list = field(default_factory=list)
+    brackets: dict = field(default_factory=dict)      # (state, node): (low, high), None above range
+    runs: int = 0
+
+    @property
+    def survival(self):
+        if not self.points:
+            return 100.0
+        return 100.0 * sum(point.survived for point in self.points) / len(self.points)
+
+    @property
+    def misses(self):
+        return [point for point in self.points if not point.survived]
+
+
+def targets(setup, references, nodes, netlist):
+    """(reference, node, junction) of every sensitive node and holding state, in a fixed order."""
+    found = []
+    for reference in references:
+        for node in nodes:
+            kind = junction(reference.levels[node], setup.vdd, netlist.junctions.get(node, set()))
+            if kind:
+                found.append((reference, node, kind))
+    return found
+
+
+def study(setup, netlist, nodes, charges, folder, processes, bisection=True):
+    cell = setup.cell
+    folder = Path(folder)
+    probed = list(observed(cell)) + [node for node in nodes if node not in observed(cell)]
+    jobs = [(setup, state, probed, str(folder / f"{state.key}_reference")) for state in cell.states]
+    result = Result(setup, charges, run_pool(reference_job, jobs, processes))
+    result.runs = len(jobs)
+
+    # grid
+    found = targets(setup, result.references, nodes, netlist)
+    jobs = [(setup, reference, node, kind, charges, str(folder / f"{reference.state.key}_{node}"))
+            for reference, node, kind in found]
+    for points in run_pool(strike_job, jobs, processes):
+        result.points += points
+    result.runs += len(jobs) * len(charges)
+    if not bisection:
+        return result
+
+    # bisection inside the first failing interval
+    chains = {}
+    for reference, node, kind in found:
+        row = [point for point in result.points if point.state == reference.state.name and point.node == node]
+        first = next((i for i, point in enumerate(row) if not point.survived), None)
+        if first is None:
+            result.brackets[(reference.state.name, node)] = None
+        elif first == 0:
+            result.brackets[(reference.state.name, node)] = (0.0, charges[0])
+        else:
+            chains[(reference.state.name, node)] = [reference, node, kind, charges[first - 1], charges[first]]
+    for step in range(BISECTIONS):
+        keys = list(chains)
+        jobs = []
+        for key in keys:
+            reference, node, kind, low, high = chains[key]
+            jobs.append((setup, reference, node, kind, ((low + high) / 2,),
+                         str(folder / f"{reference.state.key}_{node}_bisect{step + 1}")))
+        for key, (point,) in zip(keys, run_pool(strike_job, jobs, processes)):
+            chain = chains[key]
+            if point.survived:
+                chain[3] = point.charge
+            else:
+                chain[4] = point.charge
+        result.runs += len(jobs)
+    for key, (_, _, _, low, high) in chains.items():
+        result.brackets[key] = (low, high)
+    return result
+
+
+def critical(result, node):
+    """Least critical charge of a node over its holding states: (bracket, state), 'above', or None if never struck."""
+    entries = [(bracket, state) for (state, name), bracket in result.brackets.items() if name == node]
+    if not entries:
+        return None
+    found = least([(bracket[1] if bracket else None, (bracket, state)) for bracket, state in entries])
+    return found[1] if found else "above"
+
+
+def longest_pulse(points):
+    """The point that holds with the longest output pulse."""
+    held_points = [point for point in points if point.survived]
+    return max(held_points, key=lambda point: point.pulse) if held_points else None
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def femto(charge):
+    return f"{charge * 1e15:.1f}"
+
+
+def point_line(point):
+    changed = f" ({' '.join(point.changed)})" if point.changed else ""
+    return (f"miss  {point.cell} {point.corner}  {point.state:<6} {point.node:<6} {point.junction}  "
+            f"{femto(point.charge):>6} fC  {point.result}{changed}, output pulse {point.pulse * 1e12:.0f} ps")
+
+
+def summary_lines(result, nodes):
+    setup = result.setup
+    cell = setup.cell
+    lines = [f"strike {cell.name} {setup.corner}: VDD {setup.vdd:g} V, tau_f {setup.tau_fall * 1e12:g} ps, "
+             f"tau_r {setup.tau_rise * 1e12:g} ps, k {setup.k:g}, "
+             f"Q {femto(result.charges[0])} to {femto(result.charges[-1])} fC in {len(result.charges)} points",
+             f"{'node':<7} {'states':>6}  {'critical charge (fC)':<22} {'state':<7} longest pulse that held"]
+    for node in nodes:
+        states = [state for (state, name) in result.brackets if name == node]
+        found = critical(result, node)
+        where = ""
+        if found is None:
+            charge = "not struck"
+        elif found == "above":
+            charge = f"above {femto(result.charges[-1])}"
+        else:
+            (low, high), where = found
+            charge = f"{femto(low)} to {femto(high)}" if low else f"below {femto(high)}"
+        pulse = longest_pulse([point for point in result.points if point.node == node])
+        pulse_text = f"{pulse.pulse * 1e12:.0f} ps at {femto(pulse.charge)} fC, {pulse.state}" if pulse else ""
+        lines.append(f"{node:<7} {len(states):>6}  {charge:<22} {where:<7} {pulse_text}")
+    lines += [point_line(point) for point in result.misses]
+    unsettled = sum(not point.settled for point in result.points)
+    lines.append(f"strike {cell.name} {setup.corner}: {result.survival:.1f} % of {len(result.points)} sensitive "
+                 f"points hold, {len(result.misses)} misses ({unsettled} unsettled), {result.runs} transients")
+    return lines
+
+
+def write_points(result, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "corner", "state", "node", "junction", "charge_fC", "result",
+                         "read_ns", "pulse_ps", "changed"])
+        for point in result.points:
+            writer.writerow([point.cell, point.corner, point.state, point.node, point.junction,
+                             femto(point.charge), point.result, f"{point.read_at * 1e9:.2f}",
+                             f"{point.pulse * 1e12:.1f}", " ".join(point.changed)])
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def quantity(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([afpnu]?)", text.strip().lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number")
+    try:
+        return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+
+
+def charge_range(text):
+    parts = text.split(":")
+    if len(parts) != 2:
+        raise argparse.ArgumentTypeError(f"{text!r} is not LOW:HIGH")
+    low, high = quantity(parts[0]), quantity(parts[1])
+    if not 0 < low < high:
+        raise argparse.ArgumentTypeError(f"{text!r}: need 0 < LOW < HIGH")
+    return low, high
+
+
+def check_pulse(tau_fall, tau_rise, k):
+    if not FALL_RANGE[0] <= tau_fall <= FALL_RANGE[1]:
+        raise StrikeError(f"tau_f must lie from {FALL_RANGE[0] * 1e12:g} ps to {FALL_RANGE[1] * 1e12:g} ps")
+    if not RISE_LEAST <= tau_rise < tau_fall:
+        raise StrikeError(f"tau_r must be at least {RISE_LEAST * 1e12:g} ps and below tau_f")
+    if not k > 0:
+        raise StrikeError("k must be above 0")
+
+
+def extract(cell, root):
+    command = ["signoff", "extract", CONFIG, cell, "--to", str(EXTRACTED)]
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise StrikeError(f"{' '.join(command)} exited with {result.returncode}\n{result.stdout}{result.stderr}")
+    return root / EXTRACTED / f"{cell}.spice"
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="vorsa strike")
+    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("--node", default="all", help="all, or nodes separated by commas")
+    parser.add_argument("--q", type=charge_range, default=Q_RANGE, help="charge range LOW:HIGH, e.g. 5f:200f")
+    parser.add_argument("--corner", default="tt,ss", help="corners separated by commas")
+    parser.add_argument("--tau-f", type=quantity, default=TAU_FALL)
+    parser.add_argument("--tau-r", type=quantity, default=TAU_RISE)
+    parser.add_argument("--k", type=quantity, default=K)
+    parser.add_argument("--netlist", type=Path, help="use this netlist instead of running signoff extract")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
+    parser.add_argument("--out", type=Path, default=ROOT / RUNS)
+    parser.add_argument("--bench", action="store_true",
+                        help="signoff command bench: grid only, at the corner that signoff sets")
+    return parser.parse_args(argv)
+
+
+def bench(args, cell):
+    """Grid at the corner that signoff names, on its netlist and header."""
+    names = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise StrikeError(f"--bench needs {', '.join(missing)}")
+    environment = {name: os.environ[name] for name in names}
+    try:
+        vdd, temperature = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+    except ValueError:
+        raise StrikeError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+    corner = Corner(environment["SIGNOFF_CORNER"], "", vdd, temperature)
+    netlist = read_netlist(environment["SIGNOFF_NETLIST"], cell.name)
+    setup = Setup(cell, corner.name, corner.vdd, (f".include \"{environment['SIGNOFF_HEADER']}\"",),
+                  netlist.path, tuple(netlist.ports), args.tau_f, args.tau_r, args.k)
+    nodes = struck_nodes(cell, netlist, args.node)
+    folder = Path(environment["SIGNOFF_DIR"]) / "strike"
+    result = study(setup, netlist, nodes, grid(*args.q), folder, args.jobs, bisection=False)
+    if not result.points:
+        raise StrikeError(f"{cell.name} {corner.name}: no sensitive point")
+    write_points(result, folder / "points.csv")
+
+    print(f"strike {cell.name} {corner.name}: {corner.vdd:g} V, {corner.temperature:g} C, "
+          f"{len(nodes)} nodes, {len(cell.states)} holding states")
+    for point in result.misses:
+        print(point_line(point))
+    longest = longest_pulse(result.points)
+    print(f"survival_pct = {result.survival:.2f}")
+    print(f"upset_points = {len(result.misses)}")
+    print(f"sensitive_points = {len(result.points)}")
+    print(f"unsettled_points = {sum(not point.settled for point in result.points)}")
+    print(f"longest_pulse_ps = {longest.pulse * 1e12 if longest else 0.0:.1f}")
+    return 0
+
+
+def main(argv=None):
+    args = arguments(sys.argv[1:] if argv is None else argv)
+    cell = CELLS[args.cell]
+    try:
+        check_pulse(args.tau_f, args.tau_r, args.k)
+        if args.jobs < 1:
+            raise StrikeError("--jobs must be at least 1")
+        if args.bench:
+            return bench(args, cell)
+
+        corners = [name for name in args.corner.split(",") if name]
+        unknown = [name for name in corners if name not in CORNERS]
+        if unknown or not corners:
+            raise StrikeError(f"unknown corners {', '.join(unknown)} (known: {', '.join(CORNERS)})")
+        pdk_root = spice.kit_root()
+        source = Path(args.netlist or extract(cell.name, ROOT))
+        read_netlist(source, cell.name)
+
+        # runs read a private copy, because signoff extract may rewrite build/extracted meanwhile
+        path = args.out / f"{cell.name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if source.resolve() != path.resolve():
+            shutil.copy(source, path)
+        netlist = read_netlist(path, cell.name)
+        nodes = struck_nodes(cell, netlist, args.node)
+
+        # corners
+        for name in corners:
+            corner = CORNERS[name]
+            setup = Setup(cell, name, corner.vdd, kit_header(corner, pdk_root), str(path.resolve()),
+                          tuple(netlist.ports), args.tau_f, args.tau_r, args.k)
+            folder = args.out / f"{cell.name}_{name}"
+            result = study(setup, netlist, nodes, grid(*args.q), folder, args.jobs)
+            write_points(result, args.out / f"{cell.name}_{name}.csv")
+            for line in summary_lines(result, nodes):
+                print(line)
+    except (StrikeError, SimulationError) as error:
+        print(f"strike: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
