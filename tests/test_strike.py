@@ -289,3 +289,9 @@ def test_bench_without_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert strike.main(["c2h_x1", "--bench"]) == 1
     assert "--bench needs SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+def test_survival_without_points_fails():
+    result = strike.Result(None, (), [])
+    with pytest.raises(strike.StrikeError, match="no sensitive point"):
+        result.survival

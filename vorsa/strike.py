@@ -535,7 +535,7 @@ class Result:
     @property
     def survival(self):
         if not self.points:
-            return 100.0
+            raise StrikeError("no sensitive point, so there is no survival figure")
         return 100.0 * sum(point.survived for point in self.points) / len(self.points)
 
     @property
