@@ -8,20 +8,23 @@ every child process.
 ## 1. Measured Stages
 
 The following table gives the stages of `.ci/run` as measured on a clean clone of main with an empty
-HOME, on an 8-core machine that was also running another engineer's strike simulations, in the run that
-closed the characterisation and routed-block issues (commit dde9246).
+HOME, on an 8-core machine, in the run that closed the strike issue (commit e60f1eb). The signoff stage
+holds the strike bench strike_c2h_x1 at tt and ss and the planted fault c2h_uncoupled, whose copy runs
+the bench again.
 
 | Stage | Content | Wall (s) | CPU (s) | Core-minutes |
 |---|---|---|---|---|
-| install | venv and `pip install -e .[test]` | 19.3 | 18.2 | 0.3 |
-| unit-tests | pytest, 166 tests | 5.2 | 7.4 | 0.1 |
-| build | `vorsa build --all`, 5 cells with tie measurement | 2.5 | 3.2 | 0.1 |
-| lib | `vorsa lib --corner tt --corner ss`, 242 ngspice runs | 101.0 | 531.5 | 8.9 |
-| block | `make -C flow central`, from an empty work area | 43.9 | 51.7 | 0.9 |
-| signoff | `signoff run signoff/vorsa.toml`, whole | 28.7 | 168.3 | 2.8 |
-| Total | | 203 | 780 | 13.1 |
+| install | venv and `pip install -e .[test]` | 16.4 | 16.1 | 0.3 |
+| unit-tests | pytest, 207 tests | 10.3 | 12.7 | 0.2 |
+| build | `vorsa build --all`, 5 cells with tie measurement | 1.9 | 3.0 | 0.1 |
+| lib | `vorsa lib --corner tt --corner ss`, 242 ngspice runs | 80.6 | 587.2 | 9.8 |
+| block | `make -C flow central`, from an empty work area | 47.1 | 55.3 | 0.9 |
+| signoff | `signoff run signoff/vorsa.toml`, whole | 79.2 | 383.8 | 6.4 |
+| Total | | 237 | 1058 | 17.6 |
 
-On 2 cores the CPU time is spread over two workers, so the run takes about 7 minutes of wall time.
+On 2 cores the CPU time is spread over two workers, so the run takes about 10 minutes of wall time.
+The strike bench runs two ngspice workers for each corner, so it takes about 60 to 70 CPU seconds a
+corner, and the fault copy as much again.
 
 ## 2. Plan
 
@@ -30,11 +33,10 @@ The following table sets the measured stages beside the budget of the vorsa arch
 | Stage | Budget (core-minutes) | Measured (core-minutes) |
 |---|---|---|
 | Install and build all cells | 2 | 0.4 for 5 cells |
-| Characterise tt and ss | 20 | 8.9 |
+| Characterise tt and ss | 20 | 9.8 |
 | Place and route the block | 5 | 0.9 |
-| Own tests | 8 | 0.1 |
+| Own tests | 8 | 0.2 |
 | Fixed pipe list | 12 | not built |
-| signoff drawn, logic, arcs, routed | 20 | 2.8 |
-| Strike benches at 2 corners, with the fault copy | 28 | not built |
+| signoff drawn, logic, arcs, routed, and the strike bench of c2h_x1 with its fault copy | 48 | 6.4 |
 | Pair benches and pair_too_close | 5 | not built |
-| Total | 100 | 13.1 |
+| Total | 100 | 17.6 |
