@@ -9,7 +9,8 @@ was simulated. Findings T1 to T8 come from a review of the drawn row template (r
 and tap) by an engineer who had no part in it, after the gate lengths and the ring policy had moved away from
 the plan. Findings U1 to U5 come from a review of the drawn C-elements by another engineer with no part in
 them, who ran short strike simulations on the extracted netlists of the version with an inverter output.
-Findings W1 to W3 were met while the block of central cells was placed and routed. A row whose test is not built yet names the row of the pending list (signoff/pending) that stands
+Findings W1 to W3 were met while the block of central cells was placed and routed. Findings Y1 to Y5 come
+from a review of the characterisation, the strike study and the flow by an engineer with no part in them. A row whose test is not built yet names the row of the pending list (signoff/pending) that stands
 for it. Section numbers in the table refer to the vorsa architecture unless another document is named.
 
 The library now holds the row template and the central cells inv_x1, nand2_x1, c2_x1, c2h_x1 and tap. Every
@@ -282,6 +283,41 @@ The findings and their coverage are listed in the following table.
        is still caught. The stretch row c2h_single_upsets (16 upset points of the uncoupled cell at tt, 0 of
        c2h_x1) tells the two apart at both corners and is printed.
      - signoff faults (c2h_uncoupled caught by spec:c2h_single_survival at ss); doc/strike.md.
+   * - Y1
+     - verilog/vorsa.v gave RN an unconditional path with the clear delay on both edges beside a path under
+       A & B with the set delay, so a simulator took the smaller one: RN release to Y ran 0.439 ns at typ
+       against 0.587 ns in Liberty for c2_x1.
+     - medium
+     - Fixed. Each input gets one path whose rise and fall delays come from the arcs that move Y up and
+       down, the slowest at tt where two arcs give one edge.
+     - tests/test_verilog_lib.py simulates A, B and RN to Y on both edges of both C-elements in Icarus at
+       typ and max and compares each delay with the table point.
+   * - Y2
+     - flow/README.md said that Yosys reads the Liberty, which it does not, and a missing FLOW_HOME gave an
+       unclear make error.
+     - low
+     - Fixed in the README, and flow/Makefile stops at once with a plain message when FLOW_HOME is unset.
+     - ``env -u FLOW_HOME make -C flow central`` prints the message.
+   * - Y3
+     - The Verilog writer visited only the arcs found at tt, so an arc at ss alone was dropped, and two
+       Liberty files of one corner replaced each other silently.
+     - low
+     - Fixed. The writer fails on arc sets that differ between corners and on a repeated corner.
+     - tests/test_verilog_lib.py (an arc renamed at ss, a second tt file).
+   * - Y4
+     - The strike bench printed the temperature that signoff names but took the deck's temperature from
+       signoff's header alone, so a header without .temp would have run the ss bench at 27 °C.
+     - low
+     - Fixed. The bench requires exactly one .temp line in the header, equal to SIGNOFF_TEMP.
+     - tests/test_strike.py (no, two, unequal and non-numeric .temp lines fail).
+   * - Y5
+     - No run checks that the strike current was injected: the source starts at zero and takes its charge
+       from alter, so an ignored alter would read as 100 % survival.
+     - low
+     - Not fixed. The capacitor test (a node of 100 fF moves by Q·k/C within 1 %) and the c2_x1 bisection
+       test show that the charge arrives today. A guard that integrates the source current of every run is
+       listed here as open.
+     - tests/test_strike.py, capacitor and bisection cases.
 
 2. Pending Rows
 ===============

@@ -16,6 +16,10 @@ GDS   := $(CELLS:%=$(BUILD)/gds/%.gds)
 ORFS := $(MAKE) --no-print-directory -C $(BLOCK) -f $(FLOW_HOME)/Makefile \
 	NUM_CORES=$(NUM_CORES) WORK_HOME=$(BLOCK)
 
+ifeq ($(FLOW_HOME),)
+$(error FLOW_HOME is not set: it must name OpenROAD-flow-scripts' flow folder)
+endif
+
 .PHONY: central clean
 
 # central block, always from a clean work area

@@ -295,3 +295,23 @@ def test_survival_without_points_fails():
     result = strike.Result(None, (), [])
     with pytest.raises(strike.StrikeError, match="no sensitive point"):
         result.survival
+
+
+# the bench's temperature comes from signoff's header
+@pytest.mark.parametrize("text, message", [
+    ("* header\n", "expected one .temp line, found 0"),
+    (".temp 27\n", ".temp 27 differs from SIGNOFF_TEMP 125"),
+    (".temp 125\n.temp 27\n", "expected one .temp line, found 2"),
+    (".temp hot\n", "is not a number"),
+])
+def test_header_without_the_bench_temperature_fails(tmp_path, text, message):
+    header = tmp_path / "header.sp"
+    header.write_text(text)
+    with pytest.raises(strike.StrikeError, match=message):
+        strike.header_temperature(header, 125.0)
+
+
+def test_header_with_the_bench_temperature_passes(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text("* header\n.param vdd=3.0\n.temp 125\n")
+    strike.header_temperature(header, 125.0)

@@ -25,10 +25,8 @@ def test_table_point_read_back_by_hand():
     # index_1[2], index_2[2] holds base + 0.2 + 0.02; ss doubles the base; min is tt until ff exists
     text = verilog.write(sorted(GOOD.glob("*.lib")), ["inv_x1", "c2_x1"], VERILOG)
     assert specify(text, "inv_x1") == ["(A => Y) = (1.22:1.22:2.22, 2.22:2.22:4.22)"]
-    assert sorted(specify(text, "c2_x1")) == [
-        "if (B & RN) (A => Y) = (3.22:3.22:6.22, 3.22:3.22:6.22)",
-        "if (~B & RN) (A => Y) = (4.22:4.22:8.22, 4.22:4.22:8.22)",
-    ]
+    # the C-element's rise arc (when B & RN) and fall arc (when !B & RN) make one path
+    assert specify(text, "c2_x1") == ["(A => Y) = (3.22:3.22:6.22, 4.22:4.22:8.22)"]
 
 
 def test_file_order_does_not_matter():
@@ -72,14 +70,66 @@ def test_committed_specify_reads_back_from_liberty():
     delays = verilog.triplets(libraries)
     text = (VERILOG / "vorsa.v").read_text()
     checked = 0
-    for (cell, pin, related, when), entry in delays.items():
+    for cell in ("inv_x1", "nand2_x1", "c2_x1", "c2h_x1"):
         lines = specify(text, cell)
-        prefix = verilog.condition(when) + f"({related} => {pin}) = ("
-        line = next(line for line in lines if line.startswith(prefix))
-        rise, fall = line[len(prefix):-1].split(", ")
-        for written, edge in ((rise, "rise"), (fall, "fall")):
-            values = [float(value) for value in written.split(":")]
-            table = entry.get(edge) or entry.get("fall" if edge == "rise" else "rise")
-            assert values == pytest.approx(table, rel=1e-3)
-        checked += 1
-    assert checked >= 10
+        for (related, pin), slot in verilog.paths(delays, cell).items():
+            prefix = f"({related} => {pin}) = ("
+            line = next(line for line in lines if line.startswith(prefix))
+            rise, fall = line[len(prefix):-1].split(", ")
+            assert [float(v) for v in rise.split(":")] == pytest.approx(slot["rise"], rel=1e-3)
+            assert [float(v) for v in fall.split(":")] == pytest.approx(slot["fall"], rel=1e-3)
+            checked += 1
+    assert checked == 1 + 2 + 3 + 3
+
+
+# picks and broken inputs
+def entry(typical):
+    return (typical, typical, typical * 2)
+
+
+def test_slowest_arc_kept_in_both_orders():
+    first = {("c", "Y", "A", "B"): {"rise": entry(0.3)}, ("c", "Y", "A", "!B"): {"fall": entry(0.2)},
+             ("c", "Y", "A", "C"): {"rise": entry(0.5)}}
+    second = dict(reversed(list(first.items())))
+    for delays in (first, second):
+        assert verilog.paths(delays, "c")[("A", "Y")] == {"rise": entry(0.5), "fall": entry(0.2)}
+
+
+def test_path_without_fall_fails():
+    with pytest.raises(verilog.LibertyError, match="has no fall delay"):
+        verilog.paths({("c", "Y", "A", "B"): {"rise": entry(0.3)}}, "c")
+
+
+def test_two_files_of_one_corner_fail(tmp_path):
+    for name in ("vorsa_tt_case.lib", "vorsa_ss_case.lib"):
+        shutil.copy(GOOD / name, tmp_path)
+    shutil.copy(GOOD / "vorsa_tt_case.lib", tmp_path / "vorsa_tt_again.lib")
+    with pytest.raises(verilog.LibertyError, match="two Liberty files of corner tt"):
+        verilog.write(sorted(tmp_path.glob("*.lib")), ["inv_x1"], VERILOG)
+
+
+def test_arc_at_slow_corner_only_fails(tmp_path):
+    shutil.copy(GOOD / "vorsa_tt_case.lib", tmp_path)
+    slow = (GOOD / "vorsa_ss_case.lib").read_text().replace('when : "!B & RN";', 'when : "!B & RN & A";')
+    (tmp_path / "vorsa_ss_case.lib").write_text(slow)
+    with pytest.raises(verilog.LibertyError, match="missing at a corner"):
+        verilog.write(sorted(tmp_path.glob("*.lib")), ["c2_x1"], VERILOG)
+
+
+# simulated path delays against the table point
+@pytest.mark.parametrize("cell", ["c2_x1", "c2h_x1"])
+@pytest.mark.parametrize("corner, column", [("typ", 1), ("max", 2)])
+def test_simulated_delays_equal_the_table_point(tmp_path, cell, corner, column):
+    import subprocess
+    root = VERILOG.parent
+    libraries = {path: verilog.parse(path.read_text()) for path in sorted((root / "lib").glob("vorsa_*.lib"))}
+    expected = verilog.paths(verilog.triplets(libraries), cell)
+    binary = tmp_path / "tb"
+    subprocess.run(["iverilog", "-gspecify", "-T", corner, f"-DCELL={cell}", "-o", str(binary),
+                    str(CASES / "verilog" / "specify_tb.v"), str(VERILOG / "vorsa.v")], check=True,
+                   capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    measured = dict((name, float(value)) for name, value in re.findall(r"^(\w+) = ([\d.]+)$", output, re.M))
+    for pin in ("A", "B", "RN"):
+        for edge in ("rise", "fall"):
+            assert measured[f"{pin.lower()}_{edge}"] == pytest.approx(expected[(pin, "Y")][edge][column], abs=1e-3)

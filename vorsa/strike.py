@@ -733,6 +733,23 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
+def header_temperature(path, temperature):
+    """The header that signoff writes must set the temperature that the bench reports."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StrikeError(f"{path}: {error.strerror}") from None
+    found = re.findall(r"^\s*\.temp\s+(\S+)", text, re.M | re.I)
+    if len(found) != 1:
+        raise StrikeError(f"{path}: expected one .temp line, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise StrikeError(f"{path}: .temp {found[0]!r} is not a number") from None
+    if abs(value - temperature) > 1e-6:
+        raise StrikeError(f"{path}: .temp {value:g} differs from SIGNOFF_TEMP {temperature:g}")
+
+
 def bench(args, cell):
     """Grid at the corner that signoff names, on its netlist and header."""
     names = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
@@ -745,6 +762,7 @@ def bench(args, cell):
     except ValueError:
         raise StrikeError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
     corner = Corner(environment["SIGNOFF_CORNER"], "", vdd, temperature)
+    header_temperature(environment["SIGNOFF_HEADER"], temperature)
     netlist = read_netlist(environment["SIGNOFF_NETLIST"], cell.name)
     setup = Setup(cell, corner.name, corner.vdd, (f".include \"{environment['SIGNOFF_HEADER']}\"",),
                   netlist.path, tuple(netlist.ports), args.tau_f, args.tau_r, args.k)

@@ -176,15 +176,20 @@ def triplets(libraries):
     """{(cell, pin, related, when): {'rise': (min, typ, max), 'fall': ...}} from corner Liberty files."""
     by_corner = {}
     for path, library in libraries.items():
-        by_corner[corner_of(path)] = {(a.cell, a.pin, a.related, a.when): a for a in arcs(library)}
+        corner = corner_of(path)
+        if corner in by_corner:
+            raise LibertyError(f"two Liberty files of corner {corner}")
+        by_corner[corner] = {(a.cell, a.pin, a.related, a.when): a for a in arcs(library)}
     if "tt" not in by_corner or "ss" not in by_corner:
         raise LibertyError(f"need tt and ss Liberty, found {sorted(by_corner)}")
+    for corner, found in by_corner.items():
+        if set(found) != set(by_corner["tt"]):
+            odd = sorted(set(found) ^ set(by_corner["tt"]))
+            raise LibertyError(f"arcs {odd} are missing at a corner ({corner} against tt)")
     result = {}
     for key, typical in by_corner["tt"].items():
-        slow = by_corner["ss"].get(key)
-        fast = by_corner.get("ff", by_corner["tt"]).get(key)
-        if slow is None or fast is None:
-            raise LibertyError(f"arc {key} is missing at a corner")
+        slow = by_corner["ss"][key]
+        fast = by_corner.get("ff", by_corner["tt"])[key]
         entry = {}
         for edge in ("rise", "fall"):
             values = [getattr(arc, edge) for arc in (fast, typical, slow)]
@@ -197,21 +202,33 @@ def triplets(libraries):
     return result
 
 
-def condition(when):
-    expression = when.replace("!", "~").strip()
-    return f"if ({expression}) " if expression else ""
+def paths(delays, cell):
+    """One rise and one fall triplet for each input-to-output path of a cell.
+
+    A C-element moves its output one way under each side state, so Liberty splits an
+    input's arcs by `when`; a Verilog path needs both edges at once, and a conditional
+    path beside an unconditional one would let the simulator take the smaller delay.
+    Where two arcs give one edge, the slowest at the typical corner is kept.
+    """
+    grouped = {}
+    for (name, pin, related, _), entry in delays.items():
+        if name != cell:
+            continue
+        for edge, values in entry.items():
+            slot = grouped.setdefault((related, pin), {})
+            if edge not in slot or values[1] > slot[edge][1]:
+                slot[edge] = values
+    for (related, pin), slot in grouped.items():
+        missing = {"rise", "fall"} - set(slot)
+        if missing:
+            raise LibertyError(f"{cell}: path {related} => {pin} has no {' or '.join(sorted(missing))} delay")
+    return grouped
 
 
 def specify_lines(delays, cell):
-    lines = []
-    for (name, pin, related, when), entry in sorted(delays.items()):
-        if name != cell:
-            continue
-        rise = entry.get("rise") or entry.get("fall")
-        fall = entry.get("fall") or entry.get("rise")
-        text = lambda values: ":".join(f"{value:.4g}" for value in values)
-        lines.append(f"        {condition(when)}({related} => {pin}) = ({text(rise)}, {text(fall)});")
-    return lines
+    text = lambda values: ":".join(f"{value:.4g}" for value in values)
+    return [f"        ({related} => {pin}) = ({text(slot['rise'])}, {text(slot['fall'])});"
+            for (related, pin), slot in sorted(paths(delays, cell).items())]
 
 
 def module_text(path, specify):
@@ -234,7 +251,7 @@ def write(lib_paths, cells, verilog_folder=ROOT / "verilog"):
         f"// {GENERATED}",
         "// Each specify delay is min:typ:max in ns from ff (tt until ff exists), tt and ss, read from the",
         f"// delay table of its arc at index_1[{POINT[0]}] (input slew) and index_2[{POINT[1]}] (output load).",
-        "// A conditional arc that moves its output one way only gives that one delay for both edges.",
+        "// An input whose arcs move the output one way under each side state gets one path with both.",
         "",
         "`timescale 1ns/1ps",
         "",

@@ -16,11 +16,13 @@ under build/block/objects/.
 |---|---|
 | Technology LEF | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef |
 | Site and cell LEF | lef/vorsa_site.lef and lef/CELL.lef |
-| Liberty, corner tt (also read by Yosys) | lib/vorsa_tt_3p30V_25C.lib |
+| Liberty, corner tt | lib/vorsa_tt_3p30V_25C.lib |
 | Liberty, corner ss | lib/vorsa_ss_3p00V_125C.lib |
 | Cell GDS | build/gds/CELL.gds, written by `vorsa build --all` |
 | KLayout technology and layer map | $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt and sg13g2.map |
 
+The flow needs FLOW_HOME (OpenROAD-flow-scripts) and PDK_ROOT (the kit) in the environment, as the
+project's machines set them. Synthesis is skipped, so OpenROAD is the first tool that reads the Liberty.
 The cell list is taken from lef/, so a cell joins the platform when its LEF is committed. The flow runs
 `vorsa build --all` first when a cell GDS is missing.
 
