@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from vorsa import spice
-from vorsa.cstate import CORNERS, MODELS, Corner
+from vorsa.cstate import CORNERS, MODELS, Corner, rail
 from vorsa.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -260,14 +260,6 @@ def least(entries):
     if not found:
         return None
     return min(found, key=lambda entry: entry[0])
-
-
-def rail(value, vdd):
-    if abs(value) <= BAND * vdd:
-        return 0
-    if abs(value - vdd) <= BAND * vdd:
-        return 1
-    return None
 
 
 def level_at(time, trace, moment):
