@@ -68,20 +68,22 @@ def build(names, out=ROOT / "build", update=False):
         if ports != cell.ports:
             raise ValueError(f"{name}: layout ports {cell.ports} differ from the CDL ports {ports}")
         cell.write(out / "gds" / f"{name}.gds")
-        check_ties(name, ties.measure(out / "gds" / f"{name}.gds"), table)
         (out / "lef" / f"{name}.lef").write_text(views.cell_lef(cell, directions))
         drawn[name] = cell
 
     # library views over every cell, drawn now or before
     (out / "lef" / "vorsa_site.lef").write_text(views.site_lef(template))
     (out / "vorsa.cdl").write_text(views.library_cdl(ROOT / "cells" / f"{name}.cdl" for name in cells.NAMES))
+    # A cell not named now is drawn again and its GDS rewritten, so that the report and
+    # the tie figures both come from the layout scripts as they stand.
     every = {name: drawn.get(name) or cells.draw(name, template) for name in cells.NAMES}
     figures = {}
-    for name in cells.NAMES:
+    for name, cell in every.items():
         gds = out / "gds" / f"{name}.gds"
-        if not gds.is_file():
-            every[name].write(gds)
+        if name not in drawn:
+            cell.write(gds)
         figures[name] = ties.measure(gds)
+        check_ties(name, figures[name], table)
     (out / "doc" / "template.md").write_text(report(table, template, every, figures))
 
     if update:
