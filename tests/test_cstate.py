@@ -74,7 +74,7 @@ def test_run_stopped_at_step_limit_fails():
 # deck
 def test_deck_makes_kit_devices_instances():
     run = cstate.vector_run("table", cstate.TABLE, SS.vdd)
-    text = cstate.deck("c2h_x1", SS, run, ROOT / "cells" / "c2h_x1.cdl", "/kit")
+    text = cstate.deck("c2h_x1", SS, run, ROOT / "cells" / "c2h_x1" / "c2h_x1.cdl", "/kit")
     lines = text.splitlines()
     assert lines[0] == "* c2h_x1 ss table"
     assert '.lib "/kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib" mos_ss' in lines

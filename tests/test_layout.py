@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from vorsa import build, cells, cli, rules, views
+from vorsa import build, cli, facts, rules, views
 from vorsa.layout import Template
 
 ROOT = Path(__file__).parent.parent
@@ -49,17 +49,17 @@ def test_missing_template_entry_fails(table):
 
 
 # cells against their schematics
-@pytest.mark.parametrize("name", cells.NAMES)
+@pytest.mark.parametrize("name", facts.folders())
 def test_layout_ports_equal_cdl(table, name):
-    cell = cells.draw(name, Template(table))
-    ports, _ = views.read_ports(ROOT / "cells" / f"{name}.cdl", name)
+    cell = facts.draw(name, Template(table))
+    ports, _ = views.read_ports(ROOT / "cells" / name / f"{name}.cdl", name)
     assert cell.ports == ports
     assert cell.width % Template(table).site == 0
 
 
 def test_unknown_cell_fails(table):
-    with pytest.raises(KeyError):
-        cells.draw("nokit_inv", Template(table))
+    with pytest.raises(facts.FactsError):
+        facts.draw("nokit_inv", Template(table))
 
 
 # CDL reading
@@ -75,18 +75,18 @@ def test_broken_cdl_fails(case, message):
 
 def test_missing_subcircuit_fails():
     with pytest.raises(ValueError, match="no .SUBCKT nand2_x1"):
-        views.read_ports(ROOT / "cells" / "inv_x1.cdl", "nand2_x1")
+        views.read_ports(ROOT / "cells" / "inv_x1" / "inv_x1.cdl", "nand2_x1")
 
 
 # LEF
 def test_lef_has_every_port_and_tap_class(table):
     template = Template(table)
-    for name in cells.NAMES:
-        cell = cells.draw(name, template)
-        _, directions = views.read_ports(ROOT / "cells" / f"{name}.cdl", name)
+    for name in facts.folders():
+        cell = facts.draw(name, template)
+        _, directions = views.read_ports(ROOT / "cells" / name / f"{name}.cdl", name)
         text = views.cell_lef(cell, directions)
         assert all(f"  PIN {port}\n" in text for port in cell.ports)
-    assert "CLASS CORE WELLTAP" in views.cell_lef(cells.draw("tap", template), {"VDD": "INOUT", "VSS": "INOUT"})
+    assert "CLASS CORE WELLTAP" in views.cell_lef(facts.draw("tap", template), {"VDD": "INOUT", "VSS": "INOUT"})
 
 
 # kit areas for the comparison
@@ -122,15 +122,22 @@ def test_pair_with_unknown_net_fails(table):
         build.check_pairs(broken)
 
 
+def test_pair_of_net_that_stores_nothing_fails(table):
+    broken = copy.deepcopy(table)
+    broken.node_pairs["c2h_x1"].value = [["yb0", "n0", "same"]]
+    with pytest.raises(ValueError, match="n0 not among its storage nodes"):
+        build.check_pairs(broken)
+
+
 def test_pair_of_undrawn_cell_fails(table):
     broken = copy.deepcopy(table)
     broken.node_pairs["nokit_cell"] = broken.node_pairs["c2h_x1"]
-    with pytest.raises(ValueError, match="has no layout script"):
+    with pytest.raises(ValueError, match="has no cell folder"):
         build.check_pairs(broken)
 
 
 def test_schematic_nets_by_hand():
-    assert views.read_nets(ROOT / "cells" / "nand2_x1.cdl", "nand2_x1") == {"A", "B", "Y", "VDD", "VSS", "n1"}
+    assert views.read_nets(ROOT / "cells" / "nand2_x1" / "nand2_x1.cdl", "nand2_x1") == {"A", "B", "Y", "VDD", "VSS", "n1"}
 
 
 # tie figures against the hardening rules
@@ -161,7 +168,7 @@ def test_tap_cell_without_transistors_passes(table):
 # pair spacing between collecting junctions
 def test_pair_spacing_by_hand(table):
     template = Template(table)
-    strip = cells.draw("c2h_x1", template).strips[0]
+    strip = facts.draw("c2h_x1", template).strips[0]
     rows = template.pmos_bottom - template.nmos_top
     # opposite values meet across the rows at no less than the NMOS-to-PMOS distance
     assert strip.spacing("yb0", "y1", "opposite") >= rows
@@ -172,13 +179,13 @@ def test_pair_spacing_by_hand(table):
 
 
 def test_pair_spacing_picks_least_in_both_orders(table):
-    strip = cells.draw("c2h_x1", Template(table)).strips[0]
+    strip = facts.draw("c2h_x1", Template(table)).strips[0]
     assert strip.spacing("y1", "y3", "same") == strip.spacing("y3", "y1", "same")
     assert strip.spacing("yb0", "y3", "opposite") == strip.spacing("y3", "yb0", "opposite")
 
 
 def test_pair_spacing_unknown_relation_or_net_fails(table):
-    strip = cells.draw("c2h_x1", Template(table)).strips[0]
+    strip = facts.draw("c2h_x1", Template(table)).strips[0]
     with pytest.raises(ValueError, match="not same or opposite"):
         strip.spacing("yb0", "yb2", "alike")
     with pytest.raises(KeyError, match="no drawn diffusion for yb9"):

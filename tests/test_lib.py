@@ -364,7 +364,7 @@ def test_inv_x1_delay_against_plain_transient(tmp_path):
     build(["inv_x1"], out=tmp_path)
     config = tmp_path / "lib_hand.toml"
     config.write_text(f'include = "signoff/vorsa.limits.toml"\n[library]\ncells = ["inv_x1"]\n'
-                      f'layout = "{tmp_path}/gds/{{cell}}.gds"\nschematic = "cells/{{cell}}.cdl"\n')
+                      f'layout = "{tmp_path}/gds/{{cell}}.gds"\nschematic = "cells/{{cell}}/{{cell}}.cdl"\n')
     subprocess.run(["signoff", "extract", str(config), "inv_x1", "--to", str(tmp_path / "extracted")],
                    cwd=ROOT, check=True, capture_output=True)
 

@@ -10,14 +10,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vorsa import cli, spice, strike
+from vorsa import cli, facts, spice, strike
 from vorsa.cstate import CORNERS
 
 CASES = Path(__file__).parent / "cases" / "strike"
 TT = CORNERS["tt"]
 SS = CORNERS["ss"]
-C2 = strike.CELLS["c2_x1"]
-C2H = strike.CELLS["c2h_x1"]
+C2 = strike.target(facts.load("c2_x1"))
+C2H = strike.target(facts.load("c2h_x1"))
 
 
 def state_named(cell, name):
@@ -37,7 +37,7 @@ def setup_for(cell, corner, netlist, **pulse):
 @pytest.mark.parametrize("kind, k, step", [("p", 1.0, 0.5), ("n", 1.0, -0.5), ("p", 0.5, 0.25)])
 def test_bare_capacitor_moves_by_charge_over_capacitance(tmp_path, kind, k, step):
     # 50 fC into 100 fF
-    cell = strike.Cell("capnode", ("A",), states=(strike.State("0", (0,), (0,), 0),))
+    cell = strike.StrikeTarget("capnode", ("A",), states=(strike.State("0", (0,), (0,), 0),))
     setup = strike.Setup(cell, "tt", 3.3, (), str(CASES / "capacitor.spice"), ("A", "Y", "VDD", "VSS"), k=k)
     probes = ["v(xdut.n)"]
     text = strike.deck(setup, cell.states[0], "capacitor", [("q0.txt", 50e-15)], probes, setup.stop, ("n", kind))

@@ -9,14 +9,14 @@ from pathlib import Path
 
 import pytest
 
-from vorsa import views
+from vorsa import facts, views
 
 ROOT = Path(__file__).parent.parent
 VERILOG = ROOT / "verilog"
 CASES = Path(__file__).parent / "cases" / "verilog"
 
-CELLS      = ("inv_x1", "nand2_x1", "c2_x1", "c2h_x1", "tap")
-C_ELEMENTS = ("c2_x1", "c2h_x1")
+CELLS      = tuple(facts.folders())
+C_ELEMENTS = tuple(name for name in CELLS if facts.load(name).c_element)
 KINDS      = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 
 
@@ -92,7 +92,7 @@ def test_c_elements_share_one_udp():
 @pytest.mark.parametrize("cell", CELLS)
 def test_ports_follow_cdl(cell):
     name, ports, directions = module_ports(VERILOG / f"{cell}.v")
-    cdl_ports, cdl_directions = views.read_ports(ROOT / "cells" / f"{cell}.cdl", cell)
+    cdl_ports, cdl_directions = views.read_ports(ROOT / "cells" / cell / f"{cell}.cdl", cell)
     assert name == cell
     assert ports == cdl_ports
     assert directions == cdl_directions

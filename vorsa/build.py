@@ -7,13 +7,12 @@ import re
 import shutil
 from pathlib import Path
 
-from vorsa import cells, rules, ties, views
+from vorsa import facts, rules, ties, views
 from vorsa.layout import Template
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "rules" / "sg13g2_hv.toml"
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-KIT_PEERS = {"inv_x1": "sg13g2_inv_1", "nand2_x1": "sg13g2_nand2_1"}
 
 
 def kit_area(pdk_root, macro):
@@ -29,16 +28,21 @@ def kit_area(pdk_root, macro):
 # Build
 # ------------------------------------------------------------------------------
 
-def check_pairs(table, cdl_folder=ROOT / "cells"):
-    """Every redundant node pair names a drawn cell and two nets of its schematic."""
+def check_pairs(table, root=facts.FOLDER):
+    """Every redundant node pair names a cell folder and two storage nodes of its facts and schematic."""
+    names = facts.folders(root)
     for cell, entry in table.node_pairs.items():
-        if cell not in cells.NAMES:
-            raise ValueError(f"node_pairs names {cell}, which has no layout script")
-        nets = views.read_nets(Path(cdl_folder) / f"{cell}.cdl", cell)
+        if cell not in names:
+            raise ValueError(f"node_pairs names {cell}, which has no cell folder")
+        found = facts.load(cell, root)
+        nets = views.read_nets(found.cdl, cell)
         for pair in entry.value:
             missing = [net for net in pair[:2] if net not in nets]
             if missing:
                 raise ValueError(f"node_pairs of {cell}: {', '.join(missing)} not in its schematic")
+            loose = [net for net in pair[:2] if net not in found.storage]
+            if loose:
+                raise ValueError(f"node_pairs of {cell}: {', '.join(loose)} not among its storage nodes")
 
 
 def check_ties(name, figures, table):
@@ -53,8 +57,18 @@ def check_ties(name, figures, table):
             raise ValueError(f"{name}: {well} diffusion lies {figure.tap_distance_um:.3f} um from a tie contact, past {limits[well]}")
 
 
+def check_pins(cell, ports, directions):
+    """The facts file, the CDL and the layout script name the same pins, in the same order."""
+    if list(cell.pins) != ports:
+        raise ValueError(f"{cell.name}: facts pins {list(cell.pins)} differ from the CDL ports {ports}")
+    wrong = [pin for pin, kind in cell.pins.items() if facts.CDL_DIRECTIONS[kind] != directions[pin]]
+    if wrong:
+        raise ValueError(f"{cell.name}: directions of {', '.join(wrong)} differ between the facts and the CDL")
+
+
 def build(names, out=ROOT / "build", update=False):
     table = rules.load(RULES)
+    library = facts.every()
     check_pairs(table)
     template = Template(table)
     (out / "gds").mkdir(parents=True, exist_ok=True)
@@ -63,8 +77,9 @@ def build(names, out=ROOT / "build", update=False):
 
     drawn = {}
     for name in names:
-        cell = cells.draw(name, template)
-        ports, directions = views.read_ports(ROOT / "cells" / f"{name}.cdl", name)
+        cell = facts.draw(name, template)
+        ports, directions = views.read_ports(library[name].cdl, name)
+        check_pins(library[name], ports, directions)
         if ports != cell.ports:
             raise ValueError(f"{name}: layout ports {cell.ports} differ from the CDL ports {ports}")
         cell.write(out / "gds" / f"{name}.gds")
@@ -73,10 +88,10 @@ def build(names, out=ROOT / "build", update=False):
 
     # library views over every cell, drawn now or before
     (out / "lef" / "vorsa_site.lef").write_text(views.site_lef(template))
-    (out / "vorsa.cdl").write_text(views.library_cdl(ROOT / "cells" / f"{name}.cdl" for name in cells.NAMES))
+    (out / "vorsa.cdl").write_text(views.library_cdl(cell.cdl for cell in library.values()))
     # A cell not named now is drawn again and its GDS rewritten, so that the report and
     # the tie figures both come from the layout scripts as they stand.
-    every = {name: drawn.get(name) or cells.draw(name, template) for name in cells.NAMES}
+    every = {name: drawn.get(name) or facts.draw(name, template) for name in library}
     figures = {}
     for name, cell in every.items():
         gds = out / "gds" / f"{name}.gds"
@@ -84,7 +99,7 @@ def build(names, out=ROOT / "build", update=False):
             cell.write(gds)
         figures[name] = ties.measure(gds)
         check_ties(name, figures[name], table)
-    (out / "doc" / "template.md").write_text(report(table, template, every, figures))
+    (out / "doc" / "template.md").write_text(report(table, template, every, figures, library))
 
     if update:
         for path in (out / "lef").glob("*.lef"):
@@ -103,7 +118,7 @@ def _table(header, rows):
     return "\n".join(lines)
 
 
-def report(table, template, drawn, tie_figures):
+def report(table, template, drawn, tie_figures, library):
     pdk_root = os.environ.get("PDK_ROOT", "")
     figures = template.figures()
     stack = [
@@ -141,7 +156,7 @@ def report(table, template, drawn, tie_figures):
     cells_rows = []
     for name, cell in drawn.items():
         area = cell.width * template.height / 1e6
-        peer = KIT_PEERS.get(name)
+        peer = library[name].kit_peer
         if peer:
             kit = kit_area(pdk_root, peer)
             beside = f"{peer}, {kit:.2f} um2 ({area / kit:.2f} times)"

@@ -6,7 +6,7 @@ import argparse
 import subprocess
 import sys
 
-from vorsa import cells
+from vorsa import facts
 from vorsa.build import ROOT, build
 
 CONFIG = "signoff/vorsa.toml"
@@ -41,10 +41,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.command == "build":
-        names = list(cells.NAMES) if args.all else args.cells
+        known = facts.folders()
+        names = known if args.all else args.cells
         if not names:
             parser.error("name cells or give --all")
-        unknown = [name for name in names if name not in cells.NAMES]
+        unknown = [name for name in names if name not in known]
         if unknown:
             parser.error(f"unknown cells: {', '.join(unknown)}")
         for name in build(names, update=args.update):

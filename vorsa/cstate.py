@@ -9,15 +9,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vorsa import spice
+from vorsa import facts, spice
 from vorsa.spice import KIT, SimulationError
 from vorsa.views import read_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = f"{KIT}/libs.tech/ngspice/models/cornerMOShv.lib"
 
-CELLS = ("c2_x1", "c2h_x1")
-STORAGE = {"c2_x1": ("yb",), "c2h_x1": ("yb0", "y1", "yb2", "y3")}
 NETS = {"A": "a", "B": "b", "RN": "rn", "Y": "y", "VDD": "vdd", "VSS": "0"}
 
 
@@ -187,7 +185,7 @@ def runs(cell, corner):
     vdd = corner.vdd
     made = [vector_run("table", TABLE, vdd), vector_run("reset", RESET, vdd)]
     for name, a, b, rn, ramp, divisor, expected in POWER_UP:
-        made.append(power_up_run(name, a, b, rn, RAMPS[ramp], divisor, expected, vdd, STORAGE[cell]))
+        made.append(power_up_run(name, a, b, rn, RAMPS[ramp], divisor, expected, vdd, storage(cell)))
     return made
 
 
@@ -272,9 +270,18 @@ def check_finished(values, run):
             f"{run.name}: stopped at {values['tend']:.4g} s of {run.stop:.4g} s after {values['steps']:.0f} steps")
 
 
+def c_elements():
+    """Every C-element of the library, by name."""
+    return {name: cell for name, cell in facts.every().items() if cell.c_element}
+
+
+def storage(cell):
+    return facts.load(cell).storage
+
+
 def simulate(cell, corner, run, out=ROOT / "build" / "cstate", cdl_path=None):
     pdk_root = spice.kit_root()
-    cdl_path = cdl_path or ROOT / "cells" / f"{cell}.cdl"
+    cdl_path = cdl_path or facts.load(cell).cdl
     folder = Path(out) / f"{cell}_{corner.name}_{run.name}"
     output = spice.run(folder, deck(cell, corner, run, cdl_path, pdk_root), f"{cell}_{corner.name}_{run.name}.sp")
     check_finished(parse(output, ["steps", "tend"]), run)
@@ -314,7 +321,7 @@ def step_line(step):
 
 
 def node_line(cell, corner, run, values):
-    names = ("y",) + STORAGE[cell]
+    names = ("y",) + storage(cell)
     parts = []
     for suffix in [f"at{round(f * 100)}" for f in SPLITS] + ["end"]:
         levels = " ".join(f"{name}={values[f'{name}_{suffix}']:.4f}" for name in names)
@@ -324,13 +331,13 @@ def node_line(cell, corner, run, values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m vorsa.cstate")
-    parser.add_argument("--cell", choices=CELLS, action="append")
+    parser.add_argument("--cell", choices=sorted(c_elements()), action="append")
     parser.add_argument("--corner", choices=sorted(CORNERS), action="append")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "cstate")
     args = parser.parse_args(argv)
 
     judged = []
-    for cell in args.cell or CELLS:
+    for cell in args.cell or sorted(c_elements()):
         for corner in [CORNERS[name] for name in args.corner or ("tt", "ss")]:
             landings = {}
             for run in runs(cell, corner):

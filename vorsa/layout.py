@@ -193,7 +193,7 @@ class Transistor:
     length: int
 
 
-class Cell:
+class CellLayout:
     """One row cell drawn on the template; coordinates in nm."""
 
     def __init__(self, template, name, sites, ports):

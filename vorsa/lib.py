@@ -14,7 +14,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vorsa import spice
+from vorsa import facts, spice
 from vorsa.cstate import CORNERS, MODELS, parse
 from vorsa.spice import SimulationError
 
@@ -95,7 +95,8 @@ class Arc:
 
 
 @dataclass(frozen=True)
-class Cell:
+class TimingModel:
+    """A cell as characterisation sees it: its logic, the cases that move its output and its arcs."""
     name: str
     inputs: tuple = ()
     output: str = ""
@@ -104,22 +105,6 @@ class Cell:
     statetable: tuple = ()
     cases: tuple = ()
     arcs: tuple = ()
-
-
-def inverter(levels, state):
-    return 1 - levels["A"]
-
-
-def nand(levels, state):
-    return 1 - (levels["A"] & levels["B"])
-
-
-def c_element(levels, state):
-    if not levels["RN"]:
-        return 0
-    if levels["A"] == levels["B"]:
-        return levels["A"]
-    return state
 
 
 C_TABLE = ("- - L : - : L",
@@ -146,21 +131,59 @@ C_ARCS = (
     Arc("RN", "positive_unate", "clear", fall=("RN_AB", "RN_A", "RN_B")),
 )
 
-CELLS = {
-    "inv_x1": Cell(
-        "inv_x1", ("A",), "Y", inverter, function="!A",
-        cases=(Case("A", {"A": 0}, (Step("A", 1, True), Step("A", 0, True))),),
-        arcs=(Arc("A", "negative_unate", rise=("A",), fall=("A",)),)),
-    "nand2_x1": Cell(
-        "nand2_x1", ("A", "B"), "Y", nand, function="!(A&B)",
-        cases=(Case("A", {"A": 0, "B": 1}, (Step("A", 1, True), Step("A", 0, True))),
-               Case("B", {"A": 1, "B": 0}, (Step("B", 1, True), Step("B", 0, True)))),
-        arcs=(Arc("A", "negative_unate", rise=("A",), fall=("A",)),
-              Arc("B", "negative_unate", rise=("B",), fall=("B",)))),
-    "c2_x1": Cell("c2_x1", ("A", "B", "RN"), "Y", c_element, statetable=C_TABLE, cases=C_CASES, arcs=C_ARCS),
-    "c2h_x1": Cell("c2h_x1", ("A", "B", "RN"), "Y", c_element, statetable=C_TABLE, cases=C_CASES, arcs=C_ARCS),
-    "tap": Cell("tap"),
-}
+
+def combinational(cell, logic):
+    """One case for every side state in which an input moves the output, and one arc an input.
+
+    An arc without a `when` must carry the slowest of its side states, so every
+    sensitising side state is a case and the arc takes the slowest of them.
+    """
+    cases, arcs = [], []
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        sides, senses = [], set()
+        for side in facts.vectors(others):
+            low, high = logic({**side, pin: 0}, None), logic({**side, pin: 1}, None)
+            if low != high:
+                sides.append(side)
+                senses.add("positive_unate" if high > low else "negative_unate")
+        if not sides:
+            raise ValueError(f"{cell.name}: {pin} never moves {cell.output}")
+        if len(senses) > 1:
+            raise ValueError(f"{cell.name}: {pin} is binate, which no arc here describes")
+        names = []
+        for side in sides:
+            name = pin if len(sides) == 1 else f"{pin}_{''.join(str(side[other]) for other in others)}"
+            names.append(name)
+            cases.append(Case(name, {**side, pin: 0}, (Step(pin, 1, True), Step(pin, 0, True))))
+        arcs.append(Arc(pin, senses.pop(), rise=tuple(names), fall=tuple(names)))
+    return tuple(cases), tuple(arcs)
+
+
+def timing_model(cell):
+    """Characterisation view of a cell's facts."""
+    if not cell.output:
+        return TimingModel(cell.name)
+
+    def logic(levels, state):
+        return facts.next_state(cell, levels, state)
+
+    if cell.c_element:
+        # the state table, cases and arcs below name A, B and RN
+        if cell.c_element != ("A", "B") or cell.clear != "RN":
+            raise ValueError(f"{cell.name}: C-element tables are written for C(A, B) with clear RN")
+        return TimingModel(cell.name, cell.inputs, cell.output, logic, statetable=C_TABLE,
+                           cases=C_CASES, arcs=C_ARCS)
+    cases, arcs = combinational(cell, logic)
+    return TimingModel(cell.name, cell.inputs, cell.output, logic, function=cell.function,
+                       cases=cases, arcs=arcs)
+
+
+def models():
+    return {name: timing_model(cell) for name, cell in facts.every().items()}
+
+
+CELLS = models()
 
 
 def walk(cell, case):

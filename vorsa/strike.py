@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vorsa import spice
+from vorsa import facts, spice
 from vorsa.cstate import CORNERS, MODELS, Corner, rail
 from vorsa.spice import SimulationError
 
@@ -84,7 +84,8 @@ class State:
 
 
 @dataclass(frozen=True)
-class Cell:
+class StrikeTarget:
+    """A cell as the strike bench drives it: moving inputs, tied pins and holding states."""
     name: str
     inputs: tuple
     tied: tuple = ()                  # (pin, level) held for the whole run
@@ -93,29 +94,26 @@ class Cell:
     states: tuple = ()
 
 
-def c_element_states():
-    """Both holding vectors, each entered from 00 (Y = 0) and from 11 (Y = 1)."""
+def target(cell):
+    """Strike target of a cell's facts; a combinational cell holds in every input vector."""
+    if cell.holding:
+        held = [dict(state.entry) for state in cell.holding] + [dict(state.hold) for state in cell.holding]
+        tied = tuple((pin, held[0][pin]) for pin in cell.inputs if len({levels[pin] for levels in held}) == 1)
+        fixed = {pin for pin, _ in tied}
+        inputs = tuple(pin for pin in cell.inputs if pin not in fixed)
+        states = tuple(State(state.name, tuple(state.entry[pin] for pin in inputs),
+                             tuple(state.hold[pin] for pin in inputs), state.output) for state in cell.holding)
+        return StrikeTarget(cell.name, inputs, tied, cell.output, cell.storage, states)
     states = []
-    for stored in (0, 1):
-        for hold in ((0, 1), (1, 0)):
-            states.append(State(f"{hold[0]}{hold[1]} Y{stored}", (stored, stored), hold, stored))
-    return tuple(states)
+    for levels in facts.vectors(cell.inputs):
+        vector = tuple(levels[pin] for pin in cell.inputs)
+        states.append(State("".join(map(str, vector)), vector, vector, facts.next_state(cell, levels, None)))
+    return StrikeTarget(cell.name, cell.inputs, (), cell.output, cell.storage, tuple(states))
 
 
-def logic_states(inputs, function):
-    states = []
-    for number in range(2 ** len(inputs)):
-        vector = tuple((number >> (len(inputs) - 1 - i)) & 1 for i in range(len(inputs)))
-        states.append(State("".join(map(str, vector)), vector, vector, function(vector)))
-    return tuple(states)
-
-
-CELLS = {
-    "inv_x1":   Cell("inv_x1", ("A",), states=logic_states("A", lambda v: 1 - v[0])),
-    "nand2_x1": Cell("nand2_x1", ("A", "B"), states=logic_states("AB", lambda v: 1 - (v[0] & v[1]))),
-    "c2_x1":    Cell("c2_x1", ("A", "B"), (("RN", 1),), "Y", ("yb",), c_element_states()),
-    "c2h_x1":   Cell("c2h_x1", ("A", "B"), (("RN", 1),), "Y", ("yb0", "y1", "yb2", "y3"), c_element_states()),
-}
+def targets_of_library():
+    """Every cell with an output, by name."""
+    return {name: target(cell) for name, cell in facts.every().items() if cell.output}
 
 
 # ------------------------------------------------------------------------------
@@ -335,7 +333,7 @@ def judge(time, traces, before, output, vdd, strike_at, tau_fall):
 @dataclass(frozen=True)
 class Setup:
     """What every deck of one cell at one corner shares."""
-    cell: Cell
+    cell: StrikeTarget
     corner: str
     vdd: float
     header: tuple
@@ -710,7 +708,7 @@ def extract(cell, root):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="vorsa strike")
-    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("cell", choices=sorted(targets_of_library()))
     parser.add_argument("--node", default="all", help="all, or nodes separated by commas")
     parser.add_argument("--q", type=charge_range, default=Q_RANGE, help="charge range LOW:HIGH, e.g. 5f:200f")
     parser.add_argument("--corner", default="tt,ss", help="corners separated by commas")
@@ -780,7 +778,7 @@ def bench(args, cell):
 
 def main(argv=None):
     args = arguments(sys.argv[1:] if argv is None else argv)
-    cell = CELLS[args.cell]
+    cell = target(facts.load(args.cell))
     try:
         check_pulse(args.tau_f, args.tau_r, args.k)
         if args.jobs < 1:

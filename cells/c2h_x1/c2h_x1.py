@@ -2,13 +2,13 @@
 # c2h_x1.py  DICE-like C-element with reset, Y = C(A, B)
 # ==============================================================================
 
-from vorsa.layout import Cell
+from vorsa.layout import CellLayout
 
 BRIDGED = ("B", "bridged")
 
 
 def draw(template):
-    cell = Cell(template, "c2h_x1", sites=38, ports=["A", "B", "RN", "Y", "VDD", "VSS"])
+    cell = CellLayout(template, "c2h_x1", sites=38, ports=["A", "B", "RN", "Y", "VDD", "VSS"])
     cell.frame()
     t = template
 

@@ -2,11 +2,11 @@
 # c2_x1.py  Hysteresis C-element with reset, Y = C(A, B)
 # ==============================================================================
 
-from vorsa.layout import Cell
+from vorsa.layout import CellLayout
 
 
 def draw(template):
-    cell = Cell(template, "c2_x1", sites=17, ports=["A", "B", "RN", "Y", "VDD", "VSS"])
+    cell = CellLayout(template, "c2_x1", sites=17, ports=["A", "B", "RN", "Y", "VDD", "VSS"])
     cell.frame()
     t = template
 

@@ -2,11 +2,11 @@
 # nand2_x1.py  Two-input NAND, Y = !(A & B)
 # ==============================================================================
 
-from vorsa.layout import Cell
+from vorsa.layout import CellLayout
 
 
 def draw(template):
-    cell = Cell(template, "nand2_x1", sites=8, ports=["A", "B", "Y", "VDD", "VSS"])
+    cell = CellLayout(template, "nand2_x1", sites=8, ports=["A", "B", "Y", "VDD", "VSS"])
     cell.frame()
     pin_a, pin_b = cell.grid_x(2), cell.grid_x(6)
 

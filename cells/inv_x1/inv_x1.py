@@ -2,11 +2,11 @@
 # inv_x1.py  Inverter, Y = !A
 # ==============================================================================
 
-from vorsa.layout import Cell
+from vorsa.layout import CellLayout
 
 
 def draw(template):
-    cell = Cell(template, "inv_x1", sites=5, ports=["A", "Y", "VDD", "VSS"])
+    cell = CellLayout(template, "inv_x1", sites=5, ports=["A", "Y", "VDD", "VSS"])
     cell.frame()
     pin_a, pin_y = cell.grid_x(2), cell.grid_x(3)
 

@@ -2,11 +2,11 @@
 # tap.py  Substrate and well tie, one site
 # ==============================================================================
 
-from vorsa.layout import Cell
+from vorsa.layout import CellLayout
 
 
 def draw(template):
-    cell = Cell(template, "tap", sites=1, ports=["VDD", "VSS"])
+    cell = CellLayout(template, "tap", sites=1, ports=["VDD", "VSS"])
     cell.frame(solid_p=True, solid_n=True, pmos_psd=False)
     x = cell.grid_x(0)
     r = template.r

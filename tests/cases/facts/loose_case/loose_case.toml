@@ -1,0 +1,28 @@
+# ==============================================================================
+# loose_case.toml  C-element whose second holding state does not hold
+# ==============================================================================
+
+about    = "test case"
+function = "C(A, B)"
+clear    = "RN"
+storage  = ["yb"]
+
+[pins]
+A   = "input"
+B   = "input"
+RN  = "input"
+Y   = "output"
+VDD = "power"
+VSS = "ground"
+
+[[holding]]
+name   = "01 Y0"
+entry  = {A = 0, B = 0, RN = 1}
+hold   = {A = 0, B = 1, RN = 1}
+output = 0
+
+[[holding]]
+name   = "11 Y0"
+entry  = {A = 0, B = 0, RN = 1}
+hold   = {A = 1, B = 1, RN = 1}
+output = 0

@@ -1,0 +1,243 @@
+# ==============================================================================
+# facts.py  Cell folders and their facts files
+# ==============================================================================
+
+import importlib.util
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FOLDER = ROOT / "cells"
+
+DIRECTIONS = ("input", "output", "power", "ground")
+SUPPLIES = {"power": "VDD", "ground": "VSS"}
+CDL_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "power": "INOUT", "ground": "INOUT"}
+C_ELEMENT = re.compile(r"^C\((\w+), (\w+)\)$")
+
+
+class FactsError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Holding:
+    """A state in which the cell holds: entered by `entry`, held at `hold`."""
+    name: str
+    entry: dict
+    hold: dict
+    output: int
+
+
+@dataclass(frozen=True)
+class CellFacts:
+    name: str
+    folder: Path
+    about: str
+    pins: dict                        # pin: direction, in port order
+    function: str = ""                # Liberty expression, or C(A, B) for a C-element
+    clear: str = ""                   # pin that forces the output to 0 while low
+    storage: tuple = ()
+    holding: tuple = ()
+    kit_peer: str = ""              # the kit's cell of the same function
+
+    @property
+    def inputs(self):
+        return tuple(pin for pin, kind in self.pins.items() if kind == "input")
+
+    @property
+    def outputs(self):
+        return tuple(pin for pin, kind in self.pins.items() if kind == "output")
+
+    @property
+    def output(self):
+        return self.outputs[0] if self.outputs else ""
+
+    @property
+    def c_element(self):
+        match = C_ELEMENT.match(self.function)
+        return match.groups() if match else None
+
+    @property
+    def script(self):
+        return self.folder / f"{self.name}.py"
+
+    @property
+    def cdl(self):
+        return self.folder / f"{self.name}.cdl"
+
+
+# ------------------------------------------------------------------------------
+# Boolean functions
+# ------------------------------------------------------------------------------
+
+TOKENS = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|()]))")
+
+
+def evaluate(expression, levels):
+    """Value (0 or 1) of a Liberty expression in !, &, | and parentheses."""
+    tokens, position = [], 0
+    text = expression.strip()
+    while position < len(text):
+        match = TOKENS.match(text, position)
+        if not match or match.end() == position:
+            raise FactsError(f"function {expression!r}: cannot read {text[position:]!r}")
+        tokens.append(match.group(1) or match.group(2))
+        position = match.end()
+
+    def term(i):
+        if i >= len(tokens):
+            raise FactsError(f"function {expression!r} ends early")
+        token = tokens[i]
+        if token == "!":
+            value, i = term(i + 1)
+            return 1 - value, i
+        if token == "(":
+            value, i = either(i + 1)
+            if i >= len(tokens) or tokens[i] != ")":
+                raise FactsError(f"function {expression!r}: unbalanced parentheses")
+            return value, i + 1
+        if token in "&|)":
+            raise FactsError(f"function {expression!r}: {token!r} out of place")
+        if token not in levels:
+            raise FactsError(f"function {expression!r}: {token} is not an input")
+        return int(levels[token]), i + 1
+
+    def both(i):
+        value, i = term(i)
+        while i < len(tokens) and tokens[i] == "&":
+            right, i = term(i + 1)
+            value &= right
+        return value, i
+
+    def either(i):
+        value, i = both(i)
+        while i < len(tokens) and tokens[i] == "|":
+            right, i = both(i + 1)
+            value |= right
+        return value, i
+
+    value, end = either(0)
+    if end != len(tokens):
+        raise FactsError(f"function {expression!r}: {tokens[end]!r} out of place")
+    return value
+
+
+def vectors(pins):
+    """Every input vector in counting order, the first pin most significant."""
+    return [dict(zip(pins, values)) for values in itertools.product((0, 1), repeat=len(pins))]
+
+
+# ------------------------------------------------------------------------------
+# Loading
+# ------------------------------------------------------------------------------
+
+def _levels(cell, where, table):
+    if not isinstance(table, dict) or any(value not in (0, 1) for value in table.values()):
+        raise FactsError(f"{cell}: {where} must give each pin 0 or 1")
+    return dict(table)
+
+
+def read(path):
+    path = Path(path)
+    name = path.stem
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise FactsError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise FactsError(f"{path}: {error}") from None
+
+    known = {"about", "function", "clear", "storage", "pins", "holding", "kit_peer"}
+    unknown = sorted(set(data) - known)
+    if unknown:
+        raise FactsError(f"{path}: unknown keys {', '.join(unknown)}")
+    if "about" not in data or "pins" not in data:
+        raise FactsError(f"{path}: needs about and pins")
+    pins = data["pins"]
+    wrong = [f"{pin} = {kind}" for pin, kind in pins.items() if kind not in DIRECTIONS]
+    if wrong:
+        raise FactsError(f"{path}: pin directions must be {', '.join(DIRECTIONS)}, not {', '.join(wrong)}")
+    for kind, pin in SUPPLIES.items():
+        if pins.get(pin) != kind:
+            raise FactsError(f"{path}: {pin} must be a pin of direction {kind}")
+
+    holding = tuple(
+        Holding(entry.get("name", ""), _levels(name, "holding entry", entry.get("entry")),
+                _levels(name, "holding hold", entry.get("hold")), entry.get("output"))
+        for entry in data.get("holding", ()))
+    facts = CellFacts(name, path.parent, data["about"], dict(pins), data.get("function", ""),
+                      data.get("clear", ""), tuple(data.get("storage", ())), holding, data.get("kit_peer", ""))
+    check(facts)
+    return facts
+
+
+def check(facts):
+    where = facts.name
+    inputs, outputs = facts.inputs, facts.outputs
+    if facts.function and len(outputs) != 1:
+        raise FactsError(f"{where}: a function needs exactly one output, not {len(outputs)}")
+    if not facts.function and (outputs or inputs):
+        raise FactsError(f"{where}: signal pins but no function")
+    if facts.clear and facts.clear not in inputs:
+        raise FactsError(f"{where}: clear pin {facts.clear} is not an input")
+
+    if facts.c_element:
+        if set(facts.c_element) | {facts.clear} != set(inputs):
+            raise FactsError(f"{where}: C({', '.join(facts.c_element)}) with clear {facts.clear or 'none'} "
+                             f"does not use the inputs {', '.join(inputs)}")
+        if not facts.holding or not facts.storage:
+            raise FactsError(f"{where}: a C-element needs its storage nodes and holding states")
+    elif facts.function:
+        for levels in vectors(inputs):
+            evaluate(facts.function, levels)
+
+    # each holding state enters by a vector that sets the output and holds it at a vector that does not
+    for state in facts.holding:
+        for table in (state.entry, state.hold):
+            if set(table) != set(inputs):
+                raise FactsError(f"{where}: holding state {state.name!r} must give every input: {', '.join(inputs)}")
+        if next_state(facts, state.entry, 1 - state.output) != state.output:
+            raise FactsError(f"{where}: holding state {state.name!r}: entry does not set {facts.output} = {state.output}")
+        if next_state(facts, state.hold, state.output) != state.output:
+            raise FactsError(f"{where}: holding state {state.name!r}: {facts.output} = {state.output} does not hold")
+
+
+def next_state(facts, levels, state):
+    """Output of a cell after its inputs settle at levels, from a stored output state."""
+    if facts.clear and not levels[facts.clear]:
+        return 0
+    pair = facts.c_element
+    if pair:
+        first, second = (levels[pin] for pin in pair)
+        return first if first == second else state
+    return evaluate(facts.function, levels)
+
+
+def folders(root=FOLDER):
+    """Every cell folder, that is every folder of cells/ with a facts file of its own name."""
+    return sorted(path.name for path in Path(root).iterdir() if (path / f"{path.name}.toml").is_file())
+
+
+def load(name, root=FOLDER):
+    path = Path(root) / name / f"{name}.toml"
+    if not path.is_file():
+        raise FactsError(f"no cell {name}: {path} does not exist")
+    return read(path)
+
+
+def every(root=FOLDER):
+    return {name: load(name, root) for name in folders(root)}
+
+
+def draw(name, template, root=FOLDER):
+    """Run the layout script of a cell folder."""
+    script = Path(root) / name / f"{name}.py"
+    if not script.is_file():
+        raise FactsError(f"no layout script for cell {name}: {script}")
+    spec = importlib.util.spec_from_file_location(f"vorsa_cell_{name}", script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.draw(template)

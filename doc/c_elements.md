@@ -13,7 +13,7 @@ nodes and joined at node py. Y is driven only while yb0 and yb2 agree. A strike 
 leaves Y floating on its load for the length of the strike instead of driving a pulse into the next
 cell (doc/design_review.rst, case U1).
 
-The figures below come from the hand-written schematics (cells/c2_x1.cdl and cells/c2h_x1.cdl) with the
+The figures below come from the hand-written schematics (cells/c2_x1/c2_x1.cdl and cells/c2h_x1/c2h_x1.cdl) with the
 kit's device models. No layout parasitics are included.
 
 ## 1. Pins

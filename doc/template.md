@@ -94,10 +94,10 @@ The following table gives the size and transistor count of each cell, beside the
 
 | Cell | Sites | Width (um) | Area (um2) | Transistors | Kit cell |
 |---|---|---|---|---|---|
-| inv_x1 | 5 | 2.40 | 18.14 | 2 | sg13g2_inv_1, 5.44 um2 (3.33 times) |
-| nand2_x1 | 8 | 3.84 | 29.03 | 4 | sg13g2_nand2_1, 7.26 um2 (4.00 times) |
 | c2_x1 | 17 | 8.16 | 61.69 | 14 | none |
 | c2h_x1 | 38 | 18.24 | 137.89 | 32 | none |
+| inv_x1 | 5 | 2.40 | 18.14 | 2 | sg13g2_inv_1, 5.44 um2 (3.33 times) |
+| nand2_x1 | 8 | 3.84 | 29.03 | 4 | sg13g2_nand2_1, 7.26 um2 (4.00 times) |
 | tap | 1 | 0.48 | 3.63 | 0 | none |
 
 Section 3.2 of the reference paper (Improving the Soft-Error Tolerance of Self-Timed Circuits) gives 30 transistors for the register bit of two C-elements and 44 for the single-stage RS bit with enable. The same two-C-element bit built from this library (two c2_x1, one nor2_x1 and one inv_x1, counting four transistors for nor2_x1, which is not drawn yet) takes 34 transistors, of which 4 are the reset devices that the paper's bit does not have. The counts are compared and not gated.
@@ -121,9 +121,9 @@ The following table gives the tie figures that `vorsa build` measures on each bu
 
 | Cell | P+ ring to contact (um) | N+ ring to contact (um) | NMOS to tie (um) | PMOS to tie (um) |
 |---|---|---|---|---|
-| inv_x1 | 2.00 | 2.61 | 1.35 | 1.88 |
-| nand2_x1 | 1.51 | 2.05 | 1.57 | 2.04 |
 | c2_x1 | 2.42 | 3.00 | 1.71 | 2.30 |
 | c2h_x1 | 1.92 | 2.75 | 1.71 | 2.11 |
+| inv_x1 | 2.00 | 2.61 | 1.35 | 1.88 |
+| nand2_x1 | 1.51 | 2.05 | 1.57 | 2.04 |
 | tap | 0.40 | 0.35 | none | none |
 
