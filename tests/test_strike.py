@@ -47,6 +47,38 @@ def test_bare_capacitor_moves_by_charge_over_capacitance(tmp_path, kind, k, step
     assert traces["v(xdut.n)"][-1] == pytest.approx(step, rel=0.01)
 
 
+CAPNODE = strike.Cell("capnode", ("A",), states=(strike.State("0", (0,), (0,), 0),))
+
+
+@pytest.mark.parametrize("kind, charge, extreme", [("p", 50e-15, 0.5), ("n", 50e-15, -0.5), ("p", 1e-12, 10.0)])
+def test_struck_node_record_reaches_charge_over_capacitance(tmp_path, kind, charge, extreme):
+    # a bare 100 fF node has no junction, so nothing stops it at 1 pC either
+    setup = strike.Setup(CAPNODE, "tt", 3.3, (), str(CASES / "capacitor.spice"), ("A", "Y", "VDD", "VSS"))
+    reference = strike.Reference(CAPNODE.states[0], {"n": 0.0}, {"Y": 0})
+    [point] = strike.strike_job((setup, reference, "n", kind, (charge,), tmp_path / "n"))
+    assert point.survived
+    assert point.extreme == pytest.approx(extreme, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_furthest_level_follows_the_junction(order):
+    time = np.array([4e-9, 5e-9, 5.5e-9, 6e-9, 7e-9])
+    trace = np.array([9.0, 1.0, -0.8, 2.9, 1.0])
+    if order < 0:
+        trace = np.array([9.0, 1.0, 2.9, -0.8, 1.0])
+    assert strike.furthest(time, trace, "n", 5e-9) == pytest.approx(-0.8)
+    assert strike.furthest(time, trace, "p", 5e-9) == pytest.approx(2.9)
+
+
+def test_furthest_level_counts_the_strike_time_and_nothing_before():
+    time = np.array([4e-9, 5e-9, 6e-9])
+    trace = np.array([-5.0, -1.0, 0.0])
+    assert strike.furthest(time, trace, "n", 5e-9) == -1.0
+    assert strike.furthest(time, trace, "n", 5e-9 + 1e-15) == 0.0
+    with pytest.raises(strike.SimulationError, match="no time point"):
+        strike.furthest(time, trace, "n", 6e-9 + 1e-15)
+
+
 def test_exp_source_carries_peak_of_the_pulse():
     setup = strike.Setup(C2, "tt", 3.3, (), "unused", ())
     words = strike.exp_source(150e-15, setup).split()
@@ -186,6 +218,47 @@ def test_bisection_matches_sweep_on_c2_x1(tmp_path):
     assert upset == pytest.approx(high, rel=1e-9)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_study_brackets_come_from_bisect(monkeypatch, tmp_path, order):
+    # threshold model of ngspice: a point upsets from its node's threshold on
+    charges = strike.grid(5e-15, 200e-15)
+    thresholds = {"yb": 37.31e-15, "Y": 3e-15, "n1": 300e-15, "p1": charges[3]}
+    netlist = strike.read_netlist(CASES / "c2_x1.spice", "c2_x1")
+    cell = replace(C2, states=(state_named(C2, "10 Y0"),))
+    setup = strike.Setup(cell, "tt", 3.3, (), "unused", ())
+    levels = {"yb": 3.3, "Y": 0.0, "n1": 2.4, "p1": 1.2}
+    nodes = list(levels)[::order]
+
+    def reference_job(arguments):
+        return strike.Reference(arguments[1], levels, {"yb": 1, "Y": 0})
+
+    def strike_job(arguments):
+        _, reference, node, kind, asked, _ = arguments
+        return [strike.Point("c2_x1", "tt", reference.state.name, node, kind, charge,
+                             charge < thresholds[node], True, 8e-9, 0.0) for charge in asked]
+
+    calls = []
+
+    def bisect(low, high, upsets, steps=strike.BISECTIONS):
+        calls.append((low, high))
+        return real_bisect(low, high, upsets, steps)
+
+    real_bisect = strike.bisect
+    monkeypatch.setattr(strike, "reference_job", reference_job)
+    monkeypatch.setattr(strike, "strike_job", strike_job)
+    monkeypatch.setattr(strike, "bisect", bisect)
+    result = strike.study(setup, netlist, nodes, charges, tmp_path, 1)
+
+    assert sorted(calls) == [(charges[2], charges[3]), (charges[3], charges[4])]
+    assert result.brackets[("10 Y0", "Y")] == (0.0, charges[0])
+    assert result.brackets[("10 Y0", "n1")] is None
+    low, high = result.brackets[("10 Y0", "yb")]
+    assert low < thresholds["yb"] <= high
+    assert high - low == pytest.approx((charges[4] - charges[3]) / 16)
+    assert result.brackets[("10 Y0", "p1")] == pytest.approx(((charges[3] * 15 + charges[2]) / 16, charges[3]))
+    assert result.runs == 1 + 4 * len(charges) + 2 * strike.BISECTIONS
+
+
 def test_least_critical_charge_in_both_orders():
     entries = [(80e-15, "01 Y1"), (60e-15, "10 Y0")]
     assert strike.least(entries) == (60e-15, "10 Y0")
@@ -236,6 +309,51 @@ def test_output_pulse_is_time_past_half_supply():
 # ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, charges", [
+    ("500f,1p", (500e-15, 1e-12)),
+    ("1p", (1e-12,)),
+    ("1a", (1e-18,)),
+    ("500f,500.001f", (500e-15, 500.001e-15)),
+])
+def test_explicit_charges_are_read(text, charges):
+    assert strike.charge_list(text) == pytest.approx(charges)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1p,500f", "rising"),
+    ("500f,500f", "rising"),
+    ("0,1p", "rising"),
+    ("0", "rising"),
+    ("500f,,1p", "not a number"),
+    ("500fC", "not a number"),
+    ("", "not a number"),
+])
+def test_garbled_explicit_charges_fail(text, message):
+    with pytest.raises(strike.argparse.ArgumentTypeError, match=message):
+        strike.charge_list(text)
+
+
+def test_explicit_charges_replace_the_grid(tmp_path, capsys):
+    status = strike.main(["c2h_x1", "--node", "yb0", "--corner", "tt", "--charges", "20f,30f", "--jobs", "2",
+                          "--netlist", str(CASES / "c2h_x1.spice"), "--out", str(tmp_path)])
+    assert status == 0
+    assert "Q 20.0 to 30.0 fC in 2 points" in capsys.readouterr().out
+    with open(tmp_path / "c2h_x1_tt.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert [(row["state"], row["charge_fC"]) for row in rows] == [
+        ("01 Y0", "20.0"), ("01 Y0", "30.0"), ("10 Y0", "20.0"), ("10 Y0", "30.0"),
+        ("01 Y1", "20.0"), ("01 Y1", "30.0"), ("10 Y1", "20.0"), ("10 Y1", "30.0")]
+    for row in rows:
+        level = float(row["extreme_V"])
+        assert row["junction"] == ("n" if row["state"].endswith("Y0") else "p")
+        assert (level < 3.2) if row["junction"] == "n" else (level > 0.1)
+
+
+def test_bench_with_explicit_charges_fails(capsys):
+    assert strike.main(["c2h_x1", "--bench", "--charges", "1p"]) == 1
+    assert "takes no --charges" in capsys.readouterr().err
+
 
 def test_missing_node_name_fails():
     netlist = strike.read_netlist(CASES / "c2h_x1.spice", "c2h_x1")

@@ -276,6 +276,14 @@ def held(time, trace, start, end, vdd):
     return kind if np.all(np.abs(values - kind * vdd) <= BAND * vdd) else None
 
 
+def furthest(time, trace, kind, start):
+    """Lowest level from start on for a strike through NMOS junctions, highest for one through PMOS."""
+    after = trace[time >= start]
+    if not after.size:
+        raise SimulationError(f"no time point at or after {start:.4g} s")
+    return float(after.min() if kind == "n" else after.max())
+
+
 def read_times(strike_at, tau_fall):
     first = strike_at + READ_TAUS * tau_fall + SETTLE
     return [first + k * EXTEND for k in range(EXTENSIONS + 1)]
@@ -472,6 +480,7 @@ class Point:
     read_at: float
     pulse: float
     changed: tuple = ()
+    extreme: float = None             # furthest level of the struck node, V
 
     @property
     def result(self):
@@ -485,6 +494,9 @@ def strike_job(arguments):
     setup, reference, node, kind, charges, folder = arguments
     cell = setup.cell
     probes = [probe(cell, name) for name in observed(cell)]
+    struck = probe(cell, node)
+    if struck not in probes:
+        probes.append(struck)
     runs = [(f"q{i}.txt", charge) for i, charge in enumerate(charges)]
     title = f"{cell.name} {setup.corner} {reference.state.name} {node} {kind}"
     spice.run(folder, deck(setup, reference.state, title, runs, probes, setup.stop, (node, kind)))
@@ -499,9 +511,23 @@ def strike_job(arguments):
                 raise SimulationError(f"{folder}/{name}: {observed_node} differs from the reference before the strike")
             watched[observed_node] = trace
         outcome = judge(time, watched, reference.before, cell.output, setup.vdd, STRIKE_AT, setup.tau_fall)
+        extreme = furthest(time, traces[struck], kind, STRIKE_AT)
         points.append(Point(cell.name, setup.corner, reference.state.name, node, kind, charge,
-                            outcome.survived, outcome.settled, outcome.read_at, outcome.pulse, outcome.changed))
+                            outcome.survived, outcome.settled, outcome.read_at, outcome.pulse, outcome.changed,
+                            extreme))
     return points
+
+
+def bisect_job(arguments):
+    """Bisection of one node in one holding state, one transient a step."""
+    setup, reference, node, kind, low, high, folder = arguments
+    steps = iter(range(1, BISECTIONS + 1))
+
+    def upsets(charge):
+        [point] = strike_job((setup, reference, node, kind, (charge,), f"{folder}_bisect{next(steps)}"))
+        return not point.survived
+
+    return bisect(low, high, upsets)
 
 
 def run_pool(function, jobs, processes):
@@ -565,32 +591,22 @@ def study(setup, netlist, nodes, charges, folder, processes, bisection=True):
         return result
 
     # bisection inside the first failing interval
-    chains = {}
+    chains = []
     for reference, node, kind in found:
-        row = [point for point in result.points if point.state == reference.state.name and point.node == node]
+        key = (reference.state.name, node)
+        row = [point for point in result.points if (point.state, point.node) == key]
         first = next((i for i, point in enumerate(row) if not point.survived), None)
         if first is None:
-            result.brackets[(reference.state.name, node)] = None
+            result.brackets[key] = None
         elif first == 0:
-            result.brackets[(reference.state.name, node)] = (0.0, charges[0])
+            result.brackets[key] = (0.0, charges[0])
         else:
-            chains[(reference.state.name, node)] = [reference, node, kind, charges[first - 1], charges[first]]
-    for step in range(BISECTIONS):
-        keys = list(chains)
-        jobs = []
-        for key in keys:
-            reference, node, kind, low, high = chains[key]
-            jobs.append((setup, reference, node, kind, ((low + high) / 2,),
-                         str(folder / f"{reference.state.key}_{node}_bisect{step + 1}")))
-        for key, (point,) in zip(keys, run_pool(strike_job, jobs, processes)):
-            chain = chains[key]
-            if point.survived:
-                chain[3] = point.charge
-            else:
-                chain[4] = point.charge
-        result.runs += len(jobs)
-    for key, (_, _, _, low, high) in chains.items():
-        result.brackets[key] = (low, high)
+            chains.append((key, (setup, reference, node, kind, charges[first - 1], charges[first],
+                                 str(folder / f"{reference.state.key}_{node}"))))
+    brackets = run_pool(bisect_job, [job for _, job in chains], processes)
+    for (key, _), bracket in zip(chains, brackets):
+        result.brackets[key] = bracket
+    result.runs += len(chains) * BISECTIONS
     return result
 
 
@@ -657,11 +673,12 @@ def write_points(result, path):
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "corner", "state", "node", "junction", "charge_fC", "result",
-                         "read_ns", "pulse_ps", "changed"])
+                         "read_ns", "pulse_ps", "changed", "extreme_V"])
         for point in result.points:
             writer.writerow([point.cell, point.corner, point.state, point.node, point.junction,
                              femto(point.charge), point.result, f"{point.read_at * 1e9:.2f}",
-                             f"{point.pulse * 1e12:.1f}", " ".join(point.changed)])
+                             f"{point.pulse * 1e12:.1f}", " ".join(point.changed),
+                             "" if point.extreme is None else f"{point.extreme:.3f}"])
 
 
 # ------------------------------------------------------------------------------
@@ -691,6 +708,13 @@ def charge_range(text):
     return low, high
 
 
+def charge_list(text):
+    charges = tuple(quantity(part) for part in text.split(","))
+    if charges[0] <= 0 or any(high <= low for low, high in zip(charges, charges[1:])):
+        raise argparse.ArgumentTypeError(f"{text!r}: need rising charges above 0")
+    return charges
+
+
 def check_pulse(tau_fall, tau_rise, k):
     if not FALL_RANGE[0] <= tau_fall <= FALL_RANGE[1]:
         raise StrikeError(f"tau_f must lie from {FALL_RANGE[0] * 1e12:g} ps to {FALL_RANGE[1] * 1e12:g} ps")
@@ -713,6 +737,7 @@ def arguments(argv):
     parser.add_argument("cell", choices=sorted(CELLS))
     parser.add_argument("--node", default="all", help="all, or nodes separated by commas")
     parser.add_argument("--q", type=charge_range, default=Q_RANGE, help="charge range LOW:HIGH, e.g. 5f:200f")
+    parser.add_argument("--charges", type=charge_list, help="these charges instead of the grid, e.g. 500f,1p")
     parser.add_argument("--corner", default="tt,ss", help="corners separated by commas")
     parser.add_argument("--tau-f", type=quantity, default=TAU_FALL)
     parser.add_argument("--tau-r", type=quantity, default=TAU_RISE)
@@ -744,6 +769,8 @@ def header_temperature(path, temperature):
 
 def bench(args, cell):
     """Grid at the corner that signoff names, on its netlist and header."""
+    if args.charges:
+        raise StrikeError("--bench runs the grid of --q and takes no --charges")
     names = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -810,7 +837,7 @@ def main(argv=None):
             setup = Setup(cell, name, corner.vdd, kit_header(corner, pdk_root), str(path.resolve()),
                           tuple(netlist.ports), args.tau_f, args.tau_r, args.k)
             folder = args.out / f"{cell.name}_{name}"
-            result = study(setup, netlist, nodes, grid(*args.q), folder, args.jobs)
+            result = study(setup, netlist, nodes, args.charges or grid(*args.q), folder, args.jobs)
             write_points(result, args.out / f"{cell.name}_{name}.csv")
             for line in summary_lines(result, nodes):
                 print(line)
