@@ -3,13 +3,14 @@
 `vorsa strike` (vorsa/strike.py) injects the ionisation current of a particle strike into one node of a
 cell at a time and checks whether the cell keeps its state. Each cell is simulated as the netlist that
 `signoff extract` writes from the drawn layout, with the drain and source junction areas of every
-device, so the kit's device models (cornerMOShv.lib) clamp a struck node near one diode drop beyond its
-rail.
+device, so the charge is collected by the junctions of the kit's device models (cornerMOShv.lib). These
+junctions do not hold a struck node near one diode drop beyond its rail. A storage node of c2h_x1 struck
+with 1 pC goes as far as 4.62 V below VSS at tt and 5.37 V below VSS at ss (section 1).
 
 c2h_x1 keeps its state at every sensitive point of the sweep at tt and ss, with every critical charge
-above 200 fC. c2_x1 keeps 92.5 % of its points at tt and 80.0 % at ss, and its least critical charge is
-87.8 to 90.9 fC (yb at ss). inv_x1 and nand2_x1 always return to their output level, but send pulses of
-up to 651 ps on Y.
+above 200 fC, and each of its storage nodes also holds at 500 fC and 1 pC. c2_x1 keeps 92.5 % of its
+points at tt and 80.0 % at ss, and its least critical charge is 87.8 to 90.9 fC (yb at ss). inv_x1 and
+nand2_x1 always return to their output level, but send pulses of up to 651 ps on Y.
 
 ## 1. Strike Current
 
@@ -22,7 +23,8 @@ ngspice's source EXP(V1 V2 TD1 TAU1 TD2 TAU2) gives exactly this shape with V1 =
 tau_r), TD1 = TD2 = t_s, TAU1 = tau_r and TAU2 = tau_f. The source is placed once in each deck and its
 vector is set by `alter` before each transient.
 
-The parameters of the pulse are given in the following table. Values outside the range are refused.
+The parameters of the pulse and the charges are given in the following table. Values outside the
+range are refused.
 
 | Parameter | Option | Default | Range |
 |---|---|---|---|
@@ -30,6 +32,33 @@ The parameters of the pulse are given in the following table. Values outside the
 | tau_r | `--tau-r` | 50 ps | 10 ps to below tau_f |
 | k | `--k` | 1 | above 0 |
 | Q range | `--q` | 5f:200f | any 0 < LOW < HIGH |
+| Charges in place of the grid | `--charges` | none | rising, above 0 (e.g. 500f,1p) |
+
+The source forces its current whatever the level of the struck node. The node is driven past the rail
+that the current pulls it towards until the junctions and transistors of the cell carry the current,
+and above 200 fC that is far more than one diode drop. A node held high is struck through NMOS
+junctions and pulled below VSS, and a node held low is struck through PMOS junctions and pushed above
+VDD (section 2.1). The furthest levels reached by the storage nodes of c2h_x1 (yb0, y1, yb2 and y3) are
+given in the following table, each range over 8 points (4 nodes in 2 holding states). The 200 fC rows
+come from the c2h_x1 command of section 3, run again on 2026-12-20 at commit cd28968 as
+`build/venv/bin/python -m vorsa strike c2h_x1 --node all --q 5f:200f --corner tt,ss --jobs 2 --out
+build/strike_grid`, which gave the same c2h_x1 figures as sections 4 to 6. The
+other rows come from the run of section 8.
+
+| Q (fC) | Corner | Lowest level, NMOS strike (V) | Highest level, PMOS strike (V) |
+|---|---|---|---|
+| 200 | tt | 0.06 to 0.99 | 1.72 to 3.05 |
+| 200 | ss | −1.05 to −0.67 | 3.47 to 3.73 |
+| 500 | tt | −2.50 to −1.68 | 4.48 to 5.08 |
+| 500 | ss | −3.37 to −1.99 | 4.22 to 5.12 |
+| 1000 | tt | −4.62 to −3.24 | 5.10 to 6.47 |
+| 1000 | ss | −5.37 to −3.75 | 4.88 to 6.70 |
+
+At tt a 200 fC strike leaves every storage node between the rails. At ss it takes a node up to 1.05 V
+below VSS or 0.73 V above VDD. With 500 fC a node goes up to 2.50 V past a rail at tt and 3.37 V at ss,
+and with 1 pC up to 4.62 V and 5.37 V, in each case below VSS on y1 or y3 in a Y1 state. In the same
+grid run at 200 fC, Y reached −1.30 V and 3.96 V at tt and −1.72 V and 4.12 V at ss, and n0, n2, p0
+and p2 stayed within 1.0 V past their rail.
 
 ## 2. Strike Points
 
@@ -78,7 +107,9 @@ value before the strike. A point that has not settled at the last read time is a
 
 The output pulse of a point is the time that Y spends past VDD/2 away from its held value, between the
 strike and the read. It is recorded for every point and gates nothing, because a pulse on Y can flip the
-next cell even when the struck cell recovers (doc/design_review.rst, case U1).
+next cell even when the struck cell recovers (doc/design_review.rst, case U1). The furthest level of the
+struck node from the strike time on (the lowest for an NMOS strike, the highest for a PMOS strike) is
+recorded for every point as extreme_V and gates nothing either.
 
 The fixed settings of every run are listed in the following table.
 
@@ -96,8 +127,9 @@ The fixed settings of every run are listed in the following table.
 | Step limit | 20,000 time points a transient |
 
 A run with a largest step of 20 ps gave the same critical charge brackets for every node of c2_x1 at tt
-and ss. A node holding only a 100 fF capacitor moves by 0.504 V for 50 fC (Q·k/C = 0.500 V), so the
-injected charge is within 1 % (tests/test_strike.py).
+and ss. A node holding only a 100 fF capacitor is recorded at 0.504 V for 50 fC (Q·k/C = 0.500 V) and at
+10.08 V for 1 pC (10.0 V), so the injected charge and the recorded level are within 1 %
+(tests/test_strike.py). Such a node has no junction, so nothing stops it at 1 pC.
 
 ### 2.4 Survival and Critical Charge
 
@@ -107,6 +139,10 @@ the grid. The survival figure is the share of all sensitive points that survive.
 a node in a state is found by 4 bisection steps inside the grid interval where its first upset appears,
 so it is given as a bracket one sixteenth of that interval wide. The critical charge of a node is the
 least over its holding states. A node that holds at 200 fC in every state is reported as above 200 fC.
+
+With `--charges` the listed charges replace the grid. The survival figure then counts those charges,
+and the bisection works inside the first failing interval of the list. The sign-off bench refuses
+`--charges`.
 
 ## 3. Runs
 
@@ -248,8 +284,47 @@ The fault is therefore caught at ss only. With bisection on the patched copy (th
 section 3 run in that copy), yb0 upsets from 123.2 to 128.3 fC at tt and from 90.9 to 93.9 fC at ss, and
 y1 from 184.6 to 189.8 fC at tt and from 128.3 to 133.4 fC at ss.
 
-## 8. Scope
+## 8. Strikes Above the Grid
+
+c2h_x1 was struck with 500 fC and 1 pC on each storage node (yb0, y1, yb2 and y3) in each of its four
+holding states, at tt and ss, with the default pulse. The command below was run from the repository root
+on 2026-12-20 at commit cd28968, with ngspice-45 and PDK_ROOT=/opt/pdk after `make install build`. It
+extracted the cell with `signoff extract`, wrote build/strike_above/c2h_x1_tt.csv and c2h_x1_ss.csv, ran
+36 transients a corner and took 17 s of wall time and 31 s of CPU time.
+
+    build/venv/bin/python -m vorsa strike c2h_x1 --node yb0,y1,yb2,y3 --charges 500f,1p --corner tt,ss --jobs 2 --out build/strike_above
+
+Every one of the 64 points holds. Each was read at the first read time (8 ns), no observed node changed,
+and Y never crossed VDD/2, so the output pulse is 0 at every point and no bisection was run. The outcome
+and the furthest level of the struck node (extreme_V, in volts) of each point are given in the following
+table.
+
+| Node | State | Junction | tt, 500 fC | tt, 1 pC | ss, 500 fC | ss, 1 pC |
+|---|---|---|---|---|---|---|
+| yb0 | 01 Y0 | NMOS | holds, −1.79 | holds, −3.38 | holds, −2.15 | holds, −3.94 |
+| yb0 | 10 Y0 | NMOS | holds, −1.72 | holds, −3.27 | holds, −2.04 | holds, −3.80 |
+| yb0 | 01 Y1 | PMOS | holds, 4.49 | holds, 5.11 | holds, 4.23 | holds, 4.89 |
+| yb0 | 10 Y1 | PMOS | holds, 4.53 | holds, 5.16 | holds, 4.26 | holds, 4.93 |
+| y1 | 01 Y0 | PMOS | holds, 5.08 | holds, 6.47 | holds, 5.12 | holds, 6.70 |
+| y1 | 10 Y0 | PMOS | holds, 5.05 | holds, 6.45 | holds, 5.09 | holds, 6.68 |
+| y1 | 01 Y1 | NMOS | holds, −2.44 | holds, −4.61 | holds, −3.33 | holds, −5.36 |
+| y1 | 10 Y1 | NMOS | holds, −2.50 | holds, −4.62 | holds, −3.37 | holds, −5.37 |
+| yb2 | 01 Y0 | NMOS | holds, −1.75 | holds, −3.34 | holds, −2.10 | holds, −3.90 |
+| yb2 | 10 Y0 | NMOS | holds, −1.68 | holds, −3.24 | holds, −1.99 | holds, −3.75 |
+| yb2 | 01 Y1 | PMOS | holds, 4.48 | holds, 5.10 | holds, 4.22 | holds, 4.88 |
+| yb2 | 10 Y1 | PMOS | holds, 4.51 | holds, 5.15 | holds, 4.25 | holds, 4.93 |
+| y3 | 01 Y0 | PMOS | holds, 5.06 | holds, 6.46 | holds, 5.10 | holds, 6.69 |
+| y3 | 10 Y0 | PMOS | holds, 5.02 | holds, 6.43 | holds, 5.08 | holds, 6.67 |
+| y3 | 01 Y1 | NMOS | holds, −2.39 | holds, −4.61 | holds, −3.30 | holds, −5.35 |
+| y3 | 10 Y1 | NMOS | holds, −2.45 | holds, −4.62 | holds, −3.34 | holds, −5.36 |
+
+Y and the inner nodes n0, n2, p0 and p2 were not struck above 200 fC, and no other cell was run above
+the grid. Charges between 200 fC and 500 fC and above 1 pC were not run, so the critical charge of each
+storage node of c2h_x1 is known only to lie above 1 pC for this pulse and load.
+
+## 9. Scope
 
 The results hold for the netlists of `signoff extract` at tt and ss with the default pulse. Device
 mismatch, the ff corner and strikes on two nodes at once (the pair study) were not simulated, and the
-load on Y was 10 fF in every run.
+load on Y was 10 fF in every run. Levels far past a rail, such as the −5.37 V of section 8, are those
+that the kit's models give, and they were not compared with any measurement.
