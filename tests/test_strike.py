@@ -47,7 +47,7 @@ def test_bare_capacitor_moves_by_charge_over_capacitance(tmp_path, kind, k, step
     assert traces["v(xdut.n)"][-1] == pytest.approx(step, rel=0.01)
 
 
-CAPNODE = strike.Cell("capnode", ("A",), states=(strike.State("0", (0,), (0,), 0),))
+CAPNODE = strike.StrikeTarget("capnode", ("A",), states=(strike.State("0", (0,), (0,), 0),))
 
 
 @pytest.mark.parametrize("kind, charge, extreme", [("p", 50e-15, 0.5), ("n", 50e-15, -0.5), ("p", 1e-12, 10.0)])
