@@ -2,16 +2,20 @@
 vorsa Design Review Findings
 =============================
 
-This document keeps the faults found by reading the plan of the library, each entered with the test or run
-that covers it. Findings R1 to R10 come from a review of the vorsa architecture before any design work.
+This document keeps the faults found in the plan and the work of the library, each entered with the test or
+run that covers it. Findings R1 to R10 come from a review of the vorsa architecture before any design work.
 Cases S1 to S3 come from a second reading of the vorsa architecture and the specification, in which nothing
 was simulated. Findings T1 to T8 come from a review of the drawn row template (rule table, inv_x1, nand2_x1
-and tap) by an engineer who had no part in it, after the gate lengths and the ring policy had moved away from
-the plan. Findings U1 to U5 come from a review of the drawn C-elements by another engineer with no part in
-them, who ran short strike simulations on the extracted netlists of the version with an inverter output.
+and tap), made by a helper with no part in it after the gate lengths and the ring policy had moved away from
+the plan. Findings U1 to U5 come from a review of the drawn C-elements by another helper with no part in
+them, which ran short strike simulations on the extracted netlists of the version with an inverter output.
 Findings W1 to W3 were met while the block of central cells was placed and routed. Findings Y1 to Y5 come
-from a review of the characterisation, the strike study and the flow by an engineer with no part in them. A row whose test is not built yet names the row of the pending list (signoff/pending) that stands
-for it. Section numbers in the table refer to the vorsa architecture unless another document is named.
+from a review of the characterisation, the strike study and the flow by a helper with no part in them.
+Findings Z1 to Z13 are the points of the review of the landed library at commit 832032b (issue 10), which
+measured them with two independent ngspice benches, a held-out block and bad inputs. Findings V3 to V5 are
+those of Section 3 of the vorsa design review that concern the same work. A row whose test is not built yet
+names the row of the pending list (signoff/pending) that stands for it. Section numbers in the table refer
+to the vorsa architecture unless another document is named.
 
 The library now holds the row template and the central cells inv_x1, nand2_x1, c2_x1, c2h_x1 and tap. Every
 other cell, study and fault is held on the pending list.
@@ -155,7 +159,7 @@ The findings and their coverage are listed in the following table.
      - high
      - The policy now says that every gap of a placed row must be filled, with the one-site tap until the
        fill cell exists, and the fill's pending row asks for solid pSD over its P+ half. Gaps filled with 1 to
-       4 taps were measured clean by the reviewer.
+       4 taps were measured clean in that review.
      - Pending rows ``brief:fill`` and ``vorsa:routed`` (routed block DRC after filler placement).
    * - T2
      - nand2_x1 left a point of its N+ ring 3.33 um from any contact, past ring_contact_pitch_um = 3.0, and
@@ -318,6 +322,44 @@ The findings and their coverage are listed in the following table.
        test show that the charge arrives today. A guard that integrates the source current of every run is
        listed here as open.
      - tests/test_strike.py, capacitor and bisection cases.
+   * - Z4
+     - A cell's facts sat in four registries (vorsa/cells/__init__.py, strike.py, lib.py, cstate.py), with
+       the storage nodes written twice, its CDL in cells/ and its script in vorsa/cells/. Adding a cell
+       touched five files.
+     - medium
+     - Fixed. Every cell has one folder cells/CELL/ with its layout script, its CDL and a facts file
+       (pins and directions, function, clear pin, storage nodes, holding states, the kit's peer cell), read
+       through vorsa/facts.py by build, lib, strike, cstate and compare. The arcs and cases of a
+       combinational cell are derived from its function, with one case for every side state that lets an
+       input move the output, so an arc without ``when`` takes the slowest of them. The planted fault
+       c2h_uncoupled moved with the files.
+     - tests/test_facts.py (the cell list of signoff/vorsa.toml equals the folders, garbled and incomplete
+       facts files fail, a holding state that does not hold fails, an AND-OR-invert case with three side
+       states, a binate function fails); signoff faults applies the moved patch.
+   * - Z5
+     - ``strike.bisect()`` was tested, while ``study()`` bisected with a loop of its own.
+     - low
+     - Fixed. ``study()`` hands every failing node and state to ``bisect()``. The c2h_x1 and c2_x1 runs of
+       ``vorsa strike`` gave the same summaries and records before and after.
+     - tests/test_strike.py (brackets of ``study()`` come from ``bisect()`` with a threshold model in
+       place of ngspice, in both node orders; bisection against a fine linear sweep on c2_x1).
+   * - Z6
+     - Three classes were named Cell: the layout builder, the characterisation view and the strike view.
+     - low
+     - Renamed CellLayout (vorsa/layout.py), TimingModel (vorsa/lib.py) and StrikeTarget
+       (vorsa/strike.py).
+     - Unit tests import each by its new name.
+   * - Z13
+     - doc/strike.md said that the kit's models clamp a struck node near one diode drop beyond its rail, and
+       no run supported it. At ss a storage node of c2h_x1 reaches -1.05 V at 200 fC, -3.37 V at 500 fC and
+       -5.37 V at 1 pC (y1, state 10 Y1), and yb0 reaches 4.23 V and 4.89 V (state 01 Y1).
+     - low
+     - Fixed. doc/strike.md gives the measured levels, and every strike point records the furthest level of
+       the struck node (``extreme_V``). No survival figure or critical charge changes. Every storage node of
+       c2h_x1 holds at 500 fC and 1 pC at tt and ss (64 points).
+     - doc/strike.md, Sections 1 and 8 (``vorsa strike c2h_x1 --node yb0,y1,yb2,y3 --charges 500f,1p
+       --corner tt,ss`` at commit cd28968); tests/test_strike.py (a node holding only a capacitor reaches
+       Q/C at 50 fC and 1 pC).
 
 2. Pending Rows
 ===============
