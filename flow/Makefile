@@ -2,19 +2,22 @@
 # Makefile  Place and route of the vorsa blocks
 # ==============================================================================
 
+SHELL  := bash
 ROOT   := $(abspath ..)
 BUILD  := $(ROOT)/build
 BLOCK  := $(BUILD)/block
+LOG    := $(BLOCK)/flow.log
 PYTHON ?= $(firstword $(wildcard $(BUILD)/venv/bin/python) python3)
 
-# Other simulations share the machine, so the flow takes four cores at most.
-NUM_CORES ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# The top Makefile passes its JOBS. Run alone, the flow takes four cores at most,
+# because other simulations share the machine.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 CELLS := $(basename $(notdir $(filter-out %/vorsa_site.lef,$(wildcard $(ROOT)/lef/*.lef))))
 GDS   := $(CELLS:%=$(BUILD)/gds/%.gds)
 
 ORFS := $(MAKE) --no-print-directory -C $(BLOCK) -f $(FLOW_HOME)/Makefile \
-	NUM_CORES=$(NUM_CORES) WORK_HOME=$(BLOCK)
+	NUM_CORES=$(JOBS) WORK_HOME=$(BLOCK)
 
 ifeq ($(FLOW_HOME),)
 $(error FLOW_HOME is not set: it must name OpenROAD-flow-scripts' flow folder)
@@ -22,13 +25,19 @@ endif
 
 .PHONY: central clean
 
-# central block, always from a clean work area
+# Central block, always from a clean work area. ORFS writes to the log, and only
+# its stage lines reach the terminal; a failure shows the end of the log.
 central: $(GDS)
-	rm -rf $(BLOCK)
-	mkdir -p $(BLOCK)
-	$(ORFS) DESIGN_CONFIG=$(CURDIR)/central/config.mk finish
-	cp $(BLOCK)/results/vorsa/central/base/6_final.odb $(BLOCK)/6_final.odb
-	cp $(BLOCK)/results/vorsa/central/base/6_final.gds $(BLOCK)/6_final.gds
+	@rm -rf $(BLOCK)
+	@mkdir -p $(BLOCK)
+	@echo "block central: ORFS on $(JOBS) cores, log in $(LOG)"
+	@set -o pipefail; \
+	$(ORFS) DESIGN_CONFIG=$(CURDIR)/central/config.mk finish 2>&1 | tee $(LOG) \
+	  | awk '/^Running .*, stage / { print "block central: stage " $$NF; fflush() }' \
+	  || { tail -n 20 $(LOG); echo "block central: ORFS failed, log in $(LOG)"; exit 1; }
+	@cp $(BLOCK)/results/vorsa/central/base/6_final.odb $(BLOCK)/6_final.odb
+	@cp $(BLOCK)/results/vorsa/central/base/6_final.gds $(BLOCK)/6_final.gds
+	@echo "block central: routed, $(BLOCK)/6_final.odb and 6_final.gds"
 
 $(GDS) &:
 	cd $(ROOT) && $(PYTHON) -m vorsa build --all

@@ -4,13 +4,18 @@
 
 import copy
 import os
+import re
+import shutil
 import stat
+import time
 from pathlib import Path
 
 import pytest
 
 from vorsa import build, cells, cli, rules, views
 from vorsa.layout import Template
+from vorsa.rules import RuleError
+from vorsa.ties import TieError
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "cdl"
@@ -76,6 +81,78 @@ def test_broken_cdl_fails(case, message):
 def test_missing_subcircuit_fails():
     with pytest.raises(ValueError, match="no .SUBCKT nand2_x1"):
         views.read_ports(ROOT / "cells" / "inv_x1.cdl", "nand2_x1")
+
+
+# every subcircuit of a CDL must close before the next one
+@pytest.mark.parametrize("case, message", [
+    ("no_ends", ".SUBCKT inv_x1 has no .ENDS"),
+    ("nested", "nested.cdl:10: .SUBCKT nand2_x1 starts inside inv_x1, which has no .ENDS"),
+    ("ends_other", "ends_other.cdl:9: .ENDS nand2_x1 closes inv_x1"),
+    ("stray_ends", "stray_ends.cdl:10: .ENDS outside a subcircuit"),
+])
+@pytest.mark.parametrize("read", [views.read_ports, views.read_nets])
+def test_unclosed_subcircuit_fails(read, case, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        read(CASES / f"{case}.cdl", "inv_x1")
+
+
+def test_nested_cell_is_not_read_as_its_own():
+    with pytest.raises(ValueError, match="starts inside inv_x1"):
+        views.read_ports(CASES / "nested.cdl", "nand2_x1")
+
+
+def test_missing_cdl_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such CDL file"):
+        views.read_ports(tmp_path / "inv_x1.cdl", "inv_x1")
+
+
+def test_library_cdl_with_unclosed_cell_fails(tmp_path):
+    shutil.copy(CASES / "no_ends.cdl", tmp_path / "inv_x1.cdl")
+    with pytest.raises(ValueError, match="has no .ENDS"):
+        views.library_cdl([tmp_path / "inv_x1.cdl", ROOT / "cells" / "nand2_x1.cdl"])
+
+
+def test_build_with_cdl_without_ends_ends_in_one_line(tmp_path, monkeypatch, one_line):
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    shutil.copy(CASES / "no_ends.cdl", tmp_path / "cells" / "inv_x1.cdl")
+    monkeypatch.setattr(build, "ROOT", tmp_path)
+    # a build of one cell still checks the schematic of every cell that goes into vorsa.cdl
+    assert cli.main(["build", "nand2_x1"]) == 1
+    assert one_line("vorsa build: ").endswith("inv_x1.cdl: .SUBCKT inv_x1 has no .ENDS")
+
+
+# known errors of vorsa build end in one line
+@pytest.mark.parametrize("error", [
+    RuleError("kit 'ihp-sg13g2' is not installed under PDK_ROOT (/nokit)"),
+    ValueError("c2_x1: layout ports differ from the CDL ports"),
+    FileNotFoundError(2, "No such file or directory", "build/gds/inv_x1.gds"),
+    TieError("build/gds/tap.gds: no tie contact"),
+])
+def test_build_error_ends_in_one_line(monkeypatch, one_line, error):
+    def fail(*args, **kwargs):
+        raise error
+    monkeypatch.setattr(cli, "build", fail)
+    assert cli.main(["build", "--all"]) == 1
+    assert one_line("vorsa build: ") == f"vorsa build: {error}"
+
+
+def test_unknown_cell_ends_in_one_line(one_line):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["build", "nokit_inv"])
+    assert stop.value.code == 2
+    assert "unknown cells: nokit_inv" in one_line("vorsa build: ")
+
+
+# two builds of the same source give the same bytes
+def test_two_builds_are_byte_identical(tmp_path):
+    build.build(["inv_x1"], out=tmp_path / "first")
+    # GDS timestamps have a resolution of one second
+    time.sleep(1.1)
+    build.build(["inv_x1"], out=tmp_path / "second")
+    written = sorted(path.relative_to(tmp_path / "first") for path in (tmp_path / "first").rglob("*") if path.is_file())
+    assert [path for path in written if path.suffix == ".gds"]
+    for path in written:
+        assert (tmp_path / "first" / path).read_bytes() == (tmp_path / "second" / path).read_bytes(), path
 
 
 # LEF

@@ -13,6 +13,7 @@ import pytest
 from vorsa import lib, spice
 from vorsa.build import build
 from vorsa.cstate import SimulationError
+from vorsa.rules import RuleError
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "lib"
@@ -385,3 +386,130 @@ def test_inv_x1_delay_against_plain_transient(tmp_path):
     assert abs(rise - fall) > 0.05 * fall
     assert fall == pytest.approx(measured["fall"], rel=0.02)
     assert rise == pytest.approx(measured["rise"], rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Command line: pool size and errors, checked before anything runs
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def no_runs(monkeypatch):
+    """characterise, write and write_verilog replaced; records the pool size asked for."""
+    asked = []
+
+    def characterise(name, processes=None, root=ROOT):
+        asked.append(processes)
+        return [], 0
+
+    monkeypatch.setattr(lib, "characterise", characterise)
+    monkeypatch.setattr(lib, "write", lambda *args, **kwargs: [])
+    monkeypatch.setattr(lib, "write_verilog", lambda *args, **kwargs: [])
+    monkeypatch.delenv("VORSA_JOBS", raising=False)
+    return asked
+
+
+@pytest.mark.parametrize("jobs", ["-1", "0", "1.5", "all"])
+def test_jobs_below_one_end_in_one_line_before_any_run(no_runs, one_line, jobs):
+    from vorsa import cli
+
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["lib", "--corner", "tt", "--jobs", jobs])
+    assert stop.value.code == 2
+    assert one_line("vorsa lib: argument --jobs: ")
+    assert no_runs == []
+
+
+@pytest.mark.parametrize("limit, argv, used", [
+    ("", ["--jobs", "1"], 1),
+    ("", ["--jobs", "2"], 2),
+    ("2", ["--jobs", "3"], 2),
+    ("3", ["--jobs", "2"], 2),
+    ("2", [], 2),
+    ("", [], os.cpu_count()),
+])
+def test_jobs_at_least_one_and_held_to_vorsa_jobs(no_runs, monkeypatch, limit, argv, used):
+    monkeypatch.setenv("VORSA_JOBS", limit)
+    assert lib.main(["--corner", "tt"] + argv) == 0
+    assert no_runs == [used]
+
+
+def test_garbled_vorsa_jobs_ends_in_one_line(no_runs, monkeypatch, one_line):
+    monkeypatch.setenv("VORSA_JOBS", "four")
+    with pytest.raises(SystemExit):
+        lib.main(["--corner", "tt"])
+    assert "VORSA_JOBS=four: 'four' is not a whole number" in one_line("vorsa lib: ")
+    assert no_runs == []
+
+
+def test_empty_kit_folder_ends_in_one_line_before_any_run(no_runs, tmp_path, monkeypatch, one_line):
+    from vorsa import cli
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert cli.main(["lib", "--corner", "tt"]) == 1
+    assert f"PDK_ROOT={tmp_path} holds no ihp-sg13g2 kit" in one_line("vorsa lib: ")
+    assert no_runs == []
+
+
+@pytest.mark.parametrize("error", [
+    SimulationError("ngspice exited with 1, log in build/lib/runs/tt/inv_x1_A_c0/ngspice.log"),
+    lib.SimulationError("PDK_ROOT is not set"),
+    FileNotFoundError(2, "No such file or directory", "lef/inv_x1.lef"),
+    PermissionError(13, "Permission denied", "build/lib/runs"),
+    RuleError("kit 'ihp-sg13g2' is not installed under PDK_ROOT (/nokit)"),
+])
+def test_lib_error_ends_in_one_line(monkeypatch, one_line, error):
+    from vorsa import cli
+
+    def fail(*args, **kwargs):
+        raise error
+    monkeypatch.setattr(lib, "characterise", fail)
+    assert cli.main(["lib", "--corner", "tt", "--jobs", "1"]) == 1
+    assert one_line("vorsa lib: ") == f"vorsa lib: {error}"
+
+
+def test_long_error_keeps_first_line_and_logs_the_rest(monkeypatch, tmp_path, one_line):
+    from vorsa import cli, command
+
+    def fail(*args, **kwargs):
+        raise SimulationError("signoff extract exited with 1\nFAIL  inv_x1: no file\nFAIL  tap: no file")
+    monkeypatch.setattr(lib, "characterise", fail)
+    monkeypatch.setattr(command, "LOGS", tmp_path)
+    assert cli.main(["lib", "--corner", "tt", "--jobs", "1"]) == 1
+    log = tmp_path / "vorsa_lib.log"
+    assert one_line("vorsa lib: ") == f"vorsa lib: signoff extract exited with 1 (whole message in {log})"
+    assert log.read_text().splitlines()[-1] == "FAIL  tap: no file"
+
+
+# ------------------------------------------------------------------------------
+# Progress
+# ------------------------------------------------------------------------------
+
+def fake_run(arguments):
+    job, _ = arguments
+    return job.name
+
+
+def lib_jobs(folder, count, prefix=""):
+    jobs = []
+    for i in range(count):
+        job = lib.Job(f"{prefix}inv_x1_A_c{i}", "timing", "inv_x1", "tt", "inv_x1.spice")
+        jobs.append((job, str(folder / "tt" / job.name)))
+    return jobs
+
+
+@pytest.mark.parametrize("processes", [1, 2])
+def test_runs_keep_job_order_and_show_progress(tmp_path, monkeypatch, capsys, processes):
+    monkeypatch.setattr(lib, "run_job", fake_run)
+    jobs = lib_jobs(tmp_path, 242)
+    assert lib.run_all(jobs, processes) == [job.name for job, _ in jobs]
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 10
+    assert lines[0] == "lib tt: 25 of 242 runs"
+    assert lines[-1] == f"lib tt: 242 of 242 runs in {tmp_path / 'tt'}"
+
+
+def test_probe_runs_are_shown_apart(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(lib, "run_job", fake_run)
+    lib.run_all(lib_jobs(tmp_path, 3, prefix="probe_"), 1)
+    assert capsys.readouterr().err.splitlines() == [
+        "lib tt probes: 1 of 3 runs", "lib tt probes: 2 of 3 runs", f"lib tt probes: 3 of 3 runs in {tmp_path / 'tt'}"]

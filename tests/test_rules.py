@@ -54,6 +54,45 @@ def test_max_rule_just_past_fails():
         load("tap_past_max")
 
 
+# template entries on a kit rule
+def test_project_template_names_its_kit_rules():
+    named = {name: (entry.refines, entry.sense) for name, entry in rules.load(TABLE).template.items() if entry.refines}
+    assert named == {
+        "rail_width_um": ("M1_a", "min"),
+        "pin_width_um": ("M1_a", "min"),
+        "wire_width_um": ("M1_a", "min"),
+        "metal2_width_um": ("Mn_a", "min"),
+        "nmos_width_um": ("Act_a", "min"),
+        "pmos_width_um": ("Act_a", "min"),
+    }
+
+
+def test_template_at_kit_minimum_loads():
+    table = load("template_at_min")
+    assert table["wire_width_um"] == 0.16
+    assert table.kit_values["M1_a"] == 0.16
+
+
+def test_template_just_below_kit_minimum_fails():
+    with pytest.raises(rules.RuleError, match=r"\[template.wire_width_um\] value 0.155 is below the kit's minimum M1_a = 0.16"):
+        load("template_past_min")
+
+
+def test_template_just_above_kit_maximum_fails():
+    with pytest.raises(rules.RuleError, match="above the kit's maximum LU_b"):
+        load("template_past_max")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("template_sense_only", "gives a sense but names no kit rule"),
+    ("template_refines_only", "sense '' is not min or max"),
+    ("template_unknown_refines", "refines 'Mn_c1', which the kit does not define"),
+])
+def test_template_with_half_a_kit_rule_fails(name, message):
+    with pytest.raises(rules.RuleError, match=message):
+        load(name)
+
+
 # rated gate length
 def test_rated_gate_length_loads():
     assert load("gate_rated")["gate_length_nmos_um"] == 0.60
@@ -90,3 +129,18 @@ def test_missing_table_fails(tmp_path):
 def test_missing_kit_values_fail(tmp_path):
     with pytest.raises(rules.RuleError, match="not installed"):
         rules.load(TABLE, pdk_root=tmp_path)
+
+
+# the loader's error through vorsa build
+def test_build_with_template_below_kit_rule_ends_in_one_line(tmp_path, monkeypatch, one_line):
+    from vorsa import build, cli
+
+    text = TABLE.read_text()
+    narrow = text.replace("[template.wire_width_um]\nvalue   = 0.22", "[template.wire_width_um]\nvalue   = 0.10")
+    assert narrow != text
+    table = tmp_path / "narrow.toml"
+    table.write_text(narrow)
+    monkeypatch.setattr(build, "RULES", table)
+    assert cli.main(["build", "inv_x1"]) == 1
+    line = one_line("vorsa build: ")
+    assert "[template.wire_width_um] value 0.1 is below the kit's minimum M1_a = 0.16" in line

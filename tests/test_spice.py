@@ -3,10 +3,13 @@
 # ==============================================================================
 
 import os
+from pathlib import Path
 
 import pytest
 
-from vorsa import spice
+from vorsa import cli, spice
+
+CASES = Path(__file__).parent / "cases"
 
 
 def fake_ngspice(tmp_path, monkeypatch, script):
@@ -45,3 +48,21 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SimulationError, match="ngspice is not on PATH"):
         spice.kit_root()
+
+
+def test_empty_kit_folder_names_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SimulationError, match=f"PDK_ROOT={tmp_path} holds no ihp-sg13g2 kit"):
+        spice.kit_root()
+
+
+# an empty PDK_ROOT ends every simulating command in one line
+@pytest.mark.parametrize("argv, prefix", [
+    (["cstate", "--cell", "c2_x1", "--corner", "tt"], "vorsa cstate: "),
+    (["strike", "c2_x1", "--corner", "tt", "--netlist", str(CASES / "strike" / "c2_x1.spice")], "strike: "),
+])
+def test_empty_kit_folder_ends_in_one_line(tmp_path, monkeypatch, one_line, argv, prefix):
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
+    assert cli.main(argv + ["--out", str(tmp_path / "out")]) == 1
+    assert f"PDK_ROOT={tmp_path / 'empty'} holds no ihp-sg13g2 kit" in one_line(prefix)

@@ -315,3 +315,103 @@ def test_header_with_the_bench_temperature_passes(tmp_path):
     header = tmp_path / "header.sp"
     header.write_text("* header\n.param vdd=3.0\n.temp 125\n")
     strike.header_temperature(header, 125.0)
+
+
+# ------------------------------------------------------------------------------
+# Charge range and pool size on the command line
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, low, high", [
+    ("5f:200f", 5e-15, 200e-15),
+    ("5fC:0.2pC", 5e-15, 200e-15),
+    ("0.5p:1p", 0.5e-12, 1e-12),
+])
+def test_charge_range_with_units_parses(text, low, high):
+    assert strike.charge_range(text) == pytest.approx((low, high))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("5:200", "charge '5' needs a unit, f or p"),
+    ("5f:200", "charge '200' needs a unit, f or p"),
+    ("5e-15:2e-13", "charge '5e-15' needs a unit, f or p"),
+    ("5n:200n", "the unit must be f or p"),
+    ("5c:200c", "the unit must be f or p"),
+    ("five:200f", "charge 'five' is not a number"),
+    ("5f", "is not LOW:HIGH"),
+    ("200f:5f", "need 0 < LOW < HIGH"),
+    ("5f:5f", "need 0 < LOW < HIGH"),
+])
+def test_charge_range_without_unit_or_order_fails(text, message):
+    with pytest.raises(strike.argparse.ArgumentTypeError, match=message):
+        strike.charge_range(text)
+
+
+def test_bare_charge_ends_in_one_line(one_line):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["strike", "c2h_x1", "--q", "5:200"])
+    assert stop.value.code == 2
+    assert "charge '5' needs a unit, f or p (e.g. 5f:200f)" in one_line("vorsa strike: argument --q: ")
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
+def test_jobs_below_one_end_in_one_line(jobs, one_line):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["strike", "c2h_x1", "--jobs", jobs])
+    assert stop.value.code == 2
+    assert one_line("vorsa strike: argument --jobs: ")
+
+
+@pytest.mark.parametrize("limit, asked, used", [
+    ("", "1", 1),
+    ("", "3", 3),
+    ("2", "3", 2),
+    ("3", "2", 2),
+    ("2", None, 2),
+])
+def test_jobs_held_to_vorsa_jobs(monkeypatch, limit, asked, used):
+    monkeypatch.setenv("VORSA_JOBS", limit)
+    argv = ["c2h_x1"] + (["--jobs", asked] if asked else [])
+    assert strike.arguments(argv).jobs == used
+
+
+def test_garbled_vorsa_jobs_ends_in_one_line(monkeypatch, one_line):
+    monkeypatch.setenv("VORSA_JOBS", "0")
+    with pytest.raises(SystemExit) as stop:
+        strike.arguments(["c2h_x1"])
+    assert stop.value.code == 2
+    assert "VORSA_JOBS=0: must be at least 1" in one_line("vorsa strike: ")
+
+
+# ------------------------------------------------------------------------------
+# Progress of a pool
+# ------------------------------------------------------------------------------
+
+def fake_strike(job):
+    return [job[2]]
+
+
+def pool_jobs(folder, count, charges=8, suffix=""):
+    setup = strike.Setup(C2H, "tt", TT.vdd, (), "unused", ())
+    return [(setup, None, f"n{i}", "n", (1e-15,) * charges, str(folder / f"hold_n{i}{suffix}")) for i in range(count)]
+
+
+@pytest.mark.parametrize("processes", [1, 2])
+def test_pool_keeps_job_order_and_shows_runs(tmp_path, capsys, processes):
+    jobs = pool_jobs(tmp_path, 30)
+    assert strike.run_pool(fake_strike, jobs, processes) == [[f"n{i}"] for i in range(30)]
+    lines = capsys.readouterr().err.splitlines()
+    assert 1 <= len(lines) <= 11
+    assert all(line.startswith("strike c2h_x1 tt grid: ") for line in lines)
+    assert lines[-1] == f"strike c2h_x1 tt grid: 240 of 240 runs in {tmp_path}"
+
+
+def test_pool_names_bisection_and_counts_each_run(tmp_path, capsys):
+    strike.run_pool(fake_strike, pool_jobs(tmp_path, 3, charges=1, suffix="_bisect2"), 1)
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == [f"strike c2h_x1 tt bisection: {n} of 3 runs" for n in (1, 2)] + \
+        [f"strike c2h_x1 tt bisection: 3 of 3 runs in {tmp_path}"]
+
+
+def test_empty_pool_prints_nothing(capsys):
+    assert strike.run_pool(fake_strike, [], 2) == []
+    assert capsys.readouterr().err == ""

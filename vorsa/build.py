@@ -55,7 +55,9 @@ def check_ties(name, figures, table):
 
 def build(names, out=ROOT / "build", update=False):
     table = rules.load(RULES)
-    check_pairs(table)
+    for name in cells.NAMES:
+        views.read_subcircuit(ROOT / "cells" / f"{name}.cdl", name)
+    check_pairs(table, ROOT / "cells")
     template = Template(table)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "lef").mkdir(parents=True, exist_ok=True)
@@ -131,7 +133,11 @@ def report(table, template, drawn, tie_figures):
         ("Least distance of PMOS Activ from the cell edge", figures["pmos_edge"]),
         ("Least distance of a PMOS gate from the cell edge", figures["pgate_edge"]),
     ]
-    chosen = [(name, entry.value, entry.reason) for name, entry in table.template.items()]
+    chosen = [
+        (name, entry.value, f"{entry.refines} = {table.kit_values[entry.refines]}" if entry.refines else "none",
+         entry.sense or "", entry.reason)
+        for name, entry in table.template.items()
+    ]
     hardening = [
         (name, entry.value, f"{entry.refines} = {table.kit_values[entry.refines]}", entry.sense, entry.reason)
         for name, entry in table.hardening.items()
@@ -190,8 +196,9 @@ def report(table, template, drawn, tie_figures):
         "Note that the rating is stated at 27 °C. The ss corner (3.0 V, 125 °C) lies outside that condition, "
         "and the planned ff corner at 3.6 V exceeds the rated VGS at any gate length (doc/design_review.rst, case T7).",
         "## 2. Chosen Template Figures",
-        "The following table lists the template figures written in the rule table, with their reasons.",
-        _table(["Entry", "Value (um)", "Reason"], chosen),
+        "The following table lists the template figures written in the rule table, with their reasons. "
+        "A figure that stands on a kit rule names it, and the loader rejects a value looser than that rule.",
+        _table(["Entry", "Value (um)", "Kit rule", "Sense", "Reason"], chosen),
         "## 3. Vertical Stack",
         "The following table gives the y positions in um that the template derives from the chosen figures and the kit rules. "
         "They are the same in every cell.",

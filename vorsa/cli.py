@@ -2,18 +2,32 @@
 # cli.py  The vorsa command
 # ==============================================================================
 
-import argparse
 import subprocess
 import sys
 
-from vorsa import cells
+from vorsa import cells, command
 from vorsa.build import ROOT, build
+from vorsa.rules import RuleError
+from vorsa.spice import SimulationError
+from vorsa.ties import TieError
+from vorsa.verilog import LibertyError
 
 CONFIG = "signoff/vorsa.toml"
 
+# Errors that a command ends with one line; anything else is a fault of vorsa and keeps its traceback.
+KNOWN = (RuleError, SimulationError, TieError, LibertyError, ValueError, OSError)
+
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="vorsa")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    try:
+        return run(argv)
+    except KNOWN as error:
+        return command.fail(" ".join(["vorsa"] + argv[:1]), error)
+
+
+def run(argv):
+    parser = command.Parser(prog="vorsa")
     commands = parser.add_subparsers(dest="command", required=True)
 
     build_parser = commands.add_parser("build", help="draw cells and write their views")
@@ -28,7 +42,6 @@ def main(argv=None):
     commands.add_parser("lib", help="characterise the extracted cells and write Liberty", add_help=False)
     commands.add_parser("strike", help="single-node strikes on an extracted cell", add_help=False)
 
-    argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["cstate"]:
         from vorsa import cstate
         return cstate.main(argv[1:])
@@ -43,17 +56,18 @@ def main(argv=None):
     if args.command == "build":
         names = list(cells.NAMES) if args.all else args.cells
         if not names:
-            parser.error("name cells or give --all")
+            build_parser.error("name cells or give --all")
         unknown = [name for name in names if name not in cells.NAMES]
         if unknown:
-            parser.error(f"unknown cells: {', '.join(unknown)}")
+            build_parser.error(f"unknown cells: {', '.join(unknown)} (known: {', '.join(cells.NAMES)})")
         for name in build(names, update=args.update):
             print(f"built {name}")
+        out = command.shown(ROOT / "build")
+        print(f"views in {out}/gds, {out}/lef, {out}/vorsa.cdl and {out}/doc/template.md")
         return 0
 
     # signoff judges; its output and exit code pass through unchanged
-    command = ["signoff", "run", CONFIG, "--only", ",".join(args.checks)]
-    return subprocess.call(command, cwd=ROOT)
+    return subprocess.call(["signoff", "run", CONFIG, "--only", ",".join(args.checks)], cwd=ROOT)
 
 
 if __name__ == "__main__":

@@ -2,14 +2,13 @@
 # cstate.py  C-element state table, reset and power-up in ngspice
 # ==============================================================================
 
-import argparse
 import math
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vorsa import spice
+from vorsa import command, spice
 from vorsa.spice import KIT, SimulationError
 from vorsa.views import read_ports
 
@@ -323,7 +322,7 @@ def node_line(cell, corner, run, values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m vorsa.cstate")
+    parser = command.Parser(prog="vorsa cstate")
     parser.add_argument("--cell", choices=CELLS, action="append")
     parser.add_argument("--corner", choices=sorted(CORNERS), action="append")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "cstate")

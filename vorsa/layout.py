@@ -522,4 +522,7 @@ class Cell:
         return self
 
     def write(self, path):
-        self.layout.write(str(path))
+        # no timestamps, so that two builds of the same source give the same bytes
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)

@@ -2,7 +2,6 @@
 # lib.py  Liberty characterisation of the extracted cells
 # ==============================================================================
 
-import argparse
 import itertools
 import math
 import multiprocessing
@@ -14,7 +13,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vorsa import spice
+from vorsa import command, spice
 from vorsa.cstate import CORNERS, MODELS, parse
 from vorsa.spice import SimulationError
 
@@ -803,11 +802,29 @@ def table_jobs(root, corner, corner_folder, drives):
     return jobs
 
 
+def numbered_job(item):
+    index, job = item
+    return index, run_job(job)
+
+
 def run_all(jobs, processes):
+    """Results in job order; progress by corner, with probes counted apart."""
+    results = [None] * len(jobs)
+    if not jobs:
+        return results
+    folder = Path(jobs[0][1]).parent
+    probes = all(job.name.startswith("probe_") for job, _ in jobs)
+    progress = command.Progress(f"lib {folder.name}{' probes' if probes else ''}", len(jobs), folder)
     if processes == 1:
-        return [run_job(job) for job in jobs]
+        for index, job in enumerate(jobs):
+            results[index] = run_job(job)
+            progress.add()
+        return results
     with multiprocessing.Pool(processes) as pool:
-        return pool.map(run_job, jobs, chunksize=1)
+        for index, result in pool.imap_unordered(numbered_job, enumerate(jobs), chunksize=1):
+            results[index] = result
+            progress.add()
+    return results
 
 
 def characterise(corner_name, processes=None, root=ROOT):
@@ -860,15 +877,23 @@ def write(corner_name, cells, root=ROOT, update=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="vorsa lib")
+    parser = command.Parser(prog="vorsa lib")
     parser.add_argument("--corner", choices=sorted(CORNERS), action="append", required=True,
                         help="corner to characterise, once or more")
     parser.add_argument("--update", action="store_true", help="also refresh the committed lib/")
-    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a core)")
+    parser.add_argument("--jobs", type=command.jobs,
+                        help="ngspice runs at once, at least 1 (default: VORSA_JOBS, else one a core)")
     args = parser.parse_args(argv)
+    try:
+        processes = command.pool_size(args.jobs)
+    except ValueError as error:
+        parser.error(str(error))
+
+    # the kit is checked before signoff extract runs and the run folders are emptied
+    spice.kit_root()
 
     for name in args.corner:
-        cells, runs = characterise(name, args.jobs)
+        cells, runs = characterise(name, processes)
         for path in write(name, cells, update=args.update):
             print(f"wrote {path.relative_to(ROOT)} from {runs} ngspice runs")
 

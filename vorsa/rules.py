@@ -79,7 +79,29 @@ def _entry(section, name, body, need_number=True):
     value = body["value"]
     if need_number and (isinstance(value, bool) or not isinstance(value, (int, float))):
         raise RuleError(f"{where} value {value!r} is not a number")
-    return Entry(name, value, reason, body.get("refines", ""), body.get("sense", ""))
+    refines, sense = body.get("refines", ""), body.get("sense", "")
+    if not isinstance(refines, str) or not isinstance(sense, str):
+        raise RuleError(f"{where} refines and sense must be strings")
+    return Entry(name, value, reason, refines, sense)
+
+
+def _against_kit(where, entry, deck, rules):
+    """An entry that names a kit rule may only be tighter than it, in the rule's sense."""
+    if not entry.refines:
+        raise RuleError(f"{where} gives a sense but names no kit rule")
+    if entry.refines not in deck:
+        raise RuleError(f"{where} refines {entry.refines!r}, which the kit does not define")
+    if entry.sense not in SENSES:
+        raise RuleError(f"{where} sense {entry.sense!r} is not min or max")
+    try:
+        kit_value = float(deck[entry.refines])
+    except (TypeError, ValueError):
+        raise RuleError(f"kit rule {entry.refines} = {deck[entry.refines]!r} is not a number") from None
+    if entry.sense == "min" and entry.value < kit_value:
+        raise RuleError(f"{where} value {entry.value} is below the kit's minimum {entry.refines} = {kit_value}")
+    if entry.sense == "max" and entry.value > kit_value:
+        raise RuleError(f"{where} value {entry.value} is above the kit's maximum {entry.refines} = {kit_value}")
+    rules.kit_values.setdefault(entry.refines, kit_value)
 
 
 def load(path, pdk_root=None):
@@ -124,11 +146,14 @@ def load(path, pdk_root=None):
             raise RuleError(f"kit rule {key!r} is not defined by {values_path.name}")
         rules.kit_values[key] = float(deck[key])
 
-    # template
+    # template, with a kit rule where an entry names one
     for name, body in table.get("template", {}).items():
         entry = _entry("template", name, body)
+        where = f"[template.{name}]"
         if not _on_grid(entry.value, rules.grid):
-            raise RuleError(f"[template.{name}] value {entry.value} is off the {rules.grid} um grid")
+            raise RuleError(f"{where} value {entry.value} is off the {rules.grid} um grid")
+        if entry.refines or entry.sense:
+            _against_kit(where, entry, deck, rules)
         rules.template[name] = entry
 
     # hardening
@@ -137,21 +162,12 @@ def load(path, pdk_root=None):
         where = f"[hardening.{name}]"
         if not entry.refines:
             raise RuleError(f"{where} names no kit rule that it refines")
-        if entry.refines not in deck:
-            raise RuleError(f"{where} refines {entry.refines!r}, which the kit does not define")
-        if entry.sense not in SENSES:
-            raise RuleError(f"{where} sense {entry.sense!r} is not min or max")
         if not _on_grid(entry.value, rules.grid):
             raise RuleError(f"{where} value {entry.value} is off the {rules.grid} um grid")
-        kit_value = float(deck[entry.refines])
-        if entry.sense == "min" and entry.value < kit_value:
-            raise RuleError(f"{where} value {entry.value} is below the kit's minimum {entry.refines} = {kit_value}")
-        if entry.sense == "max" and entry.value > kit_value:
-            raise RuleError(f"{where} value {entry.value} is above the kit's maximum {entry.refines} = {kit_value}")
+        _against_kit(where, entry, deck, rules)
         rated = RATED_GATE_LENGTH_UM.get(name)
         if rated is not None and entry.value < rated:
             raise RuleError(f"{where} value {entry.value} is below the {rated} um rated for 3.3 V")
-        rules.kit_values.setdefault(entry.refines, kit_value)
         rules.hardening[name] = entry
 
     # policies

@@ -21,6 +21,8 @@ def kit_root():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SimulationError("PDK_ROOT is not set")
+    if not (Path(pdk_root) / SPICEINIT).is_file():
+        raise SimulationError(f"PDK_ROOT={pdk_root} holds no {KIT} kit ({SPICEINIT} is missing)")
     return pdk_root
 
 
@@ -44,5 +46,5 @@ def run(folder, deck_text, deck_name="deck.sp"):
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}\n{tail}")
+        raise SimulationError(f"ngspice exited with {result.returncode}, log in {folder / 'ngspice.log'}\n{tail}")
     return result.stdout

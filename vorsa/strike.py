@@ -11,11 +11,12 @@ import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
-from vorsa import spice
+from vorsa import command, spice
 from vorsa.cstate import CORNERS, MODELS, Corner, rail
 from vorsa.spice import SimulationError
 
@@ -504,11 +505,38 @@ def strike_job(arguments):
     return points
 
 
+def numbered(function, item):
+    index, job = item
+    return index, function(job)
+
+
+def pool_progress(function, jobs):
+    """Progress of one pool: cell, corner and stage, counted in ngspice runs."""
+    setup, folder = jobs[0][0], Path(jobs[0][-1])
+    if function is reference_job:
+        stage, sizes = "reference", [1] * len(jobs)
+    else:
+        stage = "bisection" if "_bisect" in folder.name else "grid"
+        sizes = [len(job[4]) for job in jobs]
+    label = f"strike {setup.cell.name} {setup.corner} {stage}"
+    return command.Progress(label, sum(sizes), folder.parent), sizes
+
+
 def run_pool(function, jobs, processes):
+    results = [None] * len(jobs)
+    if not jobs:
+        return results
+    progress, sizes = pool_progress(function, jobs)
     if processes == 1 or len(jobs) <= 1:
-        return [function(job) for job in jobs]
+        for index, job in enumerate(jobs):
+            results[index] = function(job)
+            progress.add(sizes[index])
+        return results
     with multiprocessing.Pool(min(processes, len(jobs))) as pool:
-        return pool.map(function, jobs, chunksize=1)
+        for index, result in pool.imap_unordered(partial(numbered, function), enumerate(jobs), chunksize=1):
+            results[index] = result
+            progress.add(sizes[index])
+    return results
 
 
 # ------------------------------------------------------------------------------
@@ -669,6 +697,7 @@ def write_points(result, path):
 # ------------------------------------------------------------------------------
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+CHARGE_UNITS = ("f", "p")
 
 
 def quantity(text):
@@ -681,11 +710,25 @@ def quantity(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
 
 
+def charge(text):
+    """A charge in fC or pC; a bare number is refused, because it would be read as coulombs."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([a-z]*)", text.strip().lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"charge {text!r} is not a number")
+    number, unit = match.groups()
+    prefix = unit[:-1] if len(unit) == 2 and unit.endswith("c") else unit
+    if not prefix:
+        raise argparse.ArgumentTypeError(f"charge {text!r} needs a unit, f or p (e.g. 5f:200f)")
+    if prefix not in CHARGE_UNITS:
+        raise argparse.ArgumentTypeError(f"charge {text!r}: the unit must be f or p (e.g. 5f:200f)")
+    return quantity(number + prefix)
+
+
 def charge_range(text):
     parts = text.split(":")
     if len(parts) != 2:
-        raise argparse.ArgumentTypeError(f"{text!r} is not LOW:HIGH")
-    low, high = quantity(parts[0]), quantity(parts[1])
+        raise argparse.ArgumentTypeError(f"{text!r} is not LOW:HIGH (e.g. 5f:200f)")
+    low, high = charge(parts[0]), charge(parts[1])
     if not 0 < low < high:
         raise argparse.ArgumentTypeError(f"{text!r}: need 0 < LOW < HIGH")
     return low, high
@@ -709,7 +752,7 @@ def extract(cell, root):
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(prog="vorsa strike")
+    parser = command.Parser(prog="vorsa strike")
     parser.add_argument("cell", choices=sorted(CELLS))
     parser.add_argument("--node", default="all", help="all, or nodes separated by commas")
     parser.add_argument("--q", type=charge_range, default=Q_RANGE, help="charge range LOW:HIGH, e.g. 5f:200f")
@@ -718,11 +761,17 @@ def arguments(argv):
     parser.add_argument("--tau-r", type=quantity, default=TAU_RISE)
     parser.add_argument("--k", type=quantity, default=K)
     parser.add_argument("--netlist", type=Path, help="use this netlist instead of running signoff extract")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=command.jobs,
+                        help="ngspice runs at once, at least 1 (default: VORSA_JOBS, else one a core)")
     parser.add_argument("--out", type=Path, default=ROOT / RUNS)
     parser.add_argument("--bench", action="store_true",
                         help="signoff command bench: grid only, at the corner that signoff sets")
-    return parser.parse_args(argv)
+    args = parser.parse_args(argv)
+    try:
+        args.jobs = command.pool_size(args.jobs)
+    except ValueError as error:
+        parser.error(str(error))
+    return args
 
 
 def header_temperature(path, temperature):

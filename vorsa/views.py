@@ -19,18 +19,49 @@ def um(value_nm):
 # CDL
 # ------------------------------------------------------------------------------
 
+def read_subcircuit(cdl_path, cell):
+    """Lines of one cell's subcircuit, from .SUBCKT to .ENDS, in a CDL whose subcircuits all close."""
+    path = Path(cdl_path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such CDL file")
+    found, opened = None, None
+    lines = path.read_text().splitlines()
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        keyword = fields[0].upper() if fields else ""
+        if keyword == ".SUBCKT":
+            if len(fields) < 2:
+                raise ValueError(f"{path}:{number}: .SUBCKT without a name")
+            if opened:
+                raise ValueError(f"{path}:{number}: .SUBCKT {fields[1]} starts inside {opened[0]}, "
+                                 f"which has no .ENDS")
+            opened = (fields[1], number)
+        elif keyword == ".ENDS":
+            if not opened:
+                raise ValueError(f"{path}:{number}: .ENDS outside a subcircuit")
+            if len(fields) > 1 and fields[1] != opened[0]:
+                raise ValueError(f"{path}:{number}: .ENDS {fields[1]} closes {opened[0]}")
+            if opened[0] == cell:
+                if found:
+                    raise ValueError(f"{path}: two subcircuits named {cell}")
+                found = lines[opened[1] - 1:number]
+            opened = None
+    if opened:
+        raise ValueError(f"{path}: .SUBCKT {opened[0]} has no .ENDS")
+    if not found:
+        raise ValueError(f"{path}: no .SUBCKT {cell}")
+    return found
+
+
 def read_ports(cdl_path, cell):
     """Ports and directions of a hand-written CDL subcircuit."""
-    text = Path(cdl_path).read_text()
-    match = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise ValueError(f"{cdl_path}: no .SUBCKT {cell}")
-    ports = match.group(1).split()
-    info = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M)
+    lines = read_subcircuit(cdl_path, cell)
+    ports = lines[0].split()[2:]
+    info = next((line for line in lines if line.startswith("*.PININFO")), None)
     if not info:
         raise ValueError(f"{cdl_path}: no *.PININFO line")
     directions = {}
-    for field in info.group(1).split():
+    for field in info.split()[1:]:
         name, _, kind = field.partition(":")
         if kind not in DIRECTIONS:
             raise ValueError(f"{cdl_path}: pin direction {field!r} is not I, O or B")
@@ -42,12 +73,8 @@ def read_ports(cdl_path, cell):
 
 def read_nets(cdl_path, cell):
     """Every net of a hand-written CDL subcircuit, ports included."""
-    text = Path(cdl_path).read_text()
-    match = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*?)^\.ENDS", text, re.M | re.S | re.I)
-    if not match:
-        raise ValueError(f"{cdl_path}: no .SUBCKT {cell} ... .ENDS")
-    lines = match.group(1).splitlines()
-    nets = set(lines[0].split())
+    lines = read_subcircuit(cdl_path, cell)
+    nets = set(lines[0].split()[2:])
     for line in lines[1:]:
         fields = line.split()
         if fields and fields[0][0] in "MmXx":
@@ -56,8 +83,10 @@ def read_nets(cdl_path, cell):
 
 
 def library_cdl(paths):
+    """Every cell CDL in one file; each must hold its own closed subcircuit, named as the file."""
     parts = [f"* {GENERATED}\n"]
     for path in paths:
+        read_subcircuit(path, Path(path).stem)
         parts.append(Path(path).read_text().rstrip() + "\n")
     return "\n".join(parts)
 

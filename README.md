@@ -10,13 +10,61 @@ hand-written CDL in cells/.
 
 Two commands set up a fresh machine and run everything. The first runs the main job: it installs the
 package in build/venv, draws every cell and its views, characterises them at tt and ss, places and routes
-the block of central cells, and signs the library off. The second runs the
-unit tests, rebuilds every cell and runs the whole sign-off, failing when it fails.
+the block of central cells, and runs the sign-off. The second runs the unit tests, rebuilds every cell and
+runs the whole sign-off, failing when it fails.
 
     make all
     make test
 
 CI runs `.ci/run`, which installs what it needs and then calls `make test`.
+
+### 1.1 Cores
+
+JOBS sets the cores that one run of make may take, and it defaults to every core of the machine. It limits
+every pool of ngspice runs (`vorsa lib`, `vorsa strike`) and the flow (NUM_CORES of OpenROAD-flow-scripts).
+The Makefile hands it to the vorsa commands as VORSA_JOBS, which also lowers a larger `--jobs`.
+
+    make all JOBS=4
+
+### 1.2 Verdict
+
+The last two lines of `make all` repeat the verdict of `signoff run signoff/vorsa.toml` and count the rows
+of signoff/pending. The verdicts are listed in the following table.
+
+| Verdict | Meaning | Exit status |
+|---|---|---|
+| SIGNOFF PASS | Every check passed. Only this verdict signs the library off | 0 |
+| SIGNOFF OPEN | Checks failed, but every one of them stands on signoff/pending with its reason | 0 |
+| SIGNOFF FAIL | A check failed that is not on signoff/pending, or a check could not run | 1 |
+| SIGNOFF ERROR | signoff/vorsa.toml could not be read | 2 |
+
+signoff/pending lists every figure not met yet and every part not built yet. A row keyed `brief:` is a
+part not built, and every other row is a check that fails. SIGNOFF OPEN is therefore the expected verdict
+while the pending list is not empty, and the library is not signed off.
+
+### 1.3 Command and Results
+
+The `vorsa` command is installed in build/venv/bin, which `make all` does not put on PATH. It is reached as
+`build/venv/bin/vorsa`, or as `vorsa` after `source build/venv/bin/activate`.
+
+The results of the main job are placed as given in the following table. Everything under build/ is made
+again by `make all` and is never committed.
+
+| Stage | Results | Log |
+|---|---|---|
+| build | build/gds/, build/lef/, build/vorsa.cdl, build/doc/template.md | terminal |
+| lib | build/lib/*.lib, build/verilog/vorsa.v | build/lib/runs/CORNER/RUN/ngspice.log |
+| block | build/block/6_final.odb, build/block/6_final.gds | build/block/flow.log |
+| signoff | build/signoff/vorsa/report.json | build/logs/signoff.log |
+
+Long runs print their progress on stderr, as runs done of runs planned (`lib tt: 120 of 242 runs`), about
+every tenth of a stage, and the last line of a stage names its run folder. The flow prints only its stage
+names and a summary line. Two builds of the same source give byte-identical GDS files, because no timestamps
+are written.
+
+A vorsa command ends a known error with one line on stderr and a non-zero exit status (2 for a wrong
+argument, 1 otherwise). When the message is longer, the rest is written to build/logs/vorsa_COMMAND.log,
+which the line names.
 
 ## 2. Tools
 
@@ -27,14 +75,11 @@ The following tools must be on the machine, as they are on the project's machine
 | `signoff` | The project's sign-off, configured in signoff/vorsa.toml |
 | KLayout, Magic, Netgen, ngspice | Driven by `signoff` for DRC, extraction, LVS and simulation |
 | IHP SG13G2 under `$PDK_ROOT` | Rule values, device models and decks |
-
-`signoff run signoff/vorsa.toml` ends with one verdict line. Only a last line of SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which lists every figure not
-met yet and every part not built yet, each with its reason.
+| OpenROAD-flow-scripts under `$FLOW_HOME` | Placement and routing of the block |
 
 ## 3. Commands
 
-The `vorsa` command is installed with the package.
+The commands are listed in the following table.
 
 | Command | Result |
 |---|---|
@@ -45,6 +90,9 @@ The `vorsa` command is installed with the package.
 | `vorsa cstate --cell c2h_x1 --corner ss` | C-element state table, reset and power-up on the schematic (doc/c_elements.md) |
 | `vorsa strike c2h_x1 --node all --q 5f:200f --corner tt,ss` | Single-node strikes on the extracted cell: survival, misses, critical charge per node and output pulses (doc/strike.md) |
 | `vorsa check drc lvs` | `signoff run signoff/vorsa.toml --only drc,lvs`, with its output and exit code unchanged |
+
+`vorsa lib` and `vorsa strike` take `--jobs N` (at least 1) for the ngspice runs at once. Charges of
+`vorsa strike --q` need a unit, f or p, because a bare number would be read as coulombs.
 
 The committed LEF, Liberty, Verilog and template report must equal the rebuilt ones, which the sign-off
 compares. A layout change therefore needs `vorsa build --all --update` and then

@@ -12,20 +12,20 @@ The cells use sg13_hv_nmos at a gate length of 0.60 um and sg13_hv_pmos at 0.50 
 
 ## 2. Chosen Template Figures
 
-The following table lists the template figures written in the rule table, with their reasons.
+The following table lists the template figures written in the rule table, with their reasons. A figure that stands on a kit rule names it, and the loader rejects a value looser than that rule.
 
-| Entry | Value (um) | Reason |
-|---|---|---|
-| site_width_um | 0.48 | Metal2 pitch of the kit's technology LEF, so every pin column is a Metal2 track |
-| height_um | 7.56 | 18 Metal1 pitches of 0.42 um; the least multiple that holds a 1.2 um NMOS and a 2.4 um PMOS row inside their rings under the thick-oxide well rules |
-| rail_width_um | 0.44 | Metal1 rail centred on the cell edge, as wide as the kit's core rails, so a shared rail is 0.44 um in every flip |
-| pin_offset_um | 0.24 | Metal2 tracks run on site centres, x = 0.24 + k * 0.48 um, so a pin never lies on a cell edge |
-| pin_width_um | 0.22 | Metal1 pin bars take a Via1 (0.19 um) anywhere along them with V1.c on both sides, so the router lands on a pin without a patch |
-| wire_width_um | 0.22 | Inner Metal1 bars and straps at the pin width, so an inner Metal2 join can drop a Via1 on any of them |
-| metal2_width_um | 0.2 | Inner Metal2 joins of the complex cells at Mn.a |
-| metal2_endcap_um | 0.05 | Mn.c1 of the SG13G2 Layout Rules (Section 5.17), Metal2 end cap over Via1, which the kit's rule values file does not list |
-| nmos_width_um | 1.2 | x1 NMOS width; 0.5 of the PMOS width, near the kit's ratio of NMOS to PMOS saturation current at 3.3 V |
-| pmos_width_um | 2.4 | x1 PMOS width; fills the PMOS row to pSD.i1 under the pSD top |
+| Entry | Value (um) | Kit rule | Sense | Reason |
+|---|---|---|---|---|
+| site_width_um | 0.48 | none |  | Metal2 pitch of the kit's technology LEF, so every pin column is a Metal2 track |
+| height_um | 7.56 | none |  | 18 Metal1 pitches of 0.42 um; the least multiple that holds a 1.2 um NMOS and a 2.4 um PMOS row inside their rings under the thick-oxide well rules |
+| rail_width_um | 0.44 | M1_a = 0.16 | min | Metal1 rail centred on the cell edge, as wide as the kit's core rails, so a shared rail is 0.44 um in every flip |
+| pin_offset_um | 0.24 | none |  | Metal2 tracks run on site centres, x = 0.24 + k * 0.48 um, so a pin never lies on a cell edge |
+| pin_width_um | 0.22 | M1_a = 0.16 | min | Metal1 pin bars take a Via1 (0.19 um) anywhere along them with V1.c on both sides, so the router lands on a pin without a patch |
+| wire_width_um | 0.22 | M1_a = 0.16 | min | Inner Metal1 bars and straps at the pin width, so an inner Metal2 join can drop a Via1 on any of them |
+| metal2_width_um | 0.2 | Mn_a = 0.2 | min | Inner Metal2 joins of the complex cells at Mn.a |
+| metal2_endcap_um | 0.05 | none |  | Mn.c1 of the SG13G2 Layout Rules (Section 5.17), Metal2 end cap over Via1, which the kit's rule values file does not list |
+| nmos_width_um | 1.2 | Act_a = 0.15 | min | x1 NMOS width; 0.5 of the PMOS width, near the kit's ratio of NMOS to PMOS saturation current at 3.3 V |
+| pmos_width_um | 2.4 | Act_a = 0.15 | min | x1 PMOS width; fills the PMOS row to pSD.i1 under the pSD top |
 
 ## 3. Vertical Stack
 

@@ -113,5 +113,8 @@ The flow is run by the commands in the following table, from the root of the rep
 | `make block` | The same as a CI stage, with its wall and CPU time |
 | `make -C flow clean` | Removes build/block/ |
 
-The flow takes at most four cores (NUM_CORES), because other simulations share the machines. The flow's own
-`make lvs` does not work as installed, so LVS of the block is left to the sign-off.
+The flow takes JOBS cores (NUM_CORES of ORFS). `make block` passes the JOBS of the top Makefile, and
+`make -C flow central` alone takes at most four, because other simulations share the machines. The output of
+ORFS goes to build/block/flow.log, and the terminal shows only its stage names and a summary line, or the
+end of the log when the flow fails. The flow's own `make lvs` does not work as installed, so LVS of the block
+is left to the sign-off.
