@@ -57,7 +57,7 @@ again by `make all` and is never committed.
 | block | build/block/6_final.odb, build/block/6_final.gds | build/block/flow.log |
 | signoff | build/signoff/vorsa/report.json | build/logs/signoff.log |
 
-Long runs print their progress on stderr, as runs done of runs planned (`lib tt: 120 of 242 runs`), about
+Long runs print their progress on stderr, as runs done of runs planned (`lib tt: N of M runs`), about
 every tenth of a stage, and the last line of a stage names its run folder. The flow prints only its stage
 names and a summary line. Two builds of the same source give byte-identical GDS files, because no timestamps
 are written.
