@@ -216,25 +216,25 @@ def next_state(facts, levels, state):
     return evaluate(facts.function, levels)
 
 
-def folders(root=FOLDER):
+def folders(root=None):
     """Every cell folder, that is every folder of cells/ with a facts file of its own name."""
-    return sorted(path.name for path in Path(root).iterdir() if (path / f"{path.name}.toml").is_file())
+    return sorted(path.name for path in Path(root or FOLDER).iterdir() if (path / f"{path.name}.toml").is_file())
 
 
-def load(name, root=FOLDER):
-    path = Path(root) / name / f"{name}.toml"
+def load(name, root=None):
+    path = Path(root or FOLDER) / name / f"{name}.toml"
     if not path.is_file():
         raise FactsError(f"no cell {name}: {path} does not exist")
     return read(path)
 
 
-def every(root=FOLDER):
+def every(root=None):
     return {name: load(name, root) for name in folders(root)}
 
 
-def draw(name, template, root=FOLDER):
+def draw(name, template, root=None):
     """Run the layout script of a cell folder."""
-    script = Path(root) / name / f"{name}.py"
+    script = Path(root or FOLDER) / name / f"{name}.py"
     if not script.is_file():
         raise FactsError(f"no layout script for cell {name}: {script}")
     spec = importlib.util.spec_from_file_location(f"vorsa_cell_{name}", script)
