@@ -4,7 +4,7 @@ vorsa draws, checks and characterises a small library of upset-hardened 3.3 V ce
 devices (sg13_hv_nmos, sg13_hv_pmos) of IHP SG13G2. The cells are meant for self-timed dual-rail control
 logic in a detector front end that sits in a high-radiation area. Every layout is drawn by klayout.db
 scripts from one rule table (rules/sg13g2_hv.toml) on a ringed row template, and every schematic is a
-hand-written CDL in cells/.
+hand-written CDL in the cell's folder under cells/.
 
 ## 1. Set-up
 
@@ -97,3 +97,31 @@ The commands are listed in the following table.
 The committed LEF, Liberty, Verilog and template report must equal the rebuilt ones, which the sign-off
 compares. A layout change therefore needs `vorsa build --all --update` and then
 `vorsa lib --corner tt --corner ss --update`.
+
+## 4. Cell Folders
+
+Every cell has one folder, cells/CELL/, which holds the three files in the following table. Build,
+characterisation, the strike study, the C-element bench and the kit comparison all read the cell from
+there, so a new cell is a new folder and its name in the cell list of signoff/vorsa.toml, which a unit test
+holds equal to the folders.
+
+| File | Content |
+|---|---|
+| CELL.py | Layout script, a function `draw(template)` that returns the drawn cell |
+| CELL.cdl | Hand-written schematic, with a *.PININFO line |
+| CELL.toml | Facts: pins and directions, function, clear pin, storage nodes, holding states, the kit's peer cell |
+
+The keys of the facts file are listed in the following table.
+
+| Key | Meaning |
+|---|---|
+| about | One line on the cell |
+| pins | Every port in the order of the CDL, each input, output, power (VDD) or ground (VSS) |
+| function | Liberty expression of the output in !, & and \|, or C(A, B) for a C-element |
+| clear | Input that forces the output to 0 while it is low |
+| storage | Inner nets that hold the state, struck and probed by the studies |
+| holding | States in which the cell holds, each with an entry vector that sets the output and a hold vector |
+| kit_peer | The kit's cell of the same function, for the area and timing comparison |
+
+A combinational cell holds in every input vector, so it lists no holding states, and its arcs are derived
+from its function with one case for every side state that lets an input move the output.
