@@ -402,11 +402,11 @@ def test_run_that_stops_early_fails():
         strike.read_traces(CASES / "stopped.txt", ["v(y)", "v(xdut.yb)"], 26.5e-9)
 
 
-def test_bench_without_signoff_fails(monkeypatch, capsys):
+def test_bench_without_signoff_fails(monkeypatch, one_line):
     for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert strike.main(["c2h_x1", "--bench"]) == 1
-    assert "--bench needs SIGNOFF_NETLIST" in capsys.readouterr().err
+    assert "--bench needs SIGNOFF_NETLIST" in one_line("vorsa strike: ")
 
 
 def test_survival_without_points_fails():

@@ -889,9 +889,8 @@ def main(argv=None):
             write_points(result, args.out / f"{cell.name}_{name}.csv")
             for line in summary_lines(result, nodes):
                 print(line)
-    except (StrikeError, SimulationError) as error:
-        print(f"strike: {error}", file=sys.stderr)
-        return 1
+    except (StrikeError, SimulationError, OSError) as error:
+        return command.fail("vorsa strike", error)
     return 0
 
 
