@@ -349,6 +349,63 @@ The findings and their coverage are listed in the following table.
      - Renamed CellLayout (vorsa/layout.py), TimingModel (vorsa/lib.py) and StrikeTarget
        (vorsa/strike.py).
      - Unit tests import each by its new name.
+   * - Z7
+     - A template entry below its kit rule (wire_width_um = 0.10 against M1_a = 0.16) built silently, and
+       DRC found it 137 s later, because the loader checked only the hardening entries.
+     - medium
+     - Fixed. Template entries that stand on a kit rule name it (``refines``) with its sense, and the
+       loader checks them as it checks hardening entries. rail_width_um, pin_width_um and wire_width_um
+       stand on M1_a, metal2_width_um on Mn_a, and nmos_width_um and pmos_width_um on Act_a.
+       metal2_endcap_um stands on Mn.c1, which the kit's rule values do not list, and site_width_um is a
+       pitch with no kit key, so neither is checked.
+     - tests/test_rules.py (a template entry at the kit minimum loads, one just below fails, one just above
+       a kit maximum fails, half a kit rule fails, the project template names its six kit rules, and a
+       build with wire_width_um = 0.10 ends in one line).
+   * - Z8
+     - A CDL without .ENDS built silently, with the next cell nested inside it.
+     - medium
+     - Fixed. ``views.read_subcircuit`` requires every subcircuit to close before the next begins, with its
+       own name, and build reads every cell's CDL before it draws anything. ``vorsa cstate`` still finds
+       the end of its subcircuit with a reader of its own, which is listed here as open.
+     - tests/test_layout.py (four unclosed or misnamed cases through both readers, a nested cell, the
+       library CDL with an unclosed cell, a build that ends in one line).
+   * - Z9
+     - With PDK_ROOT naming an empty folder, cstate and strike crashed on the kit's .spiceinit without
+       naming PDK_ROOT.
+     - low
+     - Fixed. ``spice.kit_root`` checks that the kit's .spiceinit is there and names PDK_ROOT, and
+       ``vorsa lib`` checks the kit before it extracts or removes any run folder.
+     - tests/test_spice.py and tests/test_lib.py (an empty kit folder ends in one line before any run).
+   * - Z10
+     - ``--q 5:200`` was read as coulombs and ngspice failed 16 s later with an unrelated message.
+       ``vorsa lib --jobs -1`` gave a traceback after the runs folder was removed, and ``--jobs 0``
+       silently meant every core.
+     - medium
+     - Fixed. Charges need a unit, f or p. ``--jobs`` must be at least 1 and is checked while the
+       arguments are read, in lib and strike, and VORSA_JOBS (set from the Makefile's JOBS) caps it.
+     - tests/test_strike.py and tests/test_lib.py (charges with and without units, --jobs below 1,
+       VORSA_JOBS garbled or at 0).
+   * - Z11
+     - RuleError, SimulationError and OSError raised in lib and build escaped as tracebacks.
+     - low
+     - Fixed. Every vorsa command ends a known error with one line on stderr and exit status 1 (2 for a
+       wrong argument), and keeps a longer message in build/logs/vorsa_COMMAND.log. A ValueError counts
+       as known, because build and layout raise it for bad input, so a fault of vorsa that raises it also
+       ends in one line.
+     - tests/test_lib.py, tests/test_layout.py and tests/test_strike.py (one line, no traceback, long
+       message kept in the log).
+   * - Z12
+     - ``make all`` exited 0 on SIGNOFF OPEN while the README said it signs the library off, ``vorsa`` was
+       not on PATH, nothing limited the cores, long runs showed no progress, the flow flooded the terminal,
+       and two builds gave GDS files that differed in their timestamps.
+     - low
+     - Fixed. The README explains the verdicts and how to reach build/venv/bin/vorsa. The last lines of
+       ``make all`` repeat the verdict and count the pending rows. JOBS limits every pool and the flow.
+       Long runs print runs done of runs planned and name their run folder. The flow log goes to
+       build/block/flow.log. GDS is written without timestamps. The routed block's GDS, which ORFS writes,
+       was not compared byte for byte.
+     - tests/test_layout.py (two builds are byte-identical), tests/test_lib.py and tests/test_strike.py
+       (progress keeps job order and counts runs); ``make all JOBS=4``.
    * - Z13
      - doc/strike.md said that the kit's models clamp a struck node near one diode drop beyond its rail, and
        no run supported it. At ss a storage node of c2h_x1 reaches -1.05 V at 200 fC, -3.37 V at 500 fC and
