@@ -365,10 +365,11 @@ The findings and their coverage are listed in the following table.
      - A CDL without .ENDS built silently, with the next cell nested inside it.
      - medium
      - Fixed. ``views.read_subcircuit`` requires every subcircuit to close before the next begins, with its
-       own name, and build reads every cell's CDL before it draws anything. ``vorsa cstate`` still finds
-       the end of its subcircuit with a reader of its own, which is listed here as open.
+       own name, and build reads every cell's CDL before it draws anything. ``vorsa cstate`` reads its
+       subcircuit through the same reader.
      - tests/test_layout.py (four unclosed or misnamed cases through both readers, a nested cell, the
-       library CDL with an unclosed cell, a build that ends in one line).
+       library CDL with an unclosed cell, a build that ends in one line); tests/test_cstate.py (a nested
+       cell fails).
    * - Z9
      - With PDK_ROOT naming an empty folder, cstate and strike crashed on the kit's .spiceinit without
        naming PDK_ROOT.

@@ -89,6 +89,12 @@ def test_subcircuit_without_ends_fails():
         cstate.subcircuit(CASES / "no_ends.cdl", "c2_x1")
 
 
+def test_nested_subcircuit_fails():
+    nested = Path(__file__).parent / "cases" / "cdl" / "nested.cdl"
+    with pytest.raises(cstate.SimulationError, match="starts inside"):
+        cstate.subcircuit(nested, "nand2_x1")
+
+
 def test_input_changes_only_between_vectors():
     points = cstate.vector_pwl([0, 0, 1, 1, 0], 3.0)
     assert points == [(0.0, 0.0), (2 * cstate.PERIOD, 0.0), (2 * cstate.PERIOD + cstate.EDGE, 3.0),

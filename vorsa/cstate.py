@@ -10,7 +10,7 @@ from pathlib import Path
 
 from vorsa import command, facts, spice
 from vorsa.spice import KIT, SimulationError
-from vorsa.views import read_ports
+from vorsa.views import read_ports, read_subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = f"{KIT}/libs.tech/ngspice/models/cornerMOShv.lib"
@@ -194,14 +194,10 @@ def runs(cell, corner):
 
 def subcircuit(cdl_path, cell):
     """The cell's subcircuit with every M instance written as an X instance."""
-    lines = Path(cdl_path).read_text().splitlines()
-    start = next((i for i, line in enumerate(lines) if re.match(rf"\.SUBCKT\s+{re.escape(cell)}\s", line, re.I)), None)
-    if start is None:
-        raise SimulationError(f"{cdl_path}: no .SUBCKT {cell}")
-    end = next((i for i in range(start, len(lines)) if re.match(r"\.ENDS\b", lines[i], re.I)), None)
-    if end is None:
-        raise SimulationError(f"{cdl_path}: .SUBCKT {cell} has no .ENDS")
-    body = lines[start:end + 1]
+    try:
+        body = read_subcircuit(cdl_path, cell)
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
 
     # the kit devices are subcircuits in ngspice, not primitives
     return "\n".join("X" + line if line[:1] in ("m", "M") else line for line in body)
