@@ -259,15 +259,20 @@ The findings and their coverage are listed in the following table.
        the Metal2 tracks at x = 0.24 + k * 0.48 um, against the template's pin rule. Only inv_x1 and
        nand2_x1 hold every pin on a track.
      - low
-     - No fix yet. The router reached every pin of the block with no violation. Moving the columns onto
-       the tracks would widen both cells.
-     - The check routed on the central block; ``make block`` reports 0 routing violations.
+     - Each signal pin of the two cells is now a Metal1 landing beside its gate or drain bar, centred on a
+       Metal2 track, with its Via1 on a horizontal track, so neither cell grows. The LEF still lists every
+       Metal1 of a pin net in the pin, so the router may also land on the off-track bars.
+     - ``vorsa build`` measures the access of every pin (doc/template.md, Section 9); bench pin_access with
+       spec row pin_access in signoff/vorsa.toml (0 pins without access); tests/test_access.py.
    * - W2
      - The inner Metal2 joins of c2_x1 and c2h_x1 (y = 0.85 to 6.15 um) block vertical Metal2 across the
        cells, so routes cross them on Metal4.
      - low
-     - No fix yet. The central block routed with no violation, and the cost will show in larger blocks.
-     - The check routed on the central block, and the demonstrator's block (pending row ``brief:pipe``).
+     - Every join that crosses a pin track lies above the pin's landing (k0 of c2h_x1 rises into the band for
+       this), so each pin leaves its cell on Metal2. The joins still block vertical Metal2 across the rest
+       of the cells, and that cost will show in larger blocks.
+     - Bench pin_access (each pin's Metal2 exit to a cell edge); the check routed on the central block, and
+       the demonstrator's block (pending row ``brief:pipe``).
    * - W3
      - The library has no buffer, so the flow's floorplan and clock-tree steps stop (RSZ-0022, RSZ-0110).
      - medium

@@ -34,6 +34,24 @@ def test_pmos_top_by_hand(table):
     assert Template(table).pmos_top == 6900
 
 
+def test_join_floor_by_hand(table):
+    # NMOS contact columns end at 1.74; a landing starts at 1.74 + M1.b 0.18 = 1.92 and
+    # its Via1 centre at 1.92 + V1.c1 0.05 + V1.a / 2 0.095 = 2.065 goes up to the track at 2.10;
+    # exit wire top 2.10 + 0.095 + end cap 0.05 = 2.245; lowest join 2.245 + Mn.b 0.21 + Mn.a / 2 0.10 = 2.555 um
+    template = Template(table)
+    assert template.n_column[1] == 1740
+    assert template.landing_y == 2100
+    assert template.join_floor == 2555
+
+
+def test_join_past_the_contact_columns_fails(table):
+    template = Template(table)
+    # slot 1 at 1.355 um keeps its Via1 (top 1.50) inside columns that end at 1.74; slot 2 does not
+    assert template.over_nmos(1) == 1355
+    with pytest.raises(ValueError, match="leaves the contact columns"):
+        template.over_nmos(2)
+
+
 def test_height_one_track_short_fails(table):
     short = copy.deepcopy(table)
     short.template["height_um"].value = 7.14

@@ -7,7 +7,7 @@ import re
 import shutil
 from pathlib import Path
 
-from vorsa import cells, rules, ties, views
+from vorsa import access, cells, rules, ties, views
 from vorsa.layout import Template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,14 +77,19 @@ def build(names, out=ROOT / "build", update=False):
     # A cell not named now is drawn again and its GDS rewritten, so that the report and
     # the tie figures both come from the layout scripts as they stand.
     every = {name: drawn.get(name) or cells.draw(name, template) for name in cells.NAMES}
-    figures = {}
+    figures, pins = {}, []
+    limits = access.AccessRules.from_table(table)
     for name, cell in every.items():
         gds = out / "gds" / f"{name}.gds"
         if name not in drawn:
             cell.write(gds)
         figures[name] = ties.measure(gds)
         check_ties(name, figures[name], table)
-    (out / "doc" / "template.md").write_text(report(table, template, every, figures))
+        pins.append((gds, access.measure(gds, limits)))
+
+    # Pins without access are written down, never raised, so that signoff judges them.
+    access.write_figures(out / "access.json", pins, ROOT)
+    (out / "doc" / "template.md").write_text(report(table, template, every, figures, [found for _, found in pins]))
 
     if update:
         for path in (out / "lef").glob("*.lef"):
@@ -103,7 +108,7 @@ def _table(header, rows):
     return "\n".join(lines)
 
 
-def report(table, template, drawn, tie_figures):
+def report(table, template, drawn, tie_figures, pin_access):
     pdk_root = os.environ.get("PDK_ROOT", "")
     figures = template.figures()
     stack = [
@@ -111,8 +116,11 @@ def report(table, template, drawn, tie_figures):
         ("pSD top of the substrate strip", figures["psd_low_top"]),
         ("NMOS Activ", f"{figures['nmos_bottom']} to {figures['nmos_top']}"),
         ("NMOS gate contacts, lower edge", figures["gate_contact_n"]),
+        ("Via1 of the pin landings, centred on", template.landing_y / 1000),
         ("P+ ring inner side", f"{figures['ring_p']} to {figures['ring_p_top']}"),
         ("pSD of the P+ ring inner side", f"{template.psd_ring[0] / 1000} to {template.psd_ring[1] / 1000}"),
+        ("Inner Metal2 joins over the band, centres",
+         f"{template.join_floor / 1000} + k * {template.metal2_pitch / 1000}"),
         ("NWell edge", figures["nwell_edge"]),
         ("N+ ring inner side", f"{figures['ring_n']} to {figures['ring_n_top']}"),
         ("pSD of the PMOS row", f"{figures['psd_pmos_bottom']} to {figures['psd_pmos_top']}"),
@@ -169,6 +177,13 @@ def report(table, template, drawn, tie_figures):
         p, n = found.p, found.n
         tie_rows.append((name, figure(p.ring_contact_um), figure(n.ring_contact_um),
                          figure(p.tap_distance_um), figure(n.tap_distance_um)))
+
+    access_rows, without = [], 0
+    for found in pin_access:
+        for pin in found.pins:
+            places = ", ".join(f"{track.x_um:.2f} ({' and '.join(track.exits)})" for track in pin.tracks) or "none"
+            access_rows.append((found.cell, pin.pin, f"{pin.offset_um:.3f}", places))
+            without += not pin.tracks
 
     return "\n\n".join([
         "<!-- " + views.GENERATED + " -->",
@@ -230,5 +245,19 @@ def report(table, template, drawn, tie_figures):
         "counted in 10 nm steps inside the cell boundary, and the straight distance from any MOS diffusion to a tie "
         f"contact of its own well (rules {table['tap_distance_pwell_um']} um for NMOS and {table['tap_distance_nwell_um']} um for PMOS).",
         _table(["Cell", "P+ ring to contact (um)", "N+ ring to contact (um)", "NMOS to tie (um)", "PMOS to tie (um)"], tie_rows),
+        "## 9. Pin Access",
+        "Signal pins are drawn on Metal1 over the Metal2 tracks (x = "
+        f"{template.pin_offset / 1000} + k * {template.site / 1000} um). In the C-elements each pin is a landing "
+        "beside its gate or drain bar with its Via1 on a horizontal track, and every inner Metal2 join that crosses "
+        "a pin track lies beyond the landing from the cell edge that the pin leaves by. "
+        "`vorsa build` measures the access of every pin on each built GDS. A track gives access when a Via1 of V1.a "
+        "fits in the Metal1 of the pin's net with V1.c on every side and V1.c1 on two opposite sides, and a Metal2 wire "
+        "of least width on the track runs from that Via1 to the lower or upper cell edge at Mn.b or more from the "
+        "Metal2 of every other net. The following table gives the distance of each pin shape from its nearest track "
+        "and the tracks that give access, with the edge that the wire reaches. "
+        + ("Every signal pin offers access. " if not without else f"{without} of {len(access_rows)} signal pins offer no access. ")
+        + "The bench pin_access prints the count of pins without access, and the spec row pin_access of "
+        "signoff/vorsa.toml holds it at 0.",
+        _table(["Cell", "Pin", "Offset from track (um)", "Tracks with access, x (um)"], access_rows),
         "",
     ])

@@ -47,6 +47,7 @@ class Template:
         self.height = t["height_um"]
         self.rail = t["rail_width_um"]
         self.pin_offset = t["pin_offset_um"]
+        self.track_pitch = t["track_pitch_um"]
         self.wire = t["wire_width_um"]
         self.pin = t["pin_width_um"]
         self.metal2 = t["metal2_width_um"]
@@ -105,6 +106,19 @@ class Template:
         self.n_contact_floor = self.under_track[1] + r["M1_b"] + r["M1_c1"] - r["Cnt_c"]
         self.p_contact_roof = self.over_track[0] - r["M1_b"] - r["M1_c1"] + r["Cnt_c"]
 
+        # Metal1 of a contact column in each strip row
+        self.n_column = self.column_span(self.n_contact_floor, self.nmos_top)
+        self.p_column = self.column_span(self.pmos_bottom, self.p_contact_roof)
+
+        # pin landings: a Via1 on a horizontal track, clear of the NMOS contact columns
+        self.via_rise = r["V1_a"] // 2 + r["V1_c1"]
+        self.landing_y = self.on_track(self.n_column[1] + r["M1_b"] + self.via_rise)
+
+        # inner Metal2 joins; the lowest over the band clears a Metal2 exit down from a landing
+        self.metal2_pitch = self.metal2 + r["Mn_b"]
+        self.exit_gap = r["V1_a"] // 2 + self.metal2_end + r["Mn_b"] + self.metal2 // 2
+        self.join_floor = self.landing_y + self.exit_gap
+
         # outer layers
         self.psd_leg = max(r["pSD_a"] // 2, self.side // 2 + r["pSD_c1"])
         self.nwell_top = self.height + self.strip_half + r["NW_e1"]
@@ -117,6 +131,47 @@ class Template:
         self.ngate_edge = self.psd_leg + r["pSD_j1"]
         self.pmos_edge = self.side // 2 + r["Act_b"]
         self.pgate_edge = self.side // 2 + r["pSD_d1"] + r["pSD_i1"]
+
+    def contact_centres(self, y1, y2):
+        """Centres of the contacts that fit a column between y1 and y2 (Activ edges)."""
+        r = self.r
+        pitch = r["Cnt_a"] + r["Cnt_b"]
+        room = y2 - y1 - 2 * r["Cnt_c"]
+        count = (room + r["Cnt_b"]) // pitch
+        if count < 1:
+            return []
+        span = count * r["Cnt_a"] + (count - 1) * r["Cnt_b"]
+        start = y1 + (y2 - y1 - span) // 2
+        start -= start % 5
+        return [start + r["Cnt_a"] // 2 + k * pitch for k in range(count)]
+
+    def on_track(self, y):
+        """Lowest horizontal routing track at or above y."""
+        return -(-y // self.track_pitch) * self.track_pitch
+
+    def column_span(self, y1, y2):
+        centres = self.contact_centres(y1, y2)
+        if not centres:
+            raise ValueError(f"no room for a contact between {y1} and {y2}")
+        end = self.r["Cnt_a"] // 2 + self.r["M1_c1"]
+        return centres[0] - end, centres[-1] + end
+
+    # inner Metal2 join heights
+    def band(self, slot):
+        """Join over the band between the rings; slot 0 is the lowest that clears pin exits."""
+        return self.join_floor + slot * self.metal2_pitch
+
+    def over_nmos(self, slot):
+        return self._over_row(self.n_column, slot)
+
+    def over_pmos(self, slot):
+        return self._over_row(self.p_column, slot)
+
+    def _over_row(self, column, slot):
+        y = column[0] + self.via_rise + slot * self.metal2_pitch
+        if y + self.via_rise > column[1]:
+            raise ValueError(f"Metal2 join slot {slot} at {y} nm leaves the contact columns ({column[0]} to {column[1]})")
+        return y
 
     def figures(self):
         """Every derived template figure in um, for the report."""
@@ -278,15 +333,9 @@ class Cell:
     def contacts_along(self, x, y1, y2, skip_low=0):
         """Column of contacts inside the span y1..y2 (Activ edges); returns the Metal1 span."""
         r = self.template.r
-        pitch = r["Cnt_a"] + r["Cnt_b"]
-        room = y2 - y1 - 2 * r["Cnt_c"]
-        count = (room + r["Cnt_b"]) // pitch
-        if count < 1:
+        centres = self.template.contact_centres(y1, y2)[skip_low:]
+        if not centres:
             raise ValueError(f"{self.name}: no room for a contact between {y1} and {y2}")
-        span = count * r["Cnt_a"] + (count - 1) * r["Cnt_b"]
-        start = y1 + (y2 - y1 - span) // 2
-        start -= start % 5
-        centres = [start + r["Cnt_a"] // 2 + k * pitch for k in range(count)][skip_low:]
         for y in centres:
             self.contact_at(x, y)
         end = r["M1_c1"]
@@ -503,6 +552,16 @@ class Cell:
             y = (t.ring_n + t.ring_n_top) // 2
             self.contact_at(x, y)
             self.column_metal("VDD", x, y - t.contact // 2 - cap, t.height)
+
+    def pin_on_track(self, net, x, column, y=None):
+        """Metal1 landing from a bar at x to a Via1 at (track of column, y), with the pin on it."""
+        t = self.template
+        track = self.grid_x(column)
+        y = t.landing_y if y is None else y
+        low, high = y - t.via_rise, y + t.via_rise
+        half = t.pin // 2
+        self.metal(net, min(x - t.wire // 2, track - half), low, max(x + t.wire // 2, track + half), high)
+        self.pin(net, track - half, low, track + half, high)
 
     def pin(self, net, x1, y1, x2, y2):
         box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))

@@ -64,10 +64,11 @@ def draw(template):
     cell.metal("foot", feet[0] - t.wire // 2, t.under_track[0], feet[1] + t.wire // 2, t.under_track[1])
 
     # inner Metal2 joins over the band
-    rise = t.r["V1_a"] // 2 + t.r["V1_c1"]
+    # Every join lies above the pin landings, so each pin leaves the cell on Metal2 downwards.
+    rise = t.via_rise
     n2 = [s.column("n", index)[1] for index in (6, 14)]
     p2 = [s.column("p", index)[1] for index in (6, 14)]
-    y_n2, y_out, y_yb, y_a, y_p2 = 2100, 2520, 2940, 3360, 4200
+    y_out, y_yb, y_n2, y_a, y_p2 = (t.band(slot) for slot in range(5))
     for index in (6, 14):
         _, x, _, high = s.column("n", index)
         cell.column_metal("n2", x, high, y_n2 + rise)
@@ -81,7 +82,8 @@ def draw(template):
     cell.track("A", [s.x(5), s.x(11)], y_a)
     cell.track("p2", p2, y_p2)
 
-    # pins
-    for index, net in ((3, "RN"), (5, "A"), (7, "B"), (13, "Y")):
-        cell.pin(net, s.x(index) - t.pin // 2, n_pad, s.x(index) + t.pin // 2, p_pad)
+    # pins on Metal2 tracks
+    for index, net, column in ((3, "RN", 4), (5, "A", 6), (7, "B", 9)):
+        cell.pin_on_track(net, s.x(index), column)
+    cell.pin_on_track("Y", s.column("n", 0)[1], 1, t.on_track(t.n_column[0] + t.via_rise))
     return cell.finish()

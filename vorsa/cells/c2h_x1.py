@@ -6,6 +6,45 @@ from vorsa.layout import Cell
 
 BRIDGED = ("B", "bridged")
 
+# Stage yb0 on the left, y1, the output guard gate and y3 in the middle, stage
+# yb2 mirrored on the right, so that the nodes of each redundant pair lie far apart.
+SLOTS = [
+    ("tie0",        ("c", "VSS", "yb0")),
+    ("reset0",      ("g", "RN", "RN")),
+    ("foot0_outer", ("c", "foot0", "VDD")),
+    ("a0_outer",    ("g", "A", "A")),
+    ("k0",          ("c", "k0", "m0")),
+    ("b0",          ("g", "B", "B")),
+    ("foot0_inner", ("c", "foot0", "VDD")),
+    ("b0_series",   ("g", BRIDGED, BRIDGED)),
+    ("series0",     ("b", "n0", "p0")),
+    ("a0_series",   ("g", "A", "A")),
+    ("yb0",         ("c", "yb0", "yb0")),
+    ("keep0",       ("g", "y1", "y3")),
+    ("k0_y1",       ("x", ("k0", "y1"), ("m0", "y1"))),
+    ("drive_y1",    ("g", "yb2", "yb0")),
+    ("out",         ("x", ("VSS", "Y"), ("VDD", "Y"))),
+    ("guard0",      ("g", "yb0", "yb0")),
+    ("guard",       ("b", "ny", "py")),
+    ("guard2",      ("g", "yb2", "yb2")),
+    ("supply",      ("c", "VSS", "VDD")),
+    ("drive_y3",    ("g", "yb0", "yb2")),
+    ("y3_k2",       ("x", ("y3", "k2"), ("y3", "m2"))),
+    ("keep2",       ("g", "y3", "y1")),
+    ("yb2",         ("c", "yb2", "yb2")),
+    ("a2_series",   ("g", "A", "A")),
+    ("series2",     ("b", "n2", "p2")),
+    ("b2_series",   ("g", BRIDGED, BRIDGED)),
+    ("foot2_inner", ("c", "foot2", "VDD")),
+    ("b2",          ("g", "B", "B")),
+    ("k2",          ("c", "k2", "m2")),
+    ("a2_outer",    ("g", "A", "A")),
+    ("foot2_outer", ("c", "foot2", "VDD")),
+    ("reset2",      ("g", "RN", "RN")),
+    ("tie2",        ("c", "VSS", "yb2")),
+]
+SLOT = {name: index for index, (name, _) in enumerate(SLOTS)}
+
 
 def draw(template):
     cell = Cell(template, "c2h_x1", sites=38, ports=["A", "B", "RN", "Y", "VDD", "VSS"])
@@ -13,61 +52,32 @@ def draw(template):
     t = template
 
     # strips
-    # Stage yb0 on the left, y1, the output guard gate and y3 in the middle, stage
-    # yb2 mirrored on the right, so that the nodes of each redundant pair lie far apart.
-    s = cell.strip(t.nmos_edge, [
-        ("c", "VSS", "yb0"),                        # 0
-        ("g", "RN", "RN"),                          # 1
-        ("c", "foot0", "VDD"),                      # 2
-        ("g", "A", "A"),                            # 3
-        ("c", "k0", "m0"),                          # 4
-        ("g", "B", "B"),                            # 5
-        ("c", "foot0", "VDD"),                      # 6
-        ("g", BRIDGED, BRIDGED),                    # 7
-        ("b", "n0", "p0"),                          # 8
-        ("g", "A", "A"),                            # 9
-        ("c", "yb0", "yb0"),                        # 10
-        ("g", "y1", "y3"),                          # 11
-        ("x", ("k0", "y1"), ("m0", "y1")),          # 12
-        ("g", "yb2", "yb0"),                        # 13
-        ("x", ("VSS", "Y"), ("VDD", "Y")),          # 14
-        ("g", "yb0", "yb0"),                        # 15
-        ("b", "ny", "py"),                          # 16
-        ("g", "yb2", "yb2"),                        # 17
-        ("c", "VSS", "VDD"),                        # 18
-        ("g", "yb0", "yb2"),                        # 19
-        ("x", ("y3", "k2"), ("y3", "m2")),          # 20
-        ("g", "y3", "y1"),                          # 21
-        ("c", "yb2", "yb2"),                        # 22
-        ("g", "A", "A"),                            # 23
-        ("b", "n2", "p2"),                          # 24
-        ("g", BRIDGED, BRIDGED),                    # 25
-        ("c", "foot2", "VDD"),                      # 26
-        ("g", "B", "B"),                            # 27
-        ("c", "k2", "m2"),                          # 28
-        ("g", "A", "A"),                            # 29
-        ("c", "foot2", "VDD"),                      # 30
-        ("g", "RN", "RN"),                          # 31
-        ("c", "VSS", "yb2"),                        # 32
-    ])
+    s = cell.strip(t.nmos_edge, [item for _, item in SLOTS])
     for row in ("n", "p"):
-        cell.bridge(row, 5, 7, s)
-        cell.bridge(row, 25, 27, s)
+        cell.bridge(row, SLOT["b0"], SLOT["b0_series"], s)
+        cell.bridge(row, SLOT["b2_series"], SLOT["b2"], s)
 
-    # Metal2 heights: two over the NMOS row, four over the band, four over the PMOS row
-    over_n = {"k0": 950, "yb2": 950, "yb0": 1360, "k2": 1360}
-    band = {"y1": 2020, "y3": 2020, "A": 2430, "B": 2840, "RN": 3250}
-    over_p = {"m0": 4820, "m2": 4820, "yb0": 5230, "yb2": 5230, "y3": 5640, "y1": 6050}
-    rise = t.r["V1_a"] // 2 + t.r["V1_c1"]
+    # Metal2 heights
+    # Two joins over the NMOS row, six over the band and four over the PMOS row. The
+    # pins leave downwards from their landings, so every band join that crosses a pin
+    # track lies at band slot 0 or above, and k0 rises into the band to clear the B pin.
+    over_n = {"yb2": t.over_nmos(0), "yb0": t.over_nmos(1), "k2": t.over_nmos(1)}
+    band = {"y1": t.band(-1), "y3": t.band(-1), "k0": t.band(0), "A": t.band(1), "B": t.band(2), "RN": t.band(3)}
+    over_p = {"m0": t.over_pmos(0), "m2": t.over_pmos(0), "yb0": t.over_pmos(1), "yb2": t.over_pmos(1),
+              "y3": t.over_pmos(2), "y1": t.over_pmos(3)}
+    rise = t.via_rise
     n_pad, p_pad = cell.pad_span("n"), cell.pad_span("p")
 
-    def column(row, index, part=0):
-        return s.column(row, index, part)[1:]
+    def x_of(name):
+        return s.x(SLOT[name])
 
-    def drain_bar(net, index, part, vias):
+    def column(row, name, part=0):
+        return s.column(row, SLOT[name], part)[1:]
+
+    def drain_bar(net, name, part, vias):
         """Bar over the NMOS and PMOS contact columns of one net in one slot."""
-        x_n, low, _ = column("n", index, part)
-        x_p, _, high = column("p", index, part)
+        x_n, low, _ = column("n", name, part)
+        x_p, _, high = column("p", name, part)
         x = (x_n + x_p) // 2
         cell.column_metal(net, x, low, high)
         return [(x, y) for y in vias]
@@ -78,16 +88,17 @@ def draw(template):
         joins.setdefault((net, y), []).append(x)
 
     # full gate bars
-    for index, net in ((1, "RN"), (3, "A"), (5, "B"), (9, "A"), (15, "yb0"), (17, "yb2"), (23, "A"), (27, "B"), (29, "A"), (31, "RN")):
+    for name in ("reset0", "a0_outer", "b0", "a0_series", "guard0", "guard2", "a2_series", "b2", "a2_outer", "reset2"):
+        net = s.gate_nets[("n", SLOT[name])]
         high = p_pad[1] if net in band else over_p[net] + rise
-        cell.column_metal(net, s.x(index), n_pad[0], high)
-        add(net, band[net] if net in band else over_p[net], s.x(index))
+        cell.column_metal(net, x_of(name), n_pad[0], high)
+        add(net, band[net] if net in band else over_p[net], x_of(name))
 
     # split gates: each pad reaches its own height
-    for index in (11, 13, 19, 21):
-        x = s.x(index)
-        n_net = cell_gate(s, "n", index)
-        p_net = cell_gate(s, "p", index)
+    for name in ("keep0", "drive_y1", "drive_y3", "keep2"):
+        x = x_of(name)
+        n_net = s.gate_nets[("n", SLOT[name])]
+        p_net = s.gate_nets[("p", SLOT[name])]
         if n_net in band:
             # short stub: lengthened over the gate to the Metal1 area rule
             top = band[n_net] + rise
@@ -101,65 +112,67 @@ def draw(template):
         add(p_net, over_p[p_net], x)
 
     # drains across the rings
-    for net, index, part, heights in (
-        ("yb0", 10, 0, (over_n["yb0"], over_p["yb0"])),
-        ("y1", 12, 1, (band["y1"], over_p["y1"])),
-        ("Y", 14, 1, ()),
-        ("y3", 20, 0, (band["y3"], over_p["y3"])),
-        ("yb2", 22, 0, (over_n["yb2"], over_p["yb2"])),
+    for net, name, part, heights in (
+        ("yb0", "yb0", 0, (over_n["yb0"], over_p["yb0"])),
+        ("y1", "k0_y1", 1, (band["y1"], over_p["y1"])),
+        ("Y", "out", 1, ()),
+        ("y3", "y3_k2", 0, (band["y3"], over_p["y3"])),
+        ("yb2", "yb2", 0, (over_n["yb2"], over_p["yb2"])),
     ):
-        for x, y in drain_bar(net, index, part, heights):
+        for x, y in drain_bar(net, name, part, heights):
             add(net, y, x)
 
     # diffusion-only joins on their own columns
-    add("yb0", over_p["yb0"], column("p", 0)[0])
-    add("yb2", over_p["yb2"], column("p", 32)[0])
+    add("yb0", over_p["yb0"], column("p", "tie0")[0])
+    add("yb2", over_p["yb2"], column("p", "tie2")[0])
     for net, row, places in (
-        ("k0", "n", ((4, 0), (12, 0))), ("k2", "n", ((20, 1), (28, 0))),
-        ("m0", "p", ((4, 0), (12, 0))), ("m2", "p", ((20, 1), (28, 0))),
+        ("k0", "n", (("k0", 0), ("k0_y1", 0))), ("k2", "n", (("y3_k2", 1), ("k2", 0))),
+        ("m0", "p", (("k0", 0), ("k0_y1", 0))), ("m2", "p", (("y3_k2", 1), ("k2", 0))),
     ):
-        heights = over_n if row == "n" else over_p
-        for index, part in places:
-            add(net, heights[net], column(row, index, part)[0])
+        for name, part in places:
+            x, _, high = column(row, name, part)
+            if net in band:
+                cell.column_metal(net, x, high, band[net] + rise)
+                add(net, band[net], x)
+            else:
+                add(net, (over_n if row == "n" else over_p)[net], x)
 
     for (net, y), xs in sorted(joins.items()):
         cell.track(net, sorted(set(xs)), y)
 
     # feet under the NMOS row
-    for net, places in (("foot0", (2, 6)), ("foot2", (26, 30))):
-        xs = [column("n", index)[0] for index in places]
-        for index in places:
-            x, low, _ = column("n", index)
+    for net, places in (("foot0", ("foot0_outer", "foot0_inner")), ("foot2", ("foot2_inner", "foot2_outer"))):
+        xs = [column("n", name)[0] for name in places]
+        for name in places:
+            x, low, _ = column("n", name)
             cell.column_metal(net, x, t.under_track[0], low)
         cell.metal(net, xs[0] - t.wire // 2, t.under_track[0], xs[1] + t.wire // 2, t.under_track[1])
 
     # supplies
-    for index, part in ((0, 0), (14, 0), (18, 0), (32, 0)):
-        x, low, _ = column("n", index, part)
+    for name in ("tie0", "out", "supply", "tie2"):
+        x, low, _ = column("n", name)
         cell.column_metal("VSS", x, 0, low)
-    for index in (0, 32):
-        cell.ring_contact("VSS", column("n", index)[0])
-    for index, part in ((2, 0), (6, 0), (14, 0), (18, 0), (26, 0), (30, 0)):
-        x, _, high = column("p", index, part)
+    for name in ("tie0", "tie2"):
+        cell.ring_contact("VSS", column("n", name)[0])
+    for name in ("foot0_outer", "foot0_inner", "out", "supply", "foot2_inner", "foot2_outer"):
+        x, _, high = column("p", name)
         cell.column_metal("VDD", x, high, t.height)
-    for index in (2, 30):
-        cell.ring_contact("VDD", column("p", index)[0])
+    for name in ("foot0_outer", "foot2_outer"):
+        cell.ring_contact("VDD", column("p", name)[0])
 
     # more ring contacts at supply columns and over bare slots
-    for x in (column("n", 14)[0], column("n", 18)[0], s.x(8), s.x(24)):
+    for x in (column("n", "out")[0], column("n", "supply")[0], x_of("series0"), x_of("series2")):
         cell.ring_contact("VSS", x)
-    for x in (column("p", 6)[0], column("p", 14)[0], column("p", 18)[0], column("p", 26)[0], s.x(8), s.x(24)):
-        cell.ring_contact("VDD", x)
+    for name in ("foot0_inner", "out", "supply", "foot2_inner"):
+        cell.ring_contact("VDD", column("p", name)[0])
+    for name in ("series0", "series2"):
+        cell.ring_contact("VDD", x_of(name))
 
-    # pins
-    for index, net in ((1, "RN"), (3, "A"), (5, "B"), (9, "A"), (23, "A"), (27, "B"), (29, "A"), (31, "RN")):
-        cell.pin(net, s.x(index) - t.pin // 2, n_pad[0], s.x(index) + t.pin // 2, p_pad[1])
-    x_n, low, _ = column("n", 14, 1)
-    x_p, _, high = column("p", 14, 1)
-    x = (x_n + x_p) // 2
-    cell.pin("Y", x - t.pin // 2, low, x + t.pin // 2, high)
+    # pins on Metal2 tracks; Y leaves upwards over the highest join of the PMOS row
+    cell.pin_on_track("RN", x_of("reset0"), 2)
+    cell.pin_on_track("A", x_of("a0_outer"), 3)
+    cell.pin_on_track("B", x_of("b0"), 6)
+    x_n, _, _ = column("n", "out", 1)
+    x_p, _, _ = column("p", "out", 1)
+    cell.pin_on_track("Y", (x_n + x_p) // 2, 17, t.on_track(over_p["y1"] + t.exit_gap))
     return cell.finish()
-
-
-def cell_gate(strip, row, index):
-    return strip.gate_nets[(row, index)]

@@ -19,6 +19,7 @@ The following table lists the template figures written in the rule table, with t
 | site_width_um | 0.48 | Metal2 pitch of the kit's technology LEF, so every pin column is a Metal2 track |
 | height_um | 7.56 | 18 Metal1 pitches of 0.42 um; the least multiple that holds a 1.2 um NMOS and a 2.4 um PMOS row inside their rings under the thick-oxide well rules |
 | rail_width_um | 0.44 | Metal1 rail centred on the cell edge, as wide as the kit's core rails, so a shared rail is 0.44 um in every flip |
+| track_pitch_um | 0.42 | Metal1 pitch of the kit's technology LEF; horizontal routing tracks run at y = k * 0.42 um in every row and flip, and each pin landing centres its Via1 on one |
 | pin_offset_um | 0.24 | Metal2 tracks run on site centres, x = 0.24 + k * 0.48 um, so a pin never lies on a cell edge |
 | pin_width_um | 0.22 | Metal1 pin bars take a Via1 (0.19 um) anywhere along them with V1.c on both sides, so the router lands on a pin without a patch |
 | wire_width_um | 0.22 | Inner Metal1 bars and straps at the pin width, so an inner Metal2 join can drop a Via1 on any of them |
@@ -37,8 +38,10 @@ The following table gives the y positions in um that the template derives from t
 | pSD top of the substrate strip | 0.18 |
 | NMOS Activ | 0.58 to 1.78 |
 | NMOS gate contacts, lower edge | 1.92 |
+| Via1 of the pin landings, centred on | 2.1 |
 | P+ ring inner side | 2.22 to 2.52 |
 | pSD of the P+ ring inner side | 2.19 to 2.55 |
+| Inner Metal2 joins over the band, centres | 2.555 + k * 0.41 |
 | NWell edge | 3.14 |
 | N+ ring inner side | 3.76 to 4.06 |
 | pSD of the PMOS row | 4.09 to 7.3 |
@@ -126,4 +129,24 @@ The following table gives the tie figures that `vorsa build` measures on each bu
 | c2_x1 | 2.42 | 3.00 | 1.71 | 2.30 |
 | c2h_x1 | 1.92 | 2.75 | 1.71 | 2.11 |
 | tap | 0.40 | 0.35 | none | none |
+
+## 9. Pin Access
+
+Signal pins are drawn on Metal1 over the Metal2 tracks (x = 0.24 + k * 0.48 um). In the C-elements each pin is a landing beside its gate or drain bar with its Via1 on a horizontal track, and every inner Metal2 join that crosses a pin track lies beyond the landing from the cell edge that the pin leaves by. `vorsa build` measures the access of every pin on each built GDS. A track gives access when a Via1 of V1.a fits in the Metal1 of the pin's net with V1.c on every side and V1.c1 on two opposite sides, and a Metal2 wire of least width on the track runs from that Via1 to the lower or upper cell edge at Mn.b or more from the Metal2 of every other net. The following table gives the distance of each pin shape from its nearest track and the tracks that give access, with the edge that the wire reaches. Every signal pin offers access. The bench pin_access prints the count of pins without access, and the spec row pin_access of signoff/vorsa.toml holds it at 0.
+
+| Cell | Pin | Offset from track (um) | Tracks with access, x (um) |
+|---|---|---|---|
+| inv_x1 | A | 0.000 | 1.20 (bottom and top) |
+| inv_x1 | Y | 0.000 | 1.68 (bottom and top) |
+| nand2_x1 | A | 0.000 | 1.20 (bottom and top) |
+| nand2_x1 | B | 0.000 | 3.12 (bottom and top) |
+| nand2_x1 | Y | 0.012 | 2.16 (bottom and top) |
+| c2_x1 | A | 0.000 | 3.12 (bottom) |
+| c2_x1 | B | 0.000 | 4.56 (bottom) |
+| c2_x1 | RN | 0.000 | 2.16 (bottom) |
+| c2_x1 | Y | 0.000 | 0.72 (bottom) |
+| c2h_x1 | A | 0.000 | 1.68 (bottom) |
+| c2h_x1 | B | 0.000 | 3.12 (bottom) |
+| c2h_x1 | RN | 0.000 | 1.20 (bottom) |
+| c2h_x1 | Y | 0.000 | 8.40 (top) |
 
