@@ -59,7 +59,7 @@ def test_empty_kit_folder_names_pdk_root(tmp_path, monkeypatch):
 # an empty PDK_ROOT ends every simulating command in one line
 @pytest.mark.parametrize("argv, prefix", [
     (["cstate", "--cell", "c2_x1", "--corner", "tt"], "vorsa cstate: "),
-    (["strike", "c2_x1", "--corner", "tt", "--netlist", str(CASES / "strike" / "c2_x1.spice")], "strike: "),
+    (["strike", "c2_x1", "--corner", "tt", "--netlist", str(CASES / "strike" / "c2_x1.spice")], "vorsa strike: "),
 ])
 def test_empty_kit_folder_ends_in_one_line(tmp_path, monkeypatch, one_line, argv, prefix):
     (tmp_path / "empty").mkdir()
