@@ -327,6 +327,34 @@ The findings and their coverage are listed in the following table.
        test show that the charge arrives today. A guard that integrates the source current of every run is
        listed here as open.
      - tests/test_strike.py, capacitor and bisection cases.
+   * - Z1
+     - (filled from the Liberty work)
+   * - Z2
+     - The signal pins of c2_x1 and c2h_x1 lay 0.115 to 0.235 um off the Metal2 tracks, so every Via1 that
+       the router dropped on those two cells in a routed block landed off-track, and no check measured pin
+       access.
+     - medium
+     - Fixed for access, as in W1 and W2. Every signal pin of every cell offers at least one Via1 on a Metal2
+       track inside its own Metal1 with V1.c and V1.c1 enclosure, from which a Metal2 wire of least width
+       leaves the cell by the top or bottom edge clear of the cell's other Metal2. ``vorsa build`` measures
+       it from the built GDS, writes it in doc/template.md (Section 9) and in build/access.json, and never
+       fails on a miss. In the central block, counted from the routed GDS, the on-track share of Via1 on
+       c2_x1 went from 0 of 26 to 21 of 24 and on c2h_x1 from 0 of 29 to 20 of 25. The rest land on
+       off-track bars of the same nets, which the LEF offers as pin shapes. Listing only the landings as
+       pin shapes left inv_x1 and nand2_x1 with no access point in the router, so it was not kept, and
+       this remains open. Every C-element pin has one exit direction only.
+     - Bench pin_access and its row in signoff/vorsa.toml (pins_without_access at most 0; a missing,
+       garbled or stale figures file fails the bench); tests/test_access.py (a pin just off a track counts,
+       one on a track does not, a track blocked by another net's Metal2, enclosure at and just short of
+       its limit).
+   * - Z3
+     - The Metal2 heights of c2h_x1 were literal nanometres and its slots were addressed by bare indices
+       that followed a comment numbering, so a change of height_um could leave them stale.
+     - low
+     - Fixed. The slots of c2h_x1 have names, and the join and landing heights are derived by the template
+       from the rule table (track_pitch_um = 0.42 um places the landings on horizontal tracks).
+     - tests/test_layout.py (join floor and landing height by hand, a join past the contact columns
+       fails); signoff drc, lvs and abutment of c2h_x1.
    * - Z4
      - A cell's facts sat in four registries (vorsa/cells/__init__.py, strike.py, lib.py, cstate.py), with
        the storage nodes written twice, its CDL in cells/ and its script in vorsa/cells/. Adding a cell
