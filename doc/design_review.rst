@@ -451,6 +451,21 @@ The findings and their coverage are listed in the following table.
      - doc/strike.md, Sections 1 and 8 (``vorsa strike c2h_x1 --node yb0,y1,yb2,y3 --charges 500f,1p
        --corner tt,ss`` at commit cd28968); tests/test_strike.py (a node holding only a capacitor reaches
        Q/C at 50 fC and 1 pC).
+   * - V3
+     - (filled from the Liberty work)
+   * - V4
+     - (filled from the Liberty work)
+   * - V5
+     - rbit_x1 enters the cell list before the demonstrator, but the stand-in routed block held only the
+       central cells, so signoff routed would fail until the demonstrator. Moving the cell files into one
+       folder a cell breaks the paths of the c2h_uncoupled patch.
+     - medium
+     - The patch moved with the files in the same change (cells/c2h_x1/), and it was written again for the
+       named slots of c2h_x1. No row cell was added in this change, so the central block still uses every
+       row cell. The stand-in block grows with each row cell as it lands, which the issues that add
+       rbit_x1 and the other cells must do.
+     - signoff faults (c2h_uncoupled caught by spec:c2h_single_survival on the moved patch) in the CI of
+       every step; signoff routed on the central block.
 
 2. Pending Rows
 ===============

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from vorsa.layout import LAYERS, SUPPLIES, nm
+from vorsa.layout import LAYERS, SUPPLIES, nm, read_cell, read_layer
 
 FIGURES  = Path("build") / "access.json"
 EXITS    = ("bottom", "top")
@@ -78,32 +78,11 @@ class CellAccess:
 # ------------------------------------------------------------------------------
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise AccessError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AccessError(f"{path}: not readable as a layout ({error})") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise AccessError(f"{path}: {len(tops)} top cells, expected one")
-    if abs(layout.dbu - 0.001) > 1e-12:
-        raise AccessError(f"{path}: database unit {layout.dbu} um, expected 0.001")
-    return layout, tops[0]
+    return read_cell(path, AccessError)
 
 
 def shapes(layout, top, name, path):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        if name in NEEDED:
-            raise AccessError(f"{path}: no {name} layer {LAYERS[name]}")
-        return db.Region()
-    region = db.Region(top.begin_shapes_rec(index))
-    if name in NEEDED and region.is_empty():
-        raise AccessError(f"{path}: {name} layer {LAYERS[name]} is empty")
-    return region
+    return read_layer(layout, top, name, path, NEEDED, AccessError)
 
 
 def labels(layout, top, path):

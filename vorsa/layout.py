@@ -4,6 +4,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -23,6 +24,41 @@ LAYERS = {
 }
 
 SUPPLIES = ("VDD", "VSS")
+
+
+# ------------------------------------------------------------------------------
+# Reading a built cell
+# ------------------------------------------------------------------------------
+
+def read_cell(path, error):
+    """Layout and top cell of a one-cell GDS at 1 nm; error is the exception class to raise."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"{path}: not readable as a layout ({problem})") from problem
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise error(f"{path}: {len(tops)} top cells, expected one")
+    if abs(layout.dbu - 0.001) > 1e-12:
+        raise error(f"{path}: database unit {layout.dbu} um, expected 0.001")
+    return layout, tops[0]
+
+
+def read_layer(layout, top, name, path, needed, error):
+    """Every shape of one layer; a needed layer that is absent or empty raises error."""
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        if name in needed:
+            raise error(f"{path}: no {name} layer {LAYERS[name]}")
+        return db.Region()
+    region = db.Region(top.begin_shapes_rec(index))
+    if name in needed and region.is_empty():
+        raise error(f"{path}: {name} layer {LAYERS[name]} is empty")
+    return region
 
 
 def nm(value_um):

@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from vorsa.layout import LAYERS
+from vorsa.layout import LAYERS, read_cell, read_layer
 
 GRID_UM = 0.010
 TILE_UM = 1.0
@@ -45,30 +45,11 @@ class CellTies:
 # ------------------------------------------------------------------------------
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TieError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TieError(f"{path}: not readable as a layout ({error})") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise TieError(f"{path}: {len(tops)} top cells, expected one")
-    return layout, tops[0]
+    return read_cell(path, TieError)
 
 
 def layer(layout, top, name, path):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        if name in NEEDED:
-            raise TieError(f"{path}: no {name} layer {LAYERS[name]}")
-        return db.Region()
-    shapes = db.Region(top.begin_shapes_rec(index))
-    if name in NEEDED and shapes.is_empty():
-        raise TieError(f"{path}: {name} layer {LAYERS[name]} is empty")
-    return shapes.merged()
+    return read_layer(layout, top, name, path, NEEDED, TieError).merged()
 
 
 def boxes(region, what):
