@@ -12,6 +12,9 @@ LOGS   := build/logs
 # cores for the lib and strike pools and for the flow
 JOBS ?= $(shell nproc)
 export VORSA_JOBS := $(JOBS)
+ifeq ($(shell [[ "$(JOBS)" =~ ^[1-9][0-9]*$$ ]] && echo ok),)
+$(error JOBS=$(JOBS): must be a whole number of cores, at least 1)
+endif
 
 .PHONY: all install build lib block signoff test clean
 

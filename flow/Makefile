@@ -12,6 +12,9 @@ PYTHON ?= $(firstword $(wildcard $(BUILD)/venv/bin/python) python3)
 # The top Makefile passes its JOBS. Run alone, the flow takes four cores at most,
 # because other simulations share the machine.
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+ifeq ($(shell [[ "$(JOBS)" =~ ^[1-9][0-9]*$$ ]] && echo ok),)
+$(error JOBS=$(JOBS): must be a whole number of cores, at least 1)
+endif
 
 CELLS := $(basename $(notdir $(filter-out %/vorsa_site.lef,$(wildcard $(ROOT)/lef/*.lef))))
 GDS   := $(CELLS:%=$(BUILD)/gds/%.gds)

@@ -2,12 +2,13 @@
 # test_facts.py  Cell folders, facts files and what is read from them
 # ==============================================================================
 
+import shutil
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from vorsa import build, facts, lib, strike
+from vorsa import build, cli, facts, lib, strike
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "facts"
@@ -55,7 +56,7 @@ def test_unknown_direction_fails():
 
 
 def test_holding_state_that_does_not_hold_fails():
-    with pytest.raises(facts.FactsError, match="'11 Y0': Y = 0 does not hold"):
+    with pytest.raises(facts.FactsError, match="'11 Y0': the hold vector sets Y instead of holding it"):
         facts.load("loose_case", CASES)
 
 
@@ -67,6 +68,81 @@ def test_c_element_without_storage_nodes_fails():
 def test_missing_facts_file_fails(tmp_path):
     with pytest.raises(facts.FactsError):
         facts.read(tmp_path / "gone" / "gone.toml")
+
+
+def edited(tmp_path, old, new, count=1):
+    """The base case with one edit, written as its own cell folder."""
+    text = (CASES / "base_case" / "base_case.toml").read_text()
+    assert text.count(old) >= count, old
+    folder = tmp_path / "edited_case"
+    folder.mkdir()
+    (folder / "edited_case.toml").write_text(text.replace(old, new, count))
+    return folder / "edited_case.toml"
+
+
+def test_base_case_loads(tmp_path):
+    assert facts.read(edited(tmp_path, "about", "about")).storage == ("yb",)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('name   = "01 Y1"', 'name   = "01 Y0"', "'01 Y0' repeats the name"),
+    ('name   = "01 Y1"', 'name   = "01_y0"', "'01_y0' repeats the name"),
+    ('name   = "01 Y1"\n', "", "lacks \\['name'\\]"),
+    ("output = 1", "outptu = 1", "unknown keys \\['outptu'\\]"),
+    ("output = 1", "output = 2", "must be 0 or 1"),
+    ("output = 1", "output = true", "must be 0 or 1"),
+    ('storage  = ["yb"]', 'storage  = "yb"', "list of net names"),
+    ('storage  = ["yb"]', 'storage  = ["yb", "yb"]', "names a net twice"),
+    ('storage  = ["yb"]', 'storage  = ["Y"]', "are ports, not inner nets"),
+    ('function = "C(A, B)"', "function = 3", "function must be a non-empty string"),
+    ('function = "C(A, B)"', 'function = "C(A,B)"', "a C-element is written"),
+    ('function = "C(A, B)"', 'function = "C(B, A)"', "a C-element is written"),
+    ('clear    = "RN"\n', "", "a C-element is written"),
+    ('A   = "input"\nB   = "input"\nRN  = "input"', 'RN  = "input"\nA   = "input"\nB   = "input"',
+     "a C-element is written"),
+    ("hold   = {A = 0, B = 1, RN = 1}", "hold   = {A = 0, B = 0, RN = 1}", "the hold vector sets Y"),
+])
+def test_bad_facts_fail(tmp_path, old, new, message):
+    with pytest.raises(facts.FactsError, match=message):
+        facts.read(edited(tmp_path, old, new))
+
+
+def test_pins_that_are_not_a_table_fail(tmp_path):
+    path = edited(tmp_path, 'A   = "input"', 'A   = "input"')
+    path.write_text(path.read_text().replace("[pins]\n", "pins = \"A\"\n[unused]\n"))
+    with pytest.raises(facts.FactsError):
+        facts.read(path)
+
+
+def test_clear_on_a_gate_fails(tmp_path):
+    path = tmp_path / "gate_case" / "gate_case.toml"
+    path.parent.mkdir()
+    text = (ROOT / "cells" / "nand2_x1" / "nand2_x1.toml").read_text()
+    path.write_text(text.replace('function = "!(A&B)"', 'function = "A|!B"\nclear    = "B"'))
+    with pytest.raises(facts.FactsError, match="clear is for C-elements"):
+        facts.read(path)
+
+
+def test_function_is_stripped(tmp_path):
+    path = tmp_path / "spaced_case" / "spaced_case.toml"
+    path.parent.mkdir()
+    text = (ROOT / "cells" / "nand2_x1" / "nand2_x1.toml").read_text()
+    path.write_text(text.replace('function = "!(A&B)"', 'function = "  ! ( A & B )\\n"'))
+    assert facts.read(path).function == "! ( A & B )"
+
+
+def test_folder_with_misnamed_facts_file_is_named(tmp_path):
+    (tmp_path / "half").mkdir()
+    (tmp_path / "half" / "facts.toml").write_text("")
+    with pytest.raises(facts.FactsError, match="has no facts file half.toml"):
+        facts.load("half", tmp_path)
+
+
+def test_script_without_draw_fails(tmp_path):
+    (tmp_path / "empty").mkdir()
+    (tmp_path / "empty" / "empty.py").write_text("")
+    with pytest.raises(facts.FactsError, match="has no function draw"):
+        facts.draw("empty", None, tmp_path)
 
 
 @pytest.mark.parametrize("expression, levels, value", [
@@ -132,3 +208,59 @@ def test_pins_that_differ_from_the_cdl_fail():
         build.check_pins(cell, ["Y", "A", "VDD", "VSS"], {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"})
     with pytest.raises(ValueError, match="directions of A"):
         build.check_pins(cell, ["A", "Y", "VDD", "VSS"], {"A": "OUTPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"})
+
+
+# ------------------------------------------------------------------------------
+# A bad folder as the commands meet it
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def misspelt(tmp_path, monkeypatch):
+    """A copy of cells/ in which one facts file has a misspelt key."""
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    path = tmp_path / "cells" / "nand2_x1" / "nand2_x1.toml"
+    path.write_text(path.read_text().replace("function =", "fucntion ="))
+    monkeypatch.setattr(facts, "FOLDER", tmp_path / "cells")
+    return tmp_path
+
+
+@pytest.mark.parametrize("argv", [["build", "--all"], ["build", "inv_x1"], ["strike", "c2h_x1", "--corner", "tt"],
+                                  ["cstate", "--corner", "tt"]])
+def test_misspelt_facts_end_every_command_in_one_line(misspelt, one_line, argv):
+    assert cli.main(argv) == 1
+    assert "unknown keys fucntion" in one_line(f"vorsa {argv[0]}: ")
+
+
+def test_misspelt_facts_stop_characterisation(misspelt):
+    with pytest.raises(facts.FactsError, match="unknown keys fucntion"):
+        lib.models()
+
+
+def test_storage_node_that_is_no_net_fails(tmp_path):
+    shutil.copytree(ROOT / "cells" / "c2_x1", tmp_path / "c2_x1")
+    path = tmp_path / "c2_x1" / "c2_x1.toml"
+    path.write_text(path.read_text().replace('storage  = ["yb"]', 'storage  = ["ybx"]'))
+    with pytest.raises(ValueError, match="storage nodes ybx are not nets of c2_x1.cdl"):
+        build.check_storage(facts.load("c2_x1", tmp_path))
+
+
+def test_build_of_one_cell_checks_every_folder(tmp_path, monkeypatch, one_line):
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    path = tmp_path / "cells" / "nand2_x1" / "nand2_x1.toml"
+    path.write_text(path.read_text().replace('A   = "input"\nB   = "input"', 'B   = "input"\nA   = "input"'))
+    monkeypatch.setattr(facts, "FOLDER", tmp_path / "cells")
+    assert cli.main(["build", "inv_x1"]) == 1
+    assert "nand2_x1: facts pins" in one_line("vorsa build: ")
+
+
+def test_update_copies_no_leftover_lef(tmp_path, monkeypatch):
+    (tmp_path / "lef").mkdir()
+    (tmp_path / "doc").mkdir()
+    out = tmp_path / "build"
+    (out / "lef").mkdir(parents=True)
+    (out / "lef" / "gone_x1.lef").write_text("MACRO gone_x1\n")
+    monkeypatch.setattr(build, "ROOT", tmp_path)
+    build.build(["inv_x1"], out=out, update=True)
+    copied = sorted(path.name for path in (tmp_path / "lef").iterdir())
+    assert "gone_x1.lef" not in copied
+    assert copied == ["inv_x1.lef", "vorsa_site.lef"]

@@ -131,6 +131,12 @@ def test_missing_kit_values_fail(tmp_path):
         rules.load(TABLE, pdk_root=tmp_path)
 
 
+def test_unset_pdk_root_is_named(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(rules.RuleError, match="PDK_ROOT is not set"):
+        rules.load(TABLE)
+
+
 # the loader's error through vorsa build
 def test_build_with_template_below_kit_rule_ends_in_one_line(tmp_path, monkeypatch, one_line):
     from vorsa import build, cli

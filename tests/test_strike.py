@@ -313,7 +313,7 @@ def test_output_pulse_is_time_past_half_supply():
 @pytest.mark.parametrize("text, charges", [
     ("500f,1p", (500e-15, 1e-12)),
     ("1p", (1e-12,)),
-    ("1a", (1e-18,)),
+    ("500fC", (500e-15,)),
     ("500f,500.001f", (500e-15, 500.001e-15)),
 ])
 def test_explicit_charges_are_read(text, charges):
@@ -323,10 +323,12 @@ def test_explicit_charges_are_read(text, charges):
 @pytest.mark.parametrize("text, message", [
     ("1p,500f", "rising"),
     ("500f,500f", "rising"),
-    ("0,1p", "rising"),
-    ("0", "rising"),
+    ("0f,1p", "rising"),
+    ("0", "needs a unit"),
+    ("5,6", "needs a unit"),
+    ("1a", "the unit must be f or p"),
+    ("1u", "the unit must be f or p"),
     ("500f,,1p", "not a number"),
-    ("500fC", "not a number"),
     ("", "not a number"),
 ])
 def test_garbled_explicit_charges_fail(text, message):

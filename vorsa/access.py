@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from vorsa.layout import LAYERS, SUPPLIES, nm, read_cell, read_layer
+from vorsa.rules import RuleError
 
 FIGURES  = Path("build") / "access.json"
 EXITS    = ("bottom", "top")
@@ -411,7 +412,7 @@ def main(argv=None):
             for pin in result.pins:
                 places = " ".join(f"{t.x_um:.2f}:{'+'.join(t.exits)}" for t in pin.tracks) or "none"
                 print(f"{result.cell:<10} {pin.pin:<4} offset {pin.offset_um:.3f}  {places}")
-    except AccessError as error:
+    except (AccessError, RuleError) as error:
         print(f"access: {error}", file=sys.stderr)
         return 1
     return 0

@@ -66,11 +66,22 @@ def check_pins(cell, ports, directions):
         raise ValueError(f"{cell.name}: directions of {', '.join(wrong)} differ between the facts and the CDL")
 
 
+def check_storage(cell):
+    """Every storage node of the facts is an inner net of the CDL."""
+    nets = views.read_nets(cell.cdl, cell.name)
+    missing = [node for node in cell.storage if node not in nets]
+    if missing:
+        raise ValueError(f"{cell.name}: storage nodes {', '.join(missing)} are not nets of {cell.cdl.name}")
+
+
 def build(names, out=ROOT / "build", update=False):
     table = rules.load(RULES)
     library = facts.every()
+    directions = {}
     for name, cell in library.items():
-        views.read_subcircuit(cell.cdl, name)
+        ports, directions[name] = views.read_ports(cell.cdl, name)
+        check_pins(cell, ports, directions[name])
+        check_storage(cell)
     check_pairs(table)
     template = Template(table)
     (out / "gds").mkdir(parents=True, exist_ok=True)
@@ -80,12 +91,10 @@ def build(names, out=ROOT / "build", update=False):
     drawn = {}
     for name in names:
         cell = facts.draw(name, template)
-        ports, directions = views.read_ports(library[name].cdl, name)
-        check_pins(library[name], ports, directions)
-        if ports != cell.ports:
-            raise ValueError(f"{name}: layout ports {cell.ports} differ from the CDL ports {ports}")
+        if list(library[name].pins) != cell.ports:
+            raise ValueError(f"{name}: layout ports {cell.ports} differ from the CDL ports {list(library[name].pins)}")
         cell.write(out / "gds" / f"{name}.gds")
-        (out / "lef" / f"{name}.lef").write_text(views.cell_lef(cell, directions))
+        (out / "lef" / f"{name}.lef").write_text(views.cell_lef(cell, directions[name]))
         drawn[name] = cell
 
     # library views over every cell, drawn now or before
@@ -109,9 +118,10 @@ def build(names, out=ROOT / "build", update=False):
     (out / "doc" / "template.md").write_text(
         report(table, template, every, figures, library, [found for _, found in pins]))
 
+    # only the views written now, so that a LEF left in build/ by a removed folder stays out
     if update:
-        for path in (out / "lef").glob("*.lef"):
-            shutil.copy(path, ROOT / "lef" / path.name)
+        for name in ["vorsa_site", *drawn]:
+            shutil.copy(out / "lef" / f"{name}.lef", ROOT / "lef" / f"{name}.lef")
         shutil.copy(out / "doc" / "template.md", ROOT / "doc" / "template.md")
     return drawn
 
@@ -181,8 +191,13 @@ def report(table, template, drawn, tie_figures, library, pin_access):
         cells_rows.append((name, cell.sites, f"{cell.width / 1000:.2f}", f"{area:.2f}", count, beside))
 
     counts = {name: len(cell.transistors) for name, cell in drawn.items()}
-    two_c = 2 * counts["c2_x1"] + 4 + counts["inv_x1"]
+    # the two-C-element bit of the paper: two c2_x1, one nor2_x1 and one inv_x1
+    parts = {"c2_x1": 2, "nor2_x1": 1, "inv_x1": 1}
+    undrawn = [name for name in parts if name not in counts]
+    two_c = sum(number * counts.get(name, 4) for name, number in parts.items())
     reset_devices = 2 * 2
+    stand_in = (f", counting four transistors for {' and '.join(undrawn)}, which "
+                f"{'is' if len(undrawn) == 1 else 'are'} not drawn yet" if undrawn else "")
     rule = table["node_spacing_um"]
     pair_rows = []
     for name, entry in table.node_pairs.items():
@@ -248,8 +263,7 @@ def report(table, template, drawn, tie_figures, library, pin_access):
         _table(["Cell", "Sites", "Width (um)", "Area (um2)", "Transistors", "Kit cell"], cells_rows),
         "Section 3.2 of the reference paper (Improving the Soft-Error Tolerance of Self-Timed Circuits) gives "
         "30 transistors for the register bit of two C-elements and 44 for the single-stage RS bit with enable. "
-        f"The same two-C-element bit built from this library (two c2_x1, one nor2_x1 and one inv_x1, counting four "
-        f"transistors for nor2_x1, which is not drawn yet) takes "
+        f"The same two-C-element bit built from this library (two c2_x1, one nor2_x1 and one inv_x1{stand_in}) takes "
         f"{two_c} transistors, of which {reset_devices} are the reset devices that the paper's bit does not have. "
         "The counts are compared and not gated.",
         "## 7. Redundant Node Pairs",

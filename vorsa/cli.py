@@ -6,7 +6,9 @@ import subprocess
 import sys
 
 from vorsa import command, facts
+from vorsa.access import AccessError
 from vorsa.build import ROOT, build
+from vorsa.facts import FactsError
 from vorsa.rules import RuleError
 from vorsa.spice import SimulationError
 from vorsa.ties import TieError
@@ -15,7 +17,7 @@ from vorsa.verilog import LibertyError
 CONFIG = "signoff/vorsa.toml"
 
 # Errors that a command ends with one line; anything else is a fault of vorsa and keeps its traceback.
-KNOWN = (RuleError, SimulationError, TieError, LibertyError, ValueError, OSError)
+KNOWN = (RuleError, SimulationError, TieError, LibertyError, FactsError, AccessError, ValueError, OSError)
 
 
 def main(argv=None):

@@ -134,10 +134,42 @@ def vectors(pins):
 # Loading
 # ------------------------------------------------------------------------------
 
-def _levels(cell, where, table):
-    if not isinstance(table, dict) or any(value not in (0, 1) for value in table.values()):
-        raise FactsError(f"{cell}: {where} must give each pin 0 or 1")
+def _text(path, key, value):
+    if not isinstance(value, str) or not value.strip():
+        raise FactsError(f"{path}: {key} must be a non-empty string")
+    return value.strip()
+
+
+def _levels(path, where, table):
+    if not isinstance(table, dict) or any(value not in (0, 1) or isinstance(value, bool) for value in table.values()):
+        raise FactsError(f"{path}: {where} must give each pin 0 or 1")
     return dict(table)
+
+
+def _holding(path, entries):
+    if not isinstance(entries, list):
+        raise FactsError(f"{path}: holding must be a list of tables")
+    states, keys = [], set()
+    for n, entry in enumerate(entries, 1):
+        where = f"holding state {n}"
+        if not isinstance(entry, dict):
+            raise FactsError(f"{path}: {where} is not a table")
+        unknown = sorted(set(entry) - {"name", "entry", "hold", "output"})
+        missing = sorted({"name", "entry", "hold", "output"} - set(entry))
+        if unknown or missing:
+            raise FactsError(f"{path}: {where} has unknown keys {unknown} or lacks {missing}")
+        name = _text(path, f"name of {where}", entry["name"])
+
+        # run folders and records are keyed by the name in lower case with underscores
+        key = name.replace(" ", "_").lower()
+        if key in keys:
+            raise FactsError(f"{path}: holding state {name!r} repeats the name of another")
+        keys.add(key)
+        if entry["output"] not in (0, 1) or isinstance(entry["output"], bool):
+            raise FactsError(f"{path}: output of holding state {name!r} must be 0 or 1")
+        states.append(Holding(name, _levels(path, f"entry of {name!r}", entry["entry"]),
+                              _levels(path, f"hold of {name!r}", entry["hold"]), entry["output"]))
+    return tuple(states)
 
 
 def read(path):
@@ -157,6 +189,8 @@ def read(path):
     if "about" not in data or "pins" not in data:
         raise FactsError(f"{path}: needs about and pins")
     pins = data["pins"]
+    if not isinstance(pins, dict):
+        raise FactsError(f"{path}: pins must be a table of pin = direction")
     wrong = [f"{pin} = {kind}" for pin, kind in pins.items() if kind not in DIRECTIONS]
     if wrong:
         raise FactsError(f"{path}: pin directions must be {', '.join(DIRECTIONS)}, not {', '.join(wrong)}")
@@ -164,12 +198,19 @@ def read(path):
         if pins.get(pin) != kind:
             raise FactsError(f"{path}: {pin} must be a pin of direction {kind}")
 
-    holding = tuple(
-        Holding(entry.get("name", ""), _levels(name, "holding entry", entry.get("entry")),
-                _levels(name, "holding hold", entry.get("hold")), entry.get("output"))
-        for entry in data.get("holding", ()))
-    facts = CellFacts(name, path.parent, data["about"], dict(pins), data.get("function", ""),
-                      data.get("clear", ""), tuple(data.get("storage", ())), holding, data.get("kit_peer", ""))
+    storage = data.get("storage", [])
+    if not isinstance(storage, list) or not all(isinstance(node, str) and node for node in storage):
+        raise FactsError(f"{path}: storage must be a list of net names")
+    if len(set(storage)) != len(storage):
+        raise FactsError(f"{path}: storage names a net twice")
+    taken = [node for node in storage if node in pins]
+    if taken:
+        raise FactsError(f"{path}: storage nodes {', '.join(taken)} are ports, not inner nets")
+
+    optional = {key: _text(path, key, data[key]) if key in data else "" for key in ("function", "clear", "kit_peer")}
+    facts = CellFacts(name, path.parent, _text(path, "about", data["about"]), dict(pins), optional["function"],
+                      optional["clear"], tuple(storage), _holding(path, data.get("holding", [])),
+                      optional["kit_peer"])
     check(facts)
     return facts
 
@@ -181,16 +222,17 @@ def check(facts):
         raise FactsError(f"{where}: a function needs exactly one output, not {len(outputs)}")
     if not facts.function and (outputs or inputs):
         raise FactsError(f"{where}: signal pins but no function")
-    if facts.clear and facts.clear not in inputs:
-        raise FactsError(f"{where}: clear pin {facts.clear} is not an input")
 
-    if facts.c_element:
-        if set(facts.c_element) | {facts.clear} != set(inputs):
-            raise FactsError(f"{where}: C({', '.join(facts.c_element)}) with clear {facts.clear or 'none'} "
-                             f"does not use the inputs {', '.join(inputs)}")
+    if facts.function.startswith(("C(", "c(")) or facts.c_element:
+        # the state table, cases and arcs of characterisation and the C-element bench name these pins
+        if facts.function != "C(A, B)" or facts.clear != "RN" or inputs != ("A", "B", "RN") or outputs != ("Y",):
+            raise FactsError(f'{where}: a C-element is written function = "C(A, B)" with clear = "RN", '
+                             f'inputs A, B, RN in that order and output Y')
         if not facts.holding or not facts.storage:
             raise FactsError(f"{where}: a C-element needs its storage nodes and holding states")
     elif facts.function:
+        if facts.clear:
+            raise FactsError(f"{where}: clear is for C-elements; a gate's function already says what each input does")
         for levels in vectors(inputs):
             evaluate(facts.function, levels)
 
@@ -201,8 +243,9 @@ def check(facts):
                 raise FactsError(f"{where}: holding state {state.name!r} must give every input: {', '.join(inputs)}")
         if next_state(facts, state.entry, 1 - state.output) != state.output:
             raise FactsError(f"{where}: holding state {state.name!r}: entry does not set {facts.output} = {state.output}")
-        if next_state(facts, state.hold, state.output) != state.output:
-            raise FactsError(f"{where}: holding state {state.name!r}: {facts.output} = {state.output} does not hold")
+        if next_state(facts, state.hold, 0) == next_state(facts, state.hold, 1):
+            raise FactsError(f"{where}: holding state {state.name!r}: the hold vector sets {facts.output} "
+                             f"instead of holding it")
 
 
 def next_state(facts, levels, state):
@@ -224,6 +267,8 @@ def folders(root=None):
 def load(name, root=None):
     path = Path(root or FOLDER) / name / f"{name}.toml"
     if not path.is_file():
+        if path.parent.is_dir():
+            raise FactsError(f"cell folder {path.parent} has no facts file {path.name}")
         raise FactsError(f"no cell {name}: {path} does not exist")
     return read(path)
 
@@ -240,4 +285,6 @@ def draw(name, template, root=None):
     spec = importlib.util.spec_from_file_location(f"vorsa_cell_{name}", script)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
+    if not callable(getattr(module, "draw", None)):
+        raise FactsError(f"{script} has no function draw(template)")
     return module.draw(template)

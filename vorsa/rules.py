@@ -117,8 +117,10 @@ def load(path, pdk_root=None):
     kit = table.get("kit")
     if not isinstance(kit, str) or not kit:
         raise RuleError(f"{path} names no kit")
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", ""))
-    if not str(root) or not (root / kit).is_dir():
+    if not (pdk_root or os.environ.get("PDK_ROOT")):
+        raise RuleError("PDK_ROOT is not set; it must name the folder that holds the kit")
+    root = Path(pdk_root or os.environ["PDK_ROOT"])
+    if not (root / kit).is_dir():
         raise RuleError(f"kit {kit!r} is not installed under PDK_ROOT ({root})")
     if "values" not in table:
         raise RuleError(f"{path} names no kit rule values file")

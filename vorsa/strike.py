@@ -751,7 +751,7 @@ def charge_range(text):
 
 
 def charge_list(text):
-    charges = tuple(quantity(part) for part in text.split(","))
+    charges = tuple(charge(part) for part in text.split(","))
     if charges[0] <= 0 or any(high <= low for low, high in zip(charges, charges[1:])):
         raise argparse.ArgumentTypeError(f"{text!r}: need rising charges above 0")
     return charges
@@ -854,9 +854,9 @@ def bench(args, cell):
 
 
 def main(argv=None):
-    args = arguments(sys.argv[1:] if argv is None else argv)
-    cell = target(facts.load(args.cell))
     try:
+        args = arguments(sys.argv[1:] if argv is None else argv)
+        cell = target(facts.load(args.cell))
         check_pulse(args.tau_f, args.tau_r, args.k)
         if args.jobs < 1:
             raise StrikeError("--jobs must be at least 1")
@@ -889,7 +889,7 @@ def main(argv=None):
             write_points(result, args.out / f"{cell.name}_{name}.csv")
             for line in summary_lines(result, nodes):
                 print(line)
-    except (StrikeError, SimulationError, OSError) as error:
+    except (StrikeError, SimulationError, facts.FactsError, OSError) as error:
         return command.fail("vorsa strike", error)
     return 0
 
