@@ -220,13 +220,27 @@ def test_unlabelled_pin_shape_fails(tmp_path):
         access.measure(write(tmp_path, frame(), pin("A", bar(1.2)), stray), KIT)
 
 
+@pytest.mark.parametrize("second", [bar(1.42, low=4.0, high=6.0), bar(1.2, low=3.98, high=6.0),
+                                    (1.31, 4.0, 1.53, 6.0)])
+def test_two_pins_on_one_net_fail(tmp_path, second):
+    # B touches, overlaps or meets at a corner the Metal1 of A
+    with pytest.raises(AccessError, match="pins A and B share one net"):
+        access.measure(write(tmp_path, frame(), pin("A", bar(1.2)), pin("B", second)), KIT)
+
+
+def test_two_pins_apart_pass(tmp_path):
+    found = access.measure(write(tmp_path, frame(), pin("A", bar(1.2)), pin("B", bar(1.68))), KIT)
+    assert [pin.pin for pin in found.pins] == ["A", "B"]
+
+
 # ------------------------------------------------------------------------------
 # Figures file and bench
 # ------------------------------------------------------------------------------
 
 def figures(tmp_path, names=("A", "B"), gap_pin="B"):
     """A built case with pins on and off a track, its figures file and the expected pins."""
-    parts = [pin(name, bar(1.2 if name != gap_pin else 1.9)) for name in names]
+    on_track = iter((0.72, 1.68))
+    parts = [pin(name, bar(1.9 if name == gap_pin else next(on_track))) for name in names]
     gds = write(tmp_path, frame(), *parts, name="cell_a")
     target = tmp_path / "access.json"
     access.write_figures(target, [(gds, access.measure(gds, KIT))])

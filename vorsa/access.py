@@ -221,6 +221,12 @@ def measure(path, rules):
     covered = db.Region()
     for name, (own1, _) in nets.items():
         covered += own1
+
+    # two labelled pins on one net are a short that LVS would find; access would count it twice
+    for name, (own1, _) in nets.items():
+        for other, shape in named.items():
+            if other != name and not own1.interacting(shape).is_empty():
+                raise AccessError(f"{path}: pins {min(name, other)} and {max(name, other)} share one net")
     stray = pins.not_interacting(covered) - supplies
     if not stray.is_empty():
         raise AccessError(f"{path}: pin shape {stray.bbox()} carries no signal label and joins no labelled pin")

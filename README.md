@@ -102,8 +102,9 @@ compares. A layout change therefore needs `vorsa build --all --update` and then
 
 Every cell has one folder, cells/CELL/, which holds the three files in the following table. Build,
 characterisation, the strike study, the C-element bench and the kit comparison all read the cell from
-there, so a new cell is a new folder and its name in the cell list of signoff/vorsa.toml, which a unit test
-holds equal to the folders.
+there. A new cell is therefore a new folder, its name in the cell list of signoff/vorsa.toml (which a
+unit test holds equal to the folders) and its Verilog model in verilog/CELL.v, from which `vorsa lib`
+writes verilog/vorsa.v. signoff logic then holds the transistors to the function and the model.
 
 | File | Content |
 |---|---|
