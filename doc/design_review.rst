@@ -13,7 +13,9 @@ Findings W1 to W3 were met while the block of central cells was placed and route
 from a review of the characterisation, the strike study and the flow by a helper with no part in them.
 Findings Z1 to Z13 are the points of the review of the landed library at commit 832032b (issue 10), which
 measured them with two independent ngspice benches, a held-out block and bad inputs. Findings V3 to V5 are
-those of Section 3 of the vorsa design review that concern the same work. A row whose test is not built yet
+those of Section 3 of the vorsa design review that concern the same work. Findings Q1 to Q12 come from a
+review of the landed issue 10 work (cell folders, pin access, errors) by a helper with no part in it, which
+added a scratch cell folder and tried bad facts files, pin shapes and command lines. A row whose test is not built yet
 names the row of the pending list (signoff/pending) that stands for it. Section numbers in the table refer
 to the vorsa architecture unless another document is named.
 
@@ -451,6 +453,89 @@ The findings and their coverage are listed in the following table.
      - doc/strike.md, Sections 1 and 8 (``vorsa strike c2h_x1 --node yb0,y1,yb2,y3 --charges 500f,1p
        --corner tt,ss`` at commit cd28968); tests/test_strike.py (a node holding only a capacitor reaches
        Q/C at 50 fC and 1 pC).
+   * - Q1
+     - A misspelt key in any facts file, a garbled facts file, a missing layout script or a stray pin shape
+       ended every vorsa command in a traceback, and some wrong value types in a facts file raised
+       AttributeError or TypeError.
+     - high
+     - Fixed. FactsError and AccessError are known errors of every command, ``vorsa strike`` reads its
+       facts inside its error handling, and the facts reader checks the type of every value and the keys of
+       every holding state.
+     - tests/test_facts.py (a misspelt key ends build, strike and cstate in one line and stops the
+       characterisation models; fifteen bad edits of one base case fail with their own message).
+   * - Q2
+     - A C-element whose pins were listed RN, A, B got a statetable header in that order over rows written
+       for A, B, RN, so the Liberty meant another cell. Other spellings of C(A, B) passed the facts reader
+       and failed only when vorsa.lib was imported.
+     - medium
+     - Fixed. A C-element must be written function = "C(A, B)" with clear = "RN", inputs A, B, RN in that
+       order and output Y, because the state table, cases, arcs and the C-element bench name those pins.
+     - tests/test_facts.py (pin order RN, A, B; C(A,B); C(B, A); no clear).
+   * - Q3
+     - Two holding states of one name, or of names that differ in case or in a space against an
+       underscore, shared one run folder and mislabelled the strike misses.
+     - medium
+     - Fixed. Every holding state needs a name, unique after the run folder's own spelling.
+     - tests/test_facts.py (01 Y0 twice, 01 Y0 beside 01_y0, no name).
+   * - Q4
+     - Storage nodes were checked against the schematic only for cells in node_pairs, so a misspelt node
+       failed later in ngspice with an unrelated message, and storage = "yb" was read as two nodes.
+     - medium
+     - Fixed. Storage is a list of distinct names that are no ports, and every one must be a net of the
+       cell's CDL, for every folder on every build.
+     - tests/test_facts.py (a string, a repeated name, a port name, a net that is not in the CDL).
+   * - Q5
+     - A gate with a clear pin could contradict its own function, and a hold vector that itself sets the
+       output was taken as a holding state, so a strike there never tested the stored value.
+     - medium
+     - Fixed. clear is accepted on C-elements only, and a hold vector must leave the output to its state.
+     - tests/test_facts.py (A|!B with clear B; a hold vector of 00).
+   * - Q6
+     - ``make block JOBS=abc`` exited 0 and OpenROAD ran on one thread with 18 warnings.
+     - medium
+     - Fixed. Both Makefiles stop with one line unless JOBS is a whole number of at least 1.
+     - tests/test_setup.py (abc, 0, -1, 2.5 and an empty value fail in both Makefiles; 1 is taken).
+   * - Q7
+     - ``vorsa strike --charges 5,6`` was read as coulombs, and 1u was accepted.
+     - low
+     - Fixed. Explicit charges need a unit, f or p, as ``--q`` does.
+     - tests/test_strike.py (5,6 and 0 need a unit; 1a and 1u are refused).
+   * - Q8
+     - Two labelled pins that touch, overlap or meet at a corner on Metal1 were both counted with access.
+     - low
+     - Fixed. Two labelled pins on one net fail the measurement. LVS finds the same short.
+     - tests/test_access.py (touching, overlapping and corner cases; two pins apart pass).
+   * - Q9
+     - Pin access ignores Metal2 and Via1 of the pin's own net and the wide-metal spacing Mn.e, although
+       the kit's spacing rules hold regardless of net and the LEF writes own-net Metal2 as an obstruction.
+       No built cell has a reported exit within those limits today.
+     - low
+     - Not fixed. Listed as open, because no drawn cell is affected. A cell whose exit passes its own
+       Metal2 or a wide shape would be counted with access that the router cannot use.
+     - None yet; the routed check of each block finds an unroutable pin.
+   * - Q10
+     - ``vorsa build --update`` copied back the LEF that a removed cell folder had left in build/lef, and
+       the flow takes its cell list from lef/. ``vorsa build CELL`` checked only the named cell's pins.
+     - low
+     - Fixed. Only the LEF written by the run and the site LEF are copied, and every folder's pins,
+       directions and storage nodes are checked on every build.
+     - tests/test_facts.py (a leftover LEF stays out of lef/; a build of inv_x1 fails on a pin order of
+       nand2_x1).
+   * - Q11
+     - With PDK_ROOT unset, build said that the kit was not installed under ".", and the access command
+       ended in a traceback.
+     - low
+     - Fixed. The loader says that PDK_ROOT is not set, and the access command ends a rule error in one line.
+     - tests/test_rules.py (PDK_ROOT unset).
+   * - Q12
+     - The README's steps for a new cell left out its Verilog model, the template report named c2_x1,
+       inv_x1 and nor2_x1 in fixed text, a function string went into Liberty with its spaces and newline,
+       and a folder with a misnamed facts file was called an unknown cell.
+     - low
+     - Fixed. The README names verilog/CELL.v, the report counts the two-C-element bit from the cells that
+       exist, the function is stripped, and the folder is named with the facts file it lacks. A new gate's
+       function is held to its transistors by signoff logic and not before.
+     - tests/test_facts.py (stripped function, misnamed facts file, a script without draw).
    * - V3
      - (filled from the Liberty work)
    * - V4
