@@ -19,9 +19,10 @@ CASES = Path(__file__).parent / "cases" / "lib"
 TT = lib.CORNERS["tt"]
 LOG = (CASES / "inv_x1_A.out").read_text()
 LOAD = 0.06307
+SLEW = 0.3294
 
-# the fixture log: inv_x1 case A at the fourth slew into one load, at tt
-JOB = lib.Job("inv_x1_A_c3", "timing", "inv_x1", "tt", "inv_x1.spice", "A", (lib.SLEWS[3],), LOAD, 5.0, 0.05)
+# the fixture log: inv_x1 case A at one slew into one load, at tt
+JOB = lib.Job("inv_x1_A_c3", "timing", "inv_x1", "tt", "inv_x1.spice", "A", (SLEW,), LOAD, 5.0, 0.05)
 EDGES = lib.schedule(lib.CELLS["inv_x1"], lib.case_named(lib.CELLS["inv_x1"], "A"), JOB.slews, JOB.settle)
 
 
@@ -41,7 +42,7 @@ def set_value(text, name, value):
 # ------------------------------------------------------------------------------
 
 def test_steps_follow_each_other():
-    ramp = lib.SLEWS[3] / 0.6
+    ramp = SLEW / 0.6
     assert [(edge.start, edge.end) for edge in EDGES] == [
         pytest.approx((1.0, 1.0 + ramp + 5.0)), pytest.approx((1.0 + ramp + 5.0, 1.0 + 2 * (ramp + 5.0)))]
     assert lib.stop_time(EDGES) == pytest.approx(EDGES[-1].end + lib.LEAD)
@@ -49,7 +50,7 @@ def test_steps_follow_each_other():
 
 def test_complete_log_gives_delay_from_input_midpoint():
     found = results(LOG)
-    ramp = lib.SLEWS[3] / 0.6
+    ramp = SLEW / 0.6
     assert found[(0, 0)]["delay"] == pytest.approx(1.595343 - (1.0 + ramp / 2), abs=1e-6)
     assert found[(0, 1)]["delay"] == pytest.approx(7.204248 - (EDGES[1].start + ramp / 2), abs=1e-6)
     assert found[(0, 0)]["slew"] == pytest.approx(1.753485 - 1.450441, abs=1e-6)
@@ -175,8 +176,8 @@ def test_load_index_follows_weaker_edge_in_either_order(names):
     largest = probe_limit(*weak)
     assert found.loads[-1] == pytest.approx(int(largest * 1000) / 1000)
     assert found.loads[0] == lib.LOAD_FIRST
-    assert found.loads[1] == pytest.approx(found.loads[-1] * 0.6 ** 5, rel=1e-3)
-    assert len(found.loads) == 7 and list(found.loads) == sorted(found.loads)
+    ratio = (found.loads[-1] / lib.LOAD_FIRST) ** (1 / 6)
+    assert list(found.loads) == pytest.approx([lib.LOAD_FIRST * ratio ** k for k in range(7)], rel=1e-3)
 
 
 @pytest.mark.parametrize("names", [("a", "b"), ("b", "a")])
@@ -197,13 +198,16 @@ def test_largest_time_step_stays_in_range():
     assert found.max_step(1.0) == lib.STEP_RANGE[1]
 
 
-def test_load_index_just_above_its_floor_passes():
-    assert lib.drive({"a": (2.6, 2.6 + 1.08 * 0.2)}).loads[-1] == 0.014
+def test_load_index_at_its_floor_passes():
+    # the edge reaches the last slew index at 0.0085 pF, floored to 0.008 pF
+    found = lib.drive({"a": (2.6, 2.6 + 1.012 * 0.2)})
+    assert found.loads[-1] == 2 * lib.LOAD_FIRST
+    assert len(set(found.loads)) == 7
 
 
 def test_load_index_below_its_floor_fails():
-    with pytest.raises(SimulationError, match="largest load 0.012 pF is too small"):
-        lib.drive({"a": (2.6, 2.6 + 1.06 * 0.2)})
+    with pytest.raises(SimulationError, match="largest load 0.007 pF is below twice the first load 0.004 pF"):
+        lib.drive({"a": (2.6, 2.6 + 1.001 * 0.2)})
 
 
 def test_load_index_rejects_slew_that_does_not_grow():
@@ -277,11 +281,66 @@ def test_leakage_deck_sweeps_into_holding_states(tmp_path):
 def test_timing_deck_ramps_the_measured_edge(tmp_path):
     netlist = tmp_path / "inv_x1.spice"
     netlist.write_text(".subckt inv_x1 A Y VDD VSS\n.ends inv_x1\n")
-    job = lib.Job("inv_x1_A_c3", "timing", "inv_x1", "tt", str(netlist), "A", (lib.SLEWS[3],), LOAD, 5.0, 0.05)
+    job = lib.Job("inv_x1_A_c3", "timing", "inv_x1", "tt", str(netlist), "A", (SLEW,), LOAD, 5.0, 0.05)
     text, _ = lib.timing_deck(job, TT, "/kit")
     assert "VA a 0 PWL(0 0 1e-09 0 1.549e-09 3.3 6.549e-09 3.3 7.098e-09 0)" in text
     assert "tran 0.002n 13.098n 0 0.05n" in text
     assert f"stop after {lib.STEP_LIMIT}" in text
+
+
+STOP_FAILURE = "doAnalyses: TRAN:  Timestep too small; time = {:.6g}, timestep = 1.25e-23: trouble with node \"va#branch\"\n"
+
+
+def test_failure_at_the_stop_is_recognised():
+    stop = lib.stop_time(EDGES)
+    assert lib.failed_at_stop(STOP_FAILURE.format(stop * 1e-9), stop)
+
+
+def test_failure_before_the_stop_is_not_repeated():
+    stop = lib.stop_time(EDGES)
+    assert not lib.failed_at_stop(STOP_FAILURE.format((stop - 0.01) * 1e-9), stop)
+    assert not lib.failed_at_stop("Error: incomplete or empty netlist\n", stop)
+
+
+def test_garbled_failure_time_is_not_repeated():
+    assert not lib.failed_at_stop("Timestep too small; time = 5.1x3e-08, timestep = 1e-23", 51.3)
+
+
+def stop_failures(tmp_path, monkeypatch, count):
+    """Runs of JOB through run_job whose first count ngspice runs fail at the stop."""
+    netlist = tmp_path / "inv_x1.spice"
+    netlist.write_text(".subckt inv_x1 A Y VDD VSS\n.ends inv_x1\n")
+    job = lib.Job(JOB.name, "timing", "inv_x1", "tt", str(netlist), "A", JOB.slews, LOAD, JOB.settle, JOB.max_step)
+    stop = lib.stop_time(EDGES)
+    decks = []
+
+    def run(folder, text):
+        decks.append(text)
+        if len(decks) <= count:
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            (Path(folder) / "ngspice.log").write_text(STOP_FAILURE.format(stop * 1e-9))
+            raise SimulationError(f"ngspice exited with 1 in {folder}")
+        return LOG
+
+    monkeypatch.setattr(lib.spice, "kit_root", lambda: "/kit")
+    monkeypatch.setattr(lib.spice, "run", run)
+    return job, stop, decks
+
+
+def test_run_failing_at_the_stop_is_repeated_once_with_a_later_stop(tmp_path, monkeypatch):
+    job, stop, decks = stop_failures(tmp_path, monkeypatch, 1)
+    found = lib.run_job((job, str(tmp_path / "run")))
+    assert len(decks) == 2
+    assert f"tran 0.002n {stop:.9g}n 0 0.05n" in decks[0]
+    assert f"tran 0.002n {stop + lib.TIME_STEP:.9g}n 0 0.05n" in decks[1]
+    assert found == results(LOG)
+
+
+def test_second_failure_at_the_stop_fails(tmp_path, monkeypatch):
+    job, _, decks = stop_failures(tmp_path, monkeypatch, 2)
+    with pytest.raises(SimulationError, match="ngspice exited with 1"):
+        lib.run_job((job, str(tmp_path / "run")))
+    assert len(decks) == 2
 
 
 # ------------------------------------------------------------------------------
@@ -385,3 +444,47 @@ def test_inv_x1_delay_against_plain_transient(tmp_path):
     assert abs(rise - fall) > 0.05 * fall
     assert fall == pytest.approx(measured["fall"], rel=0.02)
     assert rise == pytest.approx(measured["rise"], rel=0.02)
+
+
+def test_first_load_lies_below_every_input_capacitance():
+    # an output that drives one input of the library lies inside its load index
+    found = []
+    for path in sorted((ROOT / "lib").glob("vorsa_*.lib")):
+        text = path.read_text()
+        found += [float(value) for value in re.findall(r"direction : input;.*?\n\s*capacitance : (\S+);", text, re.S)]
+    assert len(found) >= 16
+    assert min(found) > lib.LOAD_FIRST
+
+
+# ------------------------------------------------------------------------------
+# Table runs
+# ------------------------------------------------------------------------------
+
+DRIVES = {name: lib.Drive((0.004, 0.008, 0.016, 0.032, 0.064, 0.128, 0.256), 8.0) for name in lib.CELLS}
+
+
+def test_every_case_load_and_slew_gets_its_own_run(tmp_path):
+    jobs = lib.table_jobs(tmp_path, TT, tmp_path / "tt", DRIVES)
+    timed = [job for job, _ in jobs if job.kind == "timing"]
+    cases = sum(len(cell.cases) for cell in lib.CELLS.values())
+    assert len(timed) == cases * 7 * len(lib.SLEWS)
+    assert all(len(job.slews) == 1 for job in timed)
+    assert len({folder for _, folder in jobs}) == len(jobs)
+    assert sum(job.kind == "leakage" for job, _ in jobs) == 4
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_runs_of_one_load_gather_by_slew_in_either_order(order):
+    jobs = [(lib.Job(f"inv_x1_A_c2_s{i}", "timing", "inv_x1", "tt", "", "A", (lib.SLEWS[i],), 0.016), "")
+            for i in order]
+    outputs = [{(0, 0): {"delay": i + 0.1}, (0, 1): {"delay": i + 0.2}} for i in order]
+    timing, leakage = lib.gather(jobs, outputs, DRIVES)
+    assert timing["inv_x1"][("A", 2)] == {(0, 0): {"delay": 0.1}, (0, 1): {"delay": 0.2},
+                                          (1, 0): {"delay": 1.1}, (1, 1): {"delay": 1.2}}
+    assert leakage == {}
+
+
+def test_slew_measured_twice_fails():
+    job = lib.Job("inv_x1_A_c2_s0", "timing", "inv_x1", "tt", "", "A", (lib.SLEWS[0],), 0.016)
+    with pytest.raises(ValueError, match="slew 0, step 0 is measured twice"):
+        lib.gather([(job, ""), (job, "")], [{(0, 0): {}}, {(0, 0): {}}], DRIVES)

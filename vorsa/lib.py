@@ -29,12 +29,15 @@ RUNS = BUILT / "runs"
 # Settings
 # ------------------------------------------------------------------------------
 
-# The slew index is the kit's own. The loads are sized at ss, where the drive
-# is weakest, so that no output slew below max_capacitance passes the last
-# slew index at either corner.
-SLEWS        = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)   # ns, 20 to 80 %
-LOAD_FIRST   = 0.001        # pF
-LOAD_RATIO   = 0.6
+# The slew index keeps the kit's ends and is denser at the fast end, where the
+# output slew of a lightly loaded cell turns from its own value to the input's.
+# The loads run in a geometric series from LOAD_FIRST, about half the least
+# input capacitance of the library, to the largest load. That one is sized at
+# ss, where the drive is weakest, so that no output slew below max_capacitance
+# passes the last slew index at either corner.
+SLEWS        = (0.0186, 0.05, 0.1, 0.22, 0.6, 1.35, 2.5074)   # ns, 20 to 80 %
+LOAD_FIRST   = 0.004        # pF
+LOAD_POINTS  = 7
 PROBE_CORNER = "ss"
 PROBE_LOADS  = (0.1, 0.3)   # pF
 PREP_SLEW    = SLEWS[0]     # ns, edges that only set up a side state
@@ -338,7 +341,7 @@ def timing_names(edges):
     return names
 
 
-def timing_deck(job, corner, pdk_root):
+def timing_deck(job, corner, pdk_root, overrun=0.0):
     cell = CELLS[job.cell]
     case = case_named(cell, job.case)
     edges = schedule(cell, case, job.slews, job.settle)
@@ -350,7 +353,7 @@ def timing_deck(job, corner, pdk_root):
     waves = input_waves(cell, case, edges, vdd)
     lines += [f"V{pin} {pin.lower()} 0 {pwl(waves[pin])}" for pin in cell.inputs]
     lines += [f"CLOAD {output} 0 {job.load:g}p", "", ".control", f"stop after {STEP_LIMIT}"]
-    lines += [f"tran {TIME_STEP:g}n {stop_time(edges):.9g}n 0 {job.max_step:g}n",
+    lines += [f"tran {TIME_STEP:g}n {stop_time(edges) + overrun:.9g}n 0 {job.max_step:g}n",
               "let tend = time[length(time) - 1]"]
 
     for n, item in enumerate(edges):
@@ -410,7 +413,30 @@ def run_job(arguments):
     if job.kind == "leakage":
         return leakage_results(job, corner, spice.run(folder, leakage_deck(job, corner, pdk_root)))
     text, edges = timing_deck(job, corner, pdk_root)
-    return timing_results(job, corner, edges, spice.run(folder, text))
+    try:
+        output = spice.run(folder, text)
+    except SimulationError:
+        # ngspice now and then fails to land its last step on the stop time itself
+        # ("Timestep too small" at the stop). The run is repeated once with the
+        # stop one time step later, which leaves every measured value inside.
+        log = Path(folder) / "ngspice.log"
+        if not log.exists() or not failed_at_stop(log.read_text(), stop_time(edges)):
+            raise
+        text, edges = timing_deck(job, corner, pdk_root, overrun=TIME_STEP)
+        output = spice.run(folder, text)
+    return timing_results(job, corner, edges, output)
+
+
+def failed_at_stop(message, stop):
+    """Whether ngspice gave up on its time step at the stop time (ns)."""
+    match = re.search(r"Timestep too small; time = (\S+?),", message)
+    if not match:
+        return False
+    try:
+        time = float(match.group(1)) * 1e9
+    except ValueError:
+        return False
+    return abs(time - stop) <= 1e-6 * stop
 
 
 # ------------------------------------------------------------------------------
@@ -506,7 +532,8 @@ def drive(slews):
     """Load index and slew gradient from the output slews (ns) of each probed edge at PROBE_LOADS.
 
     Each edge is taken as a straight line through its two points. The largest
-    load is the least at which some edge reaches the last slew index.
+    load is the least at which some edge reaches the last slew index, and the
+    loads between LOAD_FIRST and it are a geometric series.
     """
     low, high = PROBE_LOADS
     limits, gradients = [], []
@@ -517,9 +544,12 @@ def drive(slews):
         gradients.append(gradient)
         limits.append(low + (SLEWS[-1] - first) / gradient)
     largest = math.floor(min(limits) * 1000) / 1000
-    if largest * LOAD_RATIO ** 5 <= LOAD_FIRST:
-        raise SimulationError(f"largest load {largest:g} pF is too small for the load index")
-    loads = (LOAD_FIRST,) + tuple(float(f"{largest * LOAD_RATIO ** k:.4g}") for k in range(5, -1, -1))
+
+    # a cell that cannot drive twice the first load within the slew index drives no input of the library
+    if largest < 2 * LOAD_FIRST:
+        raise SimulationError(f"largest load {largest:g} pF is below twice the first load {LOAD_FIRST:g} pF")
+    steps = LOAD_POINTS - 1
+    loads = tuple(float(f"{LOAD_FIRST * (largest / LOAD_FIRST) ** (k / steps):.4g}") for k in range(steps + 1))
     return Drive(loads, max(gradients))
 
 
@@ -535,6 +565,7 @@ class CellData:
     capacitance: dict = field(default_factory=dict)
     arcs: list = field(default_factory=list)
     leakage: list = field(default_factory=list)
+    drive: Drive = None
 
 
 def measured_step(cell, case, pin, sense):
@@ -788,19 +819,43 @@ def probe_slews(probes, outputs):
 
 
 def table_jobs(root, corner, corner_folder, drives):
+    """One run for each case, load and slew.
+
+    Every measured edge starts from the settled start state of its case. In one
+    run over all slews, a floating stack node of c2h_x1 carries the previous
+    edge into the next and moves the clear slew by up to 5 %.
+    """
     jobs = []
     for cell in CELLS.values():
         netlist = str(root / EXTRACTED / f"{cell.name}.spice")
         for case in cell.cases:
             found = drives[cell.name]
             for k, load in enumerate(found.loads):
-                job = Job(f"{cell.name}_{case.name}_c{k}", "timing", cell.name, corner.name, netlist,
-                          case.name, SLEWS, load, found.settle(load), found.max_step(load))
-                jobs.append((job, str(corner_folder / job.name)))
+                for i, slew in enumerate(SLEWS):
+                    job = Job(f"{cell.name}_{case.name}_c{k}_s{i}", "timing", cell.name, corner.name, netlist,
+                              case.name, (slew,), load, found.settle(load), found.max_step(load))
+                    jobs.append((job, str(corner_folder / job.name)))
         if cell.output:
             job = Job(f"{cell.name}_leakage", "leakage", cell.name, corner.name, netlist)
             jobs.append((job, str(corner_folder / job.name)))
     return jobs
+
+
+def gather(jobs, outputs, drives):
+    """Timing results by cell, (case, load index) and (slew index, step), and leakage by cell."""
+    timing, leakage = {}, {}
+    for (job, _), result in zip(jobs, outputs):
+        if job.kind == "leakage":
+            leakage[job.cell] = result
+            continue
+        key = (job.case, drives[job.cell].loads.index(job.load))
+        slew = SLEWS.index(job.slews[0])
+        found = timing.setdefault(job.cell, {}).setdefault(key, {})
+        for (_, step), figures in result.items():
+            if (slew, step) in found:
+                raise ValueError(f"{job.name}: slew {slew}, step {step} is measured twice")
+            found[(slew, step)] = figures
+    return timing, leakage
 
 
 def run_all(jobs, processes):
@@ -826,20 +881,14 @@ def characterise(corner_name, processes=None, root=ROOT):
     drives = {cell: drive(found) for cell, found in slews.items()}
 
     jobs = table_jobs(root, corner, corner_folder, drives)
-    outputs = run_all(jobs, processes)
-
-    timing, leakage = {}, {}
-    for (job, _), result in zip(jobs, outputs):
-        if job.kind == "leakage":
-            leakage[job.cell] = result
-        else:
-            timing.setdefault(job.cell, {})[(job.case, drives[job.cell].loads.index(job.load))] = result
+    timing, leakage = gather(jobs, run_all(jobs, processes), drives)
 
     cells = []
     for cell in CELLS.values():
         data = CellData(cell.name, read_area(root / "lef" / f"{cell.name}.lef"))
         if cell.output:
             data.loads = drives[cell.name].loads
+            data.drive = drives[cell.name]
             data.capacitance = pin_capacitance(cell, timing[cell.name], corner.vdd)
             data.arcs = [(arc, arc_tables(cell, arc, timing[cell.name], len(data.loads))) for arc in cell.arcs]
             data.leakage = leakage[cell.name]
@@ -860,16 +909,23 @@ def write(corner_name, cells, root=ROOT, update=False):
 
 
 def main(argv=None):
+    from vorsa import between
+
     parser = argparse.ArgumentParser(prog="vorsa lib")
     parser.add_argument("--corner", choices=sorted(CORNERS), action="append", required=True,
                         help="corner to characterise, once or more")
-    parser.add_argument("--update", action="store_true", help="also refresh the committed lib/")
+    parser.add_argument("--update", action="store_true",
+                        help="also refresh the committed lib/, doc/between_*.md and verilog/vorsa.v")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a core)")
     args = parser.parse_args(argv)
 
     for name in args.corner:
         cells, runs = characterise(name, args.jobs)
-        for path in write(name, cells, update=args.update):
+        written = write(name, cells, update=args.update)
+        for path in written:
+            print(f"wrote {path.relative_to(ROOT)} from {runs} ngspice runs")
+        reports, runs = between.check(name, cells, written[0], args.jobs, update=args.update)
+        for path in reports:
             print(f"wrote {path.relative_to(ROOT)} from {runs} ngspice runs")
 
     # Verilog from every committed Liberty, so the file does not depend on which corner ran last

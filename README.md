@@ -40,12 +40,13 @@ The `vorsa` command is installed with the package.
 |---|---|
 | `vorsa build --all` | GDS under build/gds/, LEF under build/lef/, build/vorsa.cdl and build/doc/template.md |
 | `vorsa build CELL --update` | The same for one cell, and refreshes the committed lef/ and doc/template.md |
-| `vorsa lib --corner tt --corner ss` | build/lib/*.lib from the netlists of `signoff extract`, and build/verilog/vorsa.v with specify delays from every Liberty in lib/; `--update` refreshes lib/ and verilog/vorsa.v |
+| `vorsa lib --corner tt --corner ss` | build/lib/*.lib from the netlists of `signoff extract`, build/lib/between_CORNER.md with the Liberty error between grid points, and build/verilog/vorsa.v with specify delays from every Liberty in lib/; `--update` refreshes lib/, doc/between_*.md and verilog/vorsa.v |
+| `python3 -m vorsa.compare` | doc/compare.md, the vorsa cells beside the kit's, from lib/ |
 | `make block` | The routed block of the central cells in build/block/ (flow/README.md) |
 | `vorsa cstate --cell c2h_x1 --corner ss` | C-element state table, reset and power-up on the schematic (doc/c_elements.md) |
 | `vorsa strike c2h_x1 --node all --q 5f:200f --corner tt,ss` | Single-node strikes on the extracted cell: survival, misses, critical charge per node and output pulses (doc/strike.md) |
 | `vorsa check drc lvs` | `signoff run signoff/vorsa.toml --only drc,lvs`, with its output and exit code unchanged |
 
-The committed LEF, Liberty, Verilog and template report must equal the rebuilt ones, which the sign-off
-compares. A layout change therefore needs `vorsa build --all --update` and then
+The committed LEF, Liberty, Verilog, template report and between-point reports must equal the rebuilt
+ones, which the sign-off compares. A layout change therefore needs `vorsa build --all --update` and then
 `vorsa lib --corner tt --corner ss --update`.

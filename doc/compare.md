@@ -10,9 +10,9 @@ The following table sets inv_x1 and nand2_x1 (arc A to Y) beside the kit's cells
 
 | Cell | Area (um2) | Rise delay (ps) | Fall delay (ps) | Internal energy (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|
-| inv_x1 (3.3 V) | 18.14 | 89.9 | 75.3 | 24.74 | 0.413 |
+| inv_x1 (3.3 V) | 18.14 | 94.2 | 80.8 | 24.44 | 0.413 |
 | sg13g2_inv_1 (1.2 V) | 5.44 | 75.0 | 71.1 | 1.58 | 63 |
-| nand2_x1 (3.3 V) | 29.03 | 106.3 | 110.0 | 37.12 | 0.418 |
+| nand2_x1 (3.3 V) | 29.03 | 107.1 | 112.3 | 37.18 | 0.418 |
 | sg13g2_nand2_1 (1.2 V) | 7.26 | 78.2 | 98.2 | 2.00 | 81.2 |
 
 ## 2. C-Elements
@@ -21,6 +21,6 @@ The following table sets the DICE-like c2h_x1 beside the classic c2_x1, for the 
 
 | Cell | Area (um2) | Rise delay (ps) | Fall delay (ps) | Internal energy (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|
-| c2_x1 | 61.69 | 434.2 | 398.8 | 253.71 | 1.19 |
-| c2h_x1 | 137.89 | 558.2 | 493.9 | 623.36 | 2.77 |
+| c2_x1 | 61.69 | 437.5 | 401.8 | 252.99 | 1.19 |
+| c2h_x1 | 137.89 | 560.3 | 495.7 | 623.12 | 2.77 |
 
