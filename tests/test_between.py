@@ -89,6 +89,17 @@ def test_missing_table_fails():
         between.table_value(timing("no_fall.lib"), "cell_fall", between.Point(0.2, 0.02), "inv_x1")
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ('"0.300, 0.400"', '"0.300, 0.4x0"', "not a list of numbers"),
+    ('"0.300, 0.400"', '"0.300"', "table does not match its indices")])
+def test_garbled_table_fails(old, new, message):
+    text = (CASES / "small.lib").read_text()
+    assert old in text
+    found = between.timing_group(verilog.parse(text.replace(old, new)), "inv_x1", "Y", ARC)
+    with pytest.raises(LibertyError, match=message):
+        between.table_value(found, "cell_fall", between.Point(0.2, 0.02), "inv_x1")
+
+
 def test_missing_timing_group_fails():
     arc = lib.Arc("B", "negative_unate")
     with pytest.raises(LibertyError, match="0 timing groups for B combinational"):

@@ -288,7 +288,8 @@ def test_timing_deck_ramps_the_measured_edge(tmp_path):
     assert f"stop after {lib.STEP_LIMIT}" in text
 
 
-STOP_FAILURE = "doAnalyses: TRAN:  Timestep too small; time = {:.6g}, timestep = 1.25e-23: trouble with node \"va#branch\"\n"
+STOP_FAILURE = ("doAnalyses: TRAN:  Timestep too small; time = {:.6g}, timestep = 1.25e-23: "
+                "trouble with node \"va#branch\"\n")
 
 
 def test_failure_at_the_stop_is_recognised():

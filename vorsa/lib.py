@@ -545,7 +545,8 @@ def drive(slews):
         limits.append(low + (SLEWS[-1] - first) / gradient)
     largest = math.floor(min(limits) * 1000) / 1000
 
-    # a cell that cannot drive twice the first load within the slew index drives no input of the library
+    # A cell that cannot drive twice the first load within the slew index drives no input
+    # of the library.
     if largest < 2 * LOAD_FIRST:
         raise SimulationError(f"largest load {largest:g} pF is below twice the first load {LOAD_FIRST:g} pF")
     steps = LOAD_POINTS - 1

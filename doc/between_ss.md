@@ -10,14 +10,14 @@ The error is the Liberty value less the ngspice value. The allowance is the grea
 
 Points: 468. Misses: 0. Worst share: 0.651838.
 
-The following table gives the points of each cell.
+The following table gives the points of each cell and the digest of the extracted subcircuit that was simulated, without its comments, against which the bench holds the netlist of signoff extract.
 
-| Cell | Points | Misses | Worst share |
-|---|---|---|---|
-| inv_x1 | 52 | 0 | 0.582869 |
-| nand2_x1 | 104 | 0 | 0.651838 |
-| c2_x1 | 156 | 0 | 0.275081 |
-| c2h_x1 | 156 | 0 | 0.264169 |
+| Cell | Points | Misses | Worst share | Netlist |
+|---|---|---|---|---|
+| inv_x1 | 52 | 0 | 0.582869 | 0b7afdfb10c59a6d |
+| nand2_x1 | 104 | 0 | 0.651838 | cd0b43ef496003bc |
+| c2_x1 | 156 | 0 | 0.275081 | d25e5863d2aaad39 |
+| c2h_x1 | 156 | 0 | 0.264169 | 1707f6276614ab34 |
 
 ## 2. Points
 

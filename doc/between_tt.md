@@ -10,14 +10,14 @@ The error is the Liberty value less the ngspice value. The allowance is the grea
 
 Points: 468. Misses: 0. Worst share: 0.669424.
 
-The following table gives the points of each cell.
+The following table gives the points of each cell and the digest of the extracted subcircuit that was simulated, without its comments, against which the bench holds the netlist of signoff extract.
 
-| Cell | Points | Misses | Worst share |
-|---|---|---|---|
-| inv_x1 | 52 | 0 | 0.633862 |
-| nand2_x1 | 104 | 0 | 0.669424 |
-| c2_x1 | 156 | 0 | 0.450143 |
-| c2h_x1 | 156 | 0 | 0.410370 |
+| Cell | Points | Misses | Worst share | Netlist |
+|---|---|---|---|---|
+| inv_x1 | 52 | 0 | 0.633862 | 0b7afdfb10c59a6d |
+| nand2_x1 | 104 | 0 | 0.669424 | cd0b43ef496003bc |
+| c2_x1 | 156 | 0 | 0.450143 | d25e5863d2aaad39 |
+| c2h_x1 | 156 | 0 | 0.410370 | 1707f6276614ab34 |
 
 ## 2. Points
 
