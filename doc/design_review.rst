@@ -330,7 +330,29 @@ The findings and their coverage are listed in the following table.
        listed here as open.
      - tests/test_strike.py, capacitor and bisection cases.
    * - Z1
-     - (filled from the Liberty work)
+     - inv_x1, arc A to Y at tt, slew 0.0966 ns and 10 fF: Liberty gave a cell_fall of 75.3 ps against
+       81.5 ps in ngspice (8.2 % off) and a rise_transition 5.0 ps off, while the grid points agreed within
+       0.4 %. Over every arc of the old tables, the midpoints missed 47 times at tt and 37 times at ss, all
+       in the first load interval (1 fF to about 20 fF) or the first slew interval at 1 fF, the worst at
+       3.41 times its allowance. Separately, one run over all seven slews let a floating stack node of
+       c2h_x1 carry each edge into the next, so the clear arc's fall_transition read up to 5.5 % high.
+     - high
+     - Fixed. The slew index keeps the kit's ends with denser points at the fast end (0.0186, 0.05, 0.1,
+       0.22, 0.6, 1.35, 2.5074 ns), a fixed list chosen on the cells of today. The load index is a
+       geometric series from 4 fF, about half the least input capacitance of the library, to the largest
+       load sized from the drive at ss. Loads below 4 fF are extrapolated by a timing tool and are not
+       checked. Every case, load and slew is its own ngspice run, so each edge starts settled, and a run
+       that fails on its last time step at the stop time is repeated once with the stop 2 ps later.
+       ``vorsa lib`` then simulates the middle of every load interval at the slowest slew and of every slew
+       interval at the lightest load, and the point of doc/compare.md, for every arc at every corner, and
+       writes doc/between_tt.md and doc/between_ss.md. The bench lib_between prints worst_share (error
+       over the greater of 5 % of ngspice and 2 ps) and a row of signoff/vorsa.toml holds it at 1. Points
+       off both the slew and the load grid lines are not simulated, and a clear soon after a set can be up
+       to about 5 % slower than the settled tables.
+     - Bench lib_between and row lib_between_share; [[rebuilt]] of doc/between_*.md; tests/test_between.py
+       (bilinear value against a hand calculation, a point just past each limit fails and one at it
+       passes, the worst picked in both orders, missing and garbled reports and tables fail, the inv_x1
+       point of the old Liberty is a miss).
    * - Z2
      - The signal pins of c2_x1 and c2h_x1 lay 0.115 to 0.235 um off the Metal2 tracks, so every Via1 that
        the router dropped on those two cells in a routed block landed off-track, and no check measured pin
@@ -537,9 +559,26 @@ The findings and their coverage are listed in the following table.
        function is held to its transistors by signoff logic and not before.
      - tests/test_facts.py (stripped function, misnamed facts file, a script without draw).
    * - V3
-     - (filled from the Liberty work)
+     - Eleven cells have about 52 input edges, so characterisation and the between-point check cost more
+       than the budget's lines, and ff would add about 40 core-minutes.
+     - medium
+     - The between-point check takes 13 points an edge a corner (the middle of six load and six slew
+       intervals and the compare point). With one run a slew, characterisation of the five central cells
+       at tt and ss and its check take about 23 core-minutes, measured in the CI run of this change
+       (doc/ci_budget.md). The ff corner is not characterised.
+     - doc/ci_budget.md, measured again by each issue that adds a cell or a corner.
    * - V4
-     - (filled from the Liberty work)
+     - The between-point check and the pin-access check were to fail ``vorsa lib`` and ``vorsa build``,
+       which would stop ``make test`` before ``signoff run``, so a miss could not stand on the pending list.
+     - medium
+     - Fixed. Both write their figures and exit non-zero only when they cannot run. The benches
+       lib_between and pin_access have ``no_corners`` and print the worst share and the count of pins
+       without access, and rows of signoff/vorsa.toml bound them at 1 and 0, so a miss fails inside
+       signoff. signoff requires a cell on a command bench, so each names one whose netlist it reads, and
+       it ran both benches once for each corner, which costs seconds.
+     - tests/test_between.py and tests/test_access.py (a point or pin just past each limit, missing and
+       garbled inputs fail); a miss written into the built report was reported by ``signoff sim`` as the
+       row missed at 1.44.
    * - V5
      - rbit_x1 enters the cell list before the demonstrator, but the stand-in routed block held only the
        central cells, so signoff routed would fail until the demonstrator. Moving the cell files into one

@@ -49,6 +49,52 @@ endprimitive
 `endif
 
 `celldefine
+module c2_x1 (A, B, RN, Y, VDD, VSS);
+    input  A;
+    input  B;
+    input  RN;
+    output Y;
+    inout  VDD;
+    inout  VSS;
+
+    wire state;
+
+    vorsa_c2 (state, RN, A, B);
+    buf (Y, state);
+
+    specify
+        (A => Y) = (0.472:0.472:0.7556, 0.4289:0.4289:0.6623);
+        (B => Y) = (0.443:0.443:0.7117, 0.4116:0.4116:0.6388);
+        (RN => Y) = (0.484:0.484:0.7698, 0.3401:0.3401:0.5087);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module c2h_x1 (A, B, RN, Y, VDD, VSS);
+    input  A;
+    input  B;
+    input  RN;
+    output Y;
+    inout  VDD;
+    inout  VSS;
+
+    wire state;
+
+    // The four storage nodes switch together at the logic level, so the model
+    // is the same as that of c2_x1.
+    vorsa_c2 (state, RN, A, B);
+    buf (Y, state);
+
+    specify
+        (A => Y) = (0.5972:0.5972:0.9539, 0.5336:0.5336:0.8368);
+        (B => Y) = (0.5709:0.5709:0.915, 0.5129:0.5129:0.8077);
+        (RN => Y) = (0.6172:0.6172:0.9831, 0.4138:0.4138:0.6372);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module inv_x1 (A, Y, VDD, VSS);
     input  A;
     output Y;
@@ -76,52 +122,6 @@ module nand2_x1 (A, B, Y, VDD, VSS);
     specify
         (A => Y) = (0.1273:0.1273:0.178, 0.1392:0.1392:0.2221);
         (B => Y) = (0.1164:0.1164:0.162, 0.1367:0.1367:0.2113);
-    endspecify
-endmodule
-`endcelldefine
-
-`celldefine
-module c2_x1 (A, B, RN, Y, VDD, VSS);
-    input  A;
-    input  B;
-    input  RN;
-    output Y;
-    inout  VDD;
-    inout  VSS;
-
-    wire state;
-
-    vorsa_c2 (state, RN, A, B);
-    buf (Y, state);
-
-    specify
-        (A => Y) = (0.4717:0.4717:0.7545, 0.4312:0.4312:0.6657);
-        (B => Y) = (0.4416:0.4416:0.7088, 0.4125:0.4125:0.6399);
-        (RN => Y) = (0.4864:0.4864:0.7741, 0.3432:0.3432:0.5135);
-    endspecify
-endmodule
-`endcelldefine
-
-`celldefine
-module c2h_x1 (A, B, RN, Y, VDD, VSS);
-    input  A;
-    input  B;
-    input  RN;
-    output Y;
-    inout  VDD;
-    inout  VSS;
-
-    wire state;
-
-    // The four storage nodes switch together at the logic level, so the model
-    // is the same as that of c2_x1.
-    vorsa_c2 (state, RN, A, B);
-    buf (Y, state);
-
-    specify
-        (A => Y) = (0.5962:0.5962:0.952, 0.5214:0.5214:0.8175);
-        (B => Y) = (0.5711:0.5711:0.9155, 0.5057:0.5057:0.7968);
-        (RN => Y) = (0.612:0.612:0.975, 0.4096:0.4096:0.6308);
     endspecify
 endmodule
 `endcelldefine

@@ -21,6 +21,6 @@ The following table sets the DICE-like c2h_x1 beside the classic c2_x1, for the 
 
 | Cell | Area (um2) | Rise delay (ps) | Fall delay (ps) | Internal energy (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|
-| c2_x1 | 61.69 | 437.5 | 401.8 | 252.99 | 1.19 |
-| c2h_x1 | 137.89 | 560.3 | 495.7 | 623.12 | 2.77 |
+| c2_x1 | 61.69 | 437.9 | 399.6 | 253.36 | 1.19 |
+| c2h_x1 | 137.89 | 561.2 | 508.5 | 626.37 | 2.77 |
 
