@@ -11,8 +11,8 @@ the plan. Findings U1 to U5 come from a review of the drawn C-elements by anothe
 them, which ran short strike simulations on the extracted netlists of the version with an inverter output.
 Findings W1 to W3 were met while the block of central cells was placed and routed. Findings Y1 to Y5 come
 from a review of the characterisation, the strike study and the flow by a helper with no part in them.
-Findings Z1 to Z13 are the points of the review of the landed library at commit 832032b (issue 10), which
-measured them with two independent ngspice benches, a held-out block and bad inputs. Findings V3 to V5 are
+Findings Z1 to Z13 are the points of issue 10, a review of the landed library at commit 832032b whose
+figures came from its own ngspice benches, a block of its own and bad inputs. Findings V3 to V5 are
 those of Section 3 of the vorsa design review that concern the same work. Findings Q1 to Q12 come from a
 review of the landed issue 10 work (cell folders, pin access, errors) by a helper with no part in it, which
 added a scratch cell folder and tried bad facts files, pin shapes and command lines. A row whose test is not built yet
@@ -564,8 +564,10 @@ The findings and their coverage are listed in the following table.
      - medium
      - The between-point check takes 13 points an edge a corner (the middle of six load and six slew
        intervals and the compare point). With one run a slew, characterisation of the five central cells
-       at tt and ss and its check take about 23 core-minutes, measured in the CI run of this change
-       (doc/ci_budget.md). The ff corner is not characterised.
+       at tt and ss and its check took 24.0 core-minutes in the clean CI run at commit 4dbd298
+       (doc/ci_budget.md). At that cost a point, eleven cells would take about 50 core-minutes against
+       the 29 of the budget, so this finding stays open for the issues that add cells. The ff corner is
+       not characterised.
      - doc/ci_budget.md, measured again by each issue that adds a cell or a corner.
    * - V4
      - The between-point check and the pin-access check were to fail ``vorsa lib`` and ``vorsa build``,
