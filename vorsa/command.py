@@ -3,8 +3,10 @@
 # ==============================================================================
 
 import argparse
+import multiprocessing
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -107,3 +109,28 @@ class Progress:
 
     def show(self, line):
         print(line, file=self.stream or sys.stderr, flush=True)
+
+
+# ------------------------------------------------------------------------------
+# Pools
+# ------------------------------------------------------------------------------
+
+def numbered(function, item):
+    index, job = item
+    return index, function(job)
+
+
+def run_pool(function, jobs, processes, progress, sizes=None):
+    """Results in job order; each job adds its count of runs to progress as it ends."""
+    sizes = sizes or [1] * len(jobs)
+    results = [None] * len(jobs)
+    if processes == 1 or len(jobs) <= 1:
+        for index, job in enumerate(jobs):
+            results[index] = function(job)
+            progress.add(sizes[index])
+        return results
+    with multiprocessing.Pool(min(processes, len(jobs))) as pool:
+        for index, result in pool.imap_unordered(partial(numbered, function), enumerate(jobs), chunksize=1):
+            results[index] = result
+            progress.add(sizes[index])
+    return results

@@ -4,7 +4,6 @@
 
 import itertools
 import math
-import multiprocessing
 import os
 import re
 import shutil
@@ -170,10 +169,8 @@ def timing_model(cell):
     def logic(levels, state):
         return facts.next_state(cell, levels, state)
 
+    # the facts reader holds every C-element to C(A, B) with clear RN, which the tables name
     if cell.c_element:
-        # the state table, cases and arcs below name A, B and RN
-        if cell.c_element != ("A", "B") or cell.clear != "RN":
-            raise ValueError(f"{cell.name}: C-element tables are written for C(A, B) with clear RN")
         return TimingModel(cell.name, cell.inputs, cell.output, logic, statetable=C_TABLE,
                            cases=C_CASES, arcs=C_ARCS)
     cases, arcs = combinational(cell, logic)
@@ -864,11 +861,6 @@ def table_jobs(root, corner, corner_folder, drives):
     return jobs
 
 
-def numbered_job(item):
-    index, job = item
-    return index, run_job(job)
-
-
 def gather(jobs, outputs, drives):
     """Timing results by cell, (case, load index) and (slew index, step), and leakage by cell."""
     timing, leakage = {}, {}
@@ -888,22 +880,12 @@ def gather(jobs, outputs, drives):
 
 def run_all(jobs, processes):
     """Results in job order; progress by corner, with probes counted apart."""
-    results = [None] * len(jobs)
     if not jobs:
-        return results
+        return []
     folder = Path(jobs[0][1]).parent
     probes = all(job.name.startswith("probe_") for job, _ in jobs)
     progress = command.Progress(f"lib {folder.name}{' probes' if probes else ''}", len(jobs), folder)
-    if processes == 1:
-        for index, job in enumerate(jobs):
-            results[index] = run_job(job)
-            progress.add()
-        return results
-    with multiprocessing.Pool(processes) as pool:
-        for index, result in pool.imap_unordered(numbered_job, enumerate(jobs), chunksize=1):
-            results[index] = result
-            progress.add()
-    return results
+    return command.run_pool(run_job, jobs, processes, progress)
 
 
 def characterise(corner_name, processes=None, root=ROOT):

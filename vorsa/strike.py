@@ -4,14 +4,12 @@
 
 import argparse
 import csv
-import multiprocessing
 import os
 import re
 import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
-from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -529,11 +527,6 @@ def bisect_job(arguments):
     return bisect(low, high, upsets)
 
 
-def numbered(function, item):
-    index, job = item
-    return index, function(job)
-
-
 def pool_progress(function, jobs):
     """Progress of one pool: cell, corner and stage, counted in ngspice runs."""
     setup, folder = jobs[0][0], Path(jobs[0][-1])
@@ -548,20 +541,10 @@ def pool_progress(function, jobs):
 
 
 def run_pool(function, jobs, processes):
-    results = [None] * len(jobs)
     if not jobs:
-        return results
+        return []
     progress, sizes = pool_progress(function, jobs)
-    if processes == 1 or len(jobs) <= 1:
-        for index, job in enumerate(jobs):
-            results[index] = function(job)
-            progress.add(sizes[index])
-        return results
-    with multiprocessing.Pool(min(processes, len(jobs))) as pool:
-        for index, result in pool.imap_unordered(partial(numbered, function), enumerate(jobs), chunksize=1):
-            results[index] = result
-            progress.add(sizes[index])
-    return results
+    return command.run_pool(function, jobs, processes, progress, sizes)
 
 
 # ------------------------------------------------------------------------------
@@ -858,8 +841,6 @@ def main(argv=None):
         args = arguments(sys.argv[1:] if argv is None else argv)
         cell = target(facts.load(args.cell))
         check_pulse(args.tau_f, args.tau_r, args.k)
-        if args.jobs < 1:
-            raise StrikeError("--jobs must be at least 1")
         if args.bench:
             return bench(args, cell)
 
