@@ -43,6 +43,7 @@ def run(argv):
     commands.add_parser("cstate", help="C-element state table, reset and power-up on the schematics", add_help=False)
     commands.add_parser("lib", help="characterise the extracted cells and write Liberty", add_help=False)
     commands.add_parser("strike", help="single-node strikes on an extracted cell", add_help=False)
+    commands.add_parser("pair", help="double strikes on pairs of storage nodes of an extracted cell", add_help=False)
 
     if argv[:1] == ["cstate"]:
         from vorsa import cstate
@@ -53,6 +54,9 @@ def run(argv):
     if argv[:1] == ["strike"]:
         from vorsa import strike
         return strike.main(argv[1:])
+    if argv[:1] == ["pair"]:
+        from vorsa import pair
+        return pair.main(argv[1:])
     args = parser.parse_args(argv)
 
     if args.command == "build":

@@ -379,15 +379,23 @@ def exp_source(charge, setup):
             f"{STRIKE_AT:.6g} {setup.tau_fall:.6g}")
 
 
-def strike_line(setup, node, kind):
+def source_name(index):
+    return "ISTRIKE" if index == 0 else f"ISTRIKE{index}"
+
+
+def strike_line(setup, node, kind, index=0):
     """Current out of the node into VSS through NMOS junctions, or into it from VDD through PMOS junctions."""
     where = net_of(setup.cell, node)
     ends = f"{where} 0" if kind == "n" else f"vdd {where}"
-    return f"ISTRIKE {ends} EXP({exp_source(0.0, setup)})"
+    return f"{source_name(index)} {ends} EXP({exp_source(0.0, setup)})"
 
 
-def deck(setup, state, title, runs, probes, stop, strike=None):
-    """One deck that runs a transient for each (file, charge) in runs."""
+def deck(setup, state, title, runs, probes, stop, *strikes):
+    """One deck that runs a transient for each (file, charge) in runs.
+
+    Each strike is (node, kind) with a source of its own. With more than one strike, the charge of a
+    run is a tuple that gives each source its charge, in order; all of them start at STRIKE_AT.
+    """
     cell = setup.cell
     nets = bench_nets(cell)
     lines = [f"* {title}", *setup.header, f".option {OPTIONS}", f".include \"{setup.netlist}\"", "",
@@ -398,13 +406,16 @@ def deck(setup, state, title, runs, probes, stop, strike=None):
     for pin, level in cell.tied:
         lines.append(f"V{pin} {pin.lower()} 0 {level * setup.vdd:.6g}")
     lines.append(f"CLOAD {nets[cell.output]} 0 {LOAD:.6g}")
-    if strike:
-        lines.append(strike_line(setup, *strike))
+    for index, (node, kind) in enumerate(strikes):
+        lines.append(strike_line(setup, node, kind, index))
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     for name, charge in runs:
+        charges = charge if isinstance(charge, tuple) else (charge,)
+        if strikes and len(charges) != len(strikes):
+            raise StrikeError(f"{title}: {len(charges)} charges for {len(strikes)} strikes")
         lines += ["delete all", f"stop after {STEP_LIMIT}"]
-        if strike:
-            lines.append(f"alter @istrike[exp] = [ {exp_source(charge, setup)} ]")
+        for index in range(len(strikes)):
+            lines.append(f"alter @{source_name(index).lower()}[exp] = [ {exp_source(charges[index], setup)} ]")
         lines += [f"tran {TIME_STEP:.6g} {stop:.6g} 0 {setup.max_step:.6g}",
                   f"wrdata {name} {' '.join(probes)}", "destroy all"]
     lines += [".endc", ".end", ""]

@@ -1,0 +1,456 @@
+# ==============================================================================
+# pair.py  Double strikes on pairs of storage nodes
+# ==============================================================================
+
+import argparse
+import csv
+import itertools
+import math
+import shutil
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from vorsa import command, facts, spice, strike
+from vorsa.cstate import CORNERS, rail
+from vorsa.spice import SimulationError
+from vorsa.strike import StrikeError
+
+ROOT = strike.ROOT
+RUNS = Path("build") / "pair"
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+# share of the full strike that the second node collects
+SHARE_LEAST = 1e-3                    # 0.2 fC of 200 fC
+SHARE_STEPS = 6                       # bisections of ln r
+
+# Charge sharing is taken to fall as exp(-d / lambda). No figure for SG13G2 is at hand, so
+# the default is a round 1 um, and the report gives ln(1/r) as well, so that the critical
+# distance scales to any other lambda.
+LAMBDA_UM   = 1.0
+
+
+# ------------------------------------------------------------------------------
+# Pairs
+# ------------------------------------------------------------------------------
+
+def pairs_of(cell, asked="all"):
+    """Every pair of storage nodes in facts order, or the pairs named as a,b;c,d."""
+    if len(cell.storage) < 2:
+        raise StrikeError(f"{cell.name} has fewer than two storage nodes")
+    every = list(itertools.combinations(cell.storage, 2))
+    if asked == "all":
+        return every
+    chosen = []
+    for text in asked.split(";"):
+        names = tuple(name for name in text.split(",") if name)
+        if len(names) != 2 or names[0] == names[1]:
+            raise StrikeError(f"{text!r} is not two storage nodes a,b")
+        found = next((pair for pair in every if set(pair) == set(names)), None)
+        if found is None:
+            raise StrikeError(f"{cell.name}: {text!r} is not a pair of the storage nodes {' '.join(cell.storage)}")
+        chosen.append(names)
+    return chosen
+
+
+def states_of(cell, asked="all"):
+    if asked == "all":
+        return list(cell.states)
+    names = [name for name in asked.split(",") if name]
+    known = {state.name: state for state in cell.states}
+    unknown = [name for name in names if name not in known]
+    if unknown or not names:
+        raise StrikeError(f"{cell.name}: unknown holding states {', '.join(unknown)} (known: {', '.join(known)})")
+    return [known[name] for name in names]
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class DoublePoint:
+    cell: str
+    corner: str
+    state: str
+    nodes: tuple                      # (first, second)
+    junctions: tuple                  # (n or p, n or p)
+    charges: tuple                    # C on each node
+    survived: bool
+    settled: bool
+    read_at: float
+    changed: tuple = ()
+
+    @property
+    def result(self):
+        if not self.settled:
+            return "unsettled"
+        return "holds" if self.survived else "upset"
+
+
+def double_job(arguments):
+    """One transient for each charge pair of runs, both nodes struck at STRIKE_AT."""
+    setup, reference, strikes, charges, folder = arguments
+    cell = setup.cell
+    probes = [strike.probe(cell, name) for name in strike.observed(cell)]
+    runs = [(f"q{i}.txt", tuple(pair)) for i, pair in enumerate(charges)]
+    title = (f"{cell.name} {setup.corner} {reference.state.name} "
+             + " ".join(f"{node} {kind}" for node, kind in strikes))
+    spice.run(folder, strike.deck(setup, reference.state, title, runs, probes, setup.stop, *strikes))
+
+    points = []
+    for name, pair in runs:
+        time, traces = strike.read_traces(Path(folder) / name, probes, setup.stop)
+        watched = {}
+        for node in strike.observed(cell):
+            trace = traces[strike.probe(cell, node)]
+            if rail(strike.level_at(time, trace, strike.STRIKE_AT), setup.vdd) != reference.before[node]:
+                raise SimulationError(f"{folder}/{name}: {node} differs from the reference before the strike")
+            watched[node] = trace
+        outcome = strike.judge(time, watched, reference.before, cell.output, setup.vdd, strike.STRIKE_AT,
+                               setup.tau_fall)
+        points.append(DoublePoint(cell.name, setup.corner, reference.state.name,
+                                  tuple(node for node, _ in strikes), tuple(kind for _, kind in strikes), pair,
+                                  outcome.survived, outcome.settled, outcome.read_at, outcome.changed))
+    return points
+
+
+def equal_bisect_job(arguments):
+    """Bisection of the equal charge on both nodes, one transient a step."""
+    setup, reference, strikes, low, high, folder = arguments
+    steps = iter(range(1, strike.BISECTIONS + 1))
+
+    def upsets(charge):
+        [point] = double_job((setup, reference, strikes, [(charge, charge)], f"{folder}_bisect{next(steps)}"))
+        return not point.survived
+
+    return strike.bisect(low, high, upsets)
+
+
+def share_bracket(upsets, least=SHARE_LEAST, steps=SHARE_STEPS):
+    """Bracket (low, high) of the least share that upsets, given that a share of 1 upsets.
+
+    The bisection runs on ln r, which is a bisection on the critical distance. A cell that
+    upsets at the least share gives (0, least).
+    """
+    if upsets(least):
+        return 0.0, least
+    low, high = strike.bisect(math.log(least), 0.0, lambda value: upsets(math.exp(value)), steps)
+    return math.exp(low), math.exp(high)
+
+
+def share_job(arguments):
+    """Least share of a full strike on the first node that, collected by the second, upsets the cell."""
+    setup, reference, strikes, full, folder = arguments
+    steps = iter(range(SHARE_STEPS + 1))
+
+    def upsets(share):
+        [point] = double_job((setup, reference, strikes, [(full, share * full)], f"{folder}_share{next(steps)}"))
+        return not point.survived
+
+    return share_bracket(upsets)
+
+
+def pool_progress(function, jobs):
+    setup, folder = jobs[0][0], Path(jobs[0][-1])
+    if function is equal_bisect_job:
+        stage, sizes = "bisection", [strike.BISECTIONS] * len(jobs)
+    elif function is share_job:
+        stage, sizes = "share", [SHARE_STEPS + 1] * len(jobs)
+    else:
+        stage, sizes = "grid", [len(job[3]) for job in jobs]
+    label = f"pair {setup.cell.name} {setup.corner} {stage}"
+    return command.Progress(label, sum(sizes), folder.parent), sizes
+
+
+def run_pool(function, jobs, processes):
+    if not jobs:
+        return []
+    if function is strike.reference_job:
+        return strike.run_pool(function, jobs, processes)
+    progress, sizes = pool_progress(function, jobs)
+    return command.run_pool(function, jobs, processes, progress, sizes)
+
+
+# ------------------------------------------------------------------------------
+# Study
+# ------------------------------------------------------------------------------
+
+@dataclass
+class PairResult:
+    setup: strike.Setup
+    charges: tuple
+    pairs: list
+    points: list = field(default_factory=list)
+    equal: dict = field(default_factory=dict)         # (state, pair): (low, high), None when it holds at the top
+    shares: dict = field(default_factory=dict)        # (state, (struck, sharing)): (low, high)
+    skipped: list = field(default_factory=list)       # (state, pair, reason)
+    runs: int = 0
+
+
+def strikes_of(reference, pair, setup, netlist):
+    """(node, junction) of both nodes, or None with the node that has no collecting junction."""
+    found = []
+    for node in pair:
+        kind = strike.junction(reference.levels[node], setup.vdd, netlist.junctions.get(node, set()))
+        if kind is None:
+            return None, node
+        found.append((node, kind))
+    return tuple(found), None
+
+
+def study(setup, netlist, pairs, states, charges, folder, processes, searches=True):
+    cell = setup.cell
+    folder = Path(folder)
+    missing = [node for pair in pairs for node in pair if node not in netlist.nets]
+    if missing:
+        raise StrikeError(f"{cell.name}: netlist has no net {', '.join(sorted(set(missing)))}")
+    probed = list(strike.observed(cell))
+    jobs = [(setup, state, probed, str(folder / f"{state.key}_reference")) for state in states]
+    references = run_pool(strike.reference_job, jobs, processes)
+    result = PairResult(setup, tuple(charges), list(pairs), runs=len(jobs))
+
+    # equal charge over the grid
+    found = []
+    for reference in references:
+        for pair in pairs:
+            strikes, bare = strikes_of(reference, pair, setup, netlist)
+            if strikes is None:
+                result.skipped.append((reference.state.name, pair, f"{bare} has no collecting junction"))
+            else:
+                found.append((reference, pair, strikes, str(folder / f"{reference.state.key}_{'_'.join(pair)}")))
+    jobs = [(setup, reference, strikes, [(q, q) for q in charges], where) for reference, _, strikes, where in found]
+    for points in run_pool(double_job, jobs, processes):
+        result.points += points
+    result.runs += len(jobs) * len(charges)
+    if not searches:
+        return result
+
+    # bisection inside the first failing interval
+    chains = []
+    for reference, pair, strikes, where in found:
+        key = (reference.state.name, pair)
+        row = [point for point in result.points if (point.state, point.nodes) == key]
+        first = next((i for i, point in enumerate(row) if not point.survived), None)
+        if first is None:
+            result.equal[key] = None
+        elif first == 0:
+            result.equal[key] = (0.0, charges[0])
+        else:
+            chains.append((key, (setup, reference, strikes, charges[first - 1], charges[first], where)))
+    for (key, _), bracket in zip(chains, run_pool(equal_bisect_job, [job for _, job in chains], processes)):
+        result.equal[key] = bracket
+    result.runs += len(chains) * strike.BISECTIONS
+
+    # share of a full strike, both ways round, where equal full strikes upset
+    chains = []
+    for reference, pair, strikes, where in found:
+        top = [point for point in result.points if (point.state, point.nodes) == (reference.state.name, pair)][-1]
+        if top.survived:
+            continue
+        for order in (strikes, strikes[::-1]):
+            key = (reference.state.name, tuple(node for node, _ in order))
+            chains.append((key, (setup, reference, order, charges[-1], f"{where}_{order[0][0]}_full")))
+    for (key, _), bracket in zip(chains, run_pool(share_job, [job for _, job in chains], processes)):
+        result.shares[key] = bracket
+    result.runs += len(chains) * (SHARE_STEPS + 1)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def least_equal(result, pair):
+    """Least equal critical charge of a pair over its states: (bracket, state), 'above', or None if never struck."""
+    entries = [(bracket, state) for (state, found), bracket in result.equal.items() if found == pair]
+    if not entries:
+        return None
+    chosen = strike.least([(bracket[1] if bracket else None, (bracket, state)) for bracket, state in entries])
+    return chosen[1] if chosen else "above"
+
+
+def least_share(result, pair):
+    """Least share over the states and both orders: (bracket, state, struck node), or None when no state upsets."""
+    entries = [(bracket[1], (bracket, state, order[0])) for (state, order), bracket in result.shares.items()
+               if set(order) == set(pair)]
+    chosen = strike.least(entries)
+    return chosen[1] if chosen else None
+
+
+def critical_distance(share, scale_um=LAMBDA_UM):
+    """lambda * ln(1/r) in um; a share of 0 has no finite distance."""
+    if not 0 <= share <= 1:
+        raise ValueError(f"share {share} lies outside 0 to 1")
+    return math.inf if share == 0 else scale_um * math.log(1 / share)
+
+
+def distance_range(bracket, scale_um=LAMBDA_UM):
+    """Critical distance from a share bracket: (least, greatest) in um."""
+    low, high = bracket
+    return critical_distance(high, scale_um), critical_distance(low, scale_um)
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def femto(charge):
+    return f"{charge * 1e15:.1f}"
+
+
+def equal_text(found, top):
+    if found is None:
+        return "not struck"
+    if found == "above":
+        return f"above {femto(top)} fC"
+    (low, high), state = found
+    text = f"{femto(low)} to {femto(high)} fC" if low else f"below {femto(high)} fC"
+    return f"{text} ({state})"
+
+
+def share_text(found, scale_um):
+    if found is None:
+        return "holds at r = 1", "none in range"
+    (low, high), state, struck_node = found
+    near, far = distance_range((low, high), scale_um)
+    share = f"{low:.3f} to {high:.3f}" if low else f"below {high:.3f}"
+    distance = f"{near:.2f} to {far:.2f} um" if math.isfinite(far) else f"above {near:.2f} um"
+    return f"{share} ({state}, {struck_node} full)", distance
+
+
+def summary_lines(result, scale_um=LAMBDA_UM):
+    setup = result.setup
+    cell = setup.cell
+    lines = [f"pair {cell.name} {setup.corner}: VDD {setup.vdd:g} V, tau_f {setup.tau_fall * 1e12:g} ps, "
+             f"tau_r {setup.tau_rise * 1e12:g} ps, k {setup.k:g}, equal Q {femto(result.charges[0])} to "
+             f"{femto(result.charges[-1])} fC in {len(result.charges)} points, lambda {scale_um:g} um",
+             f"{'pair':<10} {'critical charge, equal':<30} {'least share r':<32} critical distance"]
+    for pair in result.pairs:
+        share, distance = share_text(least_share(result, pair), scale_um)
+        lines.append(f"{','.join(pair):<10} {equal_text(least_equal(result, pair), result.charges[-1]):<30} "
+                     f"{share:<32} {distance}")
+    for state, pair, reason in result.skipped:
+        lines.append(f"skipped {','.join(pair)} in {state}: {reason}")
+    upsets = [point for point in result.points if not point.survived]
+    unsettled = sum(not point.settled for point in result.points)
+    lines.append(f"pair {cell.name} {setup.corner}: {len(upsets)} of {len(result.points)} grid points upset "
+                 f"({unsettled} unsettled), {result.runs} transients")
+    return lines
+
+
+def write_points(result, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "corner", "state", "first", "second", "junctions", "first_fC", "second_fC",
+                         "result", "read_ns", "changed"])
+        for point in result.points:
+            writer.writerow([point.cell, point.corner, point.state, *point.nodes, "".join(point.junctions),
+                             femto(point.charges[0]), femto(point.charges[1]), point.result,
+                             f"{point.read_at * 1e9:.2f}", " ".join(point.changed)])
+
+
+def write_searches(result, path):
+    """Every equal-charge and share bracket, one row each."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "corner", "state", "first", "second", "search", "low", "high", "unit"])
+        name, corner = result.setup.cell.name, result.setup.corner
+        for (state, pair), bracket in result.equal.items():
+            low, high = ("", "") if bracket is None else (femto(bracket[0]), femto(bracket[1]))
+            writer.writerow([name, corner, state, *pair, "equal", low, high, "fC"])
+        for (state, order), (low, high) in result.shares.items():
+            writer.writerow([name, corner, state, *order, "share", f"{low:.5f}", f"{high:.5f}", "r"])
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def length_um(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a length in um") from None
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text!r}: lambda must be above 0 um")
+    return value
+
+
+def arguments(argv):
+    parser = command.Parser(prog="vorsa pair")
+    parser.add_argument("cell", choices=sorted(name for name, cell in facts.every().items() if len(cell.storage) > 1))
+    parser.add_argument("--pair", default="all", help="all, or pairs a,b separated by semicolons")
+    parser.add_argument("--state", default="all", help="all, or holding states separated by commas")
+    parser.add_argument("--q", type=strike.charge_range, default=strike.Q_RANGE,
+                        help="equal charge range LOW:HIGH, e.g. 5f:200f")
+    parser.add_argument("--charges", type=strike.charge_list,
+                        help="these equal charges instead of the grid, with no bisection or share, e.g. 100f,110f")
+    parser.add_argument("--corner", default="tt,ss", help="corners separated by commas")
+    parser.add_argument("--tau-f", type=strike.quantity, default=strike.TAU_FALL)
+    parser.add_argument("--tau-r", type=strike.quantity, default=strike.TAU_RISE)
+    parser.add_argument("--k", type=strike.quantity, default=strike.K)
+    parser.add_argument("--lambda", dest="scale", type=length_um, default=LAMBDA_UM,
+                        help=f"decay length of charge sharing in um (default {LAMBDA_UM:g})")
+    parser.add_argument("--netlist", type=Path, help="use this netlist instead of running signoff extract")
+    parser.add_argument("--jobs", type=command.jobs,
+                        help="ngspice runs at once, at least 1 (default: VORSA_JOBS, else one a core)")
+    parser.add_argument("--out", type=Path, default=ROOT / RUNS)
+    args = parser.parse_args(argv)
+    try:
+        args.jobs = command.pool_size(args.jobs)
+    except ValueError as error:
+        parser.error(str(error))
+    return args
+
+
+def main(argv=None):
+    try:
+        args = arguments(sys.argv[1:] if argv is None else argv)
+        cell = strike.target(facts.load(args.cell))
+        strike.check_pulse(args.tau_f, args.tau_r, args.k)
+        pairs = pairs_of(cell, args.pair)
+        states = states_of(cell, args.state)
+        corners = [name for name in args.corner.split(",") if name]
+        unknown = [name for name in corners if name not in CORNERS]
+        if unknown or not corners:
+            raise StrikeError(f"unknown corners {', '.join(unknown)} (known: {', '.join(CORNERS)})")
+        pdk_root = spice.kit_root()
+        source = Path(args.netlist or strike.extract(cell.name, ROOT))
+        strike.read_netlist(source, cell.name)
+
+        # runs read a private copy, because signoff extract may rewrite build/extracted meanwhile
+        path = args.out / f"{cell.name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if source.resolve() != path.resolve():
+            shutil.copy(source, path)
+        netlist = strike.read_netlist(path, cell.name)
+
+        for name in corners:
+            corner = CORNERS[name]
+            setup = strike.Setup(cell, name, corner.vdd, strike.kit_header(corner, pdk_root), str(path.resolve()),
+                                 tuple(netlist.ports), args.tau_f, args.tau_r, args.k)
+            charges = args.charges or strike.grid(*args.q)
+            result = study(setup, netlist, pairs, states, charges, args.out / f"{cell.name}_{name}",
+                           args.jobs, searches=not args.charges)
+            write_points(result, args.out / f"{cell.name}_{name}.csv")
+            write_searches(result, args.out / f"{cell.name}_{name}_searches.csv")
+            lines = summary_lines(result, args.scale) if not args.charges else [
+                f"{point.state:<6} {','.join(point.nodes):<8} {''.join(point.junctions)}  "
+                f"{femto(point.charges[0]):>6} fC  {point.result}" for point in result.points]
+            for line in lines:
+                print(line)
+    except (StrikeError, SimulationError, facts.FactsError, OSError, ValueError) as error:
+        return command.fail("vorsa pair", error)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
