@@ -7,7 +7,7 @@ import re
 import shutil
 from pathlib import Path
 
-from vorsa import access, facts, rules, ties, views
+from vorsa import access, facts, rules, spacing, ties, views
 from vorsa.layout import Template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,10 +113,13 @@ def build(names, out=ROOT / "build", update=False):
         check_ties(name, figures[name], table)
         pins.append((gds, access.measure(gds, limits)))
 
-    # Pins without access are written down, never raised, so that signoff judges them.
+    # Pins without access and pairs below the rule are written down, never raised, so
+    # that signoff judges them.
     access.write_figures(out / "access.json", pins)
+    measured = {name: spacing.measure(out / "gds" / f"{name}.gds", library[name].cdl, name)
+                for name in table.node_pairs}
     (out / "doc" / "template.md").write_text(
-        report(table, template, every, figures, library, [found for _, found in pins]))
+        report(table, template, every, figures, library, [found for _, found in pins], measured))
 
     # only the views written now, so that a LEF left in build/ by a removed folder stays out
     if update:
@@ -136,7 +139,7 @@ def _table(header, rows):
     return "\n".join(lines)
 
 
-def report(table, template, drawn, tie_figures, library, pin_access):
+def report(table, template, drawn, tie_figures, library, pin_access, measured):
     pdk_root = os.environ.get("PDK_ROOT", "")
     figures = template.figures()
     stack = [
@@ -199,12 +202,17 @@ def report(table, template, drawn, tie_figures, library, pin_access):
     stand_in = (f", counting four transistors for {' and '.join(undrawn)}, which "
                 f"{'is' if len(undrawn) == 1 else 'are'} not drawn yet" if undrawn else "")
     rule = table["node_spacing_um"]
-    pair_rows = []
+    pair_rows, apart = [], []
     for name, entry in table.node_pairs.items():
         strip = drawn[name].strips[0]
-        for first, second, relation in entry.value:
-            spacing = strip.spacing(first, second, relation) / 1000
-            pair_rows.append((name, f"{first}, {second}", relation, f"{spacing:.2f}", rule, f"{spacing - rule:.2f}"))
+        for pair in spacing.study(measured[name], entry.value, rule):
+            script = strip.spacing(pair.first, pair.second, pair.relation) / 1000
+            if abs(script - pair.spacing_um) > 0.001:
+                apart.append(f"{pair.first} and {pair.second} of {name}")
+            pair_rows.append((name, f"{pair.first}, {pair.second}", pair.relation, f"{script:.3f}",
+                              f"{pair.spacing_um:.3f}", rule, f"{pair.margin_um:.3f}", "yes" if pair.flagged else "no"))
+    agreement = ("The two spacings agree within 1 nm for every pair."
+                 if not apart else f"The two spacings differ by more than 1 nm for {', '.join(apart)}.")
 
     def figure(value):
         return "none" if value is None else f"{value:.2f}"
@@ -272,10 +280,15 @@ def report(table, template, drawn, tie_figures, library, pin_access):
         "NMOS drains or between PMOS drains where its two nodes hold the same value, and between the NMOS drains "
         "of one and the PMOS drains of the other where they hold opposite values. Every NMOS diffusion of the "
         f"template lies at least {(template.pmos_bottom - template.nmos_top) / 1000:.2f} um from every PMOS diffusion. "
-        "The following table gives the pairs of the rule table with their spacing, taken from the diffusions that "
-        "the layout script draws for each net. The pair study, which is not built yet, measures the same spacing "
-        "from a netlist comparison of the layout.",
-        _table(["Cell", "Pair", "Values", "Spacing (um)", "Rule (um)", "Margin (um)"], pair_rows),
+        "The script spacing is taken from the diffusions that the layout script draws for each net. "
+        "The measured spacing is taken from the built GDS by `python3 -m vorsa.spacing CELL`, which derives the MOS "
+        "layers as the kit's LVS deck does and compares the extracted netlist with the cell's CDL, so that every net "
+        "is named by the comparison. The junctions of a net are its NMOS and PMOS S/D shapes, and the measured "
+        "spacing is the exact distance between their polygons. The margin is the measured spacing less the rule, "
+        "a pair below the rule is flagged, and `--bench` prints the least margin of the cell as spacing_margin_um. "
+        f"The following table gives both spacings for every pair of the rule table. {agreement}",
+        _table(["Cell", "Pair", "Values", "Script (um)", "Measured (um)", "Rule (um)", "Margin (um)", "Below rule"],
+               pair_rows),
         "## 8. Ties",
         "The following table gives the tie figures that `vorsa build` measures on each built GDS and holds to the "
         f"hardening rules: the distance along tie Activ from any point to its nearest contact (rule {table['ring_contact_pitch_um']} um), "

@@ -10,6 +10,7 @@ from vorsa.access import AccessError
 from vorsa.build import ROOT, build
 from vorsa.facts import FactsError
 from vorsa.rules import RuleError
+from vorsa.spacing import SpacingError
 from vorsa.spice import SimulationError
 from vorsa.ties import TieError
 from vorsa.verilog import LibertyError
@@ -17,7 +18,8 @@ from vorsa.verilog import LibertyError
 CONFIG = "signoff/vorsa.toml"
 
 # Errors that a command ends with one line; anything else is a fault of vorsa and keeps its traceback.
-KNOWN = (RuleError, SimulationError, TieError, LibertyError, FactsError, AccessError, ValueError, OSError)
+KNOWN = (RuleError, SimulationError, TieError, LibertyError, FactsError, AccessError, SpacingError, ValueError,
+         OSError)
 
 
 def main(argv=None):

@@ -107,16 +107,16 @@ Section 3.2 of the reference paper (Improving the Soft-Error Tolerance of Self-T
 
 ## 7. Redundant Node Pairs
 
-A double strike flips a cell only through junctions that collect: the NMOS drains of a node that is high and the PMOS drains of a node that is low. The spacing of a pair is therefore the least distance between NMOS drains or between PMOS drains where its two nodes hold the same value, and between the NMOS drains of one and the PMOS drains of the other where they hold opposite values. Every NMOS diffusion of the template lies at least 2.72 um from every PMOS diffusion. The following table gives the pairs of the rule table with their spacing, taken from the diffusions that the layout script draws for each net. The pair study, which is not built yet, measures the same spacing from a netlist comparison of the layout.
+A double strike flips a cell only through junctions that collect: the NMOS drains of a node that is high and the PMOS drains of a node that is low. The spacing of a pair is therefore the least distance between NMOS drains or between PMOS drains where its two nodes hold the same value, and between the NMOS drains of one and the PMOS drains of the other where they hold opposite values. Every NMOS diffusion of the template lies at least 2.72 um from every PMOS diffusion. The script spacing is taken from the diffusions that the layout script draws for each net. The measured spacing is taken from the built GDS by `python3 -m vorsa.spacing CELL`, which derives the MOS layers as the kit's LVS deck does and compares the extracted netlist with the cell's CDL, so that every net is named by the comparison. The junctions of a net are its NMOS and PMOS S/D shapes, and the measured spacing is the exact distance between their polygons. The margin is the measured spacing less the rule, a pair below the rule is flagged, and `--bench` prints the least margin of the cell as spacing_margin_um. The following table gives both spacings for every pair of the rule table. The two spacings agree within 1 nm for every pair.
 
-| Cell | Pair | Values | Spacing (um) | Rule (um) | Margin (um) |
-|---|---|---|---|---|---|
-| c2h_x1 | yb0, yb2 | same | 6.80 | 2.0 | 4.80 |
-| c2h_x1 | y1, y3 | same | 3.82 | 2.0 | 1.82 |
-| c2h_x1 | yb0, y1 | opposite | 2.93 | 2.0 | 0.93 |
-| c2h_x1 | y1, yb2 | opposite | 6.01 | 2.0 | 4.01 |
-| c2h_x1 | yb2, y3 | opposite | 2.93 | 2.0 | 0.93 |
-| c2h_x1 | y3, yb0 | opposite | 6.01 | 2.0 | 4.01 |
+| Cell | Pair | Values | Script (um) | Measured (um) | Rule (um) | Margin (um) | Below rule |
+|---|---|---|---|---|---|---|---|
+| c2h_x1 | yb0, yb2 | same | 6.800 | 6.800 | 2.0 | 4.800 | no |
+| c2h_x1 | y1, y3 | same | 3.820 | 3.820 | 2.0 | 1.820 | no |
+| c2h_x1 | yb0, y1 | opposite | 2.934 | 2.934 | 2.0 | 0.934 | no |
+| c2h_x1 | y1, yb2 | opposite | 6.011 | 6.011 | 2.0 | 4.011 | no |
+| c2h_x1 | yb2, y3 | opposite | 2.934 | 2.934 | 2.0 | 0.934 | no |
+| c2h_x1 | y3, yb0 | opposite | 6.011 | 6.011 | 2.0 | 4.011 | no |
 
 ## 8. Ties
 
