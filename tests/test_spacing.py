@@ -166,10 +166,10 @@ def test_junctions_are_the_drains_of_each_net(tmp_path):
     assert [polygon.bbox() for polygon in b.p] == [db.Box(2600, 4000, 3300, 5200)]
 
 
-@pytest.mark.parametrize("gap, flagged", [(2.0, False), (1.995, True)])
-def test_pair_at_the_rule_is_not_flagged(tmp_path, table, gap, flagged):
+@pytest.mark.parametrize("below, flagged", [(0.0, False), (0.005, True)])
+def test_pair_at_the_rule_is_not_flagged(tmp_path, table, below, flagged):
     rule = table["node_spacing_um"]
-    assert rule == 2.0
+    gap = round(rule - below, 3)
     found = spacing.study(measure(tmp_path, gap=gap), [["a", "b", "same"]], rule)
     assert found[0].spacing_um == pytest.approx(gap, abs=1e-9)
     assert found[0].flagged is flagged
@@ -322,9 +322,9 @@ def test_table_without_bench(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("options, prefix", [
-    ({"case": "rules_missing.toml"}, "spacing: pair: schematic net c has no matched layout net"),
-    ({"cdl": CASES / "pair_crossed.cdl"}, "spacing: pair: layout does not match"),
-    ({"case": "absent.toml"}, "spacing: rule table"),
+    ({"case": "rules_missing.toml"}, "vorsa spacing: pair: schematic net c has no matched layout net"),
+    ({"cdl": CASES / "pair_crossed.cdl"}, "vorsa spacing: pair: layout does not match"),
+    ({"case": "absent.toml"}, "vorsa spacing: rule table"),
 ])
 def test_bench_that_cannot_run_fails(tmp_path, one_line, options, prefix):
     assert run(tmp_path, **options) == 1
@@ -334,19 +334,19 @@ def test_bench_that_cannot_run_fails(tmp_path, one_line, options, prefix):
 def test_bench_without_gds_fails(tmp_path, one_line):
     argv = ["pair", "--gds", str(tmp_path / "pair.gds"), "--cdl", str(PAIR), "--rules", str(CASES / "rules_forward.toml")]
     assert spacing.main(argv + ["--bench"]) == 1
-    one_line("spacing: ")
+    one_line("vorsa spacing: ")
 
 
 def test_bench_of_a_cell_without_pairs_fails(tmp_path, one_line):
     argv = ["pair", "--gds", str(write_pair(tmp_path)), "--cdl", str(PAIR), "--rules", str(RULES)]
     assert spacing.main(argv + ["--bench"]) == 1
-    assert "no node_pairs for pair" in one_line("spacing: ")
+    assert "no node_pairs for pair" in one_line("vorsa spacing: ")
 
 
 def test_bench_from_the_project_root_without_a_build_fails(tmp_path, monkeypatch, one_line):
     monkeypatch.chdir(tmp_path)
     assert spacing.main(["c2h_x1", "--bench", "--rules", str(RULES)]) == 1
-    assert "build/gds/c2h_x1.gds: no such file" in one_line("spacing: ")
+    assert "build/gds/c2h_x1.gds: no such file" in one_line("vorsa spacing: ")
 
 
 # ------------------------------------------------------------------------------

@@ -116,8 +116,12 @@ def build(names, out=ROOT / "build", update=False):
     # Pins without access and pairs below the rule are written down, never raised, so
     # that signoff judges them.
     access.write_figures(out / "access.json", pins)
-    measured = {name: spacing.measure(out / "gds" / f"{name}.gds", library[name].cdl, name)
-                for name in table.node_pairs}
+    measured = {}
+    for name in table.node_pairs:
+        try:
+            measured[name] = spacing.measure(out / "gds" / f"{name}.gds", library[name].cdl, name)
+        except spacing.SpacingError as error:
+            measured[name] = error
     (out / "doc" / "template.md").write_text(
         report(table, template, every, figures, library, [found for _, found in pins], measured))
 
@@ -202,9 +206,16 @@ def report(table, template, drawn, tie_figures, library, pin_access, measured):
     stand_in = (f", counting four transistors for {' and '.join(undrawn)}, which "
                 f"{'is' if len(undrawn) == 1 else 'are'} not drawn yet" if undrawn else "")
     rule = table["node_spacing_um"]
-    pair_rows, apart = [], []
+    pair_rows, apart, unmeasured = [], [], []
     for name, entry in table.node_pairs.items():
         strip = drawn[name].strips[0]
+        if isinstance(measured[name], Exception):
+            unmeasured.append(f"{name} ({' '.join(str(measured[name]).split())})")
+            for first, second, relation in entry.value:
+                script = strip.spacing(first, second, relation) / 1000
+                pair_rows.append((name, f"{first}, {second}", relation, f"{script:.3f}", "not measured", rule,
+                                  "none", "not measured"))
+            continue
         for pair in spacing.study(measured[name], entry.value, rule):
             script = strip.spacing(pair.first, pair.second, pair.relation) / 1000
             if abs(script - pair.spacing_um) > 0.001:
@@ -213,6 +224,8 @@ def report(table, template, drawn, tie_figures, library, pin_access, measured):
                               f"{pair.spacing_um:.3f}", rule, f"{pair.margin_um:.3f}", "yes" if pair.flagged else "no"))
     agreement = ("The two spacings agree within 1 nm for every pair."
                  if not apart else f"The two spacings differ by more than 1 nm for {', '.join(apart)}.")
+    if unmeasured:
+        agreement += f" No spacing was measured for {', '.join(unmeasured)}."
 
     def figure(value):
         return "none" if value is None else f"{value:.2f}"

@@ -2,7 +2,6 @@
 # spacing.py  Node pair spacing from a netlist comparison
 # ==============================================================================
 
-import argparse
 import math
 import re
 import sys
@@ -11,6 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from vorsa import command
 from vorsa.layout import LAYERS, nm, read_cell
 from vorsa.rules import RuleError
 
@@ -327,7 +327,7 @@ def _row(cell, pair):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m vorsa.spacing")
+    parser = command.Parser(prog="python3 -m vorsa.spacing")
     parser.add_argument("cell")
     parser.add_argument("--bench", action="store_true", help="signoff command bench: print spacing_margin_um")
     parser.add_argument("--gds", type=Path, help="default: build/gds/CELL.gds")
@@ -344,9 +344,8 @@ def main(argv=None):
         pairs = pairs_of(table, args.cell)
         found = study(measure(gds, cdl, args.cell), pairs, table["node_spacing_um"])
         worst = least(found)
-    except (SpacingError, RuleError) as error:
-        print(f"spacing: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
+    except (SpacingError, RuleError, OSError) as error:
+        return command.fail("vorsa spacing", error)
 
     if args.bench:
         for pair in found:

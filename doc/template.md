@@ -76,7 +76,7 @@ The following table lists the hardening rules, each with the kit rule that it re
 | ring_contact_pitch_um | 3.0 | LU_d = 6.0 | max | Largest distance along the Activ of a ring from any point to its nearest contact; refines the NWell tie rule LU.d, and the same bound is held on the P+ ring, whose rule LU.d1 the kit's rule values do not list |
 | tap_distance_pwell_um | 5.0 | LU_b = 20.0 | max | Every NMOS diffusion lies within 5 um of a contact on a substrate tie, a quarter of the kit's latch-up bound, to hold the substrate potential near a struck drain |
 | tap_distance_nwell_um | 5.0 | LU_a = 20.0 | max | Every PMOS diffusion lies within 5 um of a contact on an NWell tie, a quarter of the kit's latch-up bound, to hold the well potential near a struck drain |
-| node_spacing_um | 2.0 | Act_b = 0.21 | min | Least spacing of the drains through which a node pair collects a double strike (NMOS drains of a high node, PMOS drains of a low node), a round figure of about two gate pitches set before any double-node strike was simulated; the pair study sets each pair's critical charge beside its spacing, and the rule is raised where a pair upsets at low charge |
+| node_spacing_um | 2.5 | Act_b = 0.21 | min | Least spacing of the drains through which a node pair collects a double strike (NMOS drains of a high node, PMOS drains of a low node). It was a round 2.0 um before any double strike was simulated. The pair study of c2h_x1 gives a critical distance of up to 2.48 um at ss (yb0 and y1, charge sharing falling with a decay length of 1 um; doc/pair.md, Section 3), so a pair drawn at 2.0 um would flip, and the rule is raised to 2.5 um |
 
 ## 5. Policies
 
@@ -111,12 +111,12 @@ A double strike flips a cell only through junctions that collect: the NMOS drain
 
 | Cell | Pair | Values | Script (um) | Measured (um) | Rule (um) | Margin (um) | Below rule |
 |---|---|---|---|---|---|---|---|
-| c2h_x1 | yb0, yb2 | same | 6.800 | 6.800 | 2.0 | 4.800 | no |
-| c2h_x1 | y1, y3 | same | 3.820 | 3.820 | 2.0 | 1.820 | no |
-| c2h_x1 | yb0, y1 | opposite | 2.934 | 2.934 | 2.0 | 0.934 | no |
-| c2h_x1 | y1, yb2 | opposite | 6.011 | 6.011 | 2.0 | 4.011 | no |
-| c2h_x1 | yb2, y3 | opposite | 2.934 | 2.934 | 2.0 | 0.934 | no |
-| c2h_x1 | y3, yb0 | opposite | 6.011 | 6.011 | 2.0 | 4.011 | no |
+| c2h_x1 | yb0, yb2 | same | 6.800 | 6.800 | 2.5 | 4.300 | no |
+| c2h_x1 | y1, y3 | same | 3.820 | 3.820 | 2.5 | 1.320 | no |
+| c2h_x1 | yb0, y1 | opposite | 2.934 | 2.934 | 2.5 | 0.434 | no |
+| c2h_x1 | y1, yb2 | opposite | 6.011 | 6.011 | 2.5 | 3.511 | no |
+| c2h_x1 | yb2, y3 | opposite | 2.934 | 2.934 | 2.5 | 0.434 | no |
+| c2h_x1 | y3, yb0 | opposite | 6.011 | 6.011 | 2.5 | 3.511 | no |
 
 ## 8. Ties
 
