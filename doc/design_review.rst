@@ -148,12 +148,15 @@ The findings and their coverage are listed in the following table.
        the other two nodes, and the cell flips. Only the two redundant pairs are spaced and struck, so the
        four neighbouring pairs can lie closer than node_spacing_um without notice.
      - high
-     - Not built yet. The pending rows carry the rule that the pair study runs on all six pairs of the four
-       storage nodes in both stored states, and that every pair that flips the cell goes into node_pairs.
-       rbit_x1 is treated in the same way. In the drawn c2h_x1 a pair of opposite value collects through
-       the NMOS drain of its high node and the PMOS drain of its low node, and the template keeps every NMOS
-       diffusion 2.72 um from every PMOS diffusion, above node_spacing_um (doc/template.md, Section 7).
-     - Pending rows ``brief:pair`` and ``brief:rbit_x1``.
+     - Fixed for c2h_x1. ``vorsa pair`` strikes all six pairs of the four storage nodes in all four
+       holding states, both stored values, each node through the junction that collects at its level.
+       Every pair flips the cell in at least one stored value, and all six are in node_pairs. Their
+       spacing is measured on the built GDS with the nets named by a KLayout netlist comparison with the
+       CDL. The least margin is 0.434 um over the raised rule of 2.5 um (finding P1). rbit_x1 is treated in
+       the same way when it is drawn.
+     - doc/pair.md (run pair-1); bench pair_c2h_x1 with spec row c2h_pair_spacing and fault
+       pair_too_close in signoff; tests/test_pair.py and tests/test_spacing.py. Pending row
+       ``brief:rbit_x1`` for rbit_x1.
    * - T1
      - An empty gap of one to four sites between ringed cells is not clean: pSD legs 0.17 um apart (pSD.b),
        ThickGateOx 0.17 and 0.65 um apart (TGO.e), NWell 0.43 um apart (NW.b). The ring policy claimed every
@@ -247,11 +250,13 @@ The findings and their coverage are listed in the following table.
      - Double strikes flip c2h_x1 on every pair of its four storage nodes in one stored state or the other,
        at 100 to 200 fC each, which confirms S3 with numbers.
      - medium
-     - All six pairs are in node_pairs, each marked as holding the same or opposite values. The spacing of
-       a pair is measured between the drains that collect (NMOS drains of a high node, PMOS drains of a low
-       node), and every pair meets node_spacing_um (least 2.93 um, yb0 and y1).
-     - doc/template.md, Section 7; tests/test_layout.py (pair spacing by hand and in both orders). The
-       double-strike figures themselves belong to pending row ``brief:pair``.
+     - All six pairs are in node_pairs, each marked as holding the same or opposite values. The pair study
+       gives the least critical charge with equal charge on both nodes as 96.9 to 99.9 fC at tt and 69.7 to
+       72.7 fC at ss (yb0 and y1, state 01 Y1), and every pair has a bracket per holding state. The
+       bisection was compared with a linear sweep in 0.5 fC steps, whose threshold of 71.0 to 71.5 fC lies
+       inside the bracket.
+     - doc/pair.md, Sections 3 and 4 (runs pair-1 to pair-3); tests/test_layout.py and
+       tests/test_spacing.py (pair spacing by hand, from the script and from the netlist comparison).
    * - U5
      - The Verilog primitive sees A and B one at a time when both change in one time step, so a step from 01
        to 10 sets or clears Y by the order of the assignments. The transistors hold through simultaneous
@@ -558,6 +563,17 @@ The findings and their coverage are listed in the following table.
        exist, the function is stripped, and the folder is named with the facts file it lacks. A new gate's
        function is held to its transistors by signoff logic and not before.
      - tests/test_facts.py (stripped function, misnamed facts file, a script without draw).
+   * - V2
+     - The pair bench was to print the double-strike figures, so it would run the whole study (288
+       equal-charge and 192 share transients a corner, about 8 core-minutes at two corners and 16 with the
+       fault copy) against a 5 core-minute line.
+     - high
+     - Fixed. The bench pair_c2h_x1 measures geometry only, from the KLayout comparison of the built GDS,
+       in about 0.6 s. The double-strike figures come from the documented run pair-1 of ``vorsa pair``,
+       which took 932 transients at two corners and runs outside CI. pair_too_close is caught by the
+       spacing.
+     - signoff faults (pair_too_close caught by spec:c2h_pair_spacing); doc/ci_budget.md (the bench and
+       its fault copy).
    * - V3
      - Eleven cells have about 52 input edges, so characterisation and the between-point check cost more
        than the budget's lines, and ff would add about 40 core-minutes.
@@ -592,6 +608,16 @@ The findings and their coverage are listed in the following table.
        rbit_x1 and the other cells must do.
      - signoff faults (c2h_uncoupled caught by spec:c2h_single_survival on the moved patch) in the CI of
        every step; signoff routed on the central block.
+   * - P1
+     - node_spacing_um was a round 2.0 um, set before any double strike was simulated. The pair study gives
+       a critical distance of 2.37 to 2.48 um at ss for yb0 and y1 (charge sharing falling as exp(-d/lambda)
+       with lambda = 1 um), so a pair drawn at the rule would flip under a 200 fC strike.
+     - medium
+     - Fixed. The rule is 2.5 um, the next round figure above every critical distance of the study.
+       c2h_x1 meets it unchanged with a least margin of 0.434 um. lambda is an assumption with no SG13G2
+       source, and the drawn cell keeps every pair beyond its critical distance for lambda up to 1.18 um.
+       A larger lambda would need a larger rule and a wider cell.
+     - doc/pair.md, Section 3.2 (run pair-1); spec row c2h_pair_spacing through the bench pair_c2h_x1.
 
 2. Pending Rows
 ===============
@@ -608,8 +634,6 @@ The findings that each pending row must cover when its part is built are listed 
      - R3, S1, S3
    * - ``brief:reset``
      - U2
-   * - ``brief:pair``
-     - S3, U4
    * - ``brief:fill``
      - R9, T1
    * - ``vorsa:routed``

@@ -16,6 +16,7 @@ from vorsa.spacing import Pair, SpacingError
 ROOT  = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "spacing"
 PAIR  = CASES / "pair.cdl"
+STRIKE = Path(__file__).parent / "cases" / "strike"
 
 
 # ------------------------------------------------------------------------------
@@ -293,9 +294,11 @@ def test_labels_settle_an_even_pair(tmp_path):
 # Command line
 # ------------------------------------------------------------------------------
 
-def run(tmp_path, case="rules_forward.toml", cdl=PAIR, bench=True, **options):
+def run(tmp_path, case="rules_forward.toml", cdl=PAIR, bench=True, netlist=CASES / "pair.spice", **options):
     gds = write_pair(tmp_path, **options)
     argv = ["pair", "--gds", str(gds), "--cdl", str(cdl), "--rules", str(CASES / case)]
+    if netlist:
+        argv += ["--netlist", str(netlist)]
     return spacing.main(argv + (["--bench"] if bench else []))
 
 
@@ -303,7 +306,8 @@ def run(tmp_path, case="rules_forward.toml", cdl=PAIR, bench=True, **options):
 def test_bench_prints_the_least_margin_in_both_orders(tmp_path, capsys, case):
     assert run(tmp_path, case, gap=2.5) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 3
+    assert len(lines) == 4
+    assert lines[0].startswith("junction areas of 2 nets equal those of ")
     assert lines[-1] == "spacing_margin_um = 0.500"
 
 
@@ -311,7 +315,7 @@ def test_bench_margin_below_the_rule_is_negative(tmp_path, capsys):
     assert run(tmp_path, gap=1.995) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[-1] == "spacing_margin_um = -0.005"
-    assert out[0].endswith("flagged")
+    assert out[1].endswith("flagged")
 
 
 def test_table_without_bench(tmp_path, capsys):
@@ -332,21 +336,75 @@ def test_bench_that_cannot_run_fails(tmp_path, one_line, options, prefix):
 
 
 def test_bench_without_gds_fails(tmp_path, one_line):
-    argv = ["pair", "--gds", str(tmp_path / "pair.gds"), "--cdl", str(PAIR), "--rules", str(CASES / "rules_forward.toml")]
+    argv = ["pair", "--gds", str(tmp_path / "pair.gds"), "--cdl", str(PAIR), "--rules", str(CASES / "rules_forward.toml"),
+            "--netlist", str(CASES / "pair.spice")]
     assert spacing.main(argv + ["--bench"]) == 1
     one_line("vorsa spacing: ")
 
 
 def test_bench_of_a_cell_without_pairs_fails(tmp_path, one_line):
-    argv = ["pair", "--gds", str(write_pair(tmp_path)), "--cdl", str(PAIR), "--rules", str(RULES)]
+    argv = ["pair", "--gds", str(write_pair(tmp_path)), "--cdl", str(PAIR), "--rules", str(RULES),
+            "--netlist", str(CASES / "pair.spice")]
     assert spacing.main(argv + ["--bench"]) == 1
     assert "no node_pairs for pair" in one_line("vorsa spacing: ")
 
 
 def test_bench_from_the_project_root_without_a_build_fails(tmp_path, monkeypatch, one_line):
     monkeypatch.chdir(tmp_path)
-    assert spacing.main(["c2h_x1", "--bench", "--rules", str(RULES)]) == 1
+    assert spacing.main(["c2h_x1", "--bench", "--rules", str(RULES), "--netlist", str(CASES / "pair.spice")]) == 1
     assert "build/gds/c2h_x1.gds: no such file" in one_line("vorsa spacing: ")
+
+
+# ------------------------------------------------------------------------------
+# Junction areas against the extracted netlist
+# ------------------------------------------------------------------------------
+
+def test_bench_without_extracted_netlist_fails(tmp_path, one_line, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert run(tmp_path, netlist=None, gap=2.5) == 1
+    assert "--bench needs the extracted netlist" in one_line("vorsa spacing: ")
+
+
+def test_bench_reads_the_netlist_that_signoff_hands_it(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "pair.spice"))
+    assert run(tmp_path, netlist=None, gap=2.5) == 0
+    assert f"equal those of {CASES / 'pair.spice'}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("pair_small_drain.spice", "b has 0.840 um2 of NMOS S/D here and 0.823 um2 in "),
+    ("pair_no_area.spice", "device without ad"),
+    ("absent.spice", "No such file"),
+])
+def test_junction_areas_that_differ_or_cannot_be_read_fail(tmp_path, one_line, netlist, message):
+    assert run(tmp_path, netlist=CASES / netlist, gap=2.5) == 1
+    assert message in one_line("vorsa spacing: ")
+
+
+def test_junction_area_just_inside_the_tolerance(tmp_path):
+    measured = measure(tmp_path, gap=2.5)
+    areas = spacing.netlist_areas(CASES / "pair.spice", "pair")
+    near = {**areas, ("b", "n"): 0.84 * 1.0098}
+    spacing.check_areas(measured, near, ["a", "b"], "near")
+    far = {**areas, ("b", "n"): 0.84 * 1.0102}
+    with pytest.raises(SpacingError, match="b has 0.840 um2 of NMOS S/D"):
+        spacing.check_areas(measured, far, ["a", "b"], "far")
+
+
+@pytest.mark.parametrize("text, area", [("0.816p", 0.816), ("8.16e-13", 0.816), ("816f", 0.816), ("0.000816n", 0.816)])
+def test_junction_area_units(text, area):
+    assert spacing.area_um2(text) == pytest.approx(area)
+
+
+@pytest.mark.parametrize("text", ["0.8x", "p", "", "1.2.3p"])
+def test_garbled_junction_area_fails(text):
+    with pytest.raises(SpacingError, match="is not a number"):
+        spacing.area_um2(text)
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(SpacingError, match="no .subckt c2h_x1"):
+        spacing.netlist_areas(CASES / "pair.spice", "c2h_x1")
 
 
 # ------------------------------------------------------------------------------
@@ -375,8 +433,8 @@ def test_c2h_bench(table, c2h, capsys):
     cell, gds = c2h
     script = min(cell.strips[0].spacing(*pair) for pair in table.node_pairs["c2h_x1"].value) / 1000
     argv = ["c2h_x1", "--bench", "--gds", str(gds), "--rules", str(RULES),
-            "--cdl", str(ROOT / "cells" / "c2h_x1" / "c2h_x1.cdl")]
+            "--cdl", str(ROOT / "cells" / "c2h_x1" / "c2h_x1.cdl"), "--netlist", str(STRIKE / "c2h_x1.spice")]
     assert spacing.main(argv) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 7
+    assert len(lines) == 8
     assert lines[-1] == f"spacing_margin_um = {script - table['node_spacing_um']:.3f}"

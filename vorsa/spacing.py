@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 import re
 import sys
 from dataclasses import dataclass
@@ -318,6 +319,77 @@ def least(found):
 
 
 # ------------------------------------------------------------------------------
+# Junction areas against an extracted netlist
+# ------------------------------------------------------------------------------
+
+PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+MODELS   = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+
+
+def area_um2(text):
+    """ad and as are in m2, so 0.816p is 0.816 um2."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([munpf]?)", text.strip().lower())
+    if not match:
+        raise SpacingError(f"junction area {text!r} is not a number")
+    try:
+        return float(match.group(1)) * PREFIXES[match.group(2)] * 1e12
+    except ValueError:
+        raise SpacingError(f"junction area {text!r} is not a number") from None
+
+
+def netlist_areas(path, cell):
+    """Drain and source area of every net of a cell in an extracted netlist: (net, n or p): um2."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpacingError(f"{path}: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    start = next((i for i, line in enumerate(lines)
+                  if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)), None)
+    if start is None:
+        raise SpacingError(f"{path}: no .subckt {cell}")
+    end = next((i for i in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[i], re.I)), None)
+    if end is None:
+        raise SpacingError(f"{path}: .subckt {cell} has no .ends")
+
+    areas = {}
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0][0].lower() not in "xm":
+            continue
+        if len(words) < 6 or words[5] not in MODELS:
+            raise SpacingError(f"{path}: not a MOS device of the kit: {line.strip()}")
+        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        for net, key in ((words[1], "ad"), (words[3], "as")):
+            if key not in values:
+                raise SpacingError(f"{path}: device without {key}: {line.strip()}")
+            entry = (net, MODELS[words[5]])
+            areas[entry] = areas.get(entry, 0.0) + area_um2(values[key])
+    if not areas:
+        raise SpacingError(f"{path}: .subckt {cell} holds no MOS device")
+    return areas
+
+
+def check_areas(measured, areas, nets, source):
+    """The junctions measured here must be those of the netlist that signoff extracted from the same GDS."""
+    for net in nets:
+        found = measured.junctions(net)
+        for kind in ("n", "p"):
+            here = sum(polygon.area() for polygon in found.of(kind)) * measured.dbu ** 2
+            there = areas.get((net, kind), 0.0)
+            if abs(here - there) > max(0.001, 0.01 * there):
+                device = "NMOS" if kind == "n" else "PMOS"
+                raise SpacingError(f"{measured.cell}: {net} has {here:.3f} um2 of {device} S/D here and "
+                                   f"{there:.3f} um2 in {source}")
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -333,6 +405,9 @@ def main(argv=None):
     parser.add_argument("--gds", type=Path, help="default: build/gds/CELL.gds")
     parser.add_argument("--cdl", type=Path, help="default: cells/CELL/CELL.cdl")
     parser.add_argument("--rules", type=Path, default=RULES)
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST") or None,
+                        help="extracted netlist whose junction areas must equal the measured ones "
+                             "(default: $SIGNOFF_NETLIST; needed with --bench)")
     args = parser.parse_args(argv)
     gds = args.gds or GDS / f"{args.cell}.gds"
     cdl = args.cdl or CELLS / args.cell / f"{args.cell}.cdl"
@@ -340,14 +415,21 @@ def main(argv=None):
     from vorsa import rules
 
     try:
+        if args.bench and not args.netlist:
+            raise SpacingError("--bench needs the extracted netlist of the cell ($SIGNOFF_NETLIST or --netlist)")
         table = rules.load(args.rules)
         pairs = pairs_of(table, args.cell)
-        found = study(measure(gds, cdl, args.cell), pairs, table["node_spacing_um"])
+        measured = measure(gds, cdl, args.cell)
+        nets = list(dict.fromkeys(net for pair in pairs for net in pair[:2]))
+        if args.netlist:
+            check_areas(measured, netlist_areas(args.netlist, args.cell), nets, args.netlist)
+        found = study(measured, pairs, table["node_spacing_um"])
         worst = least(found)
     except (SpacingError, RuleError, OSError) as error:
         return command.fail("vorsa spacing", error)
 
     if args.bench:
+        print(f"junction areas of {len(nets)} nets equal those of {args.netlist}")
         for pair in found:
             print(_row(args.cell, pair))
         print(f"spacing_margin_um = {worst.margin_um:.3f}")

@@ -21,7 +21,7 @@ CI runs `.ci/run`, which installs what it needs and then calls `make test`.
 ### 1.1 Cores
 
 JOBS sets the cores that one run of make may take, and it defaults to every core of the machine. It limits
-every pool of ngspice runs (`vorsa lib`, `vorsa strike`) and the flow (NUM_CORES of OpenROAD-flow-scripts).
+every pool of ngspice runs (`vorsa lib`, `vorsa strike`, `vorsa pair`) and the flow (NUM_CORES of OpenROAD-flow-scripts).
 The Makefile hands it to the vorsa commands as VORSA_JOBS, which also lowers a larger `--jobs`.
 
     make all JOBS=4
@@ -90,10 +90,12 @@ The commands are listed in the following table.
 | `make block` | The routed block of the central cells in build/block/ (flow/README.md) |
 | `vorsa cstate --cell c2h_x1 --corner ss` | C-element state table, reset and power-up on the schematic (doc/c_elements.md) |
 | `vorsa strike c2h_x1 --node all --q 5f:200f --corner tt,ss` | Single-node strikes on the extracted cell: survival, misses, critical charge per node and output pulses (doc/strike.md) |
+| `vorsa pair c2h_x1 --corner tt,ss` | Double strikes on every pair of storage nodes of the extracted cell: critical charge with equal charge, least share of a 200 fC strike and critical distance (doc/pair.md) |
+| `python3 -m vorsa.spacing c2h_x1` | Spacing of every redundant node pair on the built GDS, with the nets named by a KLayout netlist comparison with the CDL; `--bench` prints spacing_margin_um |
 | `vorsa check drc lvs` | `signoff run signoff/vorsa.toml --only drc,lvs`, with its output and exit code unchanged |
 
-`vorsa lib` and `vorsa strike` take `--jobs N` (at least 1) for the ngspice runs at once. Charges of
-`vorsa strike --q` need a unit, f or p, because a bare number would be read as coulombs.
+`vorsa lib`, `vorsa strike` and `vorsa pair` take `--jobs N` (at least 1) for the ngspice runs at once. Charges of
+`vorsa strike --q` and `vorsa pair --q` need a unit, f or p, because a bare number would be read as coulombs.
 
 The committed LEF, Liberty, Verilog, template report and between-point reports must equal the rebuilt
 ones, which the sign-off compares. A layout change therefore needs `vorsa build --all --update` and then

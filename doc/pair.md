@@ -1,0 +1,167 @@
+# vorsa Pair Study
+
+c2h_x1 keeps its state under any single strike up to 1 pC (doc/strike.md). Its weakness, as in every
+DICE cell, is one particle whose charge is collected by two storage nodes at once. `vorsa pair`
+(vorsa/pair.py) strikes every pair of the four storage nodes yb0, y1, yb2 and y3 together, in every
+holding state of the strike study, and finds the charge and the share of charge at which the cell
+flips. `python3 -m vorsa.spacing` (vorsa/spacing.py) measures the drawn spacing of each pair on the
+built GDS. The two are set side by side in Section 3.
+
+Every pair flips c2h_x1 in at least one stored state. With equal charge on both nodes, the least
+critical charge is 96.9 to 99.9 fC at tt and 69.7 to 72.7 fC at ss (yb0 and y1, state 01 Y1). A
+200 fC strike on yb0 flips the cell when y1 collects 8.4 to 9.3 % of it at ss. With charge sharing
+that falls as exp(−d/lambda) and lambda = 1 um, that is a critical distance of 2.37 to 2.48 um.
+Every pair is drawn further apart than its critical distance, and the least margin over the rule is
+0.434 um. The rule node_spacing_um was raised from 2.0 um to 2.5 um on these figures (Section 3.2).
+
+## 1. Double Strikes
+
+Both nodes of a pair are struck at the same time with the current pulse of the single-node study
+(doc/strike.md, Section 1: tau_f = 200 ps, tau_r = 50 ps, k = 1) on the netlist of `signoff extract`.
+Each node is struck through the junction that collects at its level just before the strike: through
+its NMOS drains into VSS when it lies above VDD/2, and through its PMOS drains from VDD when it lies
+at or below. The bench, the 10 fF load on Y and the read of the state once every storage node and Y
+has held a rail for 1 ns are those of the single-node study (doc/strike.md, Section 2).
+
+Two searches are made at each corner. Their settings are given in the following table.
+
+| Search | Charges | Steps | Option |
+|---|---|---|---|
+| Equal charge | Q on both nodes, 8 points geometric from 5 to 200 fC | 4 bisections inside the first failing interval | `--q LOW:HIGH`, `--charges` for a plain list |
+| Share | 200 fC on one node and r·200 fC on the other | a run at r = 0.001, then 6 bisections of ln r between 0.001 and 1 | both orders of the two nodes |
+
+The equal-charge search gives each pair a critical charge per holding state, and the least over the
+states. The share search runs in every state where equal 200 fC flips the cell. It gives the least
+share r that flips the cell, as a bracket whose upper end flips and whose lower end holds. The
+bisection runs on ln r, so each step halves the bracket of the critical distance.
+
+Charge sharing is taken to fall as exp(−d/lambda) with the distance d between the junctions. A pair
+at distance d then collects the share r = exp(−d/lambda), and its critical distance is
+
+    d_c = lambda · ln(1/r)
+
+No figure of lambda for SG13G2 was at hand, and none is in the reference documents. The default,
+`--lambda 1.0` um, is a round assumption. d_c is a figure and not a pass mark, so the report also
+gives ln(1/r), which scales to any other lambda, and the greatest lambda for which the drawn spacing
+still exceeds d_c.
+
+## 2. Spacing from the Layout
+
+The spacing is measured on the GDS that `vorsa build` writes. vorsa/spacing.py derives the MOS layers
+as the LVS deck of the kit does (N+ and P+ Activ from pSD, gates from GatPoly over Activ, S/D as the
+diffusion beside a gate), extracts sg13_hv_nmos and sg13_hv_pmos with klayout.db, connects S/D,
+GatPoly, Cont, Metal1, Via1 and Metal2, and compares the extracted circuit with the cell's CDL. Every
+layout net is named by that comparison. A storage node with no matched net, a matched net whose label
+names another node, or a circuit that does not match ends the measurement with an error.
+
+The junctions of a node are the NMOS and PMOS S/D shapes of its net. The spacing of a pair is the
+least distance between the junctions that collect in one holding state (doc/template.md, Section 7).
+For nodes that hold the same value these are the NMOS drains of both or the PMOS drains of both, and
+for nodes of opposite value the NMOS drains of one and the PMOS drains of the other. The distance is
+the exact Euclidean distance between polygons. The same spacing taken from the shapes that the
+layout script draws is listed in doc/template.md, Section 7, and the two agree within 1 nm for every
+pair.
+
+The bench pair_c2h_x1 of signoff/vorsa.toml runs `python3 -m vorsa.spacing c2h_x1 --bench` and prints
+the least margin over the pairs as spacing_margin_um. The spec row c2h_pair_spacing holds it at 0 or
+more. The bench also reads the netlist that signoff extracts from the same GDS ($SIGNOFF_NETLIST) and
+requires the NMOS and the PMOS S/D area of every paired node to equal the drain and source areas (ad,
+as) of that netlist within 1 % or 0.001 um², so that the spacing belongs to the circuit that signoff
+judges. On c2h_x1 the areas agree exactly (yb0 has 0.456 um² of NMOS and 2.088 um² of PMOS S/D in
+both). The bench measures geometry only and takes about 0.6 s, so it runs in the fault copy too. The
+planted fault pair_too_close (tests/faults/pair_too_close.patch) moves y3 beside y1 at 1.48 um, and
+the bench then prints −1.020.
+
+## 3. Results
+
+### 3.1 Pairs
+
+The following table gives, for every pair, the drawn spacing, the rule, the margin and the figures of
+both searches. The critical charge is the least over the holding states, with the state in which it
+was found. The share and the critical distance are those of the state and order with the least share,
+with the node that took the full 200 fC. Spacings come from run spacing-1 and the strike figures from run pair-1
+(Section 5).
+
+| Pair | Values | Spacing (um) | Rule (um) | Margin (um) | Corner | Critical charge (fC) | Least share r | Full strike on | ln(1/r) | d_c at 1 um (um) | lambda where d_c reaches the spacing (um) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| yb0, y1 | opposite | 2.934 | 2.5 | 0.434 | tt | 96.9 to 99.9 (01 Y1) | 0.104 to 0.115 | yb0 (01 Y1) | 2.16 to 2.27 | 2.16 to 2.27 | 1.29 |
+| | | | | | ss | 69.7 to 72.7 (01 Y1) | 0.084 to 0.093 | yb0 (01 Y1) | 2.37 to 2.48 | 2.37 to 2.48 | 1.18 |
+| yb0, yb2 | same | 6.800 | 2.5 | 4.300 | tt | 128.3 to 133.4 (01 Y1) | 0.274 to 0.305 | yb0 (01 Y1) | 1.19 to 1.30 | 1.19 to 1.30 | 5.25 |
+| | | | | | ss | 93.9 to 96.9 (01 Y1) | 0.178 to 0.198 | yb0 (01 Y1) | 1.62 to 1.73 | 1.62 to 1.73 | 3.94 |
+| yb0, y3 | opposite | 6.011 | 2.5 | 3.511 | tt | 103.0 to 106.0 (10 Y0) | 0.129 to 0.143 | yb0 (10 Y0) | 1.94 to 2.05 | 1.94 to 2.05 | 2.93 |
+| | | | | | ss | 75.8 to 78.8 (10 Y0) | 0.115 to 0.129 | yb0 (01 Y0) | 2.05 to 2.16 | 2.05 to 2.16 | 2.78 |
+| y1, yb2 | opposite | 6.011 | 2.5 | 3.511 | tt | 103.0 to 106.0 (10 Y0) | 0.129 to 0.143 | yb2 (10 Y0) | 1.94 to 2.05 | 1.94 to 2.05 | 2.93 |
+| | | | | | ss | 75.8 to 78.8 (10 Y0) | 0.104 to 0.115 | yb2 (01 Y0) | 2.16 to 2.27 | 2.16 to 2.27 | 2.65 |
+| y1, y3 | same | 3.820 | 2.5 | 1.320 | tt | 184.6 to 189.8 (01 Y1) | 0.806 to 0.898 | y1 (01 Y1) | 0.11 to 0.22 | 0.11 to 0.22 | 17.70 |
+| | | | | | ss | 133.4 to 138.6 (01 Y1) | 0.422 to 0.470 | y1 (01 Y1) | 0.76 to 0.86 | 0.76 to 0.86 | 4.42 |
+| yb2, y3 | opposite | 2.934 | 2.5 | 0.434 | tt | 99.9 to 103.0 (01 Y1) | 0.115 to 0.129 | yb2 (01 Y1) | 2.05 to 2.16 | 2.05 to 2.16 | 1.36 |
+| | | | | | ss | 72.7 to 75.8 (01 Y1) | 0.093 to 0.104 | yb2 (01 Y1) | 2.27 to 2.37 | 2.27 to 2.37 | 1.24 |
+
+No pair has a critical distance above its drawn spacing at lambda = 1 um, so no pair stands on the
+pending list. The drawn cell keeps that order for any lambda up to 1.18 um. Above it, yb0 and y1 at ss
+would be the first pair to reach its spacing. In every pair of a yb node and a y node, the share is lowest with the full strike on the yb node,
+so a strike centred on yb0 or yb2 sets the spacing.
+
+### 3.2 The Rule
+
+node_spacing_um was a round 2.0 um, set before any double strike was simulated. The critical distance
+of yb0 and y1 at ss reaches 2.48 um at lambda = 1 um, so a pair drawn at 2.0 um would flip under a
+200 fC strike that the drawn cell survives. The rule was raised to 2.5 um (rules/sg13g2_hv.toml), the
+next round figure above every critical distance of Section 3.1. c2h_x1 meets it unchanged with a least
+margin of 0.434 um, because every NMOS diffusion lies 2.72 um from every PMOS diffusion and every pair
+of opposite value collects through one of each. A larger lambda would call for a larger rule and a
+wider cell. doc/design_review.rst lists this as finding P1.
+
+### 3.3 Holding States
+
+The following table gives the critical charge of every pair in each holding state, in fC. "Above 200"
+means that the cell holds with 200 fC on both nodes in that state (run pair-1).
+
+| Pair | Corner | 01 Y0 | 10 Y0 | 01 Y1 | 10 Y1 |
+|---|---|---|---|---|---|
+| yb0, y1 | tt | above 200 | above 200 | 96.9 to 99.9 | 99.9 to 103.0 |
+| | ss | above 200 | above 200 | 69.7 to 72.7 | 72.7 to 75.8 |
+| yb0, yb2 | tt | 143.7 to 148.8 | 133.4 to 138.6 | 128.3 to 133.4 | 133.4 to 138.6 |
+| | ss | 106.0 to 109.0 | 96.9 to 99.9 | 93.9 to 96.9 | 99.9 to 103.0 |
+| yb0, y3 | tt | 112.0 to 115.1 | 103.0 to 106.0 | above 200 | above 200 |
+| | ss | 81.8 to 84.8 | 75.8 to 78.8 | above 200 | above 200 |
+| y1, yb2 | tt | 112.0 to 115.1 | 103.0 to 106.0 | above 200 | above 200 |
+| | ss | 78.8 to 81.8 | 75.8 to 78.8 | above 200 | above 200 |
+| y1, y3 | tt | above 200 | above 200 | 184.6 to 189.8 | 189.8 to 194.9 |
+| | ss | 153.9 to 159.0 | 148.8 to 153.9 | 133.4 to 138.6 | 133.4 to 138.6 |
+| yb2, y3 | tt | above 200 | above 200 | 99.9 to 103.0 | 103.0 to 106.0 |
+| | ss | above 200 | above 200 | 72.7 to 75.8 | 75.8 to 78.8 |
+
+A pair of opposite value flips the cell in one stored value only: yb0 with y1 and yb2 with y3 when
+Y = 1, yb0 with y3 and y1 with yb2 when Y = 0. The pairs of the same value flip it in both. No grid
+point of run pair-1 ended unsettled.
+
+## 4. Comparison with a Linear Sweep
+
+The bisection was compared with plain sweeps of equal charge on yb0 and y1 in state 01 Y1 at ss, the
+least critical charge of Section 3.1. A sweep from 5 to 200 fC in 5 fC steps (run pair-2) holds up to
+70 fC and flips from 75 fC on, with no flip below. A sweep from 66 to 76 fC in 0.5 fC steps (run pair-3)
+holds up to 71.0 fC and flips from 71.5 fC on. The threshold lies inside the bisection's bracket of
+69.7 to 72.7 fC. The spacing measurement was compared with test layouts of known spacing in
+tests/test_spacing.py, which also holds the measured spacings of c2h_x1 equal to the layout script's.
+
+## 5. Runs
+
+The figures of this document come from the runs in the following table, made on 2026-12-20 on the
+extracted netlist of `signoff extract` at the commit given. The charge lists of pair-2 and pair-3
+were written out in full on the command line.
+
+| Run | Command | Commit | Transients | Result |
+|---|---|---|---|---|
+| pair-1 | `vorsa pair c2h_x1 --jobs 4` | bf1a048 | 448 at tt, 484 at ss | Sections 3.1 and 3.3, about 3.5 min of wall time on 4 workers |
+| pair-2 | `vorsa pair c2h_x1 --pair yb0,y1 --state "01 Y1" --corner ss --charges 5f,10f,...,200f` | bf1a048 | 40 | Section 4 |
+| pair-3 | `vorsa pair c2h_x1 --pair yb0,y1 --state "01 Y1" --corner ss --charges 66f,66.5f,...,76f` | bf1a048 | 21 | Section 4 |
+| spacing-1 | `python3 -m vorsa.spacing c2h_x1 --bench` after `vorsa build --all` | ba068df | none | Sections 2 and 3.1 |
+
+## 6. Scope
+
+Only c2h_x1 was studied, with the default pulse, both strikes starting at the same instant and a
+10 fF load on Y. A pair was struck with equal charges or with a full 200 fC strike and a share of
+it, and no other split of charge was run. Charges above 200 fC, device mismatch and the ff corner
+were not simulated. The charge-sharing law and its lambda are assumptions and were not compared with
+any measurement or device simulation of SG13G2.
