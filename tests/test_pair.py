@@ -176,7 +176,7 @@ def test_equal_charges_on_one_pair(tmp_path, capsys):
     with open(tmp_path / "c2h_x1_tt.csv") as handle:
         rows = list(csv.DictReader(handle))
     assert [(row["first_fC"], row["second_fC"], row["junctions"]) for row in rows] == [
-        ("20.0", "20.0", "pn"), ("200.0", "200.0", "pn")]
+        ("20.000", "20.000", "pn"), ("200.000", "200.000", "pn")]
     assert [row["result"] for row in rows] == ["holds", "upset"]
 
 

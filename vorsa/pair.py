@@ -8,16 +8,18 @@ import itertools
 import math
 import shutil
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from vorsa import command, facts, spice, strike
+from vorsa import command, facts, rules, spice, strike
 from vorsa.cstate import CORNERS, rail
+from vorsa.rules import RuleError
 from vorsa.spice import SimulationError
 from vorsa.strike import StrikeError
 
-ROOT = strike.ROOT
-RUNS = Path("build") / "pair"
+ROOT  = strike.ROOT
+RUNS  = Path("build") / "pair"
+RULES = ROOT / "rules" / "sg13g2_hv.toml"
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -52,6 +54,8 @@ def pairs_of(cell, asked="all"):
         found = next((pair for pair in every if set(pair) == set(names)), None)
         if found is None:
             raise StrikeError(f"{cell.name}: {text!r} is not a pair of the storage nodes {' '.join(cell.storage)}")
+        if any(set(names) == set(earlier) for earlier in chosen):
+            raise StrikeError(f"{cell.name}: pair {text!r} is named twice")
         chosen.append(names)
     return chosen
 
@@ -83,6 +87,7 @@ class DoublePoint:
     settled: bool
     read_at: float
     changed: tuple = ()
+    search: str = "grid"
 
     @property
     def result(self):
@@ -119,25 +124,28 @@ def double_job(arguments):
 
 
 def equal_bisect_job(arguments):
-    """Bisection of the equal charge on both nodes, one transient a step."""
+    """Bisection of the equal charge on both nodes, one transient a step: bracket and points."""
     setup, reference, strikes, low, high, folder = arguments
     steps = iter(range(1, strike.BISECTIONS + 1))
+    points = []
 
     def upsets(charge):
         [point] = double_job((setup, reference, strikes, [(charge, charge)], f"{folder}_bisect{next(steps)}"))
+        points.append(replace(point, search="bisection"))
         return not point.survived
 
-    return strike.bisect(low, high, upsets)
+    return strike.bisect(low, high, upsets), points
 
 
 def share_bracket(upsets, least=SHARE_LEAST, steps=SHARE_STEPS):
     """Bracket (low, high) of the least share that upsets, given that a share of 1 upsets.
 
     The bisection runs on ln r, which is a bisection on the critical distance. A cell that
-    upsets at the least share gives (0, least).
+    upsets at the least share gives (0, least), and one that the full strike upsets alone
+    gives (0, 0).
     """
     if upsets(least):
-        return 0.0, least
+        return (0.0, 0.0) if upsets(0.0) else (0.0, least)
     low, high = strike.bisect(math.log(least), 0.0, lambda value: upsets(math.exp(value)), steps)
     return math.exp(low), math.exp(high)
 
@@ -145,13 +153,15 @@ def share_bracket(upsets, least=SHARE_LEAST, steps=SHARE_STEPS):
 def share_job(arguments):
     """Least share of a full strike on the first node that, collected by the second, upsets the cell."""
     setup, reference, strikes, full, folder = arguments
-    steps = iter(range(SHARE_STEPS + 1))
+    steps = iter(range(SHARE_STEPS + 2))
+    points = []
 
     def upsets(share):
         [point] = double_job((setup, reference, strikes, [(full, share * full)], f"{folder}_share{next(steps)}"))
+        points.append(replace(point, search="share"))
         return not point.survived
 
-    return share_bracket(upsets)
+    return share_bracket(upsets), points
 
 
 def pool_progress(function, jobs):
@@ -185,6 +195,7 @@ class PairResult:
     charges: tuple
     pairs: list
     points: list = field(default_factory=list)
+    steps: list = field(default_factory=list)         # points of the bisections and share searches
     equal: dict = field(default_factory=dict)         # (state, pair): (low, high), None when it holds at the top
     shares: dict = field(default_factory=dict)        # (state, (struck, sharing)): (low, high)
     skipped: list = field(default_factory=list)       # (state, pair, reason)
@@ -202,7 +213,22 @@ def strikes_of(reference, pair, setup, netlist):
     return tuple(found), None
 
 
-def study(setup, netlist, pairs, states, charges, folder, processes, searches=True):
+def relation(reference, pair, vdd):
+    first, second = (reference.levels[node] > vdd / 2 for node in pair)
+    return "same" if first == second else "opposite"
+
+
+def check_marks(references, marks, vdd, cell):
+    """Each pair of the rule table must hold the relation that it is marked with in every holding state."""
+    for first, second, marked in marks:
+        for reference in references:
+            found = relation(reference, (first, second), vdd)
+            if found != marked:
+                raise StrikeError(f"{cell}: node_pairs marks {first}, {second} as {marked}, but they hold "
+                                  f"{found} values in {reference.state.name}")
+
+
+def study(setup, netlist, pairs, states, charges, folder, processes, searches=True, marks=()):
     cell = setup.cell
     folder = Path(folder)
     missing = [node for pair in pairs for node in pair if node not in netlist.nets]
@@ -211,6 +237,7 @@ def study(setup, netlist, pairs, states, charges, folder, processes, searches=Tr
     probed = list(strike.observed(cell))
     jobs = [(setup, state, probed, str(folder / f"{state.key}_reference")) for state in states]
     references = run_pool(strike.reference_job, jobs, processes)
+    check_marks(references, marks, setup.vdd, cell.name)
     result = PairResult(setup, tuple(charges), list(pairs), runs=len(jobs))
 
     # equal charge over the grid
@@ -241,8 +268,9 @@ def study(setup, netlist, pairs, states, charges, folder, processes, searches=Tr
             result.equal[key] = (0.0, charges[0])
         else:
             chains.append((key, (setup, reference, strikes, charges[first - 1], charges[first], where)))
-    for (key, _), bracket in zip(chains, run_pool(equal_bisect_job, [job for _, job in chains], processes)):
+    for (key, _), (bracket, points) in zip(chains, run_pool(equal_bisect_job, [job for _, job in chains], processes)):
         result.equal[key] = bracket
+        result.steps += points
     result.runs += len(chains) * strike.BISECTIONS
 
     # share of a full strike, both ways round, where equal full strikes upset
@@ -254,9 +282,10 @@ def study(setup, netlist, pairs, states, charges, folder, processes, searches=Tr
         for order in (strikes, strikes[::-1]):
             key = (reference.state.name, tuple(node for node, _ in order))
             chains.append((key, (setup, reference, order, charges[-1], f"{where}_{order[0][0]}_full")))
-    for (key, _), bracket in zip(chains, run_pool(share_job, [job for _, job in chains], processes)):
+    for (key, _), (bracket, points) in zip(chains, run_pool(share_job, [job for _, job in chains], processes)):
         result.shares[key] = bracket
-    result.runs += len(chains) * (SHARE_STEPS + 1)
+        result.steps += points
+        result.runs += len(points)
     return result
 
 
@@ -316,6 +345,8 @@ def share_text(found, scale_um):
     if found is None:
         return "holds at r = 1", "none in range"
     (low, high), state, struck_node = found
+    if high == 0:
+        return f"0, single strike upsets ({state}, {struck_node} full)", "unbounded"
     near, far = distance_range((low, high), scale_um)
     share = f"{low:.3f} to {high:.3f}" if low else f"below {high:.3f}"
     distance = f"{near:.2f} to {far:.2f} um" if math.isfinite(far) else f"above {near:.2f} um"
@@ -327,7 +358,8 @@ def summary_lines(result, scale_um=LAMBDA_UM):
     cell = setup.cell
     lines = [f"pair {cell.name} {setup.corner}: VDD {setup.vdd:g} V, tau_f {setup.tau_fall * 1e12:g} ps, "
              f"tau_r {setup.tau_rise * 1e12:g} ps, k {setup.k:g}, equal Q {femto(result.charges[0])} to "
-             f"{femto(result.charges[-1])} fC in {len(result.charges)} points, lambda {scale_um:g} um",
+             f"{femto(result.charges[-1])} fC in {len(result.charges)} points, full strike for the share "
+             f"{femto(result.charges[-1])} fC, lambda {scale_um:g} um",
              f"{'pair':<10} {'critical charge, equal':<30} {'least share r':<32} critical distance"]
     for pair in result.pairs:
         share, distance = share_text(least_share(result, pair), scale_um)
@@ -336,9 +368,9 @@ def summary_lines(result, scale_um=LAMBDA_UM):
     for state, pair, reason in result.skipped:
         lines.append(f"skipped {','.join(pair)} in {state}: {reason}")
     upsets = [point for point in result.points if not point.survived]
-    unsettled = sum(not point.settled for point in result.points)
-    lines.append(f"pair {cell.name} {setup.corner}: {len(upsets)} of {len(result.points)} grid points upset "
-                 f"({unsettled} unsettled), {result.runs} transients")
+    unsettled = sum(not point.settled for point in result.points + result.steps)
+    lines.append(f"pair {cell.name} {setup.corner}: {len(upsets)} of {len(result.points)} grid points upset, "
+                 f"{unsettled} of {len(result.points) + len(result.steps)} points unsettled, {result.runs} transients")
     return lines
 
 
@@ -348,11 +380,11 @@ def write_points(result, path):
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "corner", "state", "first", "second", "junctions", "first_fC", "second_fC",
-                         "result", "read_ns", "changed"])
-        for point in result.points:
+                         "search", "result", "read_ns", "changed"])
+        for point in result.points + result.steps:
             writer.writerow([point.cell, point.corner, point.state, *point.nodes, "".join(point.junctions),
-                             femto(point.charges[0]), femto(point.charges[1]), point.result,
-                             f"{point.read_at * 1e9:.2f}", " ".join(point.changed)])
+                             f"{point.charges[0] * 1e15:.3f}", f"{point.charges[1] * 1e15:.3f}", point.search,
+                             point.result, f"{point.read_at * 1e9:.2f}", " ".join(point.changed)])
 
 
 def write_searches(result, path):
@@ -433,13 +465,18 @@ def main(argv=None):
             shutil.copy(source, path)
         netlist = strike.read_netlist(path, cell.name)
 
+        table = rules.load(RULES)
+        marks = table.node_pairs[cell.name].value if cell.name in table.node_pairs else []
+        unspaced = set()
         for name in corners:
             corner = CORNERS[name]
             setup = strike.Setup(cell, name, corner.vdd, strike.kit_header(corner, pdk_root), str(path.resolve()),
                                  tuple(netlist.ports), args.tau_f, args.tau_r, args.k)
             charges = args.charges or strike.grid(*args.q)
             result = study(setup, netlist, pairs, states, charges, args.out / f"{cell.name}_{name}",
-                           args.jobs, searches=not args.charges)
+                           args.jobs, searches=not args.charges, marks=marks)
+            unspaced |= {point.nodes for point in result.points if not point.survived
+                         and not any(set(point.nodes) == set(mark[:2]) for mark in marks)}
             write_points(result, args.out / f"{cell.name}_{name}.csv")
             write_searches(result, args.out / f"{cell.name}_{name}_searches.csv")
             lines = summary_lines(result, args.scale) if not args.charges else [
@@ -447,7 +484,10 @@ def main(argv=None):
                 f"{femto(point.charges[0]):>6} fC  {point.result}" for point in result.points]
             for line in lines:
                 print(line)
-    except (StrikeError, SimulationError, facts.FactsError, OSError, ValueError) as error:
+        if unspaced:
+            raise StrikeError(f"{cell.name}: pairs that flip the cell but are not in node_pairs of {RULES.name}: "
+                              + "; ".join(",".join(nodes) for nodes in sorted(unspaced)))
+    except (StrikeError, SimulationError, facts.FactsError, RuleError, OSError, ValueError) as error:
         return command.fail("vorsa pair", error)
     return 0
 

@@ -291,13 +291,15 @@ class Pair:
     def spacing_um(self):
         return self.spacing_nm / 1000
 
+    # The margin counts whole nanometres of spacing, rounded down, so that a pair a fraction of
+    # a nanometre below the rule prints -0.001 and never -0.000.
     @property
     def margin_um(self):
-        return self.spacing_um - self.rule_um
+        return (math.floor(self.spacing_nm + 1e-6) - nm(self.rule_um)) / 1000
 
     @property
     def flagged(self):
-        return self.spacing_nm < nm(self.rule_um)
+        return self.margin_um < 0
 
 
 def pairs_of(table, cell):
