@@ -7,17 +7,19 @@ run that covers it. Findings R1 to R10 come from a review of the vorsa architect
 Cases S1 to S3 come from a second reading of the vorsa architecture and the specification, in which nothing
 was simulated. Findings T1 to T8 come from a review of the drawn row template (rule table, inv_x1, nand2_x1
 and tap), made by a helper with no part in it after the gate lengths and the ring policy had moved away from
-the plan. Findings U1 to U5 come from a review of the drawn C-elements by another helper with no part in
-them, which ran short strike simulations on the extracted netlists of the version with an inverter output.
-Findings W1 to W3 were met while the block of central cells was placed and routed. Findings Y1 to Y5 come
-from a review of the characterisation, the strike study and the flow by a helper with no part in them.
-Findings Z1 to Z13 are the points of issue 10, a review of the landed library at commit 832032b whose
-figures came from its own ngspice benches, a block of its own and bad inputs. Findings V3 to V5 are
-those of Section 3 of the vorsa design review that concern the same work. Findings Q1 to Q12 come from a
-review of the landed issue 10 work (cell folders, pin access, errors) by a helper with no part in it, which
-added a scratch cell folder and tried bad facts files, pin shapes and command lines. A row whose test is not built yet
-names the row of the pending list (signoff/pending) that stands for it. Section numbers in the table refer
-to the vorsa architecture unless another document is named.
+the plan. Findings U1 to U5 come from a review of the drawn C-elements by another helper with no part in them,
+which ran short strike simulations on the extracted netlists of the version with an inverter output. Findings
+W1 to W3 were met while the block of central cells was placed and routed. Findings Y1 to Y5 come from a review
+of the characterisation, the strike study and the flow by a helper with no part in them. Findings Z1 to Z13
+are the points of issue 10, a review of the landed library at commit 832032b whose figures came from its own
+ngspice benches, a block of its own and bad inputs. Findings V2 to V5 are those of Section 3 of the vorsa
+design review that concern the same work. Findings Q1 to Q12 come from a review of the landed issue 10 work
+(cell folders, pin access, errors) by a helper with no part in it, which added a scratch cell folder and tried
+bad facts files, pin shapes and command lines. Finding P1 comes from the pair study of issue 11, and findings
+P2 to P11 from a review of that study by a helper with no part in it, which reran the worst pair, worked pairs
+at the rule and tried the fault and bad inputs. A row whose test is not built yet names the row of the pending
+list (signoff/pending) that stands for it. Section numbers in the table refer to the vorsa architecture unless
+another document is named.
 
 The library now holds the row template and the central cells inv_x1, nand2_x1, c2_x1, c2h_x1 and tap. Every
 other cell, study and fault is held on the pending list.
@@ -618,6 +620,91 @@ The findings and their coverage are listed in the following table.
        source, and the drawn cell keeps every pair beyond its critical distance for lambda up to 1.18 um.
        A larger lambda would need a larger rule and a wider cell.
      - doc/pair.md, Section 3.2 (run pair-1); spec row c2h_pair_spacing through the bench pair_c2h_x1.
+   * - P2
+     - The bench pair_c2h_x1 never read $SIGNOFF_NETLIST, so signoff took no figure from it. The row
+       c2h_pair_spacing was not measured on the clean library or on the pair_too_close copy, failed without
+       the fault, and the fault could not count as caught.
+     - high
+     - Fixed. The bench reads the netlist that signoff extracts from the same GDS and requires the NMOS and
+       PMOS S/D area of every paired node to equal its drain and source areas (ad, as) within 1 % or
+       0.001 um². On c2h_x1 they agree exactly. A missing netlist, an area off by 1.02 % and a device
+       without ad end the bench with an error.
+     - tests/test_spacing.py and tests/test_pair_cases.py (netlist absent, areas just inside and just past
+       the tolerance, garbled areas); signoff spec and faults at commit 46639f4 (row met at 0.434, fault
+       caught at −1.02).
+   * - P3
+     - The critical distance holds only for a full strike of 200 fC. With lambda = 1 um, yb0 and y1 at ss
+       flip the cell at their drawn 2.934 um with 500 fC (d_c 3.35 to 3.45 um) or 1 pC (3.99 to 4.10 um) on
+       yb0, and at 200 fC when lambda is 1.25 um. The rule of 2.5 um lies 0.02 um above the worst bracket.
+     - medium
+     - Open. The pair study runs over the charge range of the strike study, 5 to 200 fC, and its report
+       now names the full strike charge. A larger claimed charge or a measured lambda above about 1 um
+       needs a larger node_spacing_um and a wider c2h_x1, as doc/pair.md, Section 3.2 says. No source for
+       lambda on SG13G2 is at hand.
+     - Review runs ``vorsa pair c2h_x1 --pair yb0,y1 --state "01 Y1" --corner ss --q 5f:500f`` and
+       ``--q 5f:1p`` at commit ba068df; doc/pair.md, Section 3.2.
+   * - P4
+     - The same or opposite mark of node_pairs was trusted. With y1 and y3 marked opposite, the patched
+       cell of pair_too_close measured 3.121 um across the rows and passed, although the drains that
+       collect lay 1.480 um apart. A pair whose relation changes between holding states had no mark.
+     - medium
+     - Partly fixed. ``vorsa pair`` holds every mark of the cell to the node levels of every holding state
+       and ends with an error on a wrong mark, on a pair whose relation changes, and on a pair that flips
+       the cell but is not in node_pairs. A unit test holds the marks of c2h_x1 to its reference runs at
+       tt and ss on every CI run. The bench itself still trusts the mark.
+     - tests/test_pair.py (marks by hand just past VDD/2, c2h_x1 at tt and ss, unmarked pairs in both
+       orders); tests/test_pair_cases.py keeps the bench case as a strict xfail.
+   * - P5
+     - The bench printed the margin to 1 nm, so a pair 0.38 nm below the rule was flagged but printed
+       spacing_margin_um = -0.000, which meets min 0.
+     - low
+     - Fixed. The margin counts whole nanometres of spacing, rounded down, and the flag follows the margin,
+       so the pair prints −0.001.
+     - tests/test_pair_cases.py (0.38 nm below the rule, at the rule and 4 nm below it).
+   * - P6
+     - A cell that a full strike upsets alone and one that needs a share of 0.05 % both got the share
+       bracket (0, 0.001), reported as a critical distance above 6.91 um.
+     - low
+     - Fixed. Where the least share upsets, the search runs r = 0, and a single-strike upset is reported in
+       words with no distance.
+     - tests/test_pair_cases.py; tests/test_pair.py (the search just past the least share).
+   * - P7
+     - A pair named twice was run twice, and with two jobs both runs shared a folder and ended in "File
+       exists".
+     - low
+     - Fixed. ``--pair`` refuses a pair named twice in either order.
+     - tests/test_pair_cases.py (both spellings).
+   * - P8
+     - Only grid points went to the points file, so an unsettled bisection or share step counted as an
+       upset without a record, and the unsettled count covered the grid alone.
+     - low
+     - Fixed. Every step goes to the points file with its search (grid, bisection or share), charges to
+       1 aC, result and read time, and the summary counts unsettled points over all of them.
+     - tests/test_pair.py (points file of a result with grid and search steps).
+   * - P9
+     - Series diffusions that carry a storage node's level (p0 at 1.10 V with yb0 in 01 Y1, n0 at 2.13 V
+       in 10 Y0, at ss) collect for it but are neither struck nor measured.
+     - low
+     - Not fixed for c2h_x1, because they lie further from the other node of each pair (3.42 and 3.49 um
+       against 2.934 um) and change no figure. For rbit_x1 the nets that follow a storage node must join
+       its junctions in the pair study and the spacing, which the pending row says.
+     - Review reference runs with n0, p0, n2 and p2 probed at tt and ss; pending row ``brief:rbit_x1``.
+   * - P10
+     - The bench measures whatever GDS lies in build/gds. A copy built clean and then patched without a
+       new build printed 0.434.
+     - low
+     - No fix. drc, lvs and the netlist that the bench reads all come from the same file, the sign-off of
+       ``make test`` builds first, and the fault entry names its build.
+     - Review run of the bench on the stale copy.
+   * - P11
+     - Every NMOS diffusion lies 2.72 um from every PMOS diffusion, so no pair of opposite value can come
+       below 2.5 um, and the rule binds only pairs of the same value, whose critical distance is at most
+       1.73 um. pair_too_close puts y1 and y3 at 1.48 um, above their own 0.76 to 0.86 um, so the fault
+       shows the rule check and not a layout that the study would flip.
+     - low
+     - No change. The fault guards the rule, which is what the spec row holds. A rule for each relation
+       would state the study's result more closely and can be considered when rbit_x1 is drawn.
+     - doc/pair.md (run pair-1); bench on the patched copy.
 
 2. Pending Rows
 ===============

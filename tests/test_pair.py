@@ -4,11 +4,13 @@
 
 import csv
 import math
+import os
 from pathlib import Path
 
 import pytest
 
 from vorsa import cli, facts, pair, strike
+from vorsa.cstate import CORNERS
 
 CASES = Path(__file__).parent / "cases"
 C2H = strike.target(facts.load("c2h_x1"))
@@ -140,6 +142,70 @@ def test_least_share_in_both_orders(order):
     result = result_with(shares=dict(entries))
     bracket, state, struck_node = pair.least_share(result, ("y1", "yb0"))
     assert bracket == (0.11, 0.13) and struck_node == "yb0"
+
+
+# ------------------------------------------------------------------------------
+# Relation marks of the rule table
+# ------------------------------------------------------------------------------
+
+def reference(name, **levels):
+    return strike.Reference(strike.State(name, (), (), 0), levels, {})
+
+
+MARKS = [["yb0", "yb2", "same"], ["yb0", "y1", "opposite"]]
+
+
+def test_marks_that_hold_in_every_state_pass():
+    found = [reference("Y0", yb0=3.3, yb2=3.2, y1=0.1), reference("Y1", yb0=0.0, yb2=0.2, y1=3.3)]
+    pair.check_marks(found, MARKS, 3.3, "c2h_x1")
+
+
+@pytest.mark.parametrize("levels, message", [
+    ({"yb0": 3.3, "yb2": 0.0, "y1": 0.0}, "marks yb0, yb2 as same, but they hold opposite values in Y1"),
+    ({"yb0": 3.3, "yb2": 3.3, "y1": 3.3}, "marks yb0, y1 as opposite, but they hold same values in Y1"),
+    # just past VDD/2 on either side
+    ({"yb0": 1.651, "yb2": 1.649, "y1": 0.0}, "marks yb0, yb2 as same, but they hold opposite values in Y1"),
+])
+def test_wrong_mark_fails(levels, message):
+    found = [reference("Y0", yb0=3.3, yb2=3.3, y1=0.0), reference("Y1", **levels)]
+    with pytest.raises(strike.StrikeError, match=message):
+        pair.check_marks(found, MARKS, 3.3, "c2h_x1")
+
+
+def test_marks_of_the_rule_table_hold_in_every_state_of_c2h(tmp_path):
+    table = pair.rules.load(pair.RULES)
+    netlist = strike.read_netlist(CASES / "strike" / "c2h_x1.spice", "c2h_x1")
+    for corner in (CORNERS["tt"], CORNERS["ss"]):
+        setup = strike.Setup(C2H, corner.name, corner.vdd, strike.kit_header(corner, os.environ["PDK_ROOT"]),
+                             str(CASES / "strike" / "c2h_x1.spice"), tuple(netlist.ports))
+        found = [strike.reference_job((setup, state, list(strike.observed(C2H)), tmp_path / f"{corner.name}_{state.key}"))
+                 for state in C2H.states]
+        pair.check_marks(found, table.node_pairs["c2h_x1"].value, corner.vdd, "c2h_x1")
+
+
+def double_point(nodes, survived):
+    return pair.DoublePoint("c2h_x1", "tt", "01 Y1", nodes, ("p", "n"), (1e-13, 1e-13), survived, True, 8e-9)
+
+
+@pytest.mark.parametrize("nodes", [("yb0", "y3"), ("y3", "yb0")])
+def test_pair_that_flips_but_is_not_marked_is_named(nodes):
+    points = [double_point(("yb0", "y1"), False), double_point(nodes, False), double_point(("y1", "y3"), True)]
+    assert pair.unmarked(points, MARKS) == {nodes}
+    assert pair.unmarked(points[:1] + points[2:], MARKS) == set()
+
+
+def test_points_file_keeps_every_search_step(tmp_path):
+    result = result_with()
+    step = pair.DoublePoint("c2h_x1", "tt", "01 Y1", ("yb0", "y1"), ("p", "n"), (2e-13, 1.862e-14), False, False,
+                            2.8e-8, (), "share")
+    result.points = [double_point(("yb0", "y1"), True)]
+    result.steps = [step]
+    pair.write_points(result, tmp_path / "points.csv")
+    with open(tmp_path / "points.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert [(row["search"], row["result"], row["second_fC"]) for row in rows] == [
+        ("grid", "holds", "100.000"), ("share", "unsettled", "18.620")]
+    assert "1 of 2 points unsettled" in pair.summary_lines(result)[-1]
 
 
 # ------------------------------------------------------------------------------

@@ -19,8 +19,9 @@ C2H     = strike.target(facts.load("c2h_x1"))
 C2H_CDL = ROOT / "cells" / "c2h_x1" / "c2h_x1.cdl"
 
 
-def bench(gds, case, cdl=PAIR, cell="pair"):
-    return spacing.main([cell, "--bench", "--gds", str(gds), "--cdl", str(cdl), "--rules", str(case)])
+def bench(gds, case, cdl=PAIR, cell="pair", netlist=CASES / "pair.spice"):
+    return spacing.main([cell, "--bench", "--gds", str(gds), "--cdl", str(cdl), "--rules", str(case),
+                         "--netlist", str(netlist)])
 
 
 def printed_margin(out):
@@ -44,7 +45,7 @@ def test_opposite_pair_across_the_rows_at_and_below_the_rule(tmp_path, capsys, r
     assert bench(gds, CASES / "rules_opposite_at_rule.toml") == 0
     out = capsys.readouterr().out
     assert printed_margin(out) == pytest.approx(margin, abs=1e-9)
-    assert out.splitlines()[0].endswith("flagged") is flagged
+    assert out.splitlines()[1].endswith("flagged") is flagged
 
     found = spacing.study(spacing.measure(gds, PAIR, "pair"), [["a", "b", "opposite"]], 2.5)
     assert found[0].spacing_um == pytest.approx(spacing_um, abs=1e-9)
@@ -52,21 +53,20 @@ def test_opposite_pair_across_the_rows_at_and_below_the_rule(tmp_path, capsys, r
 
 
 # NMOS drains 2.150 um apart in x and 1.275 um in y lie 2.49962 um apart, 0.38 nm below the rule.
-@pytest.mark.xfail(strict=True, reason="the bench prints the margin to 1 nm, so a pair 0.38 nm below the "
-                                       "rule is flagged but prints -0.000, which meets min 0")
 def test_flagged_pair_prints_a_negative_margin(tmp_path, capsys):
     gds = write_pair(tmp_path, gap=2.150, rise=2.275)
     assert bench(gds, CASES / "rules_same_at_rule.toml") == 0
     out = capsys.readouterr().out
-    assert out.splitlines()[0].endswith("flagged")
-    assert printed_margin(out) < 0
+    assert out.splitlines()[1].endswith("flagged")
+    assert printed_margin(out) == -0.001
 
 
-@pytest.mark.xfail(strict=True, reason="the bench never reads $SIGNOFF_NETLIST, so signoff sim pair_c2h_x1 "
-                                       "takes no figure from it and a missing netlist goes unnoticed")
 def test_bench_without_the_signoff_netlist_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
-    assert bench(write_pair(tmp_path, gap=2.5), CASES / "rules_forward.toml") == 1
+    gds = write_pair(tmp_path, gap=2.5)
+    argv = ["pair", "--bench", "--gds", str(gds), "--cdl", str(PAIR), "--rules", str(CASES / "rules_forward.toml")]
+    assert spacing.main(argv) == 1
+    assert "absent.spice" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
@@ -98,14 +98,15 @@ def test_c2h_opposite_and_same_pairs_by_hand(c2h_gds):
     assert measured.spacing("y1", "y3", "same") == pytest.approx(3.820, abs=1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="the same or opposite mark of node_pairs is not held to the node "
-                                       "levels, so a same pair marked opposite is measured across the rows")
+@pytest.mark.xfail(strict=True, reason="the bench trusts the same or opposite mark of node_pairs, so a same "
+                                       "pair marked opposite is measured across the rows; vorsa pair and "
+                                       "test_pair.py hold the marks to the node levels, the bench does not")
 def test_pair_marked_with_the_wrong_relation_is_not_measured_silently(tmp_path, c2h_gds, capsys):
     text = RULES.read_text()
     assert '["y1", "y3", "same"]' in text
     case = tmp_path / "mislabelled.toml"
     case.write_text(text.replace('["y1", "y3", "same"]', '["y1", "y3", "opposite"]'))
-    status = bench(c2h_gds, case, C2H_CDL, "c2h_x1")
+    status = bench(c2h_gds, case, C2H_CDL, "c2h_x1", ROOT / "tests" / "cases" / "strike" / "c2h_x1.spice")
     rows = [line.split() for line in capsys.readouterr().out.splitlines()]
     y1_y3 = [row for row in rows if row[1:3] == ["y1", "y3"]]
     assert status == 1 or float(y1_y3[0][4]) == pytest.approx(3.820)
@@ -115,16 +116,12 @@ def test_pair_marked_with_the_wrong_relation_is_not_measured_silently(tmp_path, 
 # Share search and command line
 # ------------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="a cell that a single full strike upsets and one that needs 0.05 % "
-                                       "share both give (0, 0.001), reported as a critical distance above 6.91 um")
 def test_single_strike_that_upsets_alone_is_told_apart():
     alone = pair.share_bracket(lambda share: True)
     small = pair.share_bracket(lambda share: share >= pair.SHARE_LEAST / 2)
     assert alone != small
 
 
-@pytest.mark.xfail(strict=True, reason="a pair named twice is run twice; with two jobs both runs share one "
-                                       "folder and the command ends in 'File exists'")
 @pytest.mark.parametrize("text", ["yb0,y1;yb0,y1", "yb0,y1;y1,yb0"])
 def test_pair_named_twice_fails(text):
     with pytest.raises(strike.StrikeError):

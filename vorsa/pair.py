@@ -228,6 +228,12 @@ def check_marks(references, marks, vdd, cell):
                                   f"{found} values in {reference.state.name}")
 
 
+def unmarked(points, marks):
+    """Pairs that flip the cell at some point but are not in node_pairs."""
+    return {point.nodes for point in points if not point.survived
+            and not any(set(point.nodes) == set(mark[:2]) for mark in marks)}
+
+
 def study(setup, netlist, pairs, states, charges, folder, processes, searches=True, marks=()):
     cell = setup.cell
     folder = Path(folder)
@@ -475,8 +481,7 @@ def main(argv=None):
             charges = args.charges or strike.grid(*args.q)
             result = study(setup, netlist, pairs, states, charges, args.out / f"{cell.name}_{name}",
                            args.jobs, searches=not args.charges, marks=marks)
-            unspaced |= {point.nodes for point in result.points if not point.survived
-                         and not any(set(point.nodes) == set(mark[:2]) for mark in marks)}
+            unspaced |= unmarked(result.points, marks)
             write_points(result, args.out / f"{cell.name}_{name}.csv")
             write_searches(result, args.out / f"{cell.name}_{name}_searches.csv")
             lines = summary_lines(result, args.scale) if not args.charges else [

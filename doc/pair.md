@@ -30,6 +30,12 @@ Two searches are made at each corner. Their settings are given in the following 
 | Equal charge | Q on both nodes, 8 points geometric from 5 to 200 fC | 4 bisections inside the first failing interval | `--q LOW:HIGH`, `--charges` for a plain list |
 | Share | 200 fC on one node and r·200 fC on the other | a run at r = 0.001, then 6 bisections of ln r between 0.001 and 1 | both orders of the two nodes |
 
+Before the searches, `vorsa pair` checks that every pair of the rule table holds the same or opposite
+values, as its node_pairs entry marks it, in every holding state, and it ends with an error when a pair
+that flips the cell is missing from node_pairs. Every grid point and search step goes to
+build/pair/CELL_CORNER.csv with its charges, result and read time, and every bracket to
+CELL_CORNER_searches.csv.
+
 The equal-charge search gives each pair a critical charge per holding state, and the least over the
 states. The share search runs in every state where equal 200 fC flips the cell. It gives the least
 share r that flips the cell, as a bracket whose upper end flips and whose lower end holds. The
@@ -99,8 +105,8 @@ with the node that took the full 200 fC. Spacings come from run spacing-1 and th
 
 No pair has a critical distance above its drawn spacing at lambda = 1 um, so no pair stands on the
 pending list. The drawn cell keeps that order for any lambda up to 1.18 um. Above it, yb0 and y1 at ss
-would be the first pair to reach its spacing. In every pair of a yb node and a y node, the share is lowest with the full strike on the yb node,
-so a strike centred on yb0 or yb2 sets the spacing.
+would be the first pair to reach its spacing. In every pair of a yb node and a y node, the share is
+lowest with the full strike on the yb node, so a strike centred on yb0 or yb2 sets the spacing.
 
 ### 3.2 The Rule
 
@@ -109,8 +115,15 @@ of yb0 and y1 at ss reaches 2.48 um at lambda = 1 um, so a pair drawn at 2.0 um 
 200 fC strike that the drawn cell survives. The rule was raised to 2.5 um (rules/sg13g2_hv.toml), the
 next round figure above every critical distance of Section 3.1. c2h_x1 meets it unchanged with a least
 margin of 0.434 um, because every NMOS diffusion lies 2.72 um from every PMOS diffusion and every pair
-of opposite value collects through one of each. A larger lambda would call for a larger rule and a
-wider cell. doc/design_review.rst lists this as finding P1.
+of opposite value collects through one of each.
+
+The rule holds for the charge range of the strike studies, up to 200 fC, and for lambda up to about
+1 um. In review runs at commit ba068df (`vorsa pair c2h_x1 --pair yb0,y1 --state "01 Y1" --corner ss`
+with `--q 5f:500f` and `--q 5f:1p`), the critical distance of yb0 and y1 at ss grew to 3.35 to 3.45 um
+for a full strike of 500 fC and 3.99 to 4.10 um for 1 pC, since the charge on y1 that flips the cell
+stays between 15.8 and 18.6 fC. The drawn cell would then flip at its 2.934 um. A larger claimed charge
+or a larger lambda would call for a larger rule and a wider cell. doc/design_review.rst lists the
+raised rule as finding P1 and the limit of its range as finding P3.
 
 ### 3.3 Holding States
 
