@@ -6,7 +6,6 @@ import argparse
 import csv
 import itertools
 import math
-import shutil
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -456,20 +455,9 @@ def main(argv=None):
         strike.check_pulse(args.tau_f, args.tau_r, args.k)
         pairs = pairs_of(cell, args.pair)
         states = states_of(cell, args.state)
-        corners = [name for name in args.corner.split(",") if name]
-        unknown = [name for name in corners if name not in CORNERS]
-        if unknown or not corners:
-            raise StrikeError(f"unknown corners {', '.join(unknown)} (known: {', '.join(CORNERS)})")
+        corners = strike.corner_names(args.corner)
         pdk_root = spice.kit_root()
-        source = Path(args.netlist or strike.extract(cell.name, ROOT))
-        strike.read_netlist(source, cell.name)
-
-        # runs read a private copy, because signoff extract may rewrite build/extracted meanwhile
-        path = args.out / f"{cell.name}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        if source.resolve() != path.resolve():
-            shutil.copy(source, path)
-        netlist = strike.read_netlist(path, cell.name)
+        path, netlist = strike.private_netlist(cell.name, args.netlist, args.out)
 
         table = rules.load(RULES)
         marks = table.node_pairs[cell.name].value if cell.name in table.node_pairs else []

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from vorsa import command
+from vorsa import command, spice
 from vorsa.layout import LAYERS, nm, read_cell
 from vorsa.rules import RuleError
 
@@ -342,26 +342,10 @@ def area_um2(text):
 def netlist_areas(path, cell):
     """Drain and source area of every net of a cell in an extracted netlist: (net, n or p): um2."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SpacingError(f"{path}: {error.strerror}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    start = next((i for i, line in enumerate(lines)
-                  if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)), None)
-    if start is None:
-        raise SpacingError(f"{path}: no .subckt {cell}")
-    end = next((i for i in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[i], re.I)), None)
-    if end is None:
-        raise SpacingError(f"{path}: .subckt {cell} has no .ends")
+    _, body = spice.subckt(path, cell, SpacingError)
 
     areas = {}
-    for line in lines[start + 1:end]:
+    for line in body:
         words = line.split()
         if not words or words[0][0].lower() not in "xm":
             continue

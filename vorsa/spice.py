@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -48,3 +49,28 @@ def run(folder, deck_text, deck_name="deck.sp"):
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
         raise SimulationError(f"ngspice exited with {result.returncode}, log in {folder / 'ngspice.log'}\n{tail}")
     return result.stdout
+
+
+def subckt(path, cell, error):
+    """Header words and body lines of one .subckt, continuation lines joined; error is the class to raise."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise error(f"{path}: {problem.strerror}") from None
+
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    start = next((i for i, line in enumerate(lines)
+                  if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)), None)
+    if start is None:
+        raise error(f"{path}: no .subckt {cell}")
+    end = next((i for i in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[i], re.I)), None)
+    if end is None:
+        raise error(f"{path}: .subckt {cell} has no .ends")
+    return lines[start].split(), lines[start + 1:end]

@@ -130,30 +130,10 @@ class Netlist:
 
 def read_netlist(path, cell):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise StrikeError(f"{path}: {error.strerror}") from None
-
-    # join continuation lines
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    start = next((i for i, line in enumerate(lines)
-                  if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)), None)
-    if start is None:
-        raise StrikeError(f"{path}: no .subckt {cell}")
-    end = next((i for i in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[i], re.I)), None)
-    if end is None:
-        raise StrikeError(f"{path}: .subckt {cell} has no .ends")
-
-    ports = lines[start].split()[2:]
+    header, body = spice.subckt(path, cell, StrikeError)
+    ports = header[2:]
     junctions, nets = {}, list(ports)
-    for line in lines[start + 1:end]:
+    for line in body:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -847,6 +827,27 @@ def bench(args, cell):
     return 0
 
 
+def corner_names(text):
+    corners = [name for name in text.split(",") if name]
+    unknown = [name for name in corners if name not in CORNERS]
+    if unknown or not corners:
+        raise StrikeError(f"unknown corners {', '.join(unknown)} (known: {', '.join(CORNERS)})")
+    return corners
+
+
+def private_netlist(cell, given, out):
+    """The netlist given, or else that of signoff extract, copied into out: (path, Netlist)."""
+    source = Path(given or extract(cell, ROOT))
+    read_netlist(source, cell)
+
+    # runs read a private copy, because signoff extract may rewrite build/extracted meanwhile
+    path = Path(out) / f"{cell}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if source.resolve() != path.resolve():
+        shutil.copy(source, path)
+    return path, read_netlist(path, cell)
+
+
 def main(argv=None):
     try:
         args = arguments(sys.argv[1:] if argv is None else argv)
@@ -855,20 +856,9 @@ def main(argv=None):
         if args.bench:
             return bench(args, cell)
 
-        corners = [name for name in args.corner.split(",") if name]
-        unknown = [name for name in corners if name not in CORNERS]
-        if unknown or not corners:
-            raise StrikeError(f"unknown corners {', '.join(unknown)} (known: {', '.join(CORNERS)})")
+        corners = corner_names(args.corner)
         pdk_root = spice.kit_root()
-        source = Path(args.netlist or extract(cell.name, ROOT))
-        read_netlist(source, cell.name)
-
-        # runs read a private copy, because signoff extract may rewrite build/extracted meanwhile
-        path = args.out / f"{cell.name}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        if source.resolve() != path.resolve():
-            shutil.copy(source, path)
-        netlist = read_netlist(path, cell.name)
+        path, netlist = private_netlist(cell.name, args.netlist, args.out)
         nodes = struck_nodes(cell, netlist, args.node)
 
         # corners
