@@ -297,7 +297,8 @@ def report(table, template, drawn, tie_figures, library, pin_access, measured):
         "The measured spacing is taken from the built GDS by `python3 -m vorsa.spacing CELL`, which derives the MOS "
         "layers as the kit's LVS deck does and compares the extracted netlist with the cell's CDL, so that every net "
         "is named by the comparison. The junctions of a net are its NMOS and PMOS S/D shapes, and the measured "
-        "spacing is the exact distance between their polygons. The margin is the measured spacing less the rule, "
+        "spacing is the exact distance between their polygons. The margin is the measured spacing, rounded down "
+        "to whole nanometres, less the rule, "
         "a pair below the rule is flagged, and `--bench` prints the least margin of the cell as spacing_margin_um. "
         f"The following table gives both spacings for every pair of the rule table. {agreement}",
         _table(["Cell", "Pair", "Values", "Script (um)", "Measured (um)", "Rule (um)", "Margin (um)", "Below rule"],

@@ -94,9 +94,9 @@ with the node that took the full 200 fC. Spacings come from run spacing-1 and th
 | | | | | | ss | 69.7 to 72.7 (01 Y1) | 0.084 to 0.093 | yb0 (01 Y1) | 2.37 to 2.48 | 2.37 to 2.48 | 1.18 |
 | yb0, yb2 | same | 6.800 | 2.5 | 4.300 | tt | 128.3 to 133.4 (01 Y1) | 0.274 to 0.305 | yb0 (01 Y1) | 1.19 to 1.30 | 1.19 to 1.30 | 5.25 |
 | | | | | | ss | 93.9 to 96.9 (01 Y1) | 0.178 to 0.198 | yb0 (01 Y1) | 1.62 to 1.73 | 1.62 to 1.73 | 3.94 |
-| yb0, y3 | opposite | 6.011 | 2.5 | 3.511 | tt | 103.0 to 106.0 (10 Y0) | 0.129 to 0.143 | yb0 (10 Y0) | 1.94 to 2.05 | 1.94 to 2.05 | 2.93 |
+| yb0, y3 | opposite | 6.011 | 2.5 | 3.510 | tt | 103.0 to 106.0 (10 Y0) | 0.129 to 0.143 | yb0 (10 Y0) | 1.94 to 2.05 | 1.94 to 2.05 | 2.93 |
 | | | | | | ss | 75.8 to 78.8 (10 Y0) | 0.115 to 0.129 | yb0 (01 Y0) | 2.05 to 2.16 | 2.05 to 2.16 | 2.78 |
-| y1, yb2 | opposite | 6.011 | 2.5 | 3.511 | tt | 103.0 to 106.0 (10 Y0) | 0.129 to 0.143 | yb2 (10 Y0) | 1.94 to 2.05 | 1.94 to 2.05 | 2.93 |
+| y1, yb2 | opposite | 6.011 | 2.5 | 3.510 | tt | 103.0 to 106.0 (10 Y0) | 0.129 to 0.143 | yb2 (10 Y0) | 1.94 to 2.05 | 1.94 to 2.05 | 2.93 |
 | | | | | | ss | 75.8 to 78.8 (10 Y0) | 0.104 to 0.115 | yb2 (01 Y0) | 2.16 to 2.27 | 2.16 to 2.27 | 2.65 |
 | y1, y3 | same | 3.820 | 2.5 | 1.320 | tt | 184.6 to 189.8 (01 Y1) | 0.806 to 0.898 | y1 (01 Y1) | 0.11 to 0.22 | 0.11 to 0.22 | 17.70 |
 | | | | | | ss | 133.4 to 138.6 (01 Y1) | 0.422 to 0.470 | y1 (01 Y1) | 0.76 to 0.86 | 0.76 to 0.86 | 4.42 |
@@ -147,7 +147,7 @@ means that the cell holds with 200 fC on both nodes in that state (run pair-1).
 
 A pair of opposite value flips the cell in one stored value only: yb0 with y1 and yb2 with y3 when
 Y = 1, yb0 with y3 and y1 with yb2 when Y = 0. The pairs of the same value flip it in both. No grid
-point of run pair-1 ended unsettled.
+point or search step of run pair-1 ended unsettled.
 
 ## 4. Comparison with a Linear Sweep
 
@@ -161,15 +161,16 @@ tests/test_spacing.py, which also holds the measured spacings of c2h_x1 equal to
 ## 5. Runs
 
 The figures of this document come from the runs in the following table, made on 2026-12-20 on the
-extracted netlist of `signoff extract` at the commit given. The charge lists of pair-2 and pair-3
-were written out in full on the command line.
+extracted netlist of `signoff extract` at commit fec952e. The charge lists of pair-2 and pair-3 were
+written out in full on the command line. The same three runs at commit bf1a048, before the review
+changes of doc/design_review.rst (P4 to P8), gave the same figures.
 
-| Run | Command | Commit | Transients | Result |
+| Run | Command | Transients | Time | Result |
 |---|---|---|---|---|
-| pair-1 | `vorsa pair c2h_x1 --jobs 4` | bf1a048 | 448 at tt, 484 at ss | Sections 3.1 and 3.3, about 3.5 min of wall time on 4 workers |
-| pair-2 | `vorsa pair c2h_x1 --pair yb0,y1 --state "01 Y1" --corner ss --charges 5f,10f,...,200f` | bf1a048 | 40 | Section 4 |
-| pair-3 | `vorsa pair c2h_x1 --pair yb0,y1 --state "01 Y1" --corner ss --charges 66f,66.5f,...,76f` | bf1a048 | 21 | Section 4 |
-| spacing-1 | `python3 -m vorsa.spacing c2h_x1 --bench` after `vorsa build --all` | ba068df | none | Sections 2 and 3.1 |
+| pair-1 | `vorsa pair c2h_x1 --jobs 4` | 448 at tt, 484 at ss | 115 s of wall time, 424 CPU-s | Sections 3.1 and 3.3 |
+| pair-2 | `vorsa pair c2h_x1 --pair yb0,y1 --state "01 Y1" --corner ss --charges 5f,10f,...,200f` | 40 | about 10 s | Section 4 |
+| pair-3 | `vorsa pair c2h_x1 --pair yb0,y1 --state "01 Y1" --corner ss --charges 66f,66.5f,...,76f` | 21 | about 10 s | Section 4 |
+| spacing-1 | `python3 -m vorsa.spacing c2h_x1 --bench --netlist build/pair/c2h_x1.spice` after `vorsa build --all` | none | 0.65 s | Sections 2 and 3.1 |
 
 ## 6. Scope
 
