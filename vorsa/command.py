@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import csv
 import multiprocessing
 import os
 import sys
@@ -134,3 +135,13 @@ def run_pool(function, jobs, processes, progress, sizes=None):
             results[index] = result
             progress.add(sizes[index])
     return results
+
+
+def write_csv(path, header, rows):
+    """A CSV file with its header, in a folder made if needed."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)

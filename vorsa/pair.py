@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import csv
 import itertools
 import math
 import sys
@@ -380,31 +379,24 @@ def summary_lines(result, scale_um=LAMBDA_UM):
 
 
 def write_points(result, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cell", "corner", "state", "first", "second", "junctions", "first_fC", "second_fC",
-                         "search", "result", "read_ns", "changed"])
-        for point in result.points + result.steps:
-            writer.writerow([point.cell, point.corner, point.state, *point.nodes, "".join(point.junctions),
-                             f"{point.charges[0] * 1e15:.3f}", f"{point.charges[1] * 1e15:.3f}", point.search,
-                             point.result, f"{point.read_at * 1e9:.2f}", " ".join(point.changed)])
+    header = ["cell", "corner", "state", "first", "second", "junctions", "first_fC", "second_fC", "search",
+              "result", "read_ns", "changed"]
+    command.write_csv(path, header, (
+        [point.cell, point.corner, point.state, *point.nodes, "".join(point.junctions),
+         f"{point.charges[0] * 1e15:.3f}", f"{point.charges[1] * 1e15:.3f}", point.search, point.result,
+         f"{point.read_at * 1e9:.2f}", " ".join(point.changed)] for point in result.points + result.steps))
 
 
 def write_searches(result, path):
     """Every equal-charge and share bracket, one row each."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cell", "corner", "state", "first", "second", "search", "low", "high", "unit"])
-        name, corner = result.setup.cell.name, result.setup.corner
-        for (state, pair), bracket in result.equal.items():
-            low, high = ("", "") if bracket is None else (femto(bracket[0]), femto(bracket[1]))
-            writer.writerow([name, corner, state, *pair, "equal", low, high, "fC"])
-        for (state, order), (low, high) in result.shares.items():
-            writer.writerow([name, corner, state, *order, "share", f"{low:.5f}", f"{high:.5f}", "r"])
+    name, corner = result.setup.cell.name, result.setup.corner
+    rows = []
+    for (state, pair), bracket in result.equal.items():
+        low, high = ("", "") if bracket is None else (femto(bracket[0]), femto(bracket[1]))
+        rows.append([name, corner, state, *pair, "equal", low, high, "fC"])
+    for (state, order), (low, high) in result.shares.items():
+        rows.append([name, corner, state, *order, "share", f"{low:.5f}", f"{high:.5f}", "r"])
+    command.write_csv(path, ["cell", "corner", "state", "first", "second", "search", "low", "high", "unit"], rows)
 
 
 # ------------------------------------------------------------------------------

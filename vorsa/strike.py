@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import csv
 import os
 import re
 import shutil
@@ -669,17 +668,12 @@ def summary_lines(result, nodes):
 
 
 def write_points(result, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cell", "corner", "state", "node", "junction", "charge_fC", "result",
-                         "read_ns", "pulse_ps", "changed", "extreme_V"])
-        for point in result.points:
-            writer.writerow([point.cell, point.corner, point.state, point.node, point.junction,
-                             femto(point.charge), point.result, f"{point.read_at * 1e9:.2f}",
-                             f"{point.pulse * 1e12:.1f}", " ".join(point.changed),
-                             "" if point.extreme is None else f"{point.extreme:.3f}"])
+    header = ["cell", "corner", "state", "node", "junction", "charge_fC", "result", "read_ns", "pulse_ps",
+              "changed", "extreme_V"]
+    command.write_csv(path, header, (
+        [point.cell, point.corner, point.state, point.node, point.junction, femto(point.charge), point.result,
+         f"{point.read_at * 1e9:.2f}", f"{point.pulse * 1e12:.1f}", " ".join(point.changed),
+         "" if point.extreme is None else f"{point.extreme:.3f}"] for point in result.points))
 
 
 # ------------------------------------------------------------------------------

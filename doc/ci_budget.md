@@ -8,25 +8,38 @@ every child process.
 ## 1. Measured Stages
 
 The following table gives the stages of `.ci/run` as measured on a clean clone of main with an empty
-HOME, on an 8-core machine, in the run that closed issue 10 (commit 4dbd298, 399 s of wall time). The lib
+HOME, on an 8-core machine, in the run that closed issue 11 (commit ede17cf, 356 s of wall time). The lib
 stage holds one ngspice run for each case, load and slew (641 a corner, with 26 probes) and the
 between-point check (169 runs a corner). The signoff stage holds the strike bench strike_c2h_x1 at tt and
-ss, the planted fault c2h_uncoupled, whose copy runs the bench again, and the benches pin_access and
-lib_between, which read figures and take seconds.
+ss, the planted faults c2h_uncoupled and pair_too_close, and the benches pin_access, lib_between and
+pair_c2h_x1, which take seconds.
 
 | Stage | Content | Wall (s) | CPU (s) | Core-minutes |
 |---|---|---|---|---|
-| install | venv and `pip install -e .[test]` | 24.4 | 24.0 | 0.4 |
-| unit-tests | pytest, 508 tests | 24.9 | 28.5 | 0.5 |
-| build | `vorsa build --all`, 5 cells with tie and pin-access measurement | 1.9 | 2.9 | 0.1 |
-| lib | `vorsa lib --corner tt --corner ss`, 1,672 ngspice runs | 187.2 | 1442.7 | 24.0 |
-| block | `make -C flow central`, from an empty work area | 59.5 | 67.6 | 1.1 |
-| signoff | `signoff run signoff/vorsa.toml`, whole | 98.4 | 493.6 | 8.2 |
-| Total | | 399 | 2059 | 34.3 |
+| install | venv and `pip install -e .[test]` | 22.0 | 21.2 | 0.4 |
+| unit-tests | pytest, 620 tests and 1 listed miss | 28.1 | 31.2 | 0.5 |
+| build | `vorsa build --all`, 5 cells with tie, pin-access and pair-spacing measurement | 1.9 | 2.8 | 0.1 |
+| lib | `vorsa lib --corner tt --corner ss`, 1,672 ngspice runs | 156.1 | 1203.0 | 20.1 |
+| block | `make -C flow central`, from an empty work area | 56.4 | 64.8 | 1.1 |
+| signoff | `signoff run signoff/vorsa.toml`, whole | 90.9 | 474.8 | 7.9 |
+| Total | | 356 | 1798 | 30.0 |
 
-On 2 cores the CPU time is spread over two workers, so the run takes about 18 minutes of wall time. The
-lib stage grew from 9.8 core-minutes at commit e60f1eb, because every slew now has its own run (about
-17.5 core-minutes for the tables) and the between-point check adds about 5.7 core-minutes.
+On 2 cores the CPU time is spread over two workers, so the run takes about 15 minutes of wall time. The
+lib stage took 24.0 core-minutes in the run that closed issue 10 (commit 4dbd298) and 21.9 core-minutes in
+a first clean run of this issue (commit 46639f4) with the same runs, so it varies by about 15 % with the
+load of the machine.
+
+### 1.1 Pair Bench and Fault
+
+The bench pair_c2h_x1 and the fault pair_too_close were measured on their own on 2026-12-20 at commit
+ede17cf. `signoff sim signoff/vorsa.toml pair_c2h_x1` took 2.9 s of wall time and 4.3 CPU-s, with the
+extraction of c2h_x1 that hands the bench its netlist. In the fault copy signoff runs the fault's build
+(`vorsa build --all`, 2.8 CPU-s in the build stage above) and the row c2h_pair_spacing alone, which took
+1 s. The clean run of the specification that the faults check makes first is shared with c2h_uncoupled
+and was there before. Together they come to about 0.2 core-minutes, and the signoff stage did not grow
+measurably (493.6 CPU-s at commit 4dbd298, 474.8 CPU-s now). A run of the faults check with
+pair_too_close as its only fault took 152 CPU-s, almost all of it in that clean run, whose strike bench
+simulates c2h_x1 at both corners.
 
 ## 2. Plan
 
@@ -36,16 +49,16 @@ which counts eleven cells where five are drawn today.
 | Stage | Budget (core-minutes) | Measured (core-minutes) |
 |---|---|---|
 | Install and build all cells | 1 | 0.5 for 5 cells |
-| Characterise tt and ss | 23 | about 18 for 5 cells |
-| Between-point check | 6 | about 6 for 5 cells |
+| Characterise tt and ss | 23 | about 15 for 5 cells |
+| Between-point check | 6 | about 5 for 5 cells |
 | Place and route the block | 2 | 1.1 |
 | Own tests | 1 | 0.5 |
-| signoff drawn, logic, liberty, arcs, routed, with the strike bench of c2h_x1 and its fault copy | 17 | 8.2 |
-| Pair benches and pair_too_close | 1 | not built |
+| signoff drawn, logic, liberty, arcs, routed, with the strike bench of c2h_x1 and its fault copy | 17 | 7.7 |
+| Pair benches and pair_too_close | 1 | about 0.2 (pair_c2h_x1 only) |
 | Pipe bench | 22 | not built |
-| Total | 73 | 34.3 |
+| Total | 73 | 30.0 |
 
-The characterisation of five cells already takes most of its line, because one run a slew costs about
+The lib stage is split between its two lines in the proportion that issue 10 estimated (18 to 6). The characterisation of five cells already takes most of its line, because one run a slew costs about
 twice the runs of the plan's count of 0.27 CPU-s a point. With eleven cells at the same cost a point, the
 two lib lines would come to about 50 core-minutes against 29, so the issues that add cells must measure
 this stage again and may have to share a run between slews of cells without floating stack nodes.
