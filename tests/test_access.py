@@ -5,12 +5,12 @@
 import json
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from vorsa import access, rules
 from vorsa.access import AccessError, AccessRules, Track
-from vorsa.layout import LAYERS
+
+from layouts import write_gds
 
 ROOT  = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "access"
@@ -43,21 +43,12 @@ def bar(x, width=0.22, low=2.0, high=4.0):
 
 
 def write(path, *parts, name="case"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(name)
+    shapes, texts = [], []
     for part in parts:
-        shapes, texts = part if isinstance(part, tuple) else (part, [])
-        for layer, boxes in shapes.items():
-            index = layout.layer(*LAYERS[layer])
-            for box in boxes:
-                top.shapes(index).insert(db.DBox(*box))
-        index = layout.layer(*LAYERS["Metal1.text"])
-        for text, x, y in texts:
-            top.shapes(index).insert(db.DText(text, db.DTrans(db.DPoint(x, y))))
-    target = path / f"{name}.gds"
-    layout.write(str(target))
-    return target
+        boxes, labels = part if isinstance(part, tuple) else (part, [])
+        shapes += boxes.items()
+        texts += labels
+    return write_gds(path / f"{name}.gds", name, shapes, texts)
 
 
 def tracks(tmp_path, *parts, name="A"):

@@ -10,8 +10,10 @@ import pytest
 
 from vorsa import facts, rules, spacing
 from vorsa.build import RULES
-from vorsa.layout import LAYERS, Template
+from vorsa.layout import Template
 from vorsa.spacing import Pair, SpacingError
+
+from layouts import write_gds
 
 ROOT  = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "spacing"
@@ -78,22 +80,8 @@ def write_pair(path, gap=0.6, rise=0.0, name="pair", labels=True, drop=(), width
     shapes["NWell"].append((-1.0, 3.5, right + 1.0, 10.0))
     shapes["ThickGateOx"].append((-2.0, -2.0, right + 2.0, 11.0))
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(name)
-    for layer, boxes in shapes.items():
-        if layer in drop:
-            continue
-        index = layout.layer(*LAYERS[layer])
-        for box in boxes:
-            top.shapes(index).insert(db.DBox(*box))
-    if labels:
-        index = layout.layer(*LAYERS["Metal1.text"])
-        for text, x, y in texts:
-            top.shapes(index).insert(db.DText(text, db.DTrans(db.DPoint(x, y))))
-    target = path / f"{name}.gds"
-    layout.write(str(target))
-    return target
+    kept = [(layer, boxes) for layer, boxes in shapes.items() if layer not in drop]
+    return write_gds(path / f"{name}.gds", name, kept, texts if labels else ())
 
 
 def measure(tmp_path, cdl=PAIR, **options):

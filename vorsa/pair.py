@@ -162,27 +162,6 @@ def share_job(arguments):
     return share_bracket(upsets), points
 
 
-def pool_progress(function, jobs):
-    setup, folder = jobs[0][0], Path(jobs[0][-1])
-    if function is equal_bisect_job:
-        stage, sizes = "bisection", [strike.BISECTIONS] * len(jobs)
-    elif function is share_job:
-        stage, sizes = "share", [SHARE_STEPS + 1] * len(jobs)
-    else:
-        stage, sizes = "grid", [len(job[3]) for job in jobs]
-    label = f"pair {setup.cell.name} {setup.corner} {stage}"
-    return command.Progress(label, sum(sizes), folder.parent), sizes
-
-
-def run_pool(function, jobs, processes):
-    if not jobs:
-        return []
-    if function is strike.reference_job:
-        return strike.run_pool(function, jobs, processes)
-    progress, sizes = pool_progress(function, jobs)
-    return command.run_pool(function, jobs, processes, progress, sizes)
-
-
 # ------------------------------------------------------------------------------
 # Study
 # ------------------------------------------------------------------------------
@@ -240,7 +219,7 @@ def study(setup, netlist, pairs, states, charges, folder, processes, searches=Tr
         raise StrikeError(f"{cell.name}: netlist has no net {', '.join(sorted(set(missing)))}")
     probed = list(strike.observed(cell))
     jobs = [(setup, state, probed, str(folder / f"{state.key}_reference")) for state in states]
-    references = run_pool(strike.reference_job, jobs, processes)
+    references = strike.run_stage("pair", "reference", strike.reference_job, jobs, processes, [1] * len(jobs))
     check_marks(references, marks, setup.vdd, cell.name)
     result = PairResult(setup, tuple(charges), list(pairs), runs=len(jobs))
 
@@ -254,7 +233,7 @@ def study(setup, netlist, pairs, states, charges, folder, processes, searches=Tr
             else:
                 found.append((reference, pair, strikes, str(folder / f"{reference.state.key}_{'_'.join(pair)}")))
     jobs = [(setup, reference, strikes, [(q, q) for q in charges], where) for reference, _, strikes, where in found]
-    for points in run_pool(double_job, jobs, processes):
+    for points in strike.run_stage("pair", "grid", double_job, jobs, processes, [len(job[3]) for job in jobs]):
         result.points += points
     result.runs += len(jobs) * len(charges)
     if not searches:
@@ -272,7 +251,10 @@ def study(setup, netlist, pairs, states, charges, folder, processes, searches=Tr
             result.equal[key] = (0.0, charges[0])
         else:
             chains.append((key, (setup, reference, strikes, charges[first - 1], charges[first], where)))
-    for (key, _), (bracket, points) in zip(chains, run_pool(equal_bisect_job, [job for _, job in chains], processes)):
+    jobs = [job for _, job in chains]
+    found_brackets = strike.run_stage("pair", "bisection", equal_bisect_job, jobs, processes,
+                                      [strike.BISECTIONS] * len(jobs))
+    for (key, _), (bracket, points) in zip(chains, found_brackets):
         result.equal[key] = bracket
         result.steps += points
     result.runs += len(chains) * strike.BISECTIONS
@@ -286,7 +268,9 @@ def study(setup, netlist, pairs, states, charges, folder, processes, searches=Tr
         for order in (strikes, strikes[::-1]):
             key = (reference.state.name, tuple(node for node, _ in order))
             chains.append((key, (setup, reference, order, charges[-1], f"{where}_{order[0][0]}_full")))
-    for (key, _), (bracket, points) in zip(chains, run_pool(share_job, [job for _, job in chains], processes)):
+    jobs = [job for _, job in chains]
+    found_brackets = strike.run_stage("pair", "share", share_job, jobs, processes, [SHARE_STEPS + 1] * len(jobs))
+    for (key, _), (bracket, points) in zip(chains, found_brackets):
         result.shares[key] = bracket
         result.steps += points
         result.runs += len(points)

@@ -517,24 +517,24 @@ def bisect_job(arguments):
     return bisect(low, high, upsets)
 
 
-def pool_progress(function, jobs):
-    """Progress of one pool: cell, corner and stage, counted in ngspice runs."""
+def run_stage(study_name, stage, function, jobs, processes, sizes):
+    """One pool with progress by cell, corner and stage, counted in ngspice runs (sizes, one a job)."""
+    if not jobs:
+        return []
     setup, folder = jobs[0][0], Path(jobs[0][-1])
+    label = f"{study_name} {setup.cell.name} {setup.corner} {stage}"
+    progress = command.Progress(label, sum(sizes), folder.parent)
+    return command.run_pool(function, jobs, processes, progress, sizes)
+
+
+def run_pool(function, jobs, processes):
     if function is reference_job:
         stage, sizes = "reference", [1] * len(jobs)
     elif function is bisect_job:
         stage, sizes = "bisection", [BISECTIONS] * len(jobs)
     else:
         stage, sizes = "grid", [len(job[4]) for job in jobs]
-    label = f"strike {setup.cell.name} {setup.corner} {stage}"
-    return command.Progress(label, sum(sizes), folder.parent), sizes
-
-
-def run_pool(function, jobs, processes):
-    if not jobs:
-        return []
-    progress, sizes = pool_progress(function, jobs)
-    return command.run_pool(function, jobs, processes, progress, sizes)
+    return run_stage("strike", stage, function, jobs, processes, sizes)
 
 
 # ------------------------------------------------------------------------------
