@@ -56,7 +56,7 @@ def test_unknown_direction_fails():
 
 
 def test_holding_state_that_does_not_hold_fails():
-    with pytest.raises(facts.FactsError, match="'11 Y0': the hold vector sets Y instead of holding it"):
+    with pytest.raises(facts.FactsError, match="'11 Y0': the hold vector sets the state instead of holding it"):
         facts.load("loose_case", CASES)
 
 
@@ -88,19 +88,25 @@ def test_base_case_loads(tmp_path):
     ('name   = "01 Y1"', 'name   = "01 Y0"', "'01 Y0' repeats the name"),
     ('name   = "01 Y1"', 'name   = "01_y0"', "'01_y0' repeats the name"),
     ('name   = "01 Y1"\n', "", "lacks \\['name'\\]"),
-    ("output = 1", "outptu = 1", "unknown keys \\['outptu'\\]"),
-    ("output = 1", "output = 2", "must be 0 or 1"),
-    ("output = 1", "output = true", "must be 0 or 1"),
+    ("state  = {IQ = 1}", "stat   = {IQ = 1}", "unknown keys \\['stat'\\]"),
+    ("state  = {IQ = 1}", "state  = {IQ = 2}", "must give each pin 0 or 1"),
+    ("state  = {IQ = 1}", "state  = {IQ = true}", "must give each pin 0 or 1"),
+    ("state  = {IQ = 1}", "state  = {IQX = 1}", "must give every state variable"),
     ('storage  = ["yb"]', 'storage  = "yb"', "list of net names"),
     ('storage  = ["yb"]', 'storage  = ["yb", "yb"]', "names a net twice"),
     ('storage  = ["yb"]', 'storage  = ["Y"]', "are ports, not inner nets"),
-    ('function = "C(A, B)"', "function = 3", "function must be a non-empty string"),
-    ('function = "C(A, B)"', 'function = "C(A,B)"', "a C-element is written"),
-    ('function = "C(A, B)"', 'function = "C(B, A)"', "a C-element is written"),
-    ('clear    = "RN"\n', "", "a C-element is written"),
-    ('A   = "input"\nB   = "input"\nRN  = "input"', 'RN  = "input"\nA   = "input"\nB   = "input"',
-     "a C-element is written"),
-    ("hold   = {A = 0, B = 1, RN = 1}", "hold   = {A = 0, B = 0, RN = 1}", "the hold vector sets Y"),
+    ('set   = "A & B & RN"', "set   = 3", "set of IQ must be a non-empty string"),
+    ('set   = "A & B & RN"', 'set   = "A & B"', "IQ is both set and cleared"),
+    ('set   = "A & B & RN"', 'set   = "A & X"', "X is not an input"),
+    ('clear = "!RN | (!A & !B)"\n', "", "needs exactly set and clear"),
+    ('Y = "IQ"', 'Y = "IQ & Z"', "Z is not an input"),
+    ('Y = "IQ"', 'Q = "IQ"', "must give every output pin once"),
+    ("[outputs]\nY = \"IQ\"\n", "", "needs both state and outputs"),
+    ('storage  = ["yb"]', 'storage  = ["yb"]\nfunction = "A"', "not both"),
+    ('storage  = ["yb"]', 'storage  = ["yb"]\nlegal    = "A & !A"', "allows no input vector"),
+    ('storage  = ["yb"]', 'storage  = ["yb"]\nlegal    = "!(A & !B)"', "applies an illegal vector"),
+    ("hold   = {A = 0, B = 1, RN = 1}", "hold   = {A = 0, B = 0, RN = 1}", "the hold vector sets the state"),
+    ("entry  = {A = 1, B = 1, RN = 1}", "entry  = {A = 1, B = 0, RN = 1}", "entry does not set"),
 ])
 def test_bad_facts_fail(tmp_path, old, new, message):
     with pytest.raises(facts.FactsError, match=message):
@@ -114,13 +120,65 @@ def test_pins_that_are_not_a_table_fail(tmp_path):
         facts.read(path)
 
 
-def test_clear_on_a_gate_fails(tmp_path):
+def test_clear_is_no_longer_a_key(tmp_path):
     path = tmp_path / "gate_case" / "gate_case.toml"
     path.parent.mkdir()
     text = (ROOT / "cells" / "nand2_x1" / "nand2_x1.toml").read_text()
     path.write_text(text.replace('function = "!(A&B)"', 'function = "A|!B"\nclear    = "B"'))
-    with pytest.raises(facts.FactsError, match="clear is for C-elements"):
+    with pytest.raises(facts.FactsError, match="unknown keys clear"):
         facts.read(path)
+
+
+# ------------------------------------------------------------------------------
+# Stored bits
+# ------------------------------------------------------------------------------
+
+def test_register_bit_follows_its_table():
+    cell = facts.load("pair_case", CASES)
+    spacer, one, zero = {"IQ": 0, "IQB": 0}, {"IQ": 1, "IQB": 0}, {"IQ": 0, "IQB": 1}
+    assert facts.step(cell, {"E": 1, "R": 0, "S": 1}, zero) == one
+    assert facts.step(cell, {"E": 1, "R": 1, "S": 0}, one) == zero
+    assert facts.step(cell, {"E": 1, "R": 0, "S": 0}, one) == one
+    assert facts.step(cell, {"E": 0, "R": 0, "S": 0}, zero) == spacer
+    assert facts.step(cell, {"E": 0, "R": 0, "S": 1}, zero) == zero
+    assert facts.step(cell, {"E": 0, "R": 1, "S": 0}, one) == one
+    assert facts.step(cell, {"E": 1, "R": 0, "S": 0}, None) == {"IQ": None, "IQB": None}
+    assert facts.output_levels(cell, {"E": 1, "R": 0, "S": 0}, one) == {"Q": 1, "QB": 0, "I": 1}
+    assert cell.holding[0].outputs == {"Q": 1, "QB": 0, "I": 1}
+
+
+def test_vector_sequence_of_the_register_bit_ends_at_one():
+    cell = facts.load("rbit_x1")
+    state = {"IQ": 0, "IQB": 0}
+    for e, r, s in ((1, 1, 0), (1, 0, 0), (1, 0, 1)):
+        state = facts.step(cell, {"E": e, "R": r, "S": s, "RN0": 1, "RN1": 1}, state)
+    assert facts.output_levels(cell, {"E": 1, "R": 0, "S": 1, "RN0": 1, "RN1": 1}, state) == {"Q": 1, "QB": 0, "I": 1}
+
+
+@pytest.mark.parametrize("first, second, cleared", [(0, 1, False), (1, 0, False), (0, 0, True)])
+def test_one_reset_pin_alone_holds_except_the_clear(first, second, cleared):
+    cell = facts.load("c2h_x1")
+    held = {"A": 1, "B": 0, "RN0": first, "RN1": second}
+    assert facts.step(cell, held, {"IQ": 1}) == {"IQ": 0 if cleared else 1}
+    blocked = {"A": 1, "B": 1, "RN0": first, "RN1": second}
+    assert facts.step(cell, blocked, {"IQ": 0}) == {"IQ": 0}
+    assert facts.step(cell, {"A": 0, "B": 0, "RN0": first, "RN1": second}, {"IQ": 1}) == {"IQ": 0}
+
+
+def test_register_bit_reaches_the_three_codes_and_nothing_else():
+    cell = facts.load("pair_case", CASES)
+    assert facts.reachable(cell) == [{"IQ": 0, "IQB": 0}, {"IQ": 1, "IQB": 0}, {"IQ": 0, "IQB": 1}]
+
+
+def test_output_of_an_unknown_state_is_unknown_unless_forced():
+    cell = facts.load("pair_case", CASES)
+    assert facts.output_levels(cell, {"E": 0, "R": 0, "S": 0}, {"IQ": 0, "IQB": None}) == {"Q": 0, "QB": None, "I": None}
+    assert facts.output_levels(cell, {"E": 0, "R": 0, "S": 0}, {"IQ": 1, "IQB": None})["I"] == 1
+
+
+def test_next_state_refuses_a_cell_of_several_outputs():
+    with pytest.raises(facts.FactsError, match="not one stored bit"):
+        facts.next_state(facts.load("pair_case", CASES), {"E": 1, "R": 0, "S": 1}, 0)
 
 
 def test_function_is_stripped(tmp_path):
@@ -169,7 +227,7 @@ def test_garbled_expression_fails(expression):
 def test_strike_target_of_the_c_element():
     target = strike.target(facts.load("c2h_x1"))
     assert target.inputs == ("A", "B")
-    assert target.tied == (("RN", 1),)
+    assert target.tied == (("RN0", 1), ("RN1", 1))
     assert target.storage == ("yb0", "y1", "yb2", "y3")
     assert [state.name for state in target.states] == ["01 Y0", "10 Y0", "01 Y1", "10 Y1"]
     assert target.states[2].entry == (1, 1) and target.states[2].hold == (0, 1)

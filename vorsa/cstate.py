@@ -267,7 +267,7 @@ def check_finished(values, run):
 
 def c_elements():
     """Every C-element of the library, by name."""
-    return {name: cell for name, cell in facts.every().items() if cell.c_element}
+    return {name: cell for name, cell in facts.every().items() if cell.sequential}
 
 
 def storage(cell):

@@ -15,7 +15,6 @@ FOLDER = ROOT / "cells"
 DIRECTIONS = ("input", "output", "power", "ground")
 SUPPLIES = {"power": "VDD", "ground": "VSS"}
 CDL_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "power": "INOUT", "ground": "INOUT"}
-C_ELEMENT = re.compile(r"^C\((\w+), (\w+)\)$")
 
 
 class FactsError(Exception):
@@ -28,7 +27,22 @@ class Holding:
     name: str
     entry: dict
     hold: dict
-    output: int
+    state: dict                       # state variable: stored value
+    outputs: dict                     # output pin: value while held
+
+    @property
+    def output(self):
+        if len(self.outputs) != 1:
+            raise FactsError(f"holding state {self.name!r} has {len(self.outputs)} outputs, not one")
+        return next(iter(self.outputs.values()))
+
+
+@dataclass(frozen=True)
+class StateVariable:
+    """A stored bit: 1 while `set` holds, 0 while `clear` holds, kept otherwise."""
+    name: str
+    set: str
+    clear: str
 
 
 @dataclass(frozen=True)
@@ -37,11 +51,13 @@ class CellFacts:
     folder: Path
     about: str
     pins: dict                        # pin: direction, in port order
-    function: str = ""                # Liberty expression, or C(A, B) for a C-element
-    clear: str = ""                   # pin that forces the output to 0 while low
+    function: str = ""                # Liberty expression of a one-output gate
     storage: tuple = ()
     holding: tuple = ()
-    kit_peer: str = ""              # the kit's cell of the same function
+    kit_peer: str = ""                # the kit's cell of the same function
+    states: tuple = ()                # StateVariable of a cell that stores
+    output_functions: tuple = ()      # (output pin, expression of states and inputs)
+    legal: str = ""                   # inputs that may be applied, as an expression
 
     @property
     def inputs(self):
@@ -56,9 +72,12 @@ class CellFacts:
         return self.outputs[0] if self.outputs else ""
 
     @property
-    def c_element(self):
-        match = C_ELEMENT.match(self.function)
-        return match.groups() if match else None
+    def sequential(self):
+        return bool(self.states)
+
+    @property
+    def state_names(self):
+        return tuple(variable.name for variable in self.states)
 
     @property
     def script(self):
@@ -154,8 +173,8 @@ def _holding(path, entries):
         where = f"holding state {n}"
         if not isinstance(entry, dict):
             raise FactsError(f"{path}: {where} is not a table")
-        unknown = sorted(set(entry) - {"name", "entry", "hold", "output"})
-        missing = sorted({"name", "entry", "hold", "output"} - set(entry))
+        unknown = sorted(set(entry) - {"name", "entry", "hold", "state"})
+        missing = sorted({"name", "entry", "hold", "state"} - set(entry))
         if unknown or missing:
             raise FactsError(f"{path}: {where} has unknown keys {unknown} or lacks {missing}")
         name = _text(path, f"name of {where}", entry["name"])
@@ -165,11 +184,28 @@ def _holding(path, entries):
         if key in keys:
             raise FactsError(f"{path}: holding state {name!r} repeats the name of another")
         keys.add(key)
-        if entry["output"] not in (0, 1) or isinstance(entry["output"], bool):
-            raise FactsError(f"{path}: output of holding state {name!r} must be 0 or 1")
         states.append(Holding(name, _levels(path, f"entry of {name!r}", entry["entry"]),
-                              _levels(path, f"hold of {name!r}", entry["hold"]), entry["output"]))
+                              _levels(path, f"hold of {name!r}", entry["hold"]),
+                              _levels(path, f"state of {name!r}", entry["state"]), {}))
     return tuple(states)
+
+
+def _states(path, table):
+    if not isinstance(table, dict) or not table:
+        raise FactsError(f"{path}: state must be a table of state variables, each with set and clear")
+    variables = []
+    for name, entry in table.items():
+        if not isinstance(entry, dict) or set(entry) != {"set", "clear"}:
+            raise FactsError(f"{path}: state variable {name} needs exactly set and clear")
+        variables.append(StateVariable(name, _text(path, f"set of {name}", entry["set"]),
+                                       _text(path, f"clear of {name}", entry["clear"])))
+    return tuple(variables)
+
+
+def _output_functions(path, table):
+    if not isinstance(table, dict) or not table:
+        raise FactsError(f"{path}: outputs must be a table of output pin = expression")
+    return tuple((pin, _text(path, f"output {pin}", text)) for pin, text in table.items())
 
 
 def read(path):
@@ -182,7 +218,7 @@ def read(path):
     except tomllib.TOMLDecodeError as error:
         raise FactsError(f"{path}: {error}") from None
 
-    known = {"about", "function", "clear", "storage", "pins", "holding", "kit_peer"}
+    known = {"about", "function", "storage", "pins", "holding", "kit_peer", "state", "outputs", "legal"}
     unknown = sorted(set(data) - known)
     if unknown:
         raise FactsError(f"{path}: unknown keys {', '.join(unknown)}")
@@ -207,56 +243,145 @@ def read(path):
     if taken:
         raise FactsError(f"{path}: storage nodes {', '.join(taken)} are ports, not inner nets")
 
-    optional = {key: _text(path, key, data[key]) if key in data else "" for key in ("function", "clear", "kit_peer")}
+    optional = {key: _text(path, key, data[key]) if key in data else "" for key in ("function", "kit_peer", "legal")}
+    if ("state" in data) != ("outputs" in data):
+        raise FactsError(f"{path}: a cell that stores needs both state and outputs")
+    states = _states(path, data["state"]) if "state" in data else ()
+    functions = _output_functions(path, data["outputs"]) if "outputs" in data else ()
     facts = CellFacts(name, path.parent, _text(path, "about", data["about"]), dict(pins), optional["function"],
-                      optional["clear"], tuple(storage), _holding(path, data.get("holding", [])),
-                      optional["kit_peer"])
+                      tuple(storage), _holding(path, data.get("holding", [])), optional["kit_peer"],
+                      states, functions, optional["legal"])
     check(facts)
-    return facts
+    holding = tuple(Holding(state.name, state.entry, state.hold, state.state,
+                            output_levels(facts, state.hold, state.state)) for state in facts.holding)
+    return CellFacts(**{**facts.__dict__, "holding": holding})
 
 
 def check(facts):
     where = facts.name
     inputs, outputs = facts.inputs, facts.outputs
+    if facts.function and facts.states:
+        raise FactsError(f"{where}: give a function for a gate, or state and outputs for a cell that stores, not both")
     if facts.function and len(outputs) != 1:
         raise FactsError(f"{where}: a function needs exactly one output, not {len(outputs)}")
-    if not facts.function and (outputs or inputs):
+    if not facts.function and not facts.states and (outputs or inputs):
         raise FactsError(f"{where}: signal pins but no function")
+    if facts.legal:
+        if not any(is_legal(facts, levels) for levels in vectors(inputs)):
+            raise FactsError(f"{where}: legal = {facts.legal!r} allows no input vector")
 
-    if facts.function.startswith(("C(", "c(")) or facts.c_element:
-        # the state table, cases and arcs of characterisation and the C-element bench name these pins
-        if facts.function != "C(A, B)" or facts.clear != "RN" or inputs != ("A", "B", "RN") or outputs != ("Y",):
-            raise FactsError(f'{where}: a C-element is written function = "C(A, B)" with clear = "RN", '
-                             f'inputs A, B, RN in that order and output Y')
-        if not facts.holding or not facts.storage:
-            raise FactsError(f"{where}: a C-element needs its storage nodes and holding states")
-    elif facts.function:
-        if facts.clear:
-            raise FactsError(f"{where}: clear is for C-elements; a gate's function already says what each input does")
+    if facts.function:
         for levels in vectors(inputs):
             evaluate(facts.function, levels)
+    if facts.states:
+        _check_states(facts)
 
-    # each holding state enters by a vector that sets the output and holds it at a vector that does not
+    # each holding state enters by a vector that sets the state and holds it at a vector that does not
     for state in facts.holding:
         for table in (state.entry, state.hold):
             if set(table) != set(inputs):
                 raise FactsError(f"{where}: holding state {state.name!r} must give every input: {', '.join(inputs)}")
-        if next_state(facts, state.entry, 1 - state.output) != state.output:
-            raise FactsError(f"{where}: holding state {state.name!r}: entry does not set {facts.output} = {state.output}")
-        if next_state(facts, state.hold, 0) == next_state(facts, state.hold, 1):
-            raise FactsError(f"{where}: holding state {state.name!r}: the hold vector sets {facts.output} "
+            if not is_legal(facts, table):
+                raise FactsError(f"{where}: holding state {state.name!r} applies an illegal vector {table}")
+        if not facts.states:
+            raise FactsError(f"{where}: holding states are for cells that store")
+        if set(state.state) != set(facts.state_names):
+            raise FactsError(f"{where}: holding state {state.name!r} must give every state variable: "
+                             f"{', '.join(facts.state_names)}")
+        if step(facts, state.entry, None) != state.state:
+            raise FactsError(f"{where}: holding state {state.name!r}: entry does not set {state.state}")
+        if step(facts, state.hold, state.state) != state.state or None not in step(facts, state.hold, None).values():
+            raise FactsError(f"{where}: holding state {state.name!r}: the hold vector sets the state "
                              f"instead of holding it")
 
 
+def _check_states(facts):
+    where = facts.name
+    if len(set(facts.state_names)) != len(facts.states):
+        raise FactsError(f"{where}: a state variable is named twice")
+    clash = sorted(set(facts.state_names) & set(facts.pins))
+    if clash:
+        raise FactsError(f"{where}: state variables {', '.join(clash)} are also pins")
+    names = [pin for pin, _ in facts.output_functions]
+    if sorted(names) != sorted(facts.outputs):
+        raise FactsError(f"{where}: outputs must give every output pin once: {', '.join(facts.outputs)}")
+    for levels in vectors(facts.inputs):
+        if not is_legal(facts, levels):
+            continue
+        for variable in facts.states:
+            if evaluate(variable.set, levels) and evaluate(variable.clear, levels):
+                raise FactsError(f"{where}: {variable.name} is both set and cleared at {levels}")
+        for stored in vectors(facts.state_names):
+            for pin, text in facts.output_functions:
+                evaluate(text, {**levels, **stored})
+    if not facts.storage:
+        raise FactsError(f"{where}: a cell that stores needs its storage nodes")
+
+
+# ------------------------------------------------------------------------------
+# Behaviour
+# ------------------------------------------------------------------------------
+
+def is_legal(facts, levels):
+    return not facts.legal or bool(evaluate(facts.legal, levels))
+
+
+def step(facts, levels, state):
+    """State after the inputs settle at levels; a variable that holds from an unknown state is None."""
+    result = {}
+    for variable in facts.states:
+        if evaluate(variable.set, levels):
+            result[variable.name] = 1
+        elif evaluate(variable.clear, levels):
+            result[variable.name] = 0
+        else:
+            result[variable.name] = None if state is None else state[variable.name]
+    return result
+
+
+def output_levels(facts, levels, state):
+    """Every output at these inputs; None where it follows a state that is not known."""
+    if facts.function:
+        return {facts.output: evaluate(facts.function, levels)}
+    known = {name: value for name, value in (state or {}).items() if value is not None}
+    unknown = [name for name in facts.state_names if name not in known]
+    result = {}
+    for pin, text in facts.output_functions:
+        values = {evaluate(text, {**levels, **known, **dict(zip(unknown, guess))})
+                  for guess in itertools.product((0, 1), repeat=len(unknown))}
+        result[pin] = values.pop() if len(values) == 1 else None
+    return result
+
+
 def next_state(facts, levels, state):
-    """Output of a cell after its inputs settle at levels, from a stored output state."""
-    if facts.clear and not levels[facts.clear]:
-        return 0
-    pair = facts.c_element
-    if pair:
-        first, second = (levels[pin] for pin in pair)
-        return first if first == second else state
-    return evaluate(facts.function, levels)
+    """Output of a one-output cell after its inputs settle at levels, from a stored output value.
+
+    For a cell that stores, the output must be its one state variable, which state gives.
+    """
+    if facts.function:
+        return evaluate(facts.function, levels)
+    if len(facts.states) != 1 or len(facts.outputs) != 1 or facts.output_functions[0][1] != facts.states[0].name:
+        raise FactsError(f"{facts.name}: the output is not one stored bit; use step and output_levels")
+    name = facts.states[0].name
+    return step(facts, levels, None if state is None else {name: state})[name]
+
+
+def reachable(facts):
+    """Every state that legal input vectors reach from a state they force, in a fixed order."""
+    legal = [levels for levels in vectors(facts.inputs) if is_legal(facts, levels)]
+    found = []
+    for levels in legal:
+        forced = step(facts, levels, None)
+        if None not in forced.values() and forced not in found:
+            found.append(forced)
+    index = 0
+    while index < len(found):
+        for levels in legal:
+            after = step(facts, levels, found[index])
+            if after not in found:
+                found.append(after)
+        index += 1
+    return found
 
 
 def folders(root=None):

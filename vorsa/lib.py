@@ -169,8 +169,9 @@ def timing_model(cell):
     def logic(levels, state):
         return facts.next_state(cell, levels, state)
 
-    # the facts reader holds every C-element to C(A, B) with clear RN, which the tables name
-    if cell.c_element:
+    if cell.sequential:
+        if cell.inputs != ("A", "B", "RN"):
+            return TimingModel(cell.name, cell.inputs, cell.output, logic)
         return TimingModel(cell.name, cell.inputs, cell.output, logic, statetable=C_TABLE,
                            cases=C_CASES, arcs=C_ARCS)
     cases, arcs = combinational(cell, logic)

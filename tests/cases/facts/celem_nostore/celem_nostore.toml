@@ -3,8 +3,6 @@
 # ==============================================================================
 
 about    = "test case"
-function = "C(A, B)"
-clear    = "RN"
 
 [pins]
 A   = "input"
@@ -14,8 +12,17 @@ Y   = "output"
 VDD = "power"
 VSS = "ground"
 
+# Y = C(A, B), cleared while RN is low
+
+[state.IQ]
+set   = "A & B & RN"
+clear = "!RN | (!A & !B)"
+
+[outputs]
+Y = "IQ"
+
 [[holding]]
 name   = "01 Y0"
 entry  = {A = 0, B = 0, RN = 1}
 hold   = {A = 0, B = 1, RN = 1}
-output = 0
+state  = {IQ = 0}
