@@ -23,11 +23,11 @@ def library(name="small.lib"):
 
 
 def timing(name="small.lib"):
-    return between.timing_group(library(name), "inv_x1", "Y", ARC)
+    return between.timing_group(library(name), "inv_x1", ARC)
 
 
 def row(liberty, ngspice, table="cell_fall", slew=0.2, load=0.02):
-    return between.Row("tt", "inv_x1", "A", "combinational", "", table, slew, load,
+    return between.Row("tt", "inv_x1", "A", "Y", "combinational", "", table, slew, load,
                        Decimal(liberty), Decimal(ngspice))
 
 
@@ -62,8 +62,10 @@ def test_every_case_and_point_gets_its_own_run(tmp_path):
     data = lib.CellData("c2_x1", 61.69, (0.004, 0.1), drive=lib.Drive((0.004, 0.1), 10.0))
     plan = {"c2_x1": [between.Point(0.2, 0.02), between.Point(0.1, 0.02)]}
     found = between.jobs(tmp_path, lib.CORNERS["ss"], tmp_path / "runs", [data], plan)
+    cases = ("A_rise_11_0", "A_fall_01_1", "B_rise_11_0", "B_fall_01_1", "RN_rise_11_0", "RN_fall_01_1",
+             "RN_fall_10_1", "RN_fall_11_1")
     assert [(job.case, job.slews, job.load) for job, _ in found] == [
-        (case, (slew,), 0.02) for case in ("A", "B", "RN_AB", "RN_A", "RN_B") for slew in (0.2, 0.1)]
+        (case, (slew,), 0.02) for case in cases for slew in (0.2, 0.1)]
     assert len({folder for _, folder in found}) == len(found)
     assert found[0][0].settle == lib.Drive((0.004, 0.1), 10.0).settle(0.02)
 
@@ -95,15 +97,21 @@ def test_missing_table_fails():
 def test_garbled_table_fails(old, new, message):
     text = (CASES / "small.lib").read_text()
     assert old in text
-    found = between.timing_group(verilog.parse(text.replace(old, new)), "inv_x1", "Y", ARC)
+    found = between.timing_group(verilog.parse(text.replace(old, new)), "inv_x1", ARC)
     with pytest.raises(LibertyError, match=message):
         between.table_value(found, "cell_fall", between.Point(0.2, 0.02), "inv_x1")
 
 
 def test_missing_timing_group_fails():
-    arc = lib.Arc("B", "negative_unate")
-    with pytest.raises(LibertyError, match="0 timing groups for B combinational"):
-        between.timing_group(library(), "inv_x1", "Y", arc)
+    arc = lib.Arc("B", "negative_unate", output="Y")
+    with pytest.raises(LibertyError, match="0 timing groups for B to Y combinational"):
+        between.timing_group(library(), "inv_x1", arc)
+
+
+def test_arc_of_a_missing_output_fails():
+    arc = lib.Arc("A", "negative_unate", output="Q")
+    with pytest.raises(LibertyError, match="inv_x1 has no pin Q"):
+        between.timing_group(library(), "inv_x1", arc)
 
 
 def test_point_outside_the_table_fails():
@@ -162,22 +170,25 @@ def test_worst_of_nothing_fails():
         between.worst([])
 
 
-def clear_values(point, delays):
+CLEAR = ("RN_fall_11_1", "RN_fall_01_1", "RN_fall_10_1")
+
+
+def clear_values(point, delays, output="Y"):
     cell = lib.CELLS["c2_x1"]
     values = {}
     for name, delay in delays.items():
-        step = lib.measured_step(cell, lib.case_named(cell, name), "RN", "fall")
-        values[("c2_x1", name, point.slew, point.load)] = {step: {"delay": delay, "slew": delay / 2}}
+        step = lib.measured_step(cell, lib.case_named(cell, name), "RN", "fall", "Y")
+        values[("c2_x1", name, point.slew, point.load)] = {(step, output): {"delay": delay, "slew": delay / 2}}
     return values
 
 
-@pytest.mark.parametrize("order", [("RN_AB", "RN_A", "RN_B"), ("RN_B", "RN_A", "RN_AB")])
+@pytest.mark.parametrize("order", [CLEAR, CLEAR[::-1]])
 def test_clear_arc_takes_slowest_case_in_either_order(order):
     cell = lib.CELLS["c2_x1"]
     arc = next(arc for arc in cell.arcs if arc.kind == "clear")
-    arc = lib.Arc(arc.pin, arc.sense, arc.kind, arc.when, fall=order)
+    arc = lib.Arc(arc.pin, arc.sense, arc.kind, arc.when, fall=order, output="Y")
     point = between.Point(0.2, 0.02)
-    values = clear_values(point, {"RN_AB": 0.1, "RN_A": 0.3, "RN_B": 0.2})
+    values = clear_values(point, dict(zip(CLEAR, (0.1, 0.3, 0.2))))
     assert between.ngspice_value(cell, arc, "fall", "delay", point, values) == 0.3
     assert between.ngspice_value(cell, arc, "fall", "slew", point, values) == 0.15
 
@@ -186,8 +197,17 @@ def test_missing_run_fails():
     cell = lib.CELLS["c2_x1"]
     arc = next(arc for arc in cell.arcs if arc.kind == "clear")
     point = between.Point(0.2, 0.02)
-    values = clear_values(point, {"RN_AB": 0.1, "RN_A": 0.3})
-    with pytest.raises(SimulationError, match="case RN_B: no delay"):
+    values = clear_values(point, dict(zip(CLEAR[:2], (0.1, 0.3))))
+    with pytest.raises(SimulationError, match="case RN_fall_10_1: no Y delay"):
+        between.ngspice_value(cell, arc, "fall", "delay", point, values)
+
+
+def test_run_of_another_output_is_not_taken():
+    cell = lib.CELLS["c2_x1"]
+    arc = next(arc for arc in cell.arcs if arc.kind == "clear")
+    point = between.Point(0.2, 0.02)
+    values = clear_values(point, dict(zip(CLEAR, (0.1, 0.3, 0.2))), output="Q")
+    with pytest.raises(SimulationError, match=r"case RN_fall_\d\d_1: no Y delay"):
         between.ngspice_value(cell, arc, "fall", "delay", point, values)
 
 
@@ -196,10 +216,10 @@ def test_missing_run_fails():
 # ------------------------------------------------------------------------------
 
 POINTS = [between.Point(0.2, 0.02), between.Point(0.15, 0.025)]
-# ngspice delays and slews (ns) of inv_x1 case A: step 0 is Y falling, step 1 Y rising
+# ngspice delays and slews (ns) of inv_x1 case A by (step, output): step 0 is Y falling, step 1 Y rising
 RUNS = {
-    ("inv_x1", "A", 0.2, 0.02): {0: {"delay": 0.2500, "slew": 0.1000}, 1: {"delay": 0.0450, "slew": 0.0600}},
-    ("inv_x1", "A", 0.15, 0.025): {0: {"delay": 0.1900, "slew": 0.0800}, 1: {"delay": 0.0300, "slew": 0.0460}},
+    ("inv_x1", "A", 0.2, 0.02): {(0, "Y"): {"delay": 0.2500, "slew": 0.1000}, (1, "Y"): {"delay": 0.0450, "slew": 0.0600}},
+    ("inv_x1", "A", 0.15, 0.025): {(0, "Y"): {"delay": 0.1900, "slew": 0.0800}, (1, "Y"): {"delay": 0.0300, "slew": 0.0460}},
 }
 
 
@@ -246,8 +266,8 @@ def test_bench_prints_worst_share_and_misses(tmp_path, capsys):
 def test_bench_passes_when_every_point_is_within(tmp_path, capsys):
     # 4 % above the Liberty values of test_rows_follow_liberty_and_ngspice
     runs = {
-        ("inv_x1", "A", 0.2, 0.02): {0: {"delay": 0.260, "slew": 0.1144}, 1: {"delay": 0.0364, "slew": 0.0572}},
-        ("inv_x1", "A", 0.15, 0.025): {0: {"delay": 0.234, "slew": 0.1014}, 1: {"delay": 0.0312, "slew": 0.0507}},
+        ("inv_x1", "A", 0.2, 0.02): {(0, "Y"): {"delay": 0.260, "slew": 0.1144}, (1, "Y"): {"delay": 0.0364, "slew": 0.0572}},
+        ("inv_x1", "A", 0.15, 0.025): {(0, "Y"): {"delay": 0.234, "slew": 0.1014}, (1, "Y"): {"delay": 0.0312, "slew": 0.0507}},
     }
     project(tmp_path, runs=runs)
     between.bench(["tt"], NETLIST, root=tmp_path)
@@ -283,7 +303,7 @@ def test_garbled_number_fails(tmp_path):
 def test_short_row_fails(tmp_path):
     path = project(tmp_path)
     edited(path, "| 250.000 | 250.000 |", "| 250.000 |")
-    with pytest.raises(between.ReportError, match="not a row of 14 columns"):
+    with pytest.raises(between.ReportError, match="not a row of 15 columns"):
         between.read_report(path, "tt")
 
 
@@ -342,7 +362,7 @@ def test_main_exits_non_zero_when_it_cannot_read(tmp_path, monkeypatch, capsys):
     project(tmp_path)
     edited(tmp_path / between.report_path("tt"), "| 250.000 | 250.000 |", "| 250.000 |")
     assert between.main(["--corner", "tt", "--netlist", str(NETLIST)]) == 1
-    assert "not a row of 14 columns" in capsys.readouterr().err
+    assert "not a row of 15 columns" in capsys.readouterr().err
 
 
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):

@@ -52,29 +52,44 @@ def test_steps_follow_each_other():
 def test_complete_log_gives_delay_from_input_midpoint():
     found = results(LOG)
     ramp = SLEW / 0.6
-    assert found[(0, 0)]["delay"] == pytest.approx(1.595343 - (1.0 + ramp / 2), abs=1e-6)
-    assert found[(0, 1)]["delay"] == pytest.approx(7.204248 - (EDGES[1].start + ramp / 2), abs=1e-6)
-    assert found[(0, 0)]["slew"] == pytest.approx(1.753485 - 1.450441, abs=1e-6)
-    assert found[(0, 1)]["slew"] == pytest.approx(7.409978 - 7.042475, abs=1e-6)
+    assert found[(0, 0, "Y")]["delay"] == pytest.approx(1.595343 - (1.0 + ramp / 2), abs=1e-6)
+    assert found[(0, 1, "Y")]["delay"] == pytest.approx(7.204248 - (EDGES[1].start + ramp / 2), abs=1e-6)
+    assert found[(0, 0, "Y")]["slew"] == pytest.approx(1.753485 - 1.450441, abs=1e-6)
+    assert found[(0, 1, "Y")]["slew"] == pytest.approx(7.409978 - 7.042475, abs=1e-6)
 
 
 def test_energy_takes_out_load_charge_on_the_rising_edge():
     found = results(LOG)
     supplied = 3.3 * 2.32437e-13
-    leakage = 3.3 * 2.73418e-14 * (EDGES[1].end - EDGES[1].start) * 1e-9
+    middle = EDGES[1].start + EDGES[1].ramp / 2
+    static = 3.3 * (2.23137e-13 * (middle - EDGES[1].start) + 2.73418e-14 * (EDGES[1].end - middle)) * 1e-9
     stored = LOAD * 1e-12 * 3.3 ** 2
-    assert found[(0, 1)]["energy"] == pytest.approx((supplied - leakage - stored) * 1e12, rel=1e-6)
-    assert found[(0, 0)]["charge"] == pytest.approx(2.88062e-2)
+    assert found[(0, 1, "Y")]["energy"] == pytest.approx((supplied - static - stored) * 1e12, rel=1e-6)
+    assert found[(0, 0, "Y")]["charge"] == pytest.approx(2.88062e-2)
+
+
+def test_static_current_before_the_edge_counts_up_to_the_input_midpoint():
+    # a crowbar current before the edge, as in a split reset state, is no switching energy
+    before = results(LOG)[(0, 1, "Y")]["energy"]
+    after = results(set_value(LOG, "prior_1", "-1.000000e-04"))[(0, 1, "Y")]["energy"]
+    middle = EDGES[1].start + EDGES[1].ramp / 2
+    assert after - before == pytest.approx(-3.3 * (1e-4 - 2.23137e-13) * (middle - EDGES[1].start) * 1e-9 * 1e12)
 
 
 def test_garbled_value_fails():
-    with pytest.raises(SimulationError, match="cross_1: value '7.2042-48e-09' is not a number"):
-        results(set_value(LOG, "cross_1", "7.2042-48e-09"))
+    with pytest.raises(SimulationError, match="cross_1_y: value '7.2042-48e-09' is not a number"):
+        results(set_value(LOG, "cross_1_y", "7.2042-48e-09"))
 
 
 def test_missing_value_fails():
-    text = re.sub(r"^high_0\s*=.*\n", "", LOG, flags=re.M)
-    with pytest.raises(SimulationError, match="no value for high_0"):
+    text = re.sub(r"^high_0_y\s*=.*\n", "", LOG, flags=re.M)
+    with pytest.raises(SimulationError, match="no value for high_0_y"):
+        results(text)
+
+
+def test_missing_prior_current_fails():
+    text = re.sub(r"^prior_1\s*=.*\n", "", LOG, flags=re.M)
+    with pytest.raises(SimulationError, match="no value for prior_1"):
         results(text)
 
 
@@ -100,35 +115,52 @@ def test_settle_band_edges(vdd):
     assert not lib.settled(vdd - band - 1e-6, 1, vdd)
 
 
+@pytest.mark.parametrize("vdd", [3.3, 3.0])
+def test_output_coupled_past_its_rail_is_settled(vdd):
+    # a floating output of a split reset state, as measured at 3.401 V on rbit_x1 at tt
+    assert lib.settled(vdd + 0.1, 1, vdd)
+    assert lib.settled(-0.1, 0, vdd)
+    assert not lib.settled(vdd + 0.1, 0, vdd)
+    assert not lib.settled(-0.1, 1, vdd)
+
+
 def test_output_just_inside_band_at_next_edge_passes():
-    results(set_value(LOG, "level_0", f"{0.033 - 1e-5:.6e}"))
+    results(set_value(LOG, "level_0_y", f"{0.033 - 1e-5:.6e}"))
 
 
 def test_output_just_past_band_at_next_edge_fails():
     with pytest.raises(SimulationError, match="Y is 0.03301 V at the next edge"):
-        results(set_value(LOG, "level_0", f"{0.033 + 1e-5:.6e}"))
+        results(set_value(LOG, "level_0_y", f"{0.033 + 1e-5:.6e}"))
 
 
 def test_crossing_just_inside_its_step_passes():
-    results(set_value(LOG, "cross_0", f"{(EDGES[0].end - 1e-6) * 1e-9:.9e}"))
+    results(set_value(LOG, "cross_0_y", f"{(EDGES[0].end - 1e-6) * 1e-9:.9e}"))
 
 
 def test_crossing_just_after_its_step_fails():
-    with pytest.raises(SimulationError, match="cross crossing at 6.549e-09 s lies outside its step"):
-        results(set_value(LOG, "cross_0", f"{(EDGES[0].end + 1e-6) * 1e-9:.9e}"))
+    with pytest.raises(SimulationError, match="Y cross crossing at 6.549e-09 s lies outside its step"):
+        results(set_value(LOG, "cross_0_y", f"{(EDGES[0].end + 1e-6) * 1e-9:.9e}"))
 
 
 def test_slew_of_wrong_sign_fails():
-    with pytest.raises(SimulationError, match="slew .* is not positive"):
-        results(set_value(LOG, "high_1", "7.042474e-09"))
+    with pytest.raises(SimulationError, match="Y slew .* is not positive"):
+        results(set_value(LOG, "high_1_y", "7.042474e-09"))
 
 
 def test_held_output_in_leakage_state_fails():
     states = lib.leakage_states(lib.CELLS["inv_x1"])
-    text = "leak_0 = 9.0e-14\nlevel_0 = 3.3\nleak_1 = 7.4e-13\nlevel_1 = 3.3\n"
-    job = lib.Job("inv_x1_leakage", "leakage", "inv_x1", "tt", "inv_x1.spice")
+    job = lib.Job("inv_x1_leakage_1", "leakage", "inv_x1", "tt", "inv_x1.spice", "1")
+    assert lib.leakage_results(job, TT, "leak = 7.4e-13\nlevel_y = 0.0\n") == (states[1].when, pytest.approx(0.74))
     with pytest.raises(SimulationError, match=f"state {states[1].when}: Y is 3.3 V"):
-        lib.leakage_results(job, TT, text)
+        lib.leakage_results(job, TT, "leak = 7.4e-13\nlevel_y = 3.3\n")
+
+
+def test_garbled_leakage_value_fails():
+    job = lib.Job("inv_x1_leakage_1", "leakage", "inv_x1", "tt", "inv_x1.spice", "1")
+    with pytest.raises(SimulationError, match="leak: value '7.4e-1x3' is not a number"):
+        lib.leakage_results(job, TT, "leak = 7.4e-1x3\nlevel_y = 0.0\n")
+    with pytest.raises(SimulationError, match="no value for level_y"):
+        lib.leakage_results(job, TT, "leak = 7.4e-13\n")
 
 
 # ------------------------------------------------------------------------------
@@ -142,27 +174,54 @@ def test_slowest_takes_greatest_point_in_either_order():
     assert lib.slowest([second, first]) == [[2.0, 5.0], [3.5, 2.0]]
 
 
-def clear_results(values):
-    """Results of the three clear cases of c2_x1, each a constant per quantity."""
+CLEAR = ("RN_fall_01_1", "RN_fall_10_1", "RN_fall_11_1")
+
+
+def case_results(cell_name, pin, sense, output, values):
+    """Results of some cases of a cell, each a constant per quantity."""
+    cell = lib.CELLS[cell_name]
     found = {}
     for case, value in values.items():
-        step = lib.measured_step(lib.CELLS["c2_x1"], lib.case_named(lib.CELLS["c2_x1"], case), "RN", "fall")
+        step = lib.measured_step(cell, lib.case_named(cell, case), pin, sense, output)
         for k in range(7):
-            found[(case, k)] = {(i, step): {"delay": value, "slew": value / 2, "energy": value / 4}
+            found[(case, k)] = {(i, step, output): {"delay": value, "slew": value / 2, "energy": value / 4}
                                 for i in range(len(lib.SLEWS))}
     return found
 
 
-@pytest.mark.parametrize("order", [("RN_AB", "RN_A", "RN_B"), ("RN_B", "RN_A", "RN_AB")])
+@pytest.mark.parametrize("order", [CLEAR, CLEAR[::-1]])
 def test_clear_arc_takes_slowest_side_state_in_either_order(order):
     cell = lib.CELLS["c2_x1"]
     arc = next(arc for arc in cell.arcs if arc.kind == "clear")
-    arc = lib.Arc(arc.pin, arc.sense, arc.kind, arc.when, fall=order)
-    tables = lib.arc_tables(cell, arc, clear_results({"RN_AB": 1.0, "RN_A": 3.0, "RN_B": 2.0}), 7)
+    assert set(arc.fall) == set(CLEAR)
+    arc = lib.Arc(arc.pin, arc.sense, arc.kind, arc.when, fall=order, output="Y")
+    values = dict(zip(CLEAR, (1.0, 3.0, 2.0)))
+    tables = lib.arc_tables(cell, arc, case_results("c2_x1", "RN", "fall", "Y", values), 7)
     assert tables["cell_fall"][0][0] == 3.0
     assert tables["fall_transition"][6][6] == 1.5
     assert tables["fall_power"][3][3] == 0.75
     assert set(tables) == {"cell_fall", "fall_transition", "fall_power"}
+
+
+@pytest.mark.parametrize("delays", [(0.8, 0.5), (0.5, 0.8)])
+def test_arc_takes_the_slower_of_two_stored_states_in_either_order(delays):
+    # E rises with S high and R low from the spacer and from a stored zero: one side state, two states
+    cell = lib.CELLS["rbit_x1"]
+    arc = next(arc for arc in cell.arcs if (arc.pin, arc.output, arc.kind) == ("E", "Q", "combinational_rise"))
+    assert arc.when == "!R&S&RN0&RN1"
+    assert arc.rise == ("E_rise_0111_00", "E_rise_0111_01")
+    values = dict(zip(arc.rise, delays))
+    tables = lib.arc_tables(cell, arc, case_results("rbit_x1", "E", "rise", "Q", values), 7)
+    assert tables["cell_rise"][4][2] == 0.8
+    assert tables["rise_transition"][4][2] == 0.4
+
+
+def test_arc_table_without_the_run_of_a_case_fails():
+    cell = lib.CELLS["rbit_x1"]
+    arc = next(arc for arc in cell.arcs if (arc.pin, arc.output, arc.kind) == ("E", "Q", "combinational_rise"))
+    found = case_results("rbit_x1", "E", "rise", "Q", {arc.rise[0]: 0.5})
+    with pytest.raises(KeyError):
+        lib.arc_tables(cell, arc, found, 7)
 
 
 def probe_limit(first, second):
@@ -222,23 +281,27 @@ def test_load_index_rejects_slew_that_does_not_grow():
 
 def test_case_outputs_follow_the_c_element():
     cell = lib.CELLS["c2_x1"]
-    assert lib.walk(cell, lib.case_named(cell, "A")) == [0, 0, 1, 1, 0]
-    assert lib.walk(cell, lib.case_named(cell, "RN_A")) == [1, 1, 0]
+    case = lib.case_named(cell, "A_rise_11_0")
+    assert case.start == {"A": 0, "B": 0, "RN": 1}
+    assert case.steps == (lib.Step("B", 1), lib.Step("A", 1, True))
+    assert [found["Y"] for found in lib.walk(cell, case)] == [0, 0, 1]
+    assert [found["Y"] for found in lib.walk(cell, lib.case_named(cell, "RN_fall_10_1"))] == [1, 1, 0]
 
 
 def test_case_returns_to_its_start_between_slews():
     cell = lib.CELLS["c2_x1"]
-    case = lib.case_named(cell, "RN_A")
-    assert lib.sequence(cell, case)[2:] == (lib.Step("B", 1), lib.Step("RN", 1))
+    case = lib.case_named(cell, "RN_fall_10_1")
+    assert lib.back_steps(cell, case) == (lib.Step("RN", 1), lib.Step("B", 1))
     edges = lib.schedule(cell, case, lib.SLEWS[:2], 3.0)
-    assert [edge.after for edge in edges] == [1, 0, 0, 1] * 2
+    assert [edge.after["Y"] for edge in edges] == [1, 0, 0, 1, 1, 0]
     assert [edge.slew for edge in edges if edge.measured] == [0, 1]
+    assert [edge.step for edge in edges] == [0, 1, None, None, 0, 1]
 
 
 def test_measured_step_that_holds_fails():
     cell = lib.CELLS["c2_x1"]
     case = lib.Case("bad", {"A": 0, "B": 0, "RN": 1}, (lib.Step("A", 1, True),))
-    with pytest.raises(ValueError, match="does not move Y"):
+    with pytest.raises(ValueError, match="measured edge of A moves no output"):
         lib.walk(cell, case)
 
 
@@ -249,11 +312,36 @@ def test_start_in_holding_state_fails():
         lib.walk(cell, case)
 
 
+def test_illegal_vector_in_a_case_fails():
+    cell = lib.CELLS["rbit_x1"]
+    case = lib.Case("bad", {"E": 1, "R": 0, "S": 1, "RN0": 1, "RN1": 1}, (lib.Step("R", 1, True),))
+    with pytest.raises(ValueError, match="E&R&S&RN0&RN1 is not a legal input"):
+        lib.walk(cell, case)
+
+
 def test_c_element_leakage_states():
     states = lib.leakage_states(lib.CELLS["c2_x1"])
     assert len(states) == 10
-    held = {state.when: state.sweep for state in states if state.sweep}
-    assert held == {"!A&B&RN&!Y": "B", "!A&B&RN&Y": "A", "A&!B&RN&!Y": "A", "A&!B&RN&Y": "B"}
+    held = {state.when: [vector["A"] * 2 + vector["B"] for vector in state.path] for state in states
+            if len(state.path) > 1}
+    assert held == {"!A&B&RN&!Y": [0, 1], "!A&B&RN&Y": [3, 1], "A&!B&RN&!Y": [0, 2], "A&!B&RN&Y": [3, 2]}
+
+
+def test_split_reset_states_are_leakage_states_of_their_own():
+    # one reset pin low draws a crowbar current; it is reported with both stored values
+    whens = [state.when for state in lib.leakage_states(lib.CELLS["c2h_x1"])]
+    assert len(whens) == 24
+    assert "A&B&!RN0&RN1&Y" in whens and "A&B&!RN0&RN1&!Y" in whens
+    assert "!A&!B&!RN0&RN1" in whens and "A&B&!RN0&!RN1" in whens
+
+
+def test_register_bit_leakage_names_both_rails():
+    states = lib.leakage_states(lib.CELLS["rbit_x1"])
+    assert len(states) == 50
+    entered = next(state for state in states if state.when == "!E&R&!S&RN0&RN1&Q&!QB")
+    assert len(entered.path) == 6
+    assert all(lib.facts.is_legal(lib.CELLS["rbit_x1"].facts, vector) for vector in entered.path)
+    assert entered.outputs == {"Q": 1, "QB": 0, "I": 1}
 
 
 def test_area_from_lef():
@@ -272,11 +360,21 @@ def test_library_names():
 def test_leakage_deck_sweeps_into_holding_states(tmp_path):
     netlist = tmp_path / "c2_x1.spice"
     netlist.write_text(".subckt c2_x1 A B RN Y VDD VSS\n.ends c2_x1\n")
-    job = lib.Job("c2_x1_leakage", "leakage", "c2_x1", "ss", str(netlist))
+    states = lib.leakage_states(lib.CELLS["c2_x1"])
+    held = next(k for k, state in enumerate(states) if state.when == "A&!B&RN&Y")
+    job = lib.Job("c2_x1_leakage", "leakage", "c2_x1", "ss", str(netlist), str(held))
     lines = lib.leakage_deck(job, lib.CORNERS["ss"], "/kit").splitlines()
     assert "XDUT a b rn y vdd vss c2_x1" in lines
-    assert lines.count("op") == 6
-    assert lines.count("dc vb 0 3 0.3") == 1 and lines.count("dc va 3 0 -0.3") == 1
+    assert "BB b 0 V = pwl(v(path), 0, 3, 1, 0)" in lines
+    assert "BA a 0 V = pwl(v(path), 0, 3, 1, 3)" in lines
+    assert "Bhold_Y hold_y 0 V = pwl(v(path), 0, 3, 1, 3)" in lines
+    assert "RHOLDY y hold_y 1e+09" in lines
+    assert "dc vpath 0 1 0.1" in lines and "op" not in lines
+
+    forced = next(k for k, state in enumerate(states) if state.when == "A&B&RN")
+    job = lib.Job("c2_x1_leakage", "leakage", "c2_x1", "ss", str(netlist), str(forced))
+    lines = lib.leakage_deck(job, lib.CORNERS["ss"], "/kit").splitlines()
+    assert "op" in lines and "VA a 0 3" in lines and "Vhold_Y hold_y 0 3" in lines
 
 
 def test_timing_deck_ramps_the_measured_edge(tmp_path):
@@ -600,21 +698,22 @@ def test_every_case_load_and_slew_gets_its_own_run(tmp_path):
     assert len(timed) == cases * 7 * len(lib.SLEWS)
     assert all(len(job.slews) == 1 for job in timed)
     assert len({folder for _, folder in jobs}) == len(jobs)
-    assert sum(job.kind == "leakage" for job, _ in jobs) == 4
+    states = sum(len(lib.leakage_states(cell)) for cell in lib.CELLS.values() if cell.outputs)
+    assert sum(job.kind == "leakage" for job, _ in jobs) == states == 2 + 4 + 10 + 24 + 50
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_runs_of_one_load_gather_by_slew_in_either_order(order):
     jobs = [(lib.Job(f"inv_x1_A_c2_s{i}", "timing", "inv_x1", "tt", "", "A", (lib.SLEWS[i],), 0.016), "")
             for i in order]
-    outputs = [{(0, 0): {"delay": i + 0.1}, (0, 1): {"delay": i + 0.2}} for i in order]
+    outputs = [{(0, 0, "Y"): {"delay": i + 0.1}, (0, 1, "Y"): {"delay": i + 0.2}} for i in order]
     timing, leakage = lib.gather(jobs, outputs, DRIVES)
-    assert timing["inv_x1"][("A", 2)] == {(0, 0): {"delay": 0.1}, (0, 1): {"delay": 0.2},
-                                          (1, 0): {"delay": 1.1}, (1, 1): {"delay": 1.2}}
+    assert timing["inv_x1"][("A", 2)] == {(0, 0, "Y"): {"delay": 0.1}, (0, 1, "Y"): {"delay": 0.2},
+                                          (1, 0, "Y"): {"delay": 1.1}, (1, 1, "Y"): {"delay": 1.2}}
     assert leakage == {}
 
 
 def test_slew_measured_twice_fails():
     job = lib.Job("inv_x1_A_c2_s0", "timing", "inv_x1", "tt", "", "A", (lib.SLEWS[0],), 0.016)
-    with pytest.raises(ValueError, match="slew 0, step 0 is measured twice"):
-        lib.gather([(job, ""), (job, "")], [{(0, 0): {}}, {(0, 0): {}}], DRIVES)
+    with pytest.raises(ValueError, match="slew 0, step 0, Y is measured twice"):
+        lib.gather([(job, ""), (job, "")], [{(0, 0, "Y"): {}}, {(0, 0, "Y"): {}}], DRIVES)

@@ -95,9 +95,21 @@ def test_slowest_arc_kept_in_both_orders():
         assert verilog.paths(delays, "c")[("A", "Y")] == {"rise": entry(0.5), "fall": entry(0.2)}
 
 
-def test_path_without_fall_fails():
-    with pytest.raises(verilog.LibertyError, match="has no fall delay"):
-        verilog.paths({("c", "Y", "A", "B"): {"rise": entry(0.3)}}, "c")
+def test_path_with_one_edge_gets_one_delay():
+    # R of rbit_x1 only ever takes Q low
+    delays = {("c", "Q", "R", "E", "combinational_fall"): {"fall": entry(0.3)},
+              ("c", "Q", "R", "!E", "combinational_fall"): {"fall": entry(0.4)}}
+    assert verilog.specify_lines(delays, "c") == ["        (R => Q) = 0.4:0.4:0.8;"]
+
+
+def test_two_arcs_of_one_kind_and_condition_fail(tmp_path):
+    text = (GOOD / "vorsa_tt_case.lib").read_text()
+    start = text.index("      timing () {")
+    end = text.index("\n      }\n", start) + len("\n      }\n")
+    doubled = text[:end] + text[start:end] + text[end:]
+    with pytest.raises(verilog.LibertyError, match="two arcs A to Y of inv_x1"):
+        verilog.triplets({GOOD / "vorsa_tt_case.lib": verilog.parse(doubled),
+                          GOOD / "vorsa_ss_case.lib": verilog.parse((GOOD / "vorsa_ss_case.lib").read_text())})
 
 
 def test_two_files_of_one_corner_fail(tmp_path):

@@ -39,7 +39,7 @@ SHARE_STEP = Decimal("0.000001")
 TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
           ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew"))
 
-COLUMNS = ("Corner", "Cell", "Pin", "Timing type", "When", "Table", "Slew (ns)", "Load (pF)",
+COLUMNS = ("Corner", "Cell", "Pin", "Output", "Timing type", "When", "Table", "Slew (ns)", "Load (pF)",
            "Liberty (ps)", "ngspice (ps)", "Error (ps)", "Allowance (ps)", "Share", "Within")
 SUMMARY = ("Cell", "Points", "Misses", "Worst share", "Netlist")
 
@@ -95,6 +95,7 @@ class Row:
     corner: str
     cell: str
     pin: str
+    output: str
     kind: str
     when: str
     table: str
@@ -117,14 +118,15 @@ class Row:
 
     def fields(self):
         error, allowance, share = self.judged
-        return [self.corner, self.cell, self.pin, self.kind, self.when or "-", self.table, lib.number(self.slew),
+        return [self.corner, self.cell, self.pin, self.output, self.kind, self.when or "-", self.table,
+                lib.number(self.slew),
                 lib.number(self.load), f"{self.liberty}", f"{self.ngspice}", f"{error}", f"{allowance.normalize():f}",
                 share_text(share), "yes" if self.within else "no"]
 
     def label(self):
         when = f" when {self.when}" if self.when else ""
-        return (f"{self.corner} {self.cell} {self.pin} {self.kind}{when} {self.table} at {lib.number(self.slew)} ns, "
-                f"{lib.number(self.load)} pF")
+        return (f"{self.corner} {self.cell} {self.pin} to {self.output} {self.kind}{when} {self.table} at "
+                f"{lib.number(self.slew)} ns, {lib.number(self.load)} pF")
 
 
 def worst(rows):
@@ -142,18 +144,18 @@ def worst(rows):
 # Liberty
 # ------------------------------------------------------------------------------
 
-def timing_group(library, cell_name, output, arc):
-    """The timing group of an arc, by related pin, timing type and condition."""
+def timing_group(library, cell_name, arc):
+    """The timing group of an arc, by output, related pin, timing type and condition."""
     cell = compare.cell_of(library, cell_name)
-    pins = [pin for pin in cell.each("pin") if pin.name == output]
+    pins = [pin for pin in cell.each("pin") if pin.name == arc.output]
     if not pins:
-        raise LibertyError(f"{cell_name} has no pin {output}")
+        raise LibertyError(f"{cell_name} has no pin {arc.output}")
     found = [timing for timing in pins[0].each("timing")
              if timing.attributes.get("related_pin") == arc.pin
              and timing.attributes.get("timing_type", "combinational") == arc.kind
              and timing.attributes.get("when", "") == arc.when]
     if len(found) != 1:
-        raise LibertyError(f"{cell_name}: {len(found)} timing groups for {arc.pin} {arc.kind} "
+        raise LibertyError(f"{cell_name}: {len(found)} timing groups for {arc.pin} to {arc.output} {arc.kind} "
                            f"when '{arc.when}', not one")
     return found[0]
 
@@ -211,7 +213,7 @@ def jobs(root, corner, folder, cells, plan):
     found = []
     for data in cells:
         cell = lib.CELLS[data.name]
-        if not cell.output:
+        if not cell.outputs:
             continue
         netlist = str(root / lib.EXTRACTED / f"{cell.name}.spice")
         for case in used_cases(cell):
@@ -224,11 +226,11 @@ def jobs(root, corner, folder, cells, plan):
 
 
 def simulated(found, outputs):
-    """Figures of each measured step, by (cell, case, slew, load) and step."""
+    """Figures of each measured step, by (cell, case, slew, load) and (step, output)."""
     values = {}
     for (job, _), results in zip(found, outputs):
-        for (i, step), figures in results.items():
-            values.setdefault((job.cell, job.case, job.slews[i], job.load), {})[step] = figures
+        for (i, step, output), figures in results.items():
+            values.setdefault((job.cell, job.case, job.slews[i], job.load), {})[(step, output)] = figures
     return values
 
 
@@ -236,11 +238,12 @@ def ngspice_value(cell, arc, sense, quantity, point, values):
     """The slowest over the arc's cases, as its table is."""
     found = []
     for name in getattr(arc, sense):
-        step = lib.measured_step(cell, lib.case_named(cell, name), arc.pin, sense)
+        step = lib.measured_step(cell, lib.case_named(cell, name), arc.pin, sense, arc.output)
         key = (cell.name, name, point.slew, point.load)
-        if key not in values or step not in values[key]:
-            raise SimulationError(f"{cell.name} case {name}: no {quantity} at {point.slew:g} ns, {point.load:g} pF")
-        found.append(values[key][step][quantity])
+        if key not in values or (step, arc.output) not in values[key]:
+            raise SimulationError(f"{cell.name} case {name}: no {arc.output} {quantity} at {point.slew:g} ns, "
+                                  f"{point.load:g} pF")
+        found.append(values[key][(step, arc.output)][quantity])
     return max(found)
 
 
@@ -249,14 +252,14 @@ def rows(corner_name, library, plan, values):
     for name, cell_points in plan.items():
         cell = lib.CELLS[name]
         for arc in cell.arcs:
-            timing = timing_group(library, name, cell.output, arc)
-            where = f"{name} {arc.pin} {arc.kind}"
+            timing = timing_group(library, name, arc)
+            where = f"{name} {arc.pin} to {arc.output} {arc.kind}"
             for table, sense, quantity in arc_table_keys(arc):
                 for point in cell_points:
                     liberty = table_value(timing, table, point, where)
                     ngspice = ngspice_value(cell, arc, sense, quantity, point, values)
-                    found.append(Row(corner_name, name, arc.pin, arc.kind, arc.when, table, point.slew, point.load,
-                                     picoseconds(liberty), picoseconds(ngspice)))
+                    found.append(Row(corner_name, name, arc.pin, arc.output, arc.kind, arc.when, table, point.slew,
+                                     point.load, picoseconds(liberty), picoseconds(ngspice)))
     return found
 
 
@@ -267,7 +270,7 @@ def check(corner_name, cells, liberty_path, processes, root=ROOT, update=False):
     if target.exists():
         target.unlink()
 
-    plan = {data.name: points(lib.SLEWS, data.loads) for data in cells if lib.CELLS[data.name].output}
+    plan = {data.name: points(lib.SLEWS, data.loads) for data in cells if lib.CELLS[data.name].outputs}
     found = jobs(root, corner, root / lib.RUNS / corner_name, cells, plan)
     values = simulated(found, lib.run_all(found, processes or os.cpu_count() or 1))
     library = verilog.parse(Path(liberty_path).read_text())
@@ -386,12 +389,12 @@ def read_report(path, corner_name):
 
     found = []
     for where, cells in table_lines(lines, COLUMNS, path):
-        corner, cell, pin, kind, when, table, slew, load, liberty, ngspice = cells[:10]
+        corner, cell, pin, output, kind, when, table, slew, load, liberty, ngspice = cells[:11]
         if corner != corner_name:
             raise ReportError(f"{where}: corner {corner}, not {corner_name}")
         if table not in [name for name, _, _ in TABLES]:
             raise ReportError(f"{where}: unknown table {table!r}")
-        row = Row(corner, cell, pin, kind, "" if when == "-" else when, table, float(decimal(slew, where)),
+        row = Row(corner, cell, pin, output, kind, "" if when == "-" else when, table, float(decimal(slew, where)),
                   float(decimal(load, where)), decimal(liberty, where), decimal(ngspice, where))
         if row.fields() != cells:
             raise ReportError(f"{where}: error, allowance, share or verdict do not follow from the values")
@@ -415,8 +418,8 @@ def verify_liberty(root, liberty_name, found):
     for row in found:
         if row.cell not in lib.CELLS:
             raise ReportError(f"{row.label()}: no cell {row.cell} in the library")
-        arc = lib.Arc(row.pin, "", row.kind, row.when)
-        timing = timing_group(library, row.cell, lib.CELLS[row.cell].output, arc)
+        arc = lib.Arc(row.pin, "", row.kind, row.when, output=row.output)
+        timing = timing_group(library, row.cell, arc)
         value = picoseconds(table_value(timing, row.table, Point(row.slew, row.load), row.cell))
         if value != row.liberty:
             raise ReportError(f"{row.label()}: the report gives {row.liberty} ps and {liberty_name} "

@@ -1,5 +1,5 @@
 # ==============================================================================
-# cstate.py  C-element state table, reset and power-up in ngspice
+# cstate.py  State table, reset and power-up of the storage cells in ngspice
 # ==============================================================================
 
 import math
@@ -15,7 +15,7 @@ from vorsa.views import read_ports, read_subcircuit
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = f"{KIT}/libs.tech/ngspice/models/cornerMOShv.lib"
 
-NETS = {"A": "a", "B": "b", "RN": "rn", "Y": "y", "VDD": "vdd", "VSS": "0"}
+SUPPLY_NETS = {"VDD": "vdd", "VSS": "0"}
 
 
 @dataclass(frozen=True)
@@ -47,43 +47,36 @@ SETTLE     = 500e-9
 RAMPS      = {"fast": 100e-9, "slow": 2e-6}
 SPLITS     = (0.1, 0.25, 0.5)
 FINE       = 10
+CHUNK      = 40         # vectors of a table run before it may end at a vector that forces the state
 
-# (label, A, B, RN, expected Y)
-TABLE = (
-    ("00",        0, 0, 1, 0),
-    ("01 from 0", 0, 1, 1, 0),
-    ("00",        0, 0, 1, 0),
-    ("10 from 0", 1, 0, 1, 0),
-    ("11",        1, 1, 1, 1),
-    ("01 from 1", 0, 1, 1, 1),
-    ("11",        1, 1, 1, 1),
-    ("10 from 1", 1, 0, 1, 1),
-    ("00",        0, 0, 1, 0),
-)
-
-# The inputs leave 11 for 10 before RN is released, because releasing RN
-# with A = B = 1 would set Y again.
-RESET = (
-    ("00",             0, 0, 1, 0),
-    ("11",             1, 1, 1, 1),
-    ("11, RN low",     1, 1, 0, 0),
-    ("10, RN low",     1, 0, 0, 0),
-    ("10, RN high",    1, 0, 1, 0),
-    ("01, RN high",    0, 1, 1, 0),
-)
-
-# (run, A, B, RN held, ramp, step divisor, expected Y)
-# None accepts either rail, and a run name asks for the rail that run landed on.
-# The fine run repeats the fast ramp with a tenth of the time step, so a
-# landing set by integration error would show as a different rail.
-POWER_UP = (
-    ("powerup_00",        0, 0, 1, "fast", 1,    0),
-    ("powerup_00_reset",  0, 0, 0, "fast", 1,    0),
-    ("powerup_10_fast",   1, 0, 1, "fast", 1,    None),
-    ("powerup_10_slow",   1, 0, 1, "slow", 1,    None),
-    ("powerup_10_fine",   1, 0, 1, "fast", FINE, "powerup_10_fast"),
-)
-
+# Sequences given by hand, each vector with the outputs that it must give. The
+# tables of the other runs come from the facts.
+SEQUENCES = {
+    # one pin low alone holds Y = 1 and blocks a set; A = B = 0 clears with one pin low
+    "c2h_x1": {
+        "reset": (
+            ({"A": 1, "B": 1, "RN0": 1, "RN1": 1}, {"Y": 1}),
+            ({"A": 1, "B": 1, "RN0": 0, "RN1": 1}, {"Y": 1}),
+            ({"A": 1, "B": 1, "RN0": 0, "RN1": 0}, {"Y": 0}),
+            ({"A": 1, "B": 1, "RN0": 1, "RN1": 0}, {"Y": 0}),
+            ({"A": 1, "B": 1, "RN0": 1, "RN1": 1}, {"Y": 1}),
+            ({"A": 1, "B": 1, "RN0": 1, "RN1": 0}, {"Y": 1}),
+            ({"A": 0, "B": 1, "RN0": 1, "RN1": 0}, {"Y": 1}),
+            ({"A": 0, "B": 0, "RN0": 1, "RN1": 0}, {"Y": 0}),
+            ({"A": 0, "B": 1, "RN0": 1, "RN1": 0}, {"Y": 0}),
+            ({"A": 1, "B": 1, "RN0": 1, "RN1": 0}, {"Y": 0}),
+            ({"A": 1, "B": 1, "RN0": 1, "RN1": 1}, {"Y": 1}),
+        ),
+    },
+    # review case R3: with E high the input passes a zero, the spacer and a one
+    "rbit_x1": {
+        "r3": (
+            ({"E": 1, "R": 1, "S": 0, "RN0": 1, "RN1": 1}, {"Q": 0, "QB": 1, "I": 1}),
+            ({"E": 1, "R": 0, "S": 0, "RN0": 1, "RN1": 1}, {"Q": 0, "QB": 1, "I": 1}),
+            ({"E": 1, "R": 0, "S": 1, "RN0": 1, "RN1": 1}, {"Q": 1, "QB": 0, "I": 1}),
+        ),
+    },
+}
 
 
 @dataclass
@@ -94,6 +87,7 @@ class Probe:
     label: str = ""
     expected: object = None
     judged: bool = False
+    output: str = ""
 
 
 @dataclass
@@ -113,6 +107,7 @@ class Step:
     corner: str
     run: str
     label: str
+    output: str
     expected: object
     measured: float
     passed: bool
@@ -139,52 +134,233 @@ def judge(measured, expected, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Tables from the facts
+# ------------------------------------------------------------------------------
+
+def reset_pins(cell):
+    return tuple(pin for pin in cell.inputs if re.fullmatch(r"RN\d*", pin))
+
+
+def forces(cell, levels):
+    return None not in facts.step(cell, levels, None).values()
+
+
+def forced_outputs(cell, levels):
+    return facts.output_levels(cell, levels, facts.step(cell, levels, None))
+
+
+def label(cell, levels, state):
+    text = "".join(str(levels[pin]) for pin in cell.inputs)
+    return f"{text} from {''.join(str(state[name]) for name in cell.state_names)}"
+
+
+def tour(cell):
+    """Legal vectors, one input changed at a time, that make every legal change from every reachable state.
+
+    Each item is (vector, state before it, outputs after it). The tour starts at
+    the first vector that forces the state and each time goes on by the first
+    change not yet made, or else to the nearest state that has one left.
+    """
+    legal = [levels for levels in facts.vectors(cell.inputs) if facts.is_legal(cell, levels)]
+    start = next(levels for levels in legal if forces(cell, levels))
+
+    def key(levels, state):
+        return tuple(levels.values()), tuple(state.values())
+
+    def changes(levels, state):
+        for pin in cell.inputs:
+            after = dict(levels, **{pin: 1 - levels[pin]})
+            if facts.is_legal(cell, after):
+                yield pin, after, facts.step(cell, after, state)
+
+    state = facts.step(cell, start, None)
+    items = [(start, state, facts.output_levels(cell, start, state))]
+    made, here = set(), (start, state)
+    seen, queue = {key(*here)}, [here]
+    while queue:
+        for _, after, following in changes(*queue.pop()):
+            if key(after, following) not in seen:
+                seen.add(key(after, following))
+                queue.append((after, following))
+    left = {(key(levels, state), pin) for levels, state in
+            [(dict(zip(cell.inputs, k[0])), dict(zip(cell.state_names, k[1]))) for k in seen]
+            for pin, _, _ in changes(levels, state)}
+
+    while left:
+        open_pins = [pin for pin, _, _ in changes(*here) if (key(*here), pin) in left]
+        if open_pins:
+            route = [open_pins[0]]
+        else:
+            route = nearest(cell, here, left, changes, key)
+        for pin in route:
+            levels, state = here
+            after = dict(levels, **{pin: 1 - levels[pin]})
+            following = facts.step(cell, after, state)
+            left.discard((key(levels, state), pin))
+            items.append((after, state, facts.output_levels(cell, after, following)))
+            here = (after, following)
+    return items
+
+
+def nearest(cell, here, left, changes, key):
+    """Pins that lead by the fewest changes to a state with a change not yet made."""
+    before, queue = {key(*here): None}, [here]
+    while queue:
+        following = []
+        for levels, state in queue:
+            for pin, after, next_state in changes(levels, state):
+                if key(after, next_state) in before:
+                    continue
+                before[key(after, next_state)] = (key(levels, state), pin)
+                if any(item[0] == key(after, next_state) for item in left):
+                    route, point = [], key(after, next_state)
+                    while before[point]:
+                        point, pin_taken = before[point]
+                        route.append(pin_taken)
+                    return route[::-1]
+                following.append((after, next_state))
+        queue = following
+    raise ValueError(f"{cell.name}: input changes are left that no path reaches")
+
+
+def chunks(cell, items):
+    """The tour cut into runs at vectors that force the state, each at least CHUNK vectors long."""
+    runs, current = [], []
+    for item in items:
+        if len(current) >= CHUNK and forces(cell, item[0]):
+            current.append(item)
+            runs.append(current)
+            current = [item]
+            continue
+        current.append(item)
+    if len(current) > 1 or not runs:
+        runs.append(current)
+    return runs
+
+
+def table_vectors(cell, items):
+    """(label, vector, outputs) of a stretch of the tour."""
+    return [(label(cell, levels, state), levels, outputs) for levels, state, outputs in items]
+
+
+def sequence_vectors(cell, vectors):
+    """(label, vector, outputs) of a hand-written sequence."""
+    return [(" ".join(f"{pin}={levels[pin]}" for pin in cell.inputs), levels, outputs)
+            for levels, outputs in vectors]
+
+
+def reset_vector(cell, levels):
+    """levels with every reset pin low; that vector must force the state."""
+    pins = reset_pins(cell)
+    if not pins:
+        raise ValueError(f"{cell.name}: no reset pin (RN or RN and a digit)")
+    found = dict(levels, **{pin: 0 for pin in pins})
+    if not facts.is_legal(cell, found) or not forces(cell, found):
+        raise ValueError(f"{cell.name}: every reset pin low at {found} does not force the state")
+    return found
+
+
+def power_up_vectors(cell):
+    """(run stem, vector, expected outputs) of the power-up runs: reset held, a forcing vector, a holding one."""
+    pins = reset_pins(cell)
+    legal = [levels for levels in facts.vectors(cell.inputs) if facts.is_legal(cell, levels)]
+    released = [levels for levels in legal if all(levels[pin] for pin in pins)]
+    forced = next(levels for levels in released if forces(cell, levels))
+    if not cell.holding:
+        raise ValueError(f"{cell.name}: the facts give no holding state to power up in")
+    held = cell.holding[0].hold
+    reset = reset_vector(cell, forced)
+    return [
+        ("powerup_reset", reset, forced_outputs(cell, reset)),
+        ("powerup_forced", forced, forced_outputs(cell, forced)),
+        ("powerup_held", held, None),
+    ]
+
+
+# ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
 
-def vector_pwl(levels, vdd):
+def nets(cell):
+    return {**{pin: pin.lower() for pin in cell.pins}, **SUPPLY_NETS}
+
+
+def vector_pwl(levels, vdd, start=0.0):
     points = [(0.0, levels[0] * vdd)]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
-            start = k * PERIOD
-            points += [(start, levels[k - 1] * vdd), (start + EDGE, levels[k] * vdd)]
+            time = start + k * PERIOD
+            points += [(time, levels[k - 1] * vdd), (time + EDGE, levels[k] * vdd)]
     return points
 
 
-def vector_run(name, vectors, vdd):
+def vector_run(cell, name, vectors, vdd):
+    """A run that applies one vector each PERIOD and reads every output before the next."""
     run = Run(name, len(vectors) * PERIOD, [(0.0, vdd)], {})
-    for column, pin in enumerate(("A", "B", "RN"), start=1):
-        run.inputs[pin] = vector_pwl([vector[column] for vector in vectors], vdd)
-    for k, (label, *_, expected) in enumerate(vectors):
-        run.probes.append(Probe(f"y_{k}", "y", (k + 1) * PERIOD - SAMPLE, label, expected, True))
+    for pin in cell.inputs:
+        run.inputs[pin] = vector_pwl([levels[pin] for _, levels, _ in vectors], vdd)
+    for k, (text, _, outputs) in enumerate(vectors):
+        for pin in cell.outputs:
+            run.probes.append(Probe(f"{pin.lower()}_{k}", pin.lower(), (k + 1) * PERIOD - SAMPLE, text,
+                                    outputs[pin], True, pin))
     return run
 
 
-def power_up_run(name, a, b, rn, ramp, divisor, expected, vdd, storage):
+def power_up_run(cell, name, levels, expected, ramp, divisor, vdd):
+    """VDD ramps with the inputs that are high, the state is read, then every reset pin is pulsed low.
+
+    expected gives the outputs after the ramp, None for either rail, or the name
+    of another run whose landing they must repeat.
+    """
     supply = [(0.0, 0.0), (ramp, vdd)]
-    inputs = {pin: supply if level else [(0.0, 0.0)] for pin, level in (("A", a), ("B", b), ("RN", rn))}
-    run = Run(name, ramp + SETTLE, supply, inputs, time_step=TIME_STEP / divisor, max_step=MAX_STEP / divisor)
-    label = f"A={a} B={b} RN={rn}, {ramp * 1e9:g} ns ramp"
+    reset = reset_vector(cell, levels)
+    after_reset = forced_outputs(cell, reset)
+    released = facts.output_levels(cell, levels, facts.step(cell, reset, None))
+    pulse = ramp + SETTLE
+    run = Run(name, pulse + 2 * PERIOD, supply, {}, time_step=TIME_STEP / divisor, max_step=MAX_STEP / divisor)
+    for pin in cell.inputs:
+        points = supply if levels[pin] else [(0.0, 0.0)]
+        if pin in reset_pins(cell) and levels[pin]:
+            points = supply + [(pulse, vdd), (pulse + EDGE, 0.0), (pulse + PERIOD, 0.0), (pulse + PERIOD + EDGE, vdd)]
+        run.inputs[pin] = points
+
+    text = " ".join(f"{pin}={levels[pin]}" for pin in cell.inputs) + f", {ramp * 1e9:g} ns ramp"
     if divisor != 1:
-        label += f", step / {divisor}"
-    run.probes.append(Probe("y_end", "y", run.stop - SAMPLE, label, expected, True))
-    for node in storage:
-        run.probes.append(Probe(f"{node}_end", f"xdut.{node}", run.stop - SAMPLE))
+        text += f", step / {divisor}"
+    for pin in cell.outputs:
+        landing = expected if expected is None or isinstance(expected, str) else expected[pin]
+        run.probes += [
+            Probe(f"{pin.lower()}_end", pin.lower(), pulse - SAMPLE, text, landing, True, pin),
+            Probe(f"{pin.lower()}_reset", pin.lower(), pulse + PERIOD - SAMPLE, "every reset pin low",
+                  after_reset[pin], True, pin),
+            Probe(f"{pin.lower()}_released", pin.lower(), run.stop - SAMPLE, "reset released",
+                  released[pin], True, pin),
+        ]
+    for node in cell.storage:
+        run.probes.append(Probe(f"{node}_end", f"xdut.{node}", pulse - SAMPLE))
 
     # levels part way up the ramp show whether the state is taken early and by a margin
     for fraction in SPLITS:
         tag = f"{round(fraction * 100)}"
-        for node in ("y",) + storage:
-            path = node if node == "y" else f"xdut.{node}"
-            run.probes.append(Probe(f"{node}_at{tag}", path, fraction * ramp))
+        for node in cell.outputs + cell.storage:
+            path = node.lower() if node in cell.outputs else f"xdut.{node}"
+            run.probes.append(Probe(f"{node.lower()}_at{tag}", path, fraction * ramp))
     return run
 
 
 def runs(cell, corner):
     vdd = corner.vdd
-    made = [vector_run("table", TABLE, vdd), vector_run("reset", RESET, vdd)]
-    for name, a, b, rn, ramp, divisor, expected in POWER_UP:
-        made.append(power_up_run(name, a, b, rn, RAMPS[ramp], divisor, expected, vdd, storage(cell)))
+    made = [vector_run(cell, f"table_{k}", table_vectors(cell, items), vdd)
+            for k, items in enumerate(chunks(cell, tour(cell)), 1)]
+    for name, vectors in SEQUENCES.get(cell.name, {}).items():
+        made.append(vector_run(cell, name, sequence_vectors(cell, vectors), vdd))
+    for stem, levels, expected in power_up_vectors(cell):
+        if expected is not None:
+            made.append(power_up_run(cell, stem, levels, expected, RAMPS["fast"], 1, vdd))
+            continue
+        made.append(power_up_run(cell, f"{stem}_fast", levels, None, RAMPS["fast"], 1, vdd))
+        made.append(power_up_run(cell, f"{stem}_slow", levels, None, RAMPS["slow"], 1, vdd))
+        made.append(power_up_run(cell, f"{stem}_fine", levels, f"{stem}_fast", RAMPS["fast"], FINE, vdd))
     return made
 
 
@@ -208,24 +384,25 @@ def pwl(points):
 
 
 def deck(cell, corner, run, cdl_path, pdk_root):
-    ports, _ = read_ports(cdl_path, cell)
-    unknown = [port for port in ports if port not in NETS]
+    ports, _ = read_ports(cdl_path, cell.name)
+    known = nets(cell)
+    unknown = [port for port in ports if port not in known]
     if unknown:
-        raise SimulationError(f"{cell}: ports {unknown} have no bench net")
-    nodes = " ".join(NETS[port] for port in ports)
+        raise SimulationError(f"{cell.name}: ports {unknown} have no bench net")
 
     lines = [
-        f"* {cell} {corner.name} {run.name}",
+        f"* {cell.name} {corner.name} {run.name}",
         f".lib \"{Path(pdk_root) / MODELS}\" {corner.section}",
         f".temp {corner.temperature:g}",
         "",
-        subcircuit(cdl_path, cell),
+        subcircuit(cdl_path, cell.name),
         "",
-        f"XDUT {nodes} {cell}",
+        f"XDUT {' '.join(known[port] for port in ports)} {cell.name}",
         f"VVDD vdd 0 {pwl(run.supply)}",
     ]
-    lines += [f"V{pin} {NETS[pin]} 0 {pwl(points)}" for pin, points in run.inputs.items()]
-    lines += [f"CLOAD y 0 {LOAD:.6g}", "", ".control", f"stop after {STEP_LIMIT}"]
+    lines += [f"V{pin} {known[pin]} 0 {pwl(points)}" for pin, points in run.inputs.items()]
+    lines += [f"CLOAD{pin} {known[pin]} 0 {LOAD:.6g}" for pin in cell.outputs]
+    lines += ["", ".control", f"stop after {STEP_LIMIT}"]
     lines.append(f"tran {run.time_step:.6g} {run.stop:.6g} 0 {run.max_step:.6g}")
     lines += [f"meas tran {probe.name} find v({probe.node}) at={probe.time:.6g}" for probe in run.probes]
     lines += ["let steps = length(time)", "let tend = time[steps - 1]", "print steps tend", ".endc", ".end", ""]
@@ -265,26 +442,29 @@ def check_finished(values, run):
             f"{run.name}: stopped at {values['tend']:.4g} s of {run.stop:.4g} s after {values['steps']:.0f} steps")
 
 
-def c_elements():
-    """Every C-element of the library, by name."""
+def storage_cells():
+    """Every cell of the library that stores, by name."""
     return {name: cell for name, cell in facts.every().items() if cell.sequential}
-
-
-def storage(cell):
-    return facts.load(cell).storage
 
 
 def simulate(cell, corner, run, out=ROOT / "build" / "cstate", cdl_path=None):
     pdk_root = spice.kit_root()
-    cdl_path = cdl_path or facts.load(cell).cdl
-    folder = Path(out) / f"{cell}_{corner.name}_{run.name}"
-    output = spice.run(folder, deck(cell, corner, run, cdl_path, pdk_root), f"{cell}_{corner.name}_{run.name}.sp")
+    cell = facts.load(cell) if isinstance(cell, str) else cell
+    cdl_path = cdl_path or cell.cdl
+    name = f"{cell.name}_{corner.name}_{run.name}"
+    output = spice.run(Path(out) / name, deck(cell, corner, run, cdl_path, pdk_root), f"{name}.sp")
     check_finished(parse(output, ["steps", "tend"]), run)
     return parse(output, [probe.name for probe in run.probes])
 
 
+def run_one(arguments):
+    cell_name, corner_name, run, out = arguments
+    return simulate(cell_name, CORNERS[corner_name], run, out)
+
+
 def steps(cell, corner, run, values, landings):
     """Judged steps of one run. An expected run name stands for the rail that run landed on."""
+    name = cell.name if hasattr(cell, "name") else cell
     judged = []
     for probe in run.probes:
         if not probe.judged:
@@ -292,11 +472,11 @@ def steps(cell, corner, run, values, landings):
         measured = values[probe.name]
         expected = probe.expected
         if isinstance(expected, str):
-            expected = landings.get(expected)
+            expected = landings.get((expected, probe.output))
             if expected is None:
-                judged.append(Step(cell, corner.name, run.name, probe.label, "none", measured, False))
+                judged.append(Step(name, corner.name, run.name, probe.label, probe.output, "none", measured, False))
                 continue
-        judged.append(Step(cell, corner.name, run.name, probe.label, expected, measured,
+        judged.append(Step(name, corner.name, run.name, probe.label, probe.output, expected, measured,
                            judge(measured, expected, corner.vdd)))
     return judged
 
@@ -311,38 +491,57 @@ def expected_text(expected):
 
 def step_line(step):
     verdict = "pass" if step.passed else "FAIL"
-    return (f"{step.cell:<7} {step.corner:<3} {step.run:<17} {step.label:<40} "
-            f"expect {expected_text(step.expected):<6} Y = {step.measured:8.5f} V  {verdict}")
+    return (f"{step.cell:<7} {step.corner:<3} {step.run:<19} {step.label:<40} {step.output:<3}"
+            f"expect {expected_text(step.expected):<6} {step.measured:8.5f} V  {verdict}")
 
 
 def node_line(cell, corner, run, values):
-    names = ("y",) + storage(cell)
+    names = cell.outputs + cell.storage
     parts = []
     for suffix in [f"at{round(f * 100)}" for f in SPLITS] + ["end"]:
-        levels = " ".join(f"{name}={values[f'{name}_{suffix}']:.4f}" for name in names)
+        levels = " ".join(f"{name}={values[f'{name.lower() if name in cell.outputs else name}_{suffix}']:.4f}"
+                          for name in names)
         parts.append(f"{suffix}: {levels}")
-    return f"{cell:<7} {corner.name:<3} {run.name:<17} " + " | ".join(parts)
+    return f"{cell.name:<7} {corner.name:<3} {run.name:<19} " + " | ".join(parts)
 
 
 def main(argv=None):
     parser = command.Parser(prog="vorsa cstate")
-    parser.add_argument("--cell", choices=sorted(c_elements()), action="append")
+    parser.add_argument("--cell", choices=sorted(storage_cells()), action="append")
     parser.add_argument("--corner", choices=sorted(CORNERS), action="append")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "cstate")
+    parser.add_argument("--jobs", type=command.jobs,
+                        help="ngspice runs at once, at least 1 (default: VORSA_JOBS, else one a core)")
     args = parser.parse_args(argv)
+    try:
+        processes = command.pool_size(args.jobs)
+    except ValueError as error:
+        parser.error(str(error))
+    spice.kit_root()
 
-    judged = []
-    for cell in args.cell or sorted(c_elements()):
-        for corner in [CORNERS[name] for name in args.corner or ("tt", "ss")]:
-            landings = {}
-            for run in runs(cell, corner):
-                values = simulate(cell, corner, run, args.out)
-                for step in steps(cell, corner, run, values, landings):
-                    print(step_line(step))
-                    judged.append(step)
-                if "y_end" in values:
-                    landings[run.name] = rail(values["y_end"], corner.vdd)
-                    print(node_line(cell, corner, run, values))
+    planned = []
+    for name in args.cell or sorted(storage_cells()):
+        cell = facts.load(name)
+        for corner in [CORNERS[corner] for corner in args.corner or ("tt", "ss")]:
+            planned += [(cell, corner, run) for run in runs(cell, corner)]
+    progress = command.Progress("cstate", len(planned), args.out)
+    results = command.run_pool(run_one, [(cell.name, corner.name, run, args.out) for cell, corner, run in planned],
+                               processes, progress)
+
+    judged, landings, shown = [], {}, set()
+    for (cell, corner, run), values in zip(planned, results):
+        if (cell.name, corner.name) not in shown:
+            shown.add((cell.name, corner.name))
+            print(f"{cell.name:<7} {corner.name:<3} inputs {' '.join(cell.inputs)}, state {' '.join(cell.state_names)}")
+        landed = landings.setdefault((cell.name, corner.name), {})
+        for pin in cell.outputs:
+            if f"{pin.lower()}_end" in values:
+                landed[(run.name, pin)] = rail(values[f"{pin.lower()}_end"], corner.vdd)
+        for step in steps(cell, corner, run, values, landed):
+            print(step_line(step))
+            judged.append(step)
+        if any(probe.name.endswith("_at10") for probe in run.probes):
+            print(node_line(cell, corner, run, values))
 
     failed = [step for step in judged if not step.passed]
     print(f"cstate: {len(judged) - len(failed)} of {len(judged)} steps pass, {len(failed)} fail")

@@ -58,7 +58,8 @@ TIME_STEP    = 0.002        # ns
 STEP_SHARE   = 0.1
 STEP_RANGE   = (0.01, 0.2)  # ns, bounds of the largest time step
 STEP_LIMIT   = 100000       # time points a transient
-SWEEP_POINTS = 11           # dc sweep into a holding state
+SWEEP_POINTS = 11           # dc points of each step on the way into a holding state
+HOLD_OHMS    = 1e9          # ties each output to its expected level in leakage runs
 OPTIONS      = "method=gear reltol=1e-4 trtol=1"
 
 CAPACITANCE_POINT = (3, 3)  # (slew, load) index at which pin capacitance is read
@@ -70,6 +71,12 @@ NETS = {"VDD": "vdd", "VSS": "vss"}
 # Cells
 # ------------------------------------------------------------------------------
 
+# Active-low reset pins are named RN, or RN and a digit where each half of the storage has its own.
+RESET_PIN = re.compile(r"RN\d*")
+
+EDGES = ("rise", "fall")
+
+
 @dataclass(frozen=True)
 class Step:
     pin: str
@@ -79,10 +86,15 @@ class Step:
 
 @dataclass(frozen=True)
 class Case:
-    """An input sequence from a start state that the cell fixes alone."""
+    """An input sequence from a start vector that fixes the state alone.
+
+    back leads to the start again between two slews of one run; None takes each
+    changed pin back in input order.
+    """
     name: str
     start: dict
     steps: tuple
+    back: tuple = None
 
 
 @dataclass(frozen=True)
@@ -93,63 +105,259 @@ class Arc:
     when: str = ""
     rise: tuple = ()
     fall: tuple = ()
+    output: str = ""
 
 
 @dataclass(frozen=True)
 class TimingModel:
-    """A cell as characterisation sees it: its logic, the cases that move its output and its arcs."""
+    """A cell as characterisation sees it: its facts, the cases that move its outputs and its arcs."""
     name: str
+    facts: object = None
     inputs: tuple = ()
-    output: str = ""
-    logic: object = None
+    outputs: tuple = ()
     function: str = ""
     statetable: tuple = ()
     cases: tuple = ()
     arcs: tuple = ()
 
-
-C_TABLE = ("- - L : - : L",
-           "L L H : - : L",
-           "H H H : - : H",
-           "L H H : - : N",
-           "H L H : - : N")
-
-C_CASES = (
-    Case("A", {"A": 0, "B": 0, "RN": 1}, (Step("B", 1), Step("A", 1, True), Step("B", 0), Step("A", 0, True))),
-    Case("B", {"A": 0, "B": 0, "RN": 1}, (Step("A", 1), Step("B", 1, True), Step("A", 0), Step("B", 0, True))),
-    Case("RN_AB", {"A": 1, "B": 1, "RN": 1}, (Step("RN", 0, True), Step("RN", 1, True))),
-    Case("RN_A", {"A": 1, "B": 1, "RN": 1}, (Step("B", 0), Step("RN", 0, True))),
-    Case("RN_B", {"A": 1, "B": 1, "RN": 1}, (Step("A", 0), Step("RN", 0, True))),
-)
-
-# The clear arc takes the slowest of the three states that hold Y = 1.
-C_ARCS = (
-    Arc("A", "positive_unate", "combinational_rise", "B&RN", rise=("A",)),
-    Arc("A", "positive_unate", "combinational_fall", "!B&RN", fall=("A",)),
-    Arc("B", "positive_unate", "combinational_rise", "A&RN", rise=("B",)),
-    Arc("B", "positive_unate", "combinational_fall", "!A&RN", fall=("B",)),
-    Arc("RN", "positive_unate", "combinational_rise", "A&B", rise=("RN_AB",)),
-    Arc("RN", "positive_unate", "clear", fall=("RN_AB", "RN_A", "RN_B")),
-)
+    @property
+    def states(self):
+        return self.facts.state_names if self.facts else ()
 
 
-def combinational(cell, logic):
+@dataclass(frozen=True)
+class Standing:
+    """An input vector with a stored state that it holds, and a way into it.
+
+    The path starts at a vector that forces the state and keeps the state at
+    every later vector, so the state is set once and then only held.
+    """
+    levels: dict
+    state: dict
+    start: dict
+    path: tuple
+
+
+def reset_pins(cell):
+    return tuple(pin for pin in cell.inputs if RESET_PIN.fullmatch(pin))
+
+
+def allows(when, levels):
+    """Whether a `when` of literals joined by & holds at levels; pins it does not name may take any level."""
+    for literal in filter(None, when.split("&")):
+        pin = literal.strip().removeprefix("!")
+        if pin not in levels:
+            continue
+        if levels[pin] != (0 if literal.strip().startswith("!") else 1):
+            return False
+    return True
+
+
+def levels_when(levels):
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
+
+
+def bits(levels, names):
+    return "".join(str(levels[name]) for name in names)
+
+
+def standings(cell):
+    """Every input vector and stored state that single legal input changes reach, in counting order."""
+    legal = [levels for levels in facts.vectors(cell.inputs) if facts.is_legal(cell, levels)]
+    found = {}
+    for levels in legal:
+        state = facts.step(cell, levels, None)
+        if None not in state.values():
+            found[(bits(levels, cell.inputs), bits(state, cell.state_names))] = Standing(levels, state, levels, ())
+    queue = list(found.values())
+    while queue:
+        here = queue.pop(0)
+        for pin in cell.inputs:
+            levels = dict(here.levels, **{pin: 1 - here.levels[pin]})
+            if not facts.is_legal(cell, levels) or facts.step(cell, levels, here.state) != here.state:
+                continue
+            key = (bits(levels, cell.inputs), bits(here.state, cell.state_names))
+            if key not in found:
+                found[key] = Standing(levels, here.state, here.start, here.path + (Step(pin, levels[pin]),))
+                queue.append(found[key])
+    return [found[key] for key in sorted(found)]
+
+
+def edge_outputs(cell, standing, pin):
+    """Outputs before and after pin changes from a standing, or None where the new vector is illegal."""
+    levels = dict(standing.levels, **{pin: 1 - standing.levels[pin]})
+    if not facts.is_legal(cell, levels):
+        return None
+    state = facts.step(cell, levels, standing.state)
+    return facts.output_levels(cell, standing.levels, standing.state), facts.output_levels(cell, levels, state)
+
+
+def edge_name(level):
+    """Edge of a pin that leaves level."""
+    return "rise" if level == 0 else "fall"
+
+
+def case_name(cell, standing, pin):
+    others = [other for other in cell.inputs if other != pin]
+    return (f"{pin}_{edge_name(standing.levels[pin])}_{bits(standing.levels, others)}_"
+            f"{bits(standing.state, cell.state_names)}")
+
+
+def stored_cases(cell, found):
+    """One case for every standing and input whose change moves an output, rising edges first."""
+    cases = []
+    for pin in cell.inputs:
+        for level in (0, 1):
+            for standing in found:
+                if standing.levels[pin] != level:
+                    continue
+                effect = edge_outputs(cell, standing, pin)
+                if effect is None or effect[0] == effect[1]:
+                    continue
+                steps = standing.path + (Step(pin, 1 - level, True),)
+                back = (Step(pin, level),) + tuple(Step(step.pin, 1 - step.level) for step in reversed(standing.path))
+                cases.append(Case(case_name(cell, standing, pin), dict(standing.start), steps, back))
+    return cases
+
+
+def side_kinds(cell, found, pin, level, output, sense):
+    """Each side vector of an edge of pin, as 'case', 'block' or 'free' for one output edge.
+
+    A side vector is a case where the edge moves the output this way from some
+    standing, blocks where the output stays at the start level of this edge in
+    some standing, and is free where the output sits at the end level in every
+    standing or the vectors are illegal.
+    """
+    start = 0 if sense == "rise" else 1
+    others = [other for other in cell.inputs if other != pin]
+    kinds = {}
+    for side in facts.vectors(others):
+        marks = set()
+        for standing in found:
+            if standing.levels[pin] != level or any(standing.levels[other] != side[other] for other in others):
+                continue
+            effect = edge_outputs(cell, standing, pin)
+            if effect is None:
+                continue
+            before, after = effect[0][output], effect[1][output]
+            if (before, after) == (start, 1 - start):
+                marks.add("case")
+            elif (before, after) != (1 - start, 1 - start):
+                marks.add("block")
+        if marks == {"case", "block"}:
+            raise ValueError(f"{cell.name}: {pin} {edge_name(level)} moves {output} from some stored states at "
+                             f"{levels_when(side)} and not from others, which no `when` of inputs tells apart")
+        kinds[tuple(side[other] for other in others)] = marks.pop() if marks else "free"
+    return others, kinds
+
+
+def cube_vectors(cube):
+    return set(itertools.product(*[(0, 1) if value is None else (value,) for value in cube]))
+
+
+def cover(kinds):
+    """Fewest disjoint cubes that hold every case vector and no blocked one; the tightest of those."""
+    width = len(next(iter(kinds)))
+    cases = {vector for vector, kind in kinds.items() if kind == "case"}
+    cubes = []
+    for cube in itertools.product((0, 1, None), repeat=width):
+        held = cube_vectors(cube)
+        if held & cases and all(kinds[vector] != "block" for vector in held):
+            cubes.append((cube, held))
+    best = None
+
+    def search(left, chosen, taken):
+        nonlocal best
+        if best and len(chosen) > len(best[0]):
+            return
+        if not left:
+            score = (len(chosen), sum(len(held) for _, held in chosen))
+            if best is None or score < best[1]:
+                best = (list(chosen), score)
+            return
+        first = min(left)
+        for cube, held in cubes:
+            if first in held and not held & taken:
+                search(left - held, chosen + [(cube, held)], taken | held)
+
+    search(cases, [], set())
+    return [cube for cube, _ in best[0]]
+
+
+def cube_when(names, cube):
+    return "&".join(name if value else f"!{name}" for name, value in zip(names, cube) if value is not None)
+
+
+def stored_arcs(cell, found, cases):
+    """Arcs of a cell that stores, each the slowest of the cases that its `when` allows."""
+    names = {case.name for case in cases}
+    arcs = []
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            found_arcs = []
+            for sense in EDGES:
+                for level in (0, 1):
+                    others, kinds = side_kinds(cell, found, pin, level, output, sense)
+                    if "case" not in kinds.values():
+                        continue
+                    for cube in cover(kinds):
+                        held = cube_vectors(cube)
+                        chosen = tuple(case_name(cell, standing, pin) for standing in found
+                                       if standing.levels[pin] == level
+                                       and tuple(standing.levels[other] for other in others) in held
+                                       and case_name(cell, standing, pin) in names
+                                       and _moves(cell, standing, pin, output, sense))
+                        unate = "positive_unate" if edge_name(level) == sense else "negative_unate"
+                        if pin in reset_pins(cell) and level == 1 and sense == "fall":
+                            kind = "clear"
+                        else:
+                            kind = f"combinational_{sense}"
+                        found_arcs.append(Arc(pin, unate, kind, cube_when(others, cube),
+                                              rise=chosen if sense == "rise" else (),
+                                              fall=chosen if sense == "fall" else (), output=output))
+            arcs += merged(found_arcs)
+    return arcs
+
+
+def _moves(cell, standing, pin, output, sense):
+    effect = edge_outputs(cell, standing, pin)
+    start = 0 if sense == "rise" else 1
+    return effect is not None and (effect[0][output], effect[1][output]) == (start, 1 - start)
+
+
+def merged(arcs):
+    """A rise and a fall arc of one pin with equal sense and `when` as one combinational arc."""
+    result = []
+    for arc in arcs:
+        partner = next((other for other in result if (other.kind, arc.kind) == ("combinational_rise",
+                        "combinational_fall") and (other.when, other.sense) == (arc.when, arc.sense)), None)
+        if partner:
+            result[result.index(partner)] = Arc(partner.pin, partner.sense, "combinational", partner.when,
+                                                partner.rise, arc.fall, partner.output)
+        else:
+            result.append(arc)
+    return result
+
+
+def combinational(cell):
     """One case for every side state in which an input moves the output, and one arc an input.
 
     An arc without a `when` must carry the slowest of its side states, so every
     sensitising side state is a case and the arc takes the slowest of them.
     """
     cases, arcs = [], []
+    output = cell.output
     for pin in cell.inputs:
         others = [other for other in cell.inputs if other != pin]
         sides, senses = [], set()
         for side in facts.vectors(others):
-            low, high = logic({**side, pin: 0}, None), logic({**side, pin: 1}, None)
+            low = facts.evaluate(cell.function, {**side, pin: 0})
+            high = facts.evaluate(cell.function, {**side, pin: 1})
             if low != high:
                 sides.append(side)
                 senses.add("positive_unate" if high > low else "negative_unate")
         if not sides:
-            raise ValueError(f"{cell.name}: {pin} never moves {cell.output}")
+            raise ValueError(f"{cell.name}: {pin} never moves {output}")
         if len(senses) > 1:
             raise ValueError(f"{cell.name}: {pin} is binate, which no arc here describes")
         names = []
@@ -157,26 +365,107 @@ def combinational(cell, logic):
             name = pin if len(sides) == 1 else f"{pin}_{''.join(str(side[other]) for other in others)}"
             names.append(name)
             cases.append(Case(name, {**side, pin: 0}, (Step(pin, 1, True), Step(pin, 0, True))))
-        arcs.append(Arc(pin, senses.pop(), rise=tuple(names), fall=tuple(names)))
+        arcs.append(Arc(pin, senses.pop(), rise=tuple(names), fall=tuple(names), output=output))
     return tuple(cases), tuple(arcs)
 
 
+# ------------------------------------------------------------------------------
+# Statetable
+# ------------------------------------------------------------------------------
+
+NEXT = {1: "H", 0: "L", None: "N"}
+
+
+def table_rows(cell):
+    """Liberty statetable rows over the legal input vectors, merged into cubes where the next states agree."""
+    groups = {}
+    for levels in facts.vectors(cell.inputs):
+        if facts.is_legal(cell, levels):
+            following = tuple(NEXT[value] for value in facts.step(cell, levels, None).values())
+            groups.setdefault(following, []).append(tuple(levels.values()))
+    rows = []
+    for following in sorted(groups, key=lambda code: ["LHN".index(mark) for mark in code]):
+        members = set(groups[following])
+        taken = set()
+        for vector in groups[following]:
+            if vector in taken:
+                continue
+            cube = widest(vector, members - taken)
+            taken |= cube_vectors(cube)
+            marks = " ".join("-" if value is None else "LH"[value] for value in cube)
+            rows.append(f"{marks} : {' '.join('-' * len(cell.states))} : {' '.join(following)}")
+    return tuple(rows)
+
+
+def widest(vector, members):
+    """The largest cube through vector inside members; the first in order among equals."""
+    best = tuple(vector)
+    for free in range(1, len(vector) + 1):
+        for places in itertools.combinations(range(len(vector)), free):
+            cube = tuple(None if k in places else value for k, value in enumerate(vector))
+            if cube_vectors(cube) <= members and len(cube_vectors(cube)) > len(cube_vectors(best)):
+                best = cube
+    return best
+
+
+def read_table(rows, inputs, states):
+    """Statetable rows as (input marks, state marks, next marks), each checked for its width and marks."""
+    found = []
+    for row in rows:
+        parts = [part.split() for part in row.split(":")]
+        if len(parts) != 3 or [len(part) for part in parts] != [len(inputs), len(states), len(states)]:
+            raise ValueError(f"statetable row {row!r} is not {len(inputs)} inputs : {len(states)} states : "
+                             f"{len(states)} next states")
+        if not all(mark in "LH-" for mark in parts[0] + parts[1]) or not all(mark in "LHN-X" for mark in parts[2]):
+            raise ValueError(f"statetable row {row!r} holds an unknown mark")
+        found.append(tuple(tuple(part) for part in parts))
+    return found
+
+
+def table_step(rows, inputs, states, levels, state):
+    """Next state from read statetable rows; exactly one row must match."""
+    def fits(marks, values):
+        return all(mark == "-" or "LH".index(mark) == values[name] for mark, name in zip(marks, values))
+
+    matches = [row for row in rows if fits(row[0], {pin: levels[pin] for pin in inputs})
+               and fits(row[1], {name: state[name] for name in states})]
+    if len(matches) != 1:
+        raise ValueError(f"{len(matches)} statetable rows match {levels_when(levels)}, not one")
+    result = {}
+    for mark, name in zip(matches[0][2], states):
+        if mark not in "LHN":
+            raise ValueError(f"statetable gives {name} the next mark {mark}")
+        result[name] = state[name] if mark == "N" else "LH".index(mark)
+    return result
+
+
+def check_table(cell, rows):
+    """The statetable against the facts at every legal vector and reachable state."""
+    read = read_table(rows, cell.inputs, cell.state_names)
+    for levels in facts.vectors(cell.inputs):
+        if facts.is_legal(cell, levels):
+            for state in facts.reachable(cell):
+                if table_step(read, cell.inputs, cell.state_names, levels, state) != facts.step(cell, levels, state):
+                    raise ValueError(f"{cell.name}: statetable disagrees with the facts at {levels_when(levels)}")
+
+
+# ------------------------------------------------------------------------------
+# Models
+# ------------------------------------------------------------------------------
+
 def timing_model(cell):
     """Characterisation view of a cell's facts."""
-    if not cell.output:
-        return TimingModel(cell.name)
-
-    def logic(levels, state):
-        return facts.next_state(cell, levels, state)
-
-    if cell.sequential:
-        if cell.inputs != ("A", "B", "RN"):
-            return TimingModel(cell.name, cell.inputs, cell.output, logic)
-        return TimingModel(cell.name, cell.inputs, cell.output, logic, statetable=C_TABLE,
-                           cases=C_CASES, arcs=C_ARCS)
-    cases, arcs = combinational(cell, logic)
-    return TimingModel(cell.name, cell.inputs, cell.output, logic, function=cell.function,
-                       cases=cases, arcs=arcs)
+    if not cell.outputs:
+        return TimingModel(cell.name, cell)
+    if not cell.sequential:
+        cases, arcs = combinational(cell)
+        return TimingModel(cell.name, cell, cell.inputs, cell.outputs, cell.function, cases=cases, arcs=arcs)
+    found = standings(cell)
+    cases = stored_cases(cell, found)
+    rows = table_rows(cell)
+    check_table(cell, rows)
+    return TimingModel(cell.name, cell, cell.inputs, cell.outputs, statetable=rows, cases=tuple(cases),
+                       arcs=tuple(stored_arcs(cell, found, cases)))
 
 
 def models():
@@ -186,21 +475,27 @@ def models():
 CELLS = models()
 
 
-def walk(cell, case):
-    """Output before and after every step of a case, from the cell's logic."""
+def walk(cell, case, steps=None):
+    """Output levels before and after every step of a case, from the cell's facts."""
     levels = dict(case.start)
-    output = cell.logic(levels, None)
-    if output is None:
-        raise ValueError(f"{cell.name} case {case.name}: the start state {case.start} holds, so Y is not known")
-    outputs = [output]
-    for step in case.steps:
+    state = facts.step(cell.facts, levels, None)
+    outputs = facts.output_levels(cell.facts, levels, state)
+    unknown = [pin for pin, level in outputs.items() if level is None]
+    if unknown:
+        raise ValueError(f"{cell.name} case {case.name}: the start state {case.start} holds, so "
+                         f"{', '.join(unknown)} is not known")
+    found = [outputs]
+    for step in case.steps if steps is None else steps:
         levels[step.pin] = step.level
-        after = cell.logic(levels, output)
-        if step.measured and after == output:
-            raise ValueError(f"{cell.name} case {case.name}: measured edge of {step.pin} does not move Y")
-        output = after
-        outputs.append(output)
-    return outputs
+        if not facts.is_legal(cell.facts, levels):
+            raise ValueError(f"{cell.name} case {case.name}: {levels_when(levels)} is not a legal input")
+        state = facts.step(cell.facts, levels, state)
+        after = facts.output_levels(cell.facts, levels, state)
+        if step.measured and after == outputs:
+            raise ValueError(f"{cell.name} case {case.name}: measured edge of {step.pin} moves no output")
+        outputs = after
+        found.append(outputs)
+    return found
 
 
 def case_named(cell, name):
@@ -211,37 +506,43 @@ def edge(before, after):
     return "rise" if after > before else "fall"
 
 
+def moved(before, after):
+    """Outputs that change between two output levels, in pin order."""
+    return [pin for pin in before if before[pin] != after[pin]]
+
+
 @dataclass(frozen=True)
 class LeakageState:
     when: str
     levels: dict
-    output: int
-    sweep: str = ""
+    outputs: dict
+    path: tuple             # vectors from one that forces the state to levels
+    state: dict
 
 
 def leakage_states(cell):
-    """Every input state, and both stored values where the cell holds."""
+    """Every legal input vector, once for each stored state that it holds."""
+    if not cell.facts.sequential:
+        return [LeakageState(levels_when(levels), levels, facts.output_levels(cell.facts, levels, None), (levels,), {})
+                for levels in facts.vectors(cell.inputs)]
+    marks = {text: pin for pin, text in cell.facts.output_functions}
     states = []
-    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
-        levels = dict(zip(cell.inputs, values))
-        when = "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
-        low, high = cell.logic(levels, 0), cell.logic(levels, 1)
-        if low == high:
-            states.append(LeakageState(when, levels, low))
-            continue
-
-        # enter the holding state by a dc sweep from a neighbour that sets the value
-        for output in (0, 1):
-            for pin in cell.inputs:
-                neighbour = dict(levels, **{pin: 1 - levels[pin]})
-                if cell.logic(neighbour, 0) == cell.logic(neighbour, 1) == output:
-                    mark = cell.output if output else f"!{cell.output}"
-                    states.append(LeakageState(f"{when}&{mark}", levels, output, pin))
-                    break
-            else:
-                raise ValueError(f"{cell.name}: no neighbour of {levels} sets {cell.output} = {output}")
+    for standing in standings(cell.facts):
+        when = levels_when(standing.levels)
+        forced = facts.step(cell.facts, standing.levels, None)
+        for name in cell.states:
+            if forced[name] is None:
+                if name not in marks:
+                    raise ValueError(f"{cell.name}: {name} is held but no output is that state alone, so no "
+                                     f"leakage `when` can name it")
+                when += f"&{marks[name]}" if standing.state[name] else f"&!{marks[name]}"
+        path = [dict(standing.start)]
+        for step in standing.path:
+            path.append(dict(path[-1], **{step.pin: step.level}))
+        states.append(LeakageState(when, standing.levels,
+                                   facts.output_levels(cell.facts, standing.levels, standing.state), tuple(path),
+                                   standing.state))
     return states
-
 
 # ------------------------------------------------------------------------------
 # Jobs and decks
@@ -282,7 +583,7 @@ def header(job, corner, pdk_root):
 
 def instance(job, cell):
     ports = netlist_ports(job.netlist, job.cell)
-    known = set(cell.inputs) | {cell.output} | set(NETS)
+    known = set(cell.inputs) | set(cell.outputs) | set(NETS)
     unknown = [port for port in ports if port not in known]
     if unknown:
         raise SimulationError(f"{job.cell}: ports {unknown} are not known to the bench")
@@ -291,41 +592,48 @@ def instance(job, cell):
 
 @dataclass
 class Edge:
-    """One step of a timed run, times in ns."""
+    """One step of a timed run, times in ns; step is its index in the case, None on the way back."""
     pin: str
     level: int
     start: float
     ramp: float
     end: float
-    before: int
-    after: int
+    before: dict
+    after: dict
     measured: bool
     slew: int
     step: int
 
+    @property
+    def moved(self):
+        return moved(self.before, self.after)
 
-def sequence(cell, case):
-    """The steps of a case, then those that bring the inputs back to its start."""
+
+def back_steps(cell, case):
+    """Steps from the end of a case to its start."""
+    if case.back is not None:
+        return case.back
     levels = dict(case.start)
     for step in case.steps:
         levels[step.pin] = step.level
-    back = tuple(Step(pin, case.start[pin]) for pin in cell.inputs if levels[pin] != case.start[pin])
-    return case.steps + back
+    return tuple(Step(pin, case.start[pin]) for pin in cell.inputs if levels[pin] != case.start[pin])
 
 
 def schedule(cell, case, slews, settle):
-    """The case repeated once for each input slew."""
-    steps = sequence(cell, case)
-    outputs = walk(cell, Case(case.name, case.start, steps * len(slews)))
+    """The case once for each input slew, led back to its start in between."""
+    back = back_steps(cell, case)
+    order = []
+    for i in range(len(slews)):
+        order += [(i, None, step) for step in (back if i else ())]
+        order += [(i, j, step) for j, step in enumerate(case.steps)]
+    outputs = walk(cell, case, [step for _, _, step in order])
     edges = []
     time = LEAD
-    for i, slew in enumerate(slews):
-        for j, step in enumerate(steps):
-            n = i * len(steps) + j
-            ramp = (slew if step.measured else PREP_SLEW) / RAMP_SHARE
-            end = time + ramp + settle
-            edges.append(Edge(step.pin, step.level, time, ramp, end, outputs[n], outputs[n + 1], step.measured, i, j))
-            time = end
+    for n, (i, j, step) in enumerate(order):
+        ramp = (slews[i] if step.measured else PREP_SLEW) / RAMP_SHARE
+        end = time + ramp + settle
+        edges.append(Edge(step.pin, step.level, time, ramp, end, outputs[n], outputs[n + 1], step.measured, i, j))
+        time = end
     return edges
 
 
@@ -351,13 +659,18 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t * 1e-9:.9g} {v:.6g}" for t, v in points) + ")"
 
 
-def timing_names(edges):
+STEP_FIGURES   = ("charge", "input", "quiet", "prior")
+OUTPUT_FIGURES = ("cross", "low", "high")
+
+
+def timing_names(cell, edges):
     """Values printed by a timed run: its end time, then the figures of each step."""
     names = ["tend"]
     for n, item in enumerate(edges):
-        names.append(f"level_{n}")
+        names += [f"level_{n}_{output.lower()}" for output in cell.outputs]
         if item.measured:
-            names += [f"{label}_{n}" for label in ("cross", "low", "high", "charge", "input", "quiet")]
+            names += [f"{label}_{n}_{output.lower()}" for output in item.moved for label in OUTPUT_FIGURES]
+            names += [f"{label}_{n}" for label in STEP_FIGURES]
     return names
 
 
@@ -366,60 +679,78 @@ def timing_deck(job, corner, pdk_root, overrun=0.0):
     case = case_named(cell, job.case)
     edges = schedule(cell, case, job.slews, job.settle)
     vdd = corner.vdd
-    output = cell.output.lower()
 
     lines = header(job, corner, pdk_root)
     lines += [instance(job, cell), f"VVDD vdd 0 {vdd:g}", "VVSS vss 0 0"]
     waves = input_waves(cell, case, edges, vdd)
     lines += [f"V{pin} {pin.lower()} 0 {pwl(waves[pin])}" for pin in cell.inputs]
-    lines += [f"CLOAD {output} 0 {job.load:g}p", "", ".control", f"stop after {STEP_LIMIT}"]
+    lines += [f"CLOAD{output} {output.lower()} 0 {job.load:g}p" for output in cell.outputs]
+    lines += ["", ".control", f"stop after {STEP_LIMIT}"]
     lines += [f"tran {TIME_STEP:g}n {stop_time(edges) + overrun:.9g}n 0 {job.max_step:g}n",
               "let tend = time[length(time) - 1]"]
 
     for n, item in enumerate(edges):
         start, end = f"{item.start:.9g}n", f"{item.end:.9g}n"
-        lines.append(f"meas tran level_{n} find v({output}) at={end}")
+        lines += [f"meas tran level_{n}_{output.lower()} find v({output.lower()}) at={end}" for output in cell.outputs]
         if not item.measured:
             continue
-        sense = edge(item.before, item.after)
-        for label, share in (("cross", DELAY_LEVEL), ("low", SLEW_LOW), ("high", SLEW_HIGH)):
-            lines.append(f"meas tran {label}_{n} when v({output})={share * vdd:.6g} {sense}=1 td={start}")
+        for output in item.moved:
+            sense = edge(item.before[output], item.after[output])
+            for label, share in (("cross", DELAY_LEVEL), ("low", SLEW_LOW), ("high", SLEW_HIGH)):
+                lines.append(f"meas tran {label}_{n}_{output.lower()} when v({output.lower()})={share * vdd:.6g} "
+                             f"{sense}=1 td={start}")
         lines += [
             f"meas tran charge_{n} integ i(vvdd) from={start} to={end}",
             f"meas tran input_{n} integ i(v{item.pin.lower()}) from={start} to={end}",
             f"meas tran quiet_{n} find i(vvdd) at={end}",
+            f"meas tran prior_{n} find i(vvdd) at={start}",
         ]
-    lines += [f"print {name}" for name in timing_names(edges)]
+    lines += [f"print {name}" for name in timing_names(cell, edges)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), edges
 
 
 def leakage_deck(job, corner, pdk_root):
+    """A dc run into one leakage state along its path, then the supply current there.
+
+    Each output is tied to its expected level through HOLD_OHMS. A driven output
+    overrides it, and an output that the cell leaves floating, as c2h_x1 does
+    while only one reset pin is low, rests there instead of at a level set by
+    the leakage of its off transistors.
+    """
     cell = CELLS[job.cell]
+    state = leakage_states(cell)[int(job.case)]
     vdd = corner.vdd
-    output = cell.output.lower()
     lines = header(job, corner, pdk_root)
     lines += [instance(job, cell), f"VVDD vdd 0 {vdd:g}", "VVSS vss 0 0"]
-    lines += [f"V{pin} {pin.lower()} 0 0" for pin in cell.inputs]
+    levels = {pin: [vector[pin] for vector in state.path] for pin in cell.inputs}
+    held = [facts.output_levels(cell.facts, vector, state.state) for vector in state.path]
+    levels.update({f"hold_{output}": [found[output] for found in held] for output in cell.outputs})
+    if len(state.path) == 1:
+        lines += [f"V{name} {name.lower()} 0 {values[0] * vdd:g}" for name, values in levels.items()]
+    else:
+        lines.append("VPATH path 0 0")
+        for name, values in levels.items():
+            points = ", ".join(f"{k}, {value * vdd:g}" for k, value in enumerate(values))
+            lines.append(f"B{name} {name.lower()} 0 V = pwl(v(path), {points})")
+    lines += [f"RHOLD{output} {output.lower()} hold_{output.lower()} {HOLD_OHMS:g}" for output in cell.outputs]
     lines += ["", ".control"]
 
-    for k, state in enumerate(leakage_states(cell)):
-        for pin, level in state.levels.items():
-            start = 1 - level if pin == state.sweep else level
-            lines.append(f"alter v{pin.lower()} dc = {start * vdd:g}")
-        if state.sweep:
-            first, last = (1 - state.levels[state.sweep]) * vdd, state.levels[state.sweep] * vdd
-            step = (last - first) / (SWEEP_POINTS - 1)
-            lines += [
-                f"dc v{state.sweep.lower()} {first:g} {last:g} {step:.6g}",
-                f"let leak_{k} = -{vdd:g} * i(vvdd)[length(i(vvdd)) - 1]",
-                f"let level_{k} = v({output})[length(v({output})) - 1]",
-            ]
-        else:
-            lines += ["op", f"let leak_{k} = -{vdd:g} * i(vvdd)", f"let level_{k} = v({output})"]
-        lines += [f"print leak_{k}", f"print level_{k}"]
+    if len(state.path) == 1:
+        lines += ["op", f"let leak = -{vdd:g} * i(vvdd)"]
+        lines += [f"let level_{output.lower()} = v({output.lower()})" for output in cell.outputs]
+    else:
+        lines += [f"dc vpath 0 {len(state.path) - 1} {1 / (SWEEP_POINTS - 1):g}",
+                  f"let leak = -{vdd:g} * i(vvdd)[length(i(vvdd)) - 1]"]
+        lines += [f"let level_{output.lower()} = v({output.lower()})[length(v({output.lower()})) - 1]"
+                  for output in cell.outputs]
+    lines += [f"print {name}" for name in leakage_names(cell)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def leakage_names(cell):
+    return ["leak"] + [f"level_{output.lower()}" for output in cell.outputs]
 
 
 # ------------------------------------------------------------------------------
@@ -464,11 +795,22 @@ def failed_at_stop(message, stop):
 # ------------------------------------------------------------------------------
 
 def settled(level, expected, vdd):
-    return abs(level - expected * vdd) <= SETTLE_BAND * vdd
+    """Whether a level lies within the band of its rail or past it.
+
+    An output that the cell leaves floating, as in a split reset state, can be
+    coupled a little past its rail and still holds its value.
+    """
+    if expected:
+        return level >= (1 - SETTLE_BAND) * vdd
+    return level <= SETTLE_BAND * vdd
 
 
 def timing_results(job, corner, edges, output):
-    """Delay, slew (ns), energy (pJ) and input charge (pC) of each measured step, by (slew, step)."""
+    """Delay, slew (ns), energy (pJ) and input charge (pC) of each measured step, by (slew, step, output).
+
+    The energy of a step that moves several outputs is shared equally among them.
+    """
+    cell = CELLS[job.cell]
     vdd = corner.vdd
     stop = stop_time(edges) * 1e-9
 
@@ -477,54 +819,65 @@ def timing_results(job, corner, edges, output):
     if end_time < stop * (1 - 1e-6):
         raise SimulationError(f"{job.name}: stopped at {end_time:.4g} s of {stop:.4g} s, "
                               f"at the limit of {STEP_LIMIT} time points")
-    values = parse(output, timing_names(edges))
+    values = parse(output, timing_names(cell, edges))
 
     results = {}
     for n, item in enumerate(edges):
         where = f"{job.name}: slew {item.slew}, step {item.step} ({item.pin})"
-        if not settled(values[f"level_{n}"], item.after, vdd):
-            raise SimulationError(f"{where}: Y is {values[f'level_{n}']:.4g} V at the next edge, "
-                                  f"not within {SETTLE_BAND:.0%} of {item.after * vdd:g} V")
+        for pin in cell.outputs:
+            level = values[f"level_{n}_{pin.lower()}"]
+            if not settled(level, item.after[pin], vdd):
+                raise SimulationError(f"{where}: {pin} is {level:.4g} V at the next edge, "
+                                      f"not within {SETTLE_BAND:.0%} of {item.after[pin] * vdd:g} V")
         if not item.measured:
             continue
         start, end = item.start * 1e-9, item.end * 1e-9
-        for label in ("cross", "low", "high"):
-            if not start < values[f"{label}_{n}"] < end:
-                raise SimulationError(f"{where}: {label} crossing at {values[f'{label}_{n}']:.4g} s "
-                                      f"lies outside its step")
-        rising = item.after > item.before
-        delay = values[f"cross_{n}"] - (start + DELAY_LEVEL * item.ramp * 1e-9)
-        slew = (values[f"high_{n}"] - values[f"low_{n}"]) * (1 if rising else -1)
-        if slew <= 0:
-            raise SimulationError(f"{where}: slew {slew:.4g} s is not positive")
+        figures = {}
+        for pin in item.moved:
+            for label in OUTPUT_FIGURES:
+                time = values[f"{label}_{n}_{pin.lower()}"]
+                if not start < time < end:
+                    raise SimulationError(f"{where}: {pin} {label} crossing at {time:.4g} s lies outside its step")
+            rising = item.after[pin] > item.before[pin]
+            low, high = values[f"low_{n}_{pin.lower()}"], values[f"high_{n}_{pin.lower()}"]
+            slew = (high - low) * (1 if rising else -1)
+            if slew <= 0:
+                raise SimulationError(f"{where}: {pin} slew {slew:.4g} s is not positive")
+            figures[pin] = (values[f"cross_{n}_{pin.lower()}"] - (start + DELAY_LEVEL * item.ramp * 1e-9), slew,
+                            rising)
 
         # Charge that an input edge couples into VDD through the gates is credited to
         # the supply, so a falling output can take negative energy. Only the sum of
-        # the rise and fall energy of a pin is meaningful.
+        # the rise and fall energy of a pin is meaningful. The static current is taken
+        # as the one before the edge up to the input midpoint and the one after it from
+        # there, so that the crowbar current of a split reset state is not counted as
+        # switching energy.
+        middle = start + DELAY_LEVEL * item.ramp * 1e-9
         supplied = -vdd * values[f"charge_{n}"]
-        leakage = -vdd * values[f"quiet_{n}"] * (end - start)
-        stored = job.load * 1e-12 * vdd ** 2 if rising else 0.0
-        results[(item.slew, item.step)] = {
-            "delay": delay * 1e9,
-            "slew": slew * 1e9,
-            "energy": (supplied - leakage - stored) * 1e12,
-            "charge": abs(values[f"input_{n}"]) * 1e12,
-        }
+        static = -vdd * (values[f"prior_{n}"] * (middle - start) + values[f"quiet_{n}"] * (end - middle))
+        stored = sum(job.load * 1e-12 * vdd ** 2 for _, _, rising in figures.values() if rising)
+        energy = (supplied - static - stored) * 1e12 / len(figures)
+        for pin, (delay, slew, _) in figures.items():
+            results[(item.slew, item.step, pin)] = {
+                "delay": delay * 1e9,
+                "slew": slew * 1e9,
+                "energy": energy,
+                "charge": abs(values[f"input_{n}"]) * 1e12,
+            }
     return results
 
 
 def leakage_results(job, corner, output):
-    """Leakage power in pW per state."""
+    """Leakage power in pW of one state, with its `when`."""
     cell = CELLS[job.cell]
-    states = leakage_states(cell)
-    values = parse(output, [f"{label}_{k}" for k in range(len(states)) for label in ("leak", "level")])
-    results = []
-    for k, state in enumerate(states):
-        if not settled(values[f"level_{k}"], state.output, corner.vdd):
-            raise SimulationError(f"{job.name}: state {state.when}: Y is {values[f'level_{k}']:.4g} V, "
-                                  f"not within {SETTLE_BAND:.0%} of {state.output * corner.vdd:g} V")
-        results.append((state.when, values[f"leak_{k}"] * 1e12))
-    return results
+    state = leakage_states(cell)[int(job.case)]
+    values = parse(output, leakage_names(cell))
+    for pin in cell.outputs:
+        level = values[f"level_{pin.lower()}"]
+        if not settled(level, state.outputs[pin], corner.vdd):
+            raise SimulationError(f"{job.name}: state {state.when}: {pin} is {level:.4g} V, "
+                                  f"not within {SETTLE_BAND:.0%} of {state.outputs[pin] * corner.vdd:g} V")
+    return state.when, values["leak"] * 1e12
 
 
 def slowest(tables):
@@ -574,6 +927,7 @@ def drive(slews):
     return Drive(loads, max(gradients))
 
 
+
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
@@ -589,30 +943,32 @@ class CellData:
     drive: Drive = None
 
 
-def measured_step(cell, case, pin, sense):
-    """Index of the one measured step of a case in which pin moves Y in sense."""
+def measured_step(cell, case, pin, sense, output):
+    """Index of the one measured step of a case in which pin moves the output in sense."""
     outputs = walk(cell, case)
     found = [j for j, step in enumerate(case.steps)
-             if step.measured and step.pin == pin and edge(outputs[j], outputs[j + 1]) == sense]
+             if step.measured and step.pin == pin and outputs[j][output] != outputs[j + 1][output]
+             and edge(outputs[j][output], outputs[j + 1][output]) == sense]
     if len(found) != 1:
-        raise ValueError(f"{cell.name} case {case.name}: {len(found)} measured {sense} steps of {pin}, not one")
+        raise ValueError(f"{cell.name} case {case.name}: {len(found)} measured steps of {pin} that move {output} "
+                         f"{sense}, not one")
     return found[0]
 
 
-def case_table(results, case, step, quantity, loads):
+def case_table(results, case, step, output, quantity, loads):
     """One quantity of one step over (slew, load); results are keyed by (case, load index)."""
-    return [[results[(case, k)][(i, step)][quantity] for k in range(loads)] for i in range(len(SLEWS))]
+    return [[results[(case, k)][(i, step, output)][quantity] for k in range(loads)] for i in range(len(SLEWS))]
 
 
 def arc_tables(cell, arc, results, loads):
     """Delay, slew and energy of an arc, each point the greatest over the arc's cases."""
     tables = {}
     for sense, cases in (("rise", arc.rise), ("fall", arc.fall)):
-        steps = {name: measured_step(cell, case_named(cell, name), arc.pin, sense) for name in cases}
+        steps = {name: measured_step(cell, case_named(cell, name), arc.pin, sense, arc.output) for name in cases}
         for quantity, key in (("delay", f"cell_{sense}"), ("slew", f"{sense}_transition"),
                               ("energy", f"{sense}_power")):
             if steps:
-                tables[key] = slowest([case_table(results, name, step, quantity, loads)
+                tables[key] = slowest([case_table(results, name, step, arc.output, quantity, loads)
                                        for name, step in steps.items()])
     return tables
 
@@ -629,7 +985,8 @@ def pin_capacitance(cell, results, vdd):
                 sense = "rise" if step.level > levels[step.pin] else "fall"
                 levels[step.pin] = step.level
                 if step.measured and step.pin == pin and sense not in found:
-                    found[sense] = results[(case.name, load)][(slew, j)]["charge"] / vdd
+                    figures = [value for key, value in results[(case.name, load)].items() if key[:2] == (slew, j)]
+                    found[sense] = figures[0]["charge"] / vdd
         if set(found) != {"rise", "fall"}:
             raise ValueError(f"{cell.name}: no measured case moves {pin} both ways")
         capacitance[pin] = found
@@ -681,11 +1038,26 @@ def supply_pins(indent):
             f"{pad}pg_pin (VSS) {{", f"{pad}  pg_type : primary_ground;", f"{pad}  voltage_name : \"VSS\";", f"{pad}}}"]
 
 
+
+def output_function(cell, pin):
+    """Function lines of an output pin: state_function where it reads a stored state."""
+    if not cell.statetable:
+        return [f"      function : \"{cell.function}\";"]
+    text = dict(cell.facts.output_functions)[pin]
+    names = {match.group(1) for match in facts.TOKENS.finditer(text) if match.group(1)}
+    if not names & set(cell.states):
+        return [f"      function : \"{text}\";"]
+    lines = [f"      state_function : \"{text}\";"]
+    if text in cell.states:
+        lines.append(f"      internal_node : \"{text}\";")
+    return lines
+
+
 def cell_text(data):
     cell = CELLS[data.name]
     delay, energy = f"delay_{data.name}", f"energy_{data.name}"
     lines = [f"  cell ({data.name}) {{", f"    area : {number(data.area)};"]
-    if not cell.output:
+    if not cell.outputs:
         lines += ["    dont_touch : true;", "    dont_use : true;"]
         return lines + supply_pins(4) + ["  }"]
 
@@ -696,7 +1068,8 @@ def cell_text(data):
         lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {number(value)};", "    }"]
     if cell.statetable:
         rows = ", \\\n             ".join(cell.statetable)
-        lines += [f"    statetable (\"{' '.join(cell.inputs)}\", \"IQ\") {{", f"      table : \"{rows}\";", "    }"]
+        lines += [f"    statetable (\"{' '.join(cell.inputs)}\", \"{' '.join(cell.states)}\") {{",
+                  f"      table : \"{rows}\";", "    }"]
 
     for pin in cell.inputs:
         capacitance = data.capacitance[pin]
@@ -712,33 +1085,32 @@ def cell_text(data):
             "    }",
         ]
 
-    if cell.statetable:
-        function = ["      state_function : \"IQ\";", "      internal_node : \"IQ\";"]
-    else:
-        function = [f"      function : \"{cell.function}\";"]
-    lines += [f"    pin ({cell.output}) {{", "      direction : output;"] + function + [
-        "      related_power_pin : \"VDD\";",
-        "      related_ground_pin : \"VSS\";",
-        f"      max_capacitance : {number(data.loads[-1])};",
-    ]
-    for arc, tables in data.arcs:
-        lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";",
-                  f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
-        if arc.when:
-            lines.append(f"        when : \"{arc.when}\";")
-        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            if key in tables:
-                lines += table(key, delay, data.loads, tables[key], 8)
-        lines.append("      }")
-    for arc, tables in data.arcs:
-        lines += ["      internal_power () {", f"        related_pin : \"{arc.pin}\";"]
-        if arc.when:
-            lines.append(f"        when : \"{arc.when}\";")
-        for key in ("rise_power", "fall_power"):
-            if key in tables:
-                lines += table(key, energy, data.loads, tables[key], 8)
-        lines.append("      }")
-    lines += ["    }", "  }"]
+    for output in cell.outputs:
+        arcs = [(arc, tables) for arc, tables in data.arcs if arc.output == output]
+        lines += [f"    pin ({output}) {{", "      direction : output;"] + output_function(cell, output) + [
+            "      related_power_pin : \"VDD\";",
+            "      related_ground_pin : \"VSS\";",
+            f"      max_capacitance : {number(data.loads[-1])};",
+        ]
+        for arc, tables in arcs:
+            lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";",
+                      f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
+            if arc.when:
+                lines.append(f"        when : \"{arc.when}\";")
+            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if key in tables:
+                    lines += table(key, delay, data.loads, tables[key], 8)
+            lines.append("      }")
+        for arc, tables in arcs:
+            lines += ["      internal_power () {", f"        related_pin : \"{arc.pin}\";"]
+            if arc.when:
+                lines.append(f"        when : \"{arc.when}\";")
+            for key in ("rise_power", "fall_power"):
+                if key in tables:
+                    lines += table(key, energy, data.loads, tables[key], 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
     return lines
 
 
@@ -831,11 +1203,11 @@ def probe_jobs(root, corner_folder):
 
 
 def probe_slews(probes, outputs):
-    """Output slews of each measured step of each cell at the probe loads."""
+    """Output slews of each measured step and output of each cell at the probe loads."""
     slews = {}
     for (job, _), results in zip(probes, outputs):
-        for (_, step), figures in sorted(results.items()):
-            slews.setdefault(job.cell, {}).setdefault(f"{job.case} step {step}", []).append(figures["slew"])
+        for (_, step, output), figures in sorted(results.items()):
+            slews.setdefault(job.cell, {}).setdefault(f"{job.case} step {step} {output}", []).append(figures["slew"])
     return slews
 
 
@@ -856,26 +1228,27 @@ def table_jobs(root, corner, corner_folder, drives):
                     job = Job(f"{cell.name}_{case.name}_c{k}_s{i}", "timing", cell.name, corner.name, netlist,
                               case.name, (slew,), load, found.settle(load), found.max_step(load))
                     jobs.append((job, str(corner_folder / job.name)))
-        if cell.output:
-            job = Job(f"{cell.name}_leakage", "leakage", cell.name, corner.name, netlist)
-            jobs.append((job, str(corner_folder / job.name)))
+        if cell.outputs:
+            for k in range(len(leakage_states(cell))):
+                job = Job(f"{cell.name}_leakage_{k}", "leakage", cell.name, corner.name, netlist, str(k))
+                jobs.append((job, str(corner_folder / job.name)))
     return jobs
 
 
 def gather(jobs, outputs, drives):
-    """Timing results by cell, (case, load index) and (slew index, step), and leakage by cell."""
+    """Timing results by cell, (case, load index) and (slew index, step, output), and leakage by cell."""
     timing, leakage = {}, {}
     for (job, _), result in zip(jobs, outputs):
         if job.kind == "leakage":
-            leakage[job.cell] = result
+            leakage.setdefault(job.cell, []).append(result)
             continue
         key = (job.case, drives[job.cell].loads.index(job.load))
         slew = SLEWS.index(job.slews[0])
         found = timing.setdefault(job.cell, {}).setdefault(key, {})
-        for (_, step), figures in result.items():
-            if (slew, step) in found:
-                raise ValueError(f"{job.name}: slew {slew}, step {step} is measured twice")
-            found[(slew, step)] = figures
+        for (_, step, output), figures in result.items():
+            if (slew, step, output) in found:
+                raise ValueError(f"{job.name}: slew {slew}, step {step}, {output} is measured twice")
+            found[(slew, step, output)] = figures
     return timing, leakage
 
 
@@ -910,7 +1283,7 @@ def characterise(corner_name, processes=None, root=ROOT):
     cells = []
     for cell in CELLS.values():
         data = CellData(cell.name, read_area(root / "lef" / f"{cell.name}.lef"))
-        if cell.output:
+        if cell.outputs:
             data.loads = drives[cell.name].loads
             data.drive = drives[cell.name]
             data.capacitance = pin_capacitance(cell, timing[cell.name], corner.vdd)
@@ -930,6 +1303,7 @@ def write(corner_name, cells, root=ROOT, update=False):
         path.write_text(text)
         written.append(path)
     return written
+
 
 
 def main(argv=None):

@@ -28,6 +28,7 @@ class Group:
     name: str
     attributes: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
+    arguments: list = field(default_factory=list)
 
     def each(self, kind):
         return [group for group in self.groups if group.kind == kind]
@@ -94,7 +95,7 @@ def parse(text):
         take(")")
         if position < len(tokens) and peek() == "{":
             take("{")
-            group = Group(name, arguments[0] if arguments else "")
+            group = Group(name, arguments[0] if arguments else "", arguments=arguments)
             while peek() != "}":
                 item = statement()
                 if isinstance(item, Group):
@@ -140,6 +141,7 @@ class Arc:
     when: str
     rise: tuple
     fall: tuple
+    kind: str = "combinational"
 
 
 def arcs(library):
@@ -157,7 +159,8 @@ def arcs(library):
                     continue
                 found.append(Arc(cell.name, pin.name, related, timing.attributes.get("when", ""),
                                  table_point(rise[0]) if rise else None,
-                                 table_point(fall[0]) if fall else None))
+                                 table_point(fall[0]) if fall else None,
+                                 timing.attributes.get("timing_type", "combinational")))
     return found
 
 
@@ -173,13 +176,20 @@ def corner_of(path):
 
 
 def triplets(libraries):
-    """{(cell, pin, related, when): {'rise': (min, typ, max), 'fall': ...}} from corner Liberty files."""
+    """{(cell, pin, related, when, timing type): {'rise': (min, typ, max), 'fall': ...}} from corner Liberty."""
     by_corner = {}
     for path, library in libraries.items():
         corner = corner_of(path)
         if corner in by_corner:
             raise LibertyError(f"two Liberty files of corner {corner}")
-        by_corner[corner] = {(a.cell, a.pin, a.related, a.when): a for a in arcs(library)}
+        found = {}
+        for arc in arcs(library):
+            key = (arc.cell, arc.pin, arc.related, arc.when, arc.kind)
+            if key in found:
+                raise LibertyError(f"{path}: two arcs {arc.related} to {arc.pin} of {arc.cell}, {arc.kind} "
+                                   f"when '{arc.when}'")
+            found[key] = arc
+        by_corner[corner] = found
     if "tt" not in by_corner or "ss" not in by_corner:
         raise LibertyError(f"need tt and ss Liberty, found {sorted(by_corner)}")
     for corner, found in by_corner.items():
@@ -203,32 +213,37 @@ def triplets(libraries):
 
 
 def paths(delays, cell):
-    """One rise and one fall triplet for each input-to-output path of a cell.
+    """A rise and a fall triplet, or one of them, for each input-to-output path of a cell.
 
     A C-element moves its output one way under each side state, so Liberty splits an
     input's arcs by `when`; a Verilog path needs both edges at once, and a conditional
     path beside an unconditional one would let the simulator take the smaller delay.
-    Where two arcs give one edge, the slowest at the typical corner is kept.
+    Where two arcs give one edge, the slowest at the typical corner is kept. An input
+    that moves an output one way only (R of rbit_x1 only ever takes Q low) gets that
+    one delay.
     """
     grouped = {}
-    for (name, pin, related, _), entry in delays.items():
+    for (name, pin, related, *_), entry in delays.items():
         if name != cell:
             continue
         for edge, values in entry.items():
             slot = grouped.setdefault((related, pin), {})
             if edge not in slot or values[1] > slot[edge][1]:
                 slot[edge] = values
-    for (related, pin), slot in grouped.items():
-        missing = {"rise", "fall"} - set(slot)
-        if missing:
-            raise LibertyError(f"{cell}: path {related} => {pin} has no {' or '.join(sorted(missing))} delay")
     return grouped
 
 
 def specify_lines(delays, cell):
-    text = lambda values: ":".join(f"{value:.4g}" for value in values)
-    return [f"        ({related} => {pin}) = ({text(slot['rise'])}, {text(slot['fall'])});"
-            for (related, pin), slot in sorted(paths(delays, cell).items())]
+    def text(values):
+        return ":".join(f"{value:.4g}" for value in values)
+
+    lines = []
+    for (related, pin), slot in sorted(paths(delays, cell).items()):
+        if set(slot) == {"rise", "fall"}:
+            lines.append(f"        ({related} => {pin}) = ({text(slot['rise'])}, {text(slot['fall'])});")
+        else:
+            lines.append(f"        ({related} => {pin}) = {text(next(iter(slot.values())))};")
+    return lines
 
 
 def module_text(path, specify):
@@ -251,7 +266,8 @@ def write(lib_paths, cells, verilog_folder=ROOT / "verilog"):
         f"// {GENERATED}",
         "// Each specify delay is min:typ:max in ns from ff (tt until ff exists), tt and ss, read from the",
         f"// delay table of its arc at index_1[{POINT[0]}] (input slew) and index_2[{POINT[1]}] (output load).",
-        "// An input whose arcs move the output one way under each side state gets one path with both.",
+        "// An input whose arcs move an output one way under each side state gets one path with both,",
+        "// and an input that moves an output one way only gets that one delay.",
         "",
         "`timescale 1ns/1ps",
         "",
