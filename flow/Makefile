@@ -26,7 +26,7 @@ ifeq ($(FLOW_HOME),)
 $(error FLOW_HOME is not set: it must name OpenROAD-flow-scripts' flow folder)
 endif
 
-.PHONY: central clean
+.PHONY: central links clean
 
 # Central block, always from a clean work area. ORFS writes to the log, and only
 # its stage lines reach the terminal; a failure shows the end of the log.
@@ -38,9 +38,22 @@ central: $(GDS)
 	$(ORFS) DESIGN_CONFIG=$(CURDIR)/central/config.mk finish 2>&1 | tee $(LOG) \
 	  | awk '/^Running .*, stage / { print "block central: stage " $$NF; fflush() }' \
 	  || { tail -n 20 $(LOG); echo "block central: ORFS failed, log in $(LOG)"; exit 1; }
+	@$(MAKE) --no-print-directory links LOG=$(LOG)
 	@cp $(BLOCK)/results/vorsa/central/base/6_final.odb $(BLOCK)/6_final.odb
 	@cp $(BLOCK)/results/vorsa/central/base/6_final.gds $(BLOCK)/6_final.gds
 	@echo "block central: routed, $(BLOCK)/6_final.odb and 6_final.gds"
+
+# OpenROAD's netlist reader drops an instance pin that the Liberty cell lacks with
+# no more than a warning (STA-0201), and the block then routes with that pin open.
+# Any such warning stops the flow.
+links:
+	@test -f $(LOG) -a -s $(LOG) || { echo "block central: no flow log $(LOG), or an empty one"; exit 1; }
+	@dropped=$$(grep -c 'STA-0201' $(LOG)); \
+	if [ "$$dropped" != 0 ]; then \
+	  grep -m 3 'STA-0201' $(LOG); \
+	  echo "block central: $${dropped:-unread} instance pins not in the Liberty were left open, log in $(LOG)"; \
+	  exit 1; \
+	fi
 
 $(GDS) &:
 	cd $(ROOT) && $(PYTHON) -m vorsa build --all

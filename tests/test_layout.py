@@ -10,6 +10,7 @@ import stat
 import time
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from vorsa import build, cli, facts, rules, views
@@ -184,6 +185,26 @@ def test_lef_has_every_port_and_tap_class(table):
         assert all(f"  PIN {port}\n" in text for port in cell.ports)
     assert "CLASS CORE WELLTAP" in views.cell_lef(facts.draw("tap", template), {"VDD": "INOUT", "VSS": "INOUT"})
 
+
+
+# c2h_x1 resets its two halves from separate pins
+def test_c2h_reset_pins_stay_apart(table):
+    cell = facts.draw("c2h_x1", Template(table))
+    strip = cell.strips[0]
+    gates = {net: [x for key, x in strip.gates.items() if strip.gate_nets[key] == net] for net in ("RN0", "RN1")}
+    assert len(gates["RN0"]) == 2 and len(gates["RN1"]) == 2
+    assert max(gates["RN0"]) < cell.width // 2 < min(gates["RN1"])
+
+    # each pin is a Metal1 piece of its own, with no Via1 up to a Metal2 join
+    metal1 = db.Region(cell.top.begin_shapes_rec(cell.layers["Metal1"])).merged()
+    vias = db.Region(cell.top.begin_shapes_rec(cell.layers["Via1"]))
+    pieces = []
+    for net in ("RN0", "RN1"):
+        found = [polygon for polygon in metal1.each() if polygon.inside(cell.labels[net])]
+        assert len(found) == 1, net
+        assert vias.interacting(db.Region(found[0])).is_empty(), net
+        pieces.append(found[0])
+    assert pieces[0] != pieces[1]
 
 # kit areas for the comparison
 def test_kit_inverter_area_by_hand():

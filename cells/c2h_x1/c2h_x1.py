@@ -1,5 +1,5 @@
 # ==============================================================================
-# c2h_x1.py  DICE-like C-element with reset, Y = C(A, B)
+# c2h_x1.py  DICE-like C-element with split reset, Y = C(A, B)
 # ==============================================================================
 
 from vorsa.layout import CellLayout
@@ -10,7 +10,7 @@ BRIDGED = ("B", "bridged")
 # yb2 mirrored on the right, so that the nodes of each redundant pair lie far apart.
 SLOTS = [
     ("tie0",        ("c", "VSS", "yb0")),
-    ("reset0",      ("g", "RN", "RN")),
+    ("reset0",      ("g", "RN0", "RN0")),
     ("foot0_outer", ("c", "foot0", "VDD")),
     ("a0_outer",    ("g", "A", "A")),
     ("k0",          ("c", "k0", "m0")),
@@ -40,14 +40,14 @@ SLOTS = [
     ("k2",          ("c", "k2", "m2")),
     ("a2_outer",    ("g", "A", "A")),
     ("foot2_outer", ("c", "foot2", "VDD")),
-    ("reset2",      ("g", "RN", "RN")),
+    ("reset2",      ("g", "RN1", "RN1")),
     ("tie2",        ("c", "VSS", "yb2")),
 ]
 SLOT = {name: index for index, (name, _) in enumerate(SLOTS)}
 
 
 def draw(template):
-    cell = CellLayout(template, "c2h_x1", sites=38, ports=["A", "B", "RN", "Y", "VDD", "VSS"])
+    cell = CellLayout(template, "c2h_x1", sites=38, ports=["A", "B", "RN0", "RN1", "Y", "VDD", "VSS"])
     cell.frame()
     t = template
 
@@ -58,11 +58,11 @@ def draw(template):
         cell.bridge(row, SLOT["b2_series"], SLOT["b2"], s)
 
     # Metal2 heights
-    # Two joins over the NMOS row, six over the band and four over the PMOS row. The
+    # Two heights over the NMOS row, four over the band and four over the PMOS row. The
     # pins leave downwards from their landings, so every band join that crosses a pin
     # track lies at band slot 0 or above, and k0 rises into the band to clear the B pin.
     over_n = {"yb2": t.over_nmos(0), "yb0": t.over_nmos(1), "k2": t.over_nmos(1)}
-    band = {"y1": t.band(-1), "y3": t.band(-1), "k0": t.band(0), "A": t.band(1), "B": t.band(2), "RN": t.band(3)}
+    band = {"y1": t.band(-1), "y3": t.band(-1), "k0": t.band(0), "A": t.band(1), "B": t.band(2)}
     over_p = {"m0": t.over_pmos(0), "m2": t.over_pmos(0), "yb0": t.over_pmos(1), "yb2": t.over_pmos(1),
               "y3": t.over_pmos(2), "y1": t.over_pmos(3)}
     rise = t.via_rise
@@ -87,8 +87,13 @@ def draw(template):
     def add(net, y, x):
         joins.setdefault((net, y), []).append(x)
 
+    # Each reset gate keeps its own bar and pin. A join would let one glitch on a
+    # reset net reach both halves.
+    for name in ("reset0", "reset2"):
+        cell.column_metal(s.gate_nets[("n", SLOT[name])], x_of(name), n_pad[0], p_pad[1])
+
     # full gate bars
-    for name in ("reset0", "a0_outer", "b0", "a0_series", "guard0", "guard2", "a2_series", "b2", "a2_outer", "reset2"):
+    for name in ("a0_outer", "b0", "a0_series", "guard0", "guard2", "a2_series", "b2", "a2_outer"):
         net = s.gate_nets[("n", SLOT[name])]
         high = p_pad[1] if net in band else over_p[net] + rise
         cell.column_metal(net, x_of(name), n_pad[0], high)
@@ -169,7 +174,8 @@ def draw(template):
         cell.ring_contact("VDD", x_of(name))
 
     # pins on Metal2 tracks; Y leaves upwards over the highest join of the PMOS row
-    cell.pin_on_track("RN", x_of("reset0"), 2)
+    cell.pin_on_track("RN0", x_of("reset0"), 2)
+    cell.pin_on_track("RN1", x_of("reset2"), 34)
     cell.pin_on_track("A", x_of("a0_outer"), 3)
     cell.pin_on_track("B", x_of("b0"), 6)
     x_n, _, _ = column("n", "out", 1)

@@ -2,9 +2,10 @@
 // central.v  Muller ring of the central row cells
 // =============================================================================
 
-module central (start, rn, phase);
+module central (start, rn0, rn1, phase);
     input        start;
-    input        rn;
+    input        rn0;
+    input        rn1;
     output [5:0] phase;
 
     wire [11:0] state;
@@ -15,18 +16,18 @@ module central (start, rn, phase);
     nand2_x1 gate (.A(start), .B(state[11]), .Y(entry));
 
     // ring stages
-    c2h_x1 stage_0  (.A(entry),     .B(ack[0]),   .RN(rn), .Y(state[0]));
-    c2_x1  stage_1  (.A(state[0]),  .B(ack[1]),   .RN(rn), .Y(state[1]));
-    c2h_x1 stage_2  (.A(state[1]),  .B(ack[2]),   .RN(rn), .Y(state[2]));
-    c2_x1  stage_3  (.A(state[2]),  .B(ack[3]),   .RN(rn), .Y(state[3]));
-    c2h_x1 stage_4  (.A(state[3]),  .B(ack[4]),   .RN(rn), .Y(state[4]));
-    c2_x1  stage_5  (.A(state[4]),  .B(ack[5]),   .RN(rn), .Y(state[5]));
-    c2h_x1 stage_6  (.A(state[5]),  .B(ack[6]),   .RN(rn), .Y(state[6]));
-    c2_x1  stage_7  (.A(state[6]),  .B(ack[7]),   .RN(rn), .Y(state[7]));
-    c2h_x1 stage_8  (.A(state[7]),  .B(ack[8]),   .RN(rn), .Y(state[8]));
-    c2_x1  stage_9  (.A(state[8]),  .B(ack[9]),   .RN(rn), .Y(state[9]));
-    c2h_x1 stage_10 (.A(state[9]),  .B(ack[10]),  .RN(rn), .Y(state[10]));
-    c2_x1  stage_11 (.A(state[10]), .B(state[0]), .RN(rn), .Y(state[11]));
+    c2h_x1 stage_0  (.A(entry),     .B(ack[0]),   .RN0(rn0), .RN1(rn1), .Y(state[0]));
+    c2_x1  stage_1  (.A(state[0]),  .B(ack[1]),   .RN(rn0),  .Y(state[1]));
+    c2h_x1 stage_2  (.A(state[1]),  .B(ack[2]),   .RN0(rn0), .RN1(rn1), .Y(state[2]));
+    c2_x1  stage_3  (.A(state[2]),  .B(ack[3]),   .RN(rn0),  .Y(state[3]));
+    c2h_x1 stage_4  (.A(state[3]),  .B(ack[4]),   .RN0(rn0), .RN1(rn1), .Y(state[4]));
+    c2_x1  stage_5  (.A(state[4]),  .B(ack[5]),   .RN(rn0),  .Y(state[5]));
+    c2h_x1 stage_6  (.A(state[5]),  .B(ack[6]),   .RN0(rn0), .RN1(rn1), .Y(state[6]));
+    c2_x1  stage_7  (.A(state[6]),  .B(ack[7]),   .RN(rn0),  .Y(state[7]));
+    c2h_x1 stage_8  (.A(state[7]),  .B(ack[8]),   .RN0(rn0), .RN1(rn1), .Y(state[8]));
+    c2_x1  stage_9  (.A(state[8]),  .B(ack[9]),   .RN(rn0),  .Y(state[9]));
+    c2h_x1 stage_10 (.A(state[9]),  .B(ack[10]),  .RN0(rn0), .RN1(rn1), .Y(state[10]));
+    c2_x1  stage_11 (.A(state[10]), .B(state[0]), .RN(rn0),  .Y(state[11]));
 
     // acknowledge inverters
     inv_x1 ack_0  (.A(state[1]),  .Y(ack[0]));

@@ -142,7 +142,8 @@ Signal pins are drawn on Metal1 over the Metal2 tracks (x = 0.24 + k * 0.48 um).
 | c2_x1 | Y | 0.000 | 0.72 (bottom) |
 | c2h_x1 | A | 0.000 | 1.68 (bottom) |
 | c2h_x1 | B | 0.000 | 3.12 (bottom) |
-| c2h_x1 | RN | 0.000 | 1.20 (bottom) |
+| c2h_x1 | RN0 | 0.000 | 1.20 (bottom) |
+| c2h_x1 | RN1 | 0.000 | 16.56 (bottom) |
 | c2h_x1 | Y | 0.000 | 8.40 (top) |
 | inv_x1 | A | 0.000 | 1.20 (bottom and top) |
 | inv_x1 | Y | 0.000 | 1.68 (bottom and top) |

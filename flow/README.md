@@ -68,6 +68,11 @@ buffering, tie repair, antenna repair and the timing repairs are switched off in
 keep_netlist.tcl replaces the repair helpers of ORFS and, in a design without a clock, the clock tree step.
 These settings must be revisited once buf_x4, tie and a diode exist.
 
+OpenROAD links the netlist against the Liberty cells. An instance pin that its Liberty cell lacks is
+dropped with no more than a warning (STA-0201), and the block would then route with that pin open. The flow
+therefore stops on any such warning (`make -C flow links` reads the log), so a new pin must be in the
+committed Liberty before a block uses it.
+
 Wire parasitics for the placement and route estimates are taken from the technology LEF (sheet resistance,
 area and edge capacitance at the minimum width of each layer), without coupling.
 
@@ -79,12 +84,17 @@ is closed through nand2_x1, which inverts the output of stage 11 into stage 0 wh
 ring runs from the all-zero reset state and parks when start is low. Because the NAND already inverts the
 data, the acknowledge of stage 11 is taken from stage 0 without an inverter.
 
+Each c2h_x1 resets its two halves from separate pins (RN0 and RN1), which the block feeds from two separate
+ports, so that a glitch on one reset net reaches one half of each hardened stage only. The plain stages
+have a single RN and take it from rn0. Both ports must be low to reset the ring.
+
 The ports are listed in the following table.
 
 | Port | Direction | Function |
 |---|---|---|
 | start | input | Runs the ring while high |
-| rn | input | Resets every C-element to 0 while low |
+| rn0 | input | Resets c2_x1 and the yb0 half of c2h_x1 while low |
+| rn1 | input | Resets the yb2 half of c2h_x1 while low |
 | phase[5:0] | output | Inverted outputs of stages 0, 2, 4, 6, 8 and 10 |
 
 The instances are listed in the following table.
