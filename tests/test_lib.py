@@ -298,6 +298,14 @@ def test_case_returns_to_its_start_between_slews():
     assert [edge.step for edge in edges] == [0, 1, None, None, 0, 1]
 
 
+def test_quiet_set_up_edge_waits_for_settle_alone():
+    cell = lib.CELLS["c2_x1"]
+    edges = lib.schedule(cell, lib.case_named(cell, "RN_fall_10_1"), lib.SLEWS[:2], 10.0)
+    waits = [round(edge.end - edge.start - edge.ramp, 6) for edge in edges]
+    # B falls and RN rises with Y held; RN falls measured; B rises and sets Y
+    assert waits == [lib.SETTLE, 10.0, lib.SETTLE, 10.0, lib.SETTLE, 10.0]
+
+
 def test_measured_step_that_holds_fails():
     cell = lib.CELLS["c2_x1"]
     case = lib.Case("bad", {"A": 0, "B": 0, "RN": 1}, (lib.Step("A", 1, True),))

@@ -251,3 +251,89 @@ def test_missing_output_figure_fails(tmp_path):
                    if not line.startswith(f"low_{n}_qb "))
     with pytest.raises(SimulationError, match=f"no value for low_{n}_qb"):
         lib.timing_results(job, TT, edges, text)
+
+
+# ------------------------------------------------------------------------------
+# Leakage of states that only dynamic storage holds
+# ------------------------------------------------------------------------------
+
+SPLIT = "!A&B&RN0&!RN1&Y"
+
+
+def split_job(tmp_path):
+    netlist = tmp_path / "c2h_x1.spice"
+    netlist.write_text(".subckt c2h_x1 A B RN0 RN1 Y VDD VSS\n.ends c2h_x1\n")
+    k = next(k for k, state in enumerate(lib.leakage_states(C2H)) if state.when == SPLIT)
+    return lib.Job(f"c2h_x1_leakage_{k}", "leakage", "c2h_x1", "tt", str(netlist), str(k))
+
+
+def transient_log(stop, early, late, level=3.3):
+    return f"tend = {stop * 1e-9:.9e}\nearly = {early:.6e}\nlate = {late:.6e}\nlevel_y = {level:.6e}\n"
+
+
+def test_transient_deck_walks_the_path_and_reads_two_windows(tmp_path):
+    text, stop = lib.transient_leakage_deck(split_job(tmp_path), TT, "/kit")
+    # from A = B = RN0 = RN1 = 1, A falls and then RN1 falls, each LEAK_STEP apart
+    assert stop == 2 * lib.LEAK_STEP + lib.LEAK_SETTLE
+    assert "VA a 0 PWL(0 3.3 2e-08 3.3 2.0031e-08 0)" in text
+    assert "VRN1 rn1 0 PWL(0 3.3 4e-08 3.3 4.0031e-08 0)" in text
+    assert f"meas tran late avg i(vvdd) from={stop - lib.LEAK_WINDOW:g}n to={stop:g}n" in text
+    assert "CLOADY y 0 0.004p" in text
+
+
+def test_settled_crowbar_current_is_the_leakage(tmp_path):
+    job = split_job(tmp_path)
+    _, stop = lib.transient_leakage_deck(job, TT, "/kit")
+    when, value = lib.transient_leakage_results(job, TT, transient_log(stop, -4.2464e-4, -4.2464e-4), stop)
+    assert when == SPLIT and value == pytest.approx(3.3 * 4.2464e-4 * 1e12)
+
+
+@pytest.mark.parametrize("late, passes", [(-1.01e-4, True), (-1.0102e-4, False)])
+def test_supply_current_may_drift_by_its_limit(tmp_path, late, passes):
+    # the early window at -1e-4 A: a drift of 1 % of the late value passes and one past it fails
+    job = split_job(tmp_path)
+    _, stop = lib.transient_leakage_deck(job, TT, "/kit")
+    text = transient_log(stop, -1e-4, late)
+    if passes:
+        lib.transient_leakage_results(job, TT, text, stop)
+    else:
+        with pytest.raises(SimulationError, match="has no settled leakage"):
+            lib.transient_leakage_results(job, TT, text, stop)
+
+
+def test_transient_that_loses_the_state_or_stops_early_fails(tmp_path):
+    job = split_job(tmp_path)
+    _, stop = lib.transient_leakage_deck(job, TT, "/kit")
+    with pytest.raises(SimulationError, match=f"state {SPLIT}: Y is 0 V"):
+        lib.transient_leakage_results(job, TT, transient_log(stop, -4e-4, -4e-4, level=0.0), stop)
+    with pytest.raises(SimulationError, match="transient stopped"):
+        lib.transient_leakage_results(job, TT, transient_log(stop / 2, -4e-4, -4e-4), stop)
+
+
+def fake_runs(monkeypatch, outputs):
+    decks = []
+
+    def run(folder, text):
+        decks.append((folder, text))
+        return outputs[len(decks) - 1]
+
+    monkeypatch.setattr(lib.spice, "kit_root", lambda: "/kit")
+    monkeypatch.setattr(lib.spice, "run", run)
+    return decks
+
+
+def test_state_that_the_dc_run_loses_is_read_from_a_transient(tmp_path, monkeypatch):
+    job = split_job(tmp_path)
+    _, stop = lib.transient_leakage_deck(job, TT, "/kit")
+    decks = fake_runs(monkeypatch, ["leak = 2.2e-12\nlevel_y = 1.08e-05\n", transient_log(stop, -4.2e-4, -4.2e-4)])
+    when, value = lib.run_job((job, str(tmp_path / "run")))
+    assert [folder for folder, _ in decks] == [str(tmp_path / "run"), str(tmp_path / "run") + "_transient"]
+    assert "dc vpath" in decks[0][1] and "tran " in decks[1][1]
+    assert value == pytest.approx(3.3 * 4.2e-4 * 1e12)
+
+
+def test_garbled_dc_run_is_not_repeated_as_a_transient(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch, ["leak = 2.2e-1x2\nlevel_y = 3.3\n"])
+    with pytest.raises(SimulationError, match="is not a number"):
+        lib.run_job((split_job(tmp_path), str(tmp_path / "run")))
+    assert len(decks) == 1

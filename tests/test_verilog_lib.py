@@ -64,22 +64,26 @@ def test_unnamed_corner_fails():
 
 
 # the committed library Verilog against the committed Liberty
+PATHS = {"inv_x1": 1, "nand2_x1": 2, "c2_x1": 3, "c2h_x1": 4, "rbit_x1": 15}
+
+
 def test_committed_specify_reads_back_from_liberty():
     root = VERILOG.parent
     libraries = {path: verilog.parse(path.read_text()) for path in sorted((root / "lib").glob("vorsa_*.lib"))}
     delays = verilog.triplets(libraries)
     text = (VERILOG / "vorsa.v").read_text()
-    checked = 0
-    for cell in ("inv_x1", "nand2_x1", "c2_x1", "c2h_x1"):
+    for cell, count in PATHS.items():
         lines = specify(text, cell)
-        for (related, pin), slot in verilog.paths(delays, cell).items():
-            prefix = f"({related} => {pin}) = ("
+        found = verilog.paths(delays, cell)
+        assert len(lines) == len(found) == count
+        for (related, pin), slot in found.items():
+            prefix = f"({related} => {pin}) = "
             line = next(line for line in lines if line.startswith(prefix))
-            rise, fall = line[len(prefix):-1].split(", ")
-            assert [float(v) for v in rise.split(":")] == pytest.approx(slot["rise"], rel=1e-3)
-            assert [float(v) for v in fall.split(":")] == pytest.approx(slot["fall"], rel=1e-3)
-            checked += 1
-    assert checked == 1 + 2 + 3 + 3
+            values = line[len(prefix):].strip("()").split(", ")
+            edges = [edge for edge in ("rise", "fall") if edge in slot]
+            assert len(values) == len(edges)
+            for value, edge in zip(values, edges):
+                assert [float(v) for v in value.split(":")] == pytest.approx(slot[edge], rel=1e-3)
 
 
 # picks and broken inputs
@@ -99,7 +103,7 @@ def test_path_with_one_edge_gets_one_delay():
     # R of rbit_x1 only ever takes Q low
     delays = {("c", "Q", "R", "E", "combinational_fall"): {"fall": entry(0.3)},
               ("c", "Q", "R", "!E", "combinational_fall"): {"fall": entry(0.4)}}
-    assert verilog.specify_lines(delays, "c") == ["        (R => Q) = 0.4:0.4:0.8;"]
+    assert verilog.specify_lines(delays, "c") == ["        (R => Q) = (0.4:0.4:0.8);"]
 
 
 def test_two_arcs_of_one_kind_and_condition_fail(tmp_path):
@@ -129,19 +133,79 @@ def test_arc_at_slow_corner_only_fails(tmp_path):
 
 
 # simulated path delays against the table point
-@pytest.mark.parametrize("cell", ["c2_x1", "c2h_x1"])
+BENCHES = {
+    "c2_x1": ("specify_tb.v", {f"{pin}_{edge}": (pin.upper(), "Y", edge) for pin in ("a", "b", "rn")
+                               for edge in ("rise", "fall")}),
+    "c2h_x1": ("specify_c2h_tb.v", {f"{pin}_{edge}": (pin.upper(), "Y", edge) for pin in ("a", "b", "rn0", "rn1")
+                                    for edge in ("rise", "fall")}),
+    "rbit_x1": ("specify_rbit_tb.v", {"e_rise_q": ("E", "Q", "rise"), "e_fall_q": ("E", "Q", "fall"),
+                                      "r_rise_q": ("R", "Q", "fall"), "s_rise_q": ("S", "Q", "rise"),
+                                      "s_fall_i": ("S", "I", "fall")}),
+}
+
+
+@pytest.mark.parametrize("cell", sorted(BENCHES))
 @pytest.mark.parametrize("corner, column", [("typ", 1), ("max", 2)])
 def test_simulated_delays_equal_the_table_point(tmp_path, cell, corner, column):
     import subprocess
     root = VERILOG.parent
     libraries = {path: verilog.parse(path.read_text()) for path in sorted((root / "lib").glob("vorsa_*.lib"))}
     expected = verilog.paths(verilog.triplets(libraries), cell)
+    bench, measures = BENCHES[cell]
     binary = tmp_path / "tb"
-    subprocess.run(["iverilog", "-gspecify", "-T", corner, f"-DCELL={cell}", "-o", str(binary),
-                    str(CASES / "verilog" / "specify_tb.v"), str(VERILOG / "vorsa.v")], check=True,
+    subprocess.run(["iverilog", "-gspecify", "-T", corner, "-o", str(binary),
+                    str(CASES / "verilog" / bench), str(VERILOG / "vorsa.v")], check=True,
                    capture_output=True, text=True)
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     measured = dict((name, float(value)) for name, value in re.findall(r"^(\w+) = ([\d.]+)$", output, re.M))
-    for pin in ("A", "B", "RN"):
-        for edge in ("rise", "fall"):
-            assert measured[f"{pin.lower()}_{edge}"] == pytest.approx(expected[(pin, "Y")][edge][column], abs=1e-3)
+    assert set(measured) == set(measures)
+    for name, (related, pin, edge) in measures.items():
+        slot = expected[(related, pin)]
+        value = slot[edge] if edge in slot else next(iter(slot.values()))
+        assert measured[name] == pytest.approx(value[column], abs=1e-3)
+
+
+# the writer on Liberty of the storage cells, before any run has written it
+def stand_in_liberty(corner, scale):
+    """Liberty of c2h_x1 and rbit_x1 as lib writes it, each arc's delays its own number times scale."""
+    from vorsa import lib
+
+    loads = (0.001, 0.01, 0.02, 0.04, 0.08, 0.16, 0.3)
+    cells = []
+    for name in ("c2h_x1", "rbit_x1"):
+        cell = lib.CELLS[name]
+        arcs = []
+        for n, arc in enumerate(cell.arcs):
+            grid = [[scale * (1 + n / 100)] * 7 for _ in range(7)]
+            tables = {}
+            for sense in ("rise", "fall"):
+                if getattr(arc, sense):
+                    tables.update({f"cell_{sense}": grid, f"{sense}_transition": grid, f"{sense}_power": grid})
+            arcs.append((arc, tables))
+        cells.append(lib.CellData(name, 10.0, loads, {pin: {"rise": 0.01, "fall": 0.01} for pin in cell.inputs},
+                                  arcs, [(state.when, 1.0) for state in lib.leakage_states(cell)]))
+    return lib.liberty(lib.CORNERS[corner], cells)
+
+
+def test_writer_gives_every_output_its_paths(tmp_path):
+    import subprocess
+
+    for corner, scale in (("tt", 1.0), ("ss", 2.0)):
+        (tmp_path / f"vorsa_{corner}_case.lib").write_text(stand_in_liberty(corner, scale))
+    text = verilog.write(sorted(tmp_path.glob("*.lib")), ["c2h_x1", "rbit_x1"], VERILOG)
+    assert len(specify(text, "c2h_x1")) == 4 and len(specify(text, "rbit_x1")) == 15
+    assert re.search(r"^        \(R => Q\) = \([\d.:]+\);$", text, re.M)
+    (tmp_path / "vorsa.v").write_text(text)
+
+    binary = tmp_path / "tb"
+    subprocess.run(["iverilog", "-gspecify", "-T", "max", "-o", str(binary),
+                    str(CASES / "verilog" / "specify_rbit_tb.v"), str(tmp_path / "vorsa.v")], check=True,
+                   capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    measured = dict((name, float(value)) for name, value in re.findall(r"^(\w+) = ([\d.]+)$", output, re.M))
+    libraries = {path: verilog.parse(path.read_text()) for path in sorted(tmp_path.glob("*.lib"))}
+    expected = verilog.paths(verilog.triplets(libraries), "rbit_x1")
+    for name, (related, pin, edge) in BENCHES["rbit_x1"][1].items():
+        slot = expected[(related, pin)]
+        assert measured[name] == pytest.approx((slot[edge] if edge in slot else next(iter(slot.values())))[2],
+                                               abs=1e-3)

@@ -42,7 +42,8 @@ def run(argv):
     check_parser = commands.add_parser("check", help="signoff run on some checks")
     check_parser.add_argument("checks", nargs="+")
 
-    commands.add_parser("cstate", help="C-element state table, reset and power-up on the schematics", add_help=False)
+    commands.add_parser("cstate", help="state table, reset and power-up of the storage cells on their schematics",
+                        add_help=False)
     commands.add_parser("lib", help="characterise the extracted cells and write Liberty", add_help=False)
     commands.add_parser("strike", help="single-node strikes on an extracted cell", add_help=False)
     commands.add_parser("pair", help="double strikes on pairs of storage nodes of an extracted cell", add_help=False)

@@ -48,7 +48,8 @@ RAMP_SHARE   = SLEW_HIGH - SLEW_LOW
 # Each ramp is followed by SETTLE plus SETTLE_SLEWS times the output slew that
 # the probe line gives at the load, and the largest time step is STEP_SHARE of
 # that slew, so light loads get short, finely stepped runs. Probe runs come
-# before the drive is known and settle for PROBE_SETTLE.
+# before the drive is known and settle for PROBE_SETTLE. An edge that only sets
+# up a side state and moves no output is followed by SETTLE alone.
 LEAD         = 1.0          # ns before the first edge
 SETTLE       = 3.0          # ns
 SETTLE_SLEWS = 4
@@ -60,6 +61,17 @@ STEP_RANGE   = (0.01, 0.2)  # ns, bounds of the largest time step
 STEP_LIMIT   = 100000       # time points a transient
 SWEEP_POINTS = 11           # dc points of each step on the way into a holding state
 HOLD_OHMS    = 1e9          # ties each output to its expected level in leakage runs
+
+# A state that only dynamic storage holds, such as some split reset states of
+# c2h_x1, has no dc operating point: the dc run loses it. Its supply current is
+# then read at the end of a transient that enters it, LEAK_STEP a vector and
+# LEAK_SETTLE after the last, as the mean over each of the last two windows,
+# which may differ by LEAK_DRIFT at most.
+LEAK_STEP    = 20.0         # ns
+LEAK_SETTLE  = 200.0        # ns
+LEAK_WINDOW  = 20.0         # ns
+LEAK_DRIFT   = 0.01
+LEAK_MAXSTEP = 1.0          # ns
 OPTIONS      = "method=gear reltol=1e-4 trtol=1"
 
 CAPACITANCE_POINT = (3, 3)  # (slew, load) index at which pin capacitance is read
@@ -239,10 +251,9 @@ def side_kinds(cell, found, pin, level, output, sense):
             effect = edge_outputs(cell, standing, pin)
             if effect is None:
                 continue
-            before, after = effect[0][output], effect[1][output]
-            if (before, after) == (start, 1 - start):
+            if moves_output(cell, standing, pin, output, sense):
                 marks.add("case")
-            elif (before, after) != (1 - start, 1 - start):
+            elif (effect[0][output], effect[1][output]) != (1 - start, 1 - start):
                 marks.add("block")
         if marks == {"case", "block"}:
             raise ValueError(f"{cell.name}: {pin} {edge_name(level)} moves {output} from some stored states at "
@@ -288,9 +299,15 @@ def cube_when(names, cube):
     return "&".join(name if value else f"!{name}" for name, value in zip(names, cube) if value is not None)
 
 
-def stored_arcs(cell, found, cases):
-    """Arcs of a cell that stores, each the slowest of the cases that its `when` allows."""
-    names = {case.name for case in cases}
+def moves_output(cell, standing, pin, output, sense):
+    """Whether changing pin at a standing takes the output across in sense."""
+    effect = edge_outputs(cell, standing, pin)
+    start = 0 if sense == "rise" else 1
+    return effect is not None and (effect[0][output], effect[1][output]) == (start, 1 - start)
+
+
+def stored_arcs(cell, found):
+    """Arcs of a cell that stores, each holding every case that its `when` allows."""
     arcs = []
     for output in cell.outputs:
         for pin in cell.inputs:
@@ -305,8 +322,7 @@ def stored_arcs(cell, found, cases):
                         chosen = tuple(case_name(cell, standing, pin) for standing in found
                                        if standing.levels[pin] == level
                                        and tuple(standing.levels[other] for other in others) in held
-                                       and case_name(cell, standing, pin) in names
-                                       and _moves(cell, standing, pin, output, sense))
+                                       and moves_output(cell, standing, pin, output, sense))
                         unate = "positive_unate" if edge_name(level) == sense else "negative_unate"
                         if pin in reset_pins(cell) and level == 1 and sense == "fall":
                             kind = "clear"
@@ -317,12 +333,6 @@ def stored_arcs(cell, found, cases):
                                               fall=chosen if sense == "fall" else (), output=output))
             arcs += merged(found_arcs)
     return arcs
-
-
-def _moves(cell, standing, pin, output, sense):
-    effect = edge_outputs(cell, standing, pin)
-    start = 0 if sense == "rise" else 1
-    return effect is not None and (effect[0][output], effect[1][output]) == (start, 1 - start)
 
 
 def merged(arcs):
@@ -465,7 +475,7 @@ def timing_model(cell):
     rows = table_rows(cell)
     check_table(cell, rows)
     return TimingModel(cell.name, cell, cell.inputs, cell.outputs, statetable=rows, cases=tuple(cases),
-                       arcs=tuple(stored_arcs(cell, found, cases)))
+                       arcs=tuple(stored_arcs(cell, found)))
 
 
 def models():
@@ -631,7 +641,10 @@ def schedule(cell, case, slews, settle):
     time = LEAD
     for n, (i, j, step) in enumerate(order):
         ramp = (slews[i] if step.measured else PREP_SLEW) / RAMP_SHARE
-        end = time + ramp + settle
+
+        # an edge that only sets up a side state and moves no output waits for the inner nodes alone
+        quiet = not step.measured and outputs[n] == outputs[n + 1]
+        end = time + ramp + (min(settle, SETTLE) if quiet else settle)
         edges.append(Edge(step.pin, step.level, time, ramp, end, outputs[n], outputs[n + 1], step.measured, i, j))
         time = end
     return edges
@@ -753,6 +766,41 @@ def leakage_names(cell):
     return ["leak"] + [f"level_{output.lower()}" for output in cell.outputs]
 
 
+def transient_leakage_deck(job, corner, pdk_root):
+    """A transient into one leakage state along its path, then the mean supply current of two windows."""
+    cell = CELLS[job.cell]
+    state = leakage_states(cell)[int(job.case)]
+    vdd = corner.vdd
+    stop = (len(state.path) - 1) * LEAK_STEP + LEAK_SETTLE
+    lines = header(job, corner, pdk_root)
+    lines += [instance(job, cell), f"VVDD vdd 0 {vdd:g}", "VVSS vss 0 0"]
+    held = [facts.output_levels(cell.facts, vector, state.state) for vector in state.path]
+    levels = {pin: [vector[pin] for vector in state.path] for pin in cell.inputs}
+    levels.update({f"hold_{output}": [found[output] for found in held] for output in cell.outputs})
+    for name, values in levels.items():
+        points = [(0.0, values[0] * vdd)]
+        for k in range(1, len(values)):
+            if values[k] != values[k - 1]:
+                points += [(k * LEAK_STEP, values[k - 1] * vdd), (k * LEAK_STEP + PREP_SLEW / RAMP_SHARE,
+                                                                   values[k] * vdd)]
+        lines.append(f"V{name} {name.lower()} 0 {pwl(points)}")
+    lines += [f"RHOLD{output} {output.lower()} hold_{output.lower()} {HOLD_OHMS:g}" for output in cell.outputs]
+    lines += [f"CLOAD{output} {output.lower()} 0 {LOAD_FIRST:g}p" for output in cell.outputs]
+    lines += ["", ".control", f"stop after {STEP_LIMIT}",
+              f"tran {TIME_STEP:g}n {stop:g}n 0 {LEAK_MAXSTEP:g}n",
+              "let tend = time[length(time) - 1]",
+              f"meas tran early avg i(vvdd) from={stop - 2 * LEAK_WINDOW:g}n to={stop - LEAK_WINDOW:g}n",
+              f"meas tran late avg i(vvdd) from={stop - LEAK_WINDOW:g}n to={stop:g}n"]
+    lines += [f"meas tran level_{output.lower()} find v({output.lower()}) at={stop:g}n" for output in cell.outputs]
+    lines += [f"print {name}" for name in transient_leakage_names(cell)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def transient_leakage_names(cell):
+    return ["tend", "early", "late"] + [f"level_{output.lower()}" for output in cell.outputs]
+
+
 # ------------------------------------------------------------------------------
 # Running
 # ------------------------------------------------------------------------------
@@ -762,7 +810,11 @@ def run_job(arguments):
     pdk_root = spice.kit_root()
     corner = CORNERS[job.corner]
     if job.kind == "leakage":
-        return leakage_results(job, corner, spice.run(folder, leakage_deck(job, corner, pdk_root)))
+        try:
+            return leakage_results(job, corner, spice.run(folder, leakage_deck(job, corner, pdk_root)))
+        except StateLost:
+            text, stop = transient_leakage_deck(job, corner, pdk_root)
+            return transient_leakage_results(job, corner, spice.run(f"{folder}_transient", text), stop)
     text, edges = timing_deck(job, corner, pdk_root)
     try:
         output = spice.run(folder, text)
@@ -867,17 +919,40 @@ def timing_results(job, corner, edges, output):
     return results
 
 
+class StateLost(SimulationError):
+    pass
+
+
+def check_levels(job, corner, state, values, error=SimulationError):
+    for pin in CELLS[job.cell].outputs:
+        level = values[f"level_{pin.lower()}"]
+        if not settled(level, state.outputs[pin], corner.vdd):
+            raise error(f"{job.name}: state {state.when}: {pin} is {level:.4g} V, "
+                        f"not within {SETTLE_BAND:.0%} of {state.outputs[pin] * corner.vdd:g} V")
+
+
 def leakage_results(job, corner, output):
-    """Leakage power in pW of one state, with its `when`."""
+    """Leakage power in pW of one state, with its `when`; StateLost where the dc run does not hold it."""
     cell = CELLS[job.cell]
     state = leakage_states(cell)[int(job.case)]
     values = parse(output, leakage_names(cell))
-    for pin in cell.outputs:
-        level = values[f"level_{pin.lower()}"]
-        if not settled(level, state.outputs[pin], corner.vdd):
-            raise SimulationError(f"{job.name}: state {state.when}: {pin} is {level:.4g} V, "
-                                  f"not within {SETTLE_BAND:.0%} of {state.outputs[pin] * corner.vdd:g} V")
+    check_levels(job, corner, state, values, StateLost)
     return state.when, values["leak"] * 1e12
+
+
+def transient_leakage_results(job, corner, output, stop):
+    """Leakage power in pW of a state that the dc run lost, from the end of a transient that holds it."""
+    cell = CELLS[job.cell]
+    state = leakage_states(cell)[int(job.case)]
+    values = parse(output, transient_leakage_names(cell))
+    if values["tend"] < stop * 1e-9 * (1 - 1e-6):
+        raise SimulationError(f"{job.name}: transient stopped at {values['tend']:.4g} s of {stop * 1e-9:.4g} s")
+    check_levels(job, corner, state, values)
+    early, late = values["early"], values["late"]
+    if abs(late - early) > LEAK_DRIFT * abs(late):
+        raise SimulationError(f"{job.name}: state {state.when}: the supply current moves from {early:.4g} A to "
+                              f"{late:.4g} A over the last windows, so the state has no settled leakage")
+    return state.when, -corner.vdd * late * 1e12
 
 
 def slowest(tables):

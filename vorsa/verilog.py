@@ -242,7 +242,7 @@ def specify_lines(delays, cell):
         if set(slot) == {"rise", "fall"}:
             lines.append(f"        ({related} => {pin}) = ({text(slot['rise'])}, {text(slot['fall'])});")
         else:
-            lines.append(f"        ({related} => {pin}) = {text(next(iter(slot.values())))};")
+            lines.append(f"        ({related} => {pin}) = ({text(next(iter(slot.values())))});")
     return lines
 
 

@@ -1,5 +1,5 @@
 // =============================================================================
-// specify_tb.v  Path delays of a C-element from verilog/vorsa.v
+// specify_tb.v  Path delays of c2_x1 from verilog/vorsa.v
 // =============================================================================
 
 `timescale 1ns/1ps
@@ -9,7 +9,7 @@ module specify_tb;
     wire y;
     real start;
 
-    `CELL dut (.A(a), .B(b), .RN(rn), .Y(y), .VDD(), .VSS());
+    c2_x1 dut (.A(a), .B(b), .RN(rn), .Y(y), .VDD(), .VSS());
 
     initial begin
         #10 rn = 1;

@@ -88,13 +88,13 @@ The commands are listed in the following table.
 | `vorsa lib --corner tt --corner ss` | build/lib/*.lib from the netlists of `signoff extract`, build/lib/between_CORNER.md with the Liberty error between grid points, and build/verilog/vorsa.v with specify delays from every Liberty in lib/; `--update` refreshes lib/, doc/between_*.md and verilog/vorsa.v |
 | `python3 -m vorsa.compare` | doc/compare.md, the vorsa cells beside the kit's, from lib/ |
 | `make block` | The routed block of the central cells in build/block/ (flow/README.md) |
-| `vorsa cstate --cell c2h_x1 --corner ss` | C-element state table, reset and power-up on the schematic (doc/c_elements.md) |
+| `vorsa cstate --cell rbit_x1 --corner ss` | State table from the facts, hand sequences (split reset of c2h_x1, R3 of rbit_x1), reset and power-up of a storage cell on its schematic (doc/c_elements.md) |
 | `vorsa strike c2h_x1 --node all --q 5f:200f --corner tt,ss` | Single-node strikes on the extracted cell: survival, misses, critical charge per node and output pulses (doc/strike.md) |
 | `vorsa pair c2h_x1 --corner tt,ss` | Double strikes on every pair of storage nodes of the extracted cell: critical charge with equal charge, least share of a 200 fC strike and critical distance (doc/pair.md) |
 | `python3 -m vorsa.spacing c2h_x1` | Spacing of every redundant node pair on the built GDS, with the nets named by a KLayout netlist comparison with the CDL; `--bench` prints spacing_margin_um |
 | `vorsa check drc lvs` | `signoff run signoff/vorsa.toml --only drc,lvs`, with its output and exit code unchanged |
 
-`vorsa lib`, `vorsa strike` and `vorsa pair` take `--jobs N` (at least 1) for the ngspice runs at once. Charges of
+`vorsa lib`, `vorsa cstate`, `vorsa strike` and `vorsa pair` take `--jobs N` (at least 1) for the ngspice runs at once. Charges of
 `vorsa strike --q` and `vorsa pair --q` need a unit, f or p, because a bare number would be read as coulombs.
 
 The committed LEF, Liberty, Verilog, template report and between-point reports must equal the rebuilt
@@ -104,7 +104,7 @@ ones, which the sign-off compares. A layout change therefore needs `vorsa build 
 ## 4. Cell Folders
 
 Every cell has one folder, cells/CELL/, which holds the three files in the following table. Build,
-characterisation, the strike study, the C-element bench and the kit comparison all read the cell from
+characterisation, the strike study, the storage cell bench and the kit comparison all read the cell from
 there. A new cell is therefore a new folder, its name in the cell list of signoff/vorsa.toml (which a
 unit test holds equal to the folders) and its Verilog model in verilog/CELL.v, from which `vorsa lib`
 writes verilog/vorsa.v. signoff logic then holds the transistors to the function and the model.
