@@ -903,7 +903,10 @@ def timing_results(job, corner, edges, output):
         # the rise and fall energy of a pin is meaningful. The static current is taken
         # as the one before the edge up to the input midpoint and the one after it from
         # there, so that the crowbar current of a split reset state is not counted as
-        # switching energy.
+        # switching energy. On c2h_x1 at tt, leaving a split state into 148 fF, the
+        # crowbar of 0.42 mA stops within 0.5 ns of the input midpoint and the output
+        # crosses 1.6 ns after it, so a split at the output crossing gave a negative
+        # energy.
         middle = start + DELAY_LEVEL * item.ramp * 1e-9
         supplied = -vdd * values[f"charge_{n}"]
         static = -vdd * (values[f"prior_{n}"] * (middle - start) + values[f"quiet_{n}"] * (end - middle))
