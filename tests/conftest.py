@@ -4,6 +4,8 @@
 
 import pytest
 
+import netlists
+
 
 @pytest.fixture
 def one_line(capsys):
@@ -16,3 +18,10 @@ def one_line(capsys):
         assert lines[0].startswith(prefix), lines[0]
         return lines[0]
     return read
+
+
+@pytest.fixture(scope="session")
+def schematic(tmp_path_factory):
+    """Path of a cell's schematic netlist, by cell name."""
+    folder = tmp_path_factory.mktemp("schematic")
+    return lambda cell: netlists.schematic(cell, folder)

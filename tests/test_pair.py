@@ -14,7 +14,7 @@ from vorsa.cstate import CORNERS
 
 CASES = Path(__file__).parent / "cases"
 C2H = strike.target(facts.load("c2h_x1"))
-CAPNODES = strike.StrikeTarget("capnodes", ("A",), storage=("n1", "n2"), states=(strike.State("0", (0,), (0,), 0),))
+CAPNODES = strike.StrikeTarget("capnodes", ("A",), storage=("n1", "n2"), states=(strike.State("0", (0,), (0,), (0,)),))
 
 
 # ------------------------------------------------------------------------------
@@ -149,7 +149,7 @@ def test_least_share_in_both_orders(order):
 # ------------------------------------------------------------------------------
 
 def reference(name, **levels):
-    return strike.Reference(strike.State(name, (), (), 0), levels, {})
+    return strike.Reference(strike.State(name, (), (), (0,)), levels, {})
 
 
 MARKS = [["yb0", "yb2", "same"], ["yb0", "y1", "opposite"]]
@@ -172,12 +172,12 @@ def test_wrong_mark_fails(levels, message):
         pair.check_marks(found, MARKS, 3.3, "c2h_x1")
 
 
-def test_marks_of_the_rule_table_hold_in_every_state_of_c2h(tmp_path):
+def test_marks_of_the_rule_table_hold_in_every_state_of_c2h(tmp_path, schematic):
     table = pair.rules.load(pair.RULES)
-    netlist = strike.read_netlist(CASES / "strike" / "c2h_x1.spice", "c2h_x1")
+    netlist = strike.read_netlist(schematic("c2h_x1"), "c2h_x1")
     for corner in (CORNERS["tt"], CORNERS["ss"]):
         setup = strike.Setup(C2H, corner.name, corner.vdd, strike.kit_header(corner, os.environ["PDK_ROOT"]),
-                             str(CASES / "strike" / "c2h_x1.spice"), tuple(netlist.ports))
+                             netlist.path, tuple(netlist.ports))
         found = [strike.reference_job((setup, state, list(strike.observed(C2H)), tmp_path / f"{corner.name}_{state.key}"))
                  for state in C2H.states]
         pair.check_marks(found, table.node_pairs["c2h_x1"].value, corner.vdd, "c2h_x1")
@@ -235,9 +235,9 @@ def test_charges_must_match_the_strikes():
 # Command line
 # ------------------------------------------------------------------------------
 
-def test_equal_charges_on_one_pair(tmp_path, capsys):
+def test_equal_charges_on_one_pair(tmp_path, capsys, schematic):
     status = pair.main(["c2h_x1", "--pair", "yb0,y1", "--state", "10 Y1", "--corner", "tt", "--charges", "20f,200f",
-                        "--jobs", "2", "--netlist", str(CASES / "strike" / "c2h_x1.spice"), "--out", str(tmp_path)])
+                        "--jobs", "2", "--netlist", str(schematic("c2h_x1")), "--out", str(tmp_path)])
     assert status == 0
     with open(tmp_path / "c2h_x1_tt.csv") as handle:
         rows = list(csv.DictReader(handle))

@@ -37,7 +37,7 @@ def setup_for(cell, corner, netlist, **pulse):
 @pytest.mark.parametrize("kind, k, step", [("p", 1.0, 0.5), ("n", 1.0, -0.5), ("p", 0.5, 0.25)])
 def test_bare_capacitor_moves_by_charge_over_capacitance(tmp_path, kind, k, step):
     # 50 fC into 100 fF
-    cell = strike.StrikeTarget("capnode", ("A",), states=(strike.State("0", (0,), (0,), 0),))
+    cell = strike.StrikeTarget("capnode", ("A",), states=(strike.State("0", (0,), (0,), (0,)),))
     setup = strike.Setup(cell, "tt", 3.3, (), str(CASES / "capacitor.spice"), ("A", "Y", "VDD", "VSS"), k=k)
     probes = ["v(xdut.n)"]
     text = strike.deck(setup, cell.states[0], "capacitor", [("q0.txt", 50e-15)], probes, setup.stop, ("n", kind))
@@ -47,7 +47,7 @@ def test_bare_capacitor_moves_by_charge_over_capacitance(tmp_path, kind, k, step
     assert traces["v(xdut.n)"][-1] == pytest.approx(step, rel=0.01)
 
 
-CAPNODE = strike.StrikeTarget("capnode", ("A",), states=(strike.State("0", (0,), (0,), 0),))
+CAPNODE = strike.StrikeTarget("capnode", ("A",), states=(strike.State("0", (0,), (0,), (0,)),))
 
 
 @pytest.mark.parametrize("kind, charge, extreme", [("p", 50e-15, 0.5), ("n", 50e-15, -0.5), ("p", 1e-12, 10.0)])
@@ -111,8 +111,8 @@ def test_high_node_is_pulled_to_vss_and_low_node_from_vdd():
     assert strike.strike_line(setup, "Y", "n").startswith("ISTRIKE y 0 EXP(")
 
 
-def test_mid_level_nodes_are_struck_by_their_side_of_half_supply():
-    netlist = strike.read_netlist(CASES / "c2h_x1.spice", "c2h_x1")
+def test_mid_level_nodes_are_struck_by_their_side_of_half_supply(schematic):
+    netlist = strike.read_netlist(schematic("c2h_x1"), "c2h_x1")
     setup = strike.Setup(C2H, "tt", 3.3, (), "unused", ())
     levels = {"yb0": 3.3, "y1": 0.0, "n0": 2.40, "p0": 1.20, "k0": 0.0, "m0": 3.3}
     reference = strike.Reference(state_named(C2H, "10 Y0"), levels, {})
@@ -152,9 +152,9 @@ def test_run_that_never_settles_is_an_unsettled_miss():
     assert point.result == "unsettled"
 
 
-def test_settle_at_ss_with_shortest_tau_on_c2h_x1(tmp_path):
+def test_settle_at_ss_with_shortest_tau_on_c2h_x1(tmp_path, schematic):
     assert strike.FALL_RANGE[0] == 50e-12
-    setup = setup_for(C2H, SS, CASES / "c2h_x1.spice", tau_fall=50e-12, tau_rise=10e-12)
+    setup = setup_for(C2H, SS, schematic("c2h_x1"), tau_fall=50e-12, tau_rise=10e-12)
     cell = replace(C2H, states=(state_named(C2H, "01 Y0"),))
     setup = replace(setup, cell=cell)
     reference = strike.reference_job((setup, cell.states[0], list(strike.observed(cell)), tmp_path / "reference"))
@@ -336,9 +336,9 @@ def test_garbled_explicit_charges_fail(text, message):
         strike.charge_list(text)
 
 
-def test_explicit_charges_replace_the_grid(tmp_path, capsys):
+def test_explicit_charges_replace_the_grid(tmp_path, capsys, schematic):
     status = strike.main(["c2h_x1", "--node", "yb0", "--corner", "tt", "--charges", "20f,30f", "--jobs", "2",
-                          "--netlist", str(CASES / "c2h_x1.spice"), "--out", str(tmp_path)])
+                          "--netlist", str(schematic("c2h_x1")), "--out", str(tmp_path)])
     assert status == 0
     assert "Q 20.0 to 30.0 fC in 2 points" in capsys.readouterr().out
     with open(tmp_path / "c2h_x1_tt.csv") as handle:
@@ -357,23 +357,23 @@ def test_bench_with_explicit_charges_fails(capsys):
     assert "takes no --charges" in capsys.readouterr().err
 
 
-def test_missing_node_name_fails():
-    netlist = strike.read_netlist(CASES / "c2h_x1.spice", "c2h_x1")
+def test_missing_node_name_fails(schematic):
+    netlist = strike.read_netlist(schematic("c2h_x1"), "c2h_x1")
     with pytest.raises(strike.StrikeError, match="no node yb4"):
         strike.struck_nodes(C2H, netlist, "yb0,yb4")
-    with pytest.raises(strike.StrikeError, match="RN is a supply or a driven input"):
-        strike.struck_nodes(C2H, netlist, "RN")
+    with pytest.raises(strike.StrikeError, match="RN1 is a supply or a driven input"):
+        strike.struck_nodes(C2H, netlist, "RN1")
 
 
-def test_missing_node_name_fails_on_the_command_line(capsys):
+def test_missing_node_name_fails_on_the_command_line(capsys, schematic):
     status = cli.main(["strike", "c2h_x1", "--node", "yb4", "--corner", "tt",
-                       "--netlist", str(CASES / "c2h_x1.spice")])
+                       "--netlist", str(schematic("c2h_x1"))])
     assert status == 1
     assert "no node yb4" in capsys.readouterr().err
 
 
-def test_every_node_but_supplies_and_driven_inputs():
-    netlist = strike.read_netlist(CASES / "c2h_x1.spice", "c2h_x1")
+def test_every_node_but_supplies_and_driven_inputs(schematic):
+    netlist = strike.read_netlist(schematic("c2h_x1"), "c2h_x1")
     nodes = strike.struck_nodes(C2H, netlist)
     assert nodes[:5] == ["yb0", "y1", "yb2", "y3", "Y"]
     assert sorted(nodes[5:]) == ["foot0", "foot2", "k0", "k2", "m0", "m2", "n0", "n2", "ny", "p0", "p2", "py"]

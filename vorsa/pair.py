@@ -11,7 +11,7 @@ from pathlib import Path
 
 from vorsa import command, facts, rules, spice, strike
 from vorsa.cstate import CORNERS, rail
-from vorsa.rules import RuleError
+from vorsa.rules import EITHER, RuleError
 from vorsa.spice import SimulationError
 from vorsa.strike import StrikeError
 
@@ -113,7 +113,7 @@ def double_job(arguments):
             if rail(strike.level_at(time, trace, strike.STRIKE_AT), setup.vdd) != reference.before[node]:
                 raise SimulationError(f"{folder}/{name}: {node} differs from the reference before the strike")
             watched[node] = trace
-        outcome = strike.judge(time, watched, reference.before, cell.output, setup.vdd, strike.STRIKE_AT,
+        outcome = strike.judge(time, watched, reference.before, cell.outputs, setup.vdd, strike.STRIKE_AT,
                                setup.tau_fall)
         points.append(DoublePoint(cell.name, setup.corner, reference.state.name,
                                   tuple(node for node, _ in strikes), tuple(kind for _, kind in strikes), pair,
@@ -177,13 +177,19 @@ class PairResult:
     shares: dict = field(default_factory=dict)        # (state, (struck, sharing)): (low, high)
     skipped: list = field(default_factory=list)       # (state, pair, reason)
     runs: int = 0
+    followers: dict = field(default_factory=dict)     # state: [(storage node, n or p, net)]
+    declared: list = None                             # node_followers of the rule table, None if it has none
 
 
-def strikes_of(reference, pair, setup, netlist):
-    """(node, junction) of both nodes, or None with the node that has no collecting junction."""
+def strikes_of(reference, pair, setup, netlist, joined=()):
+    """(node, junction) of both nodes, or None with the node that has no collecting junction.
+
+    The junctions of a node are its own and those of the nets in joined (storage node, kind, net).
+    """
     found = []
     for node in pair:
-        kind = strike.junction(reference.levels[node], setup.vdd, netlist.junctions.get(node, set()))
+        kinds = set(netlist.junctions.get(node, set())) | {kind for owner, kind, _ in joined if owner == node}
+        kind = strike.junction(reference.levels[node], setup.vdd, kinds)
         if kind is None:
             return None, node
         found.append((node, kind))
@@ -195,14 +201,106 @@ def relation(reference, pair, vdd):
     return "same" if first == second else "opposite"
 
 
-def check_marks(references, marks, vdd, cell):
-    """Each pair of the rule table must hold the relation that it is marked with in every holding state."""
+def check_marks(references, marks, vdd, cell, storage=None):
+    """Each pair of the rule table must hold its marked relation in every holding state of references.
+
+    A pair marked both must hold each relation in one state or another. A pair marked by a table of
+    holding states must name every state of references and no other.
+    """
+    names = [reference.state.name for reference in references]
+    if marks and not names:
+        raise StrikeError(f"{cell}: no holding state to hold the node_pairs marks to")
     for first, second, marked in marks:
-        for reference in references:
-            found = relation(reference, (first, second), vdd)
-            if found != marked:
-                raise StrikeError(f"{cell}: node_pairs marks {first}, {second} as {marked}, but they hold "
-                                  f"{found} values in {reference.state.name}")
+        strange = [node for node in (first, second) if storage is not None and node not in storage]
+        if strange:
+            raise StrikeError(f"{cell}: node_pairs names {', '.join(strange)}, which is not a storage node")
+        found = {reference.state.name: relation(reference, (first, second), vdd) for reference in references}
+        if marked == EITHER:
+            if len(set(found.values())) < 2:
+                raise StrikeError(f"{cell}: node_pairs marks {first}, {second} as {EITHER}, but they hold "
+                                  f"{next(iter(found.values()))} values in every holding state")
+            continue
+        if isinstance(marked, dict):
+            unknown = [name for name in marked if name not in found]
+            missing = [name for name in names if name not in marked]
+            if unknown or missing:
+                raise StrikeError(f"{cell}: node_pairs marks {first}, {second} in holding states that are not "
+                                  f"those of the cell (unknown: {', '.join(unknown) or 'none'}; "
+                                  f"not marked: {', '.join(missing) or 'none'})")
+        for name in names:
+            expected = marked[name] if isinstance(marked, dict) else marked
+            if found[name] != expected:
+                place = f" in {name}" if isinstance(marked, dict) else ""
+                raise StrikeError(f"{cell}: node_pairs marks {first}, {second} as {expected}{place}, but they "
+                                  f"hold {found[name]} values in {name}")
+
+
+# ------------------------------------------------------------------------------
+# Nets that follow a storage node
+# ------------------------------------------------------------------------------
+
+def bench_levels(setup, reference, netlist):
+    """Level of every net in a reference run, with supplies and driven pins at their rails."""
+    cell = setup.cell
+    levels = {"VDD": setup.vdd, "VSS": 0.0}
+    levels.update({pin: level * setup.vdd for pin, level in zip(cell.inputs, reference.state.hold)})
+    levels.update({pin: level * setup.vdd for pin, level in cell.tied})
+    levels.update(reference.levels)
+    missing = [net for net in netlist.nets if net not in levels]
+    if missing:
+        raise StrikeError(f"{cell.name} {reference.state.name}: no level of {', '.join(missing)}")
+    return levels
+
+
+def followers(netlist, levels, node, vdd, stops):
+    """Nets reached from node through transistors that conduct at levels, each on the node's side of VDD/2.
+
+    The search passes no net of stops (supplies, ports and the other storage nodes).
+    """
+    high = levels[node] > vdd / 2
+    found, queue = [], [node]
+    while queue:
+        net = queue.pop(0)
+        for drain, gate, source, kind in netlist.devices:
+            if net not in (drain, source) or (levels[gate] > vdd / 2) != (kind == "n"):
+                continue
+            other = source if net == drain else drain
+            if other in stops or other == node or other in found or (levels[other] > vdd / 2) != high:
+                continue
+            found.append(other)
+            queue.append(other)
+    return found
+
+
+def collecting_followers(setup, netlist, reference):
+    """(storage node, kind, net) of every net that follows a storage node and has a junction that collects for it."""
+    cell = setup.cell
+    levels = bench_levels(setup, reference, netlist)
+    stops = set(strike.SUPPLIES) | set(netlist.ports) | set(cell.storage)
+    found = []
+    for node in cell.storage:
+        kind = "n" if levels[node] > setup.vdd / 2 else "p"
+        found += [(node, kind, net) for net in followers(netlist, levels, node, setup.vdd, stops)
+                  if kind in netlist.junctions.get(net, set())]
+    return found
+
+
+def follower_states(found):
+    """Holding states of each follower: {(storage node, kind, net): [state]}, in order of appearance."""
+    states = {}
+    for name, entries in found.items():
+        for entry in entries:
+            states.setdefault(tuple(entry), []).append(name)
+    return states
+
+
+def check_followers(found, declared, cell):
+    """Every follower found in a holding state must be listed in node_followers."""
+    listed = {tuple(item) for item in declared}
+    missing = [(entry, names) for entry, names in follower_states(found).items() if entry not in listed]
+    if missing:
+        raise StrikeError(f"{cell}: node_followers lacks " + "; ".join(
+            f"{node} {kind} {net} ({', '.join(names)})" for (node, kind, net), names in missing))
 
 
 def unmarked(points, marks):
@@ -211,23 +309,30 @@ def unmarked(points, marks):
             and not any(set(point.nodes) == set(mark[:2]) for mark in marks)}
 
 
-def study(setup, netlist, pairs, states, charges, folder, processes, searches=True, marks=()):
+def study(setup, netlist, pairs, states, charges, folder, processes, searches=True, marks=(), declared=None):
     cell = setup.cell
     folder = Path(folder)
     missing = [node for pair in pairs for node in pair if node not in netlist.nets]
     if missing:
         raise StrikeError(f"{cell.name}: netlist has no net {', '.join(sorted(set(missing)))}")
-    probed = list(strike.observed(cell))
-    jobs = [(setup, state, probed, str(folder / f"{state.key}_reference")) for state in states]
-    references = strike.run_stage("pair", "reference", strike.reference_job, jobs, processes, [1] * len(jobs))
-    check_marks(references, marks, setup.vdd, cell.name)
-    result = PairResult(setup, tuple(charges), list(pairs), runs=len(jobs))
+
+    # every holding state is run, so that the marks and followers are held to all of them
+    probed = strike.struck_nodes(cell, netlist)
+    jobs = [(setup, state, probed, str(folder / f"{state.key}_reference")) for state in cell.states]
+    every = strike.run_stage("pair", "reference", strike.reference_job, jobs, processes, [1] * len(jobs))
+    check_marks(every, marks, setup.vdd, cell.name, cell.storage)
+    result = PairResult(setup, tuple(charges), list(pairs), runs=len(jobs), declared=declared)
+    result.followers = {reference.state.name: collecting_followers(setup, netlist, reference) for reference in every}
+    if declared is not None:
+        check_followers(result.followers, declared, cell.name)
+    by_name = {reference.state.name: reference for reference in every}
+    references = [by_name[state.name] for state in states]
 
     # equal charge over the grid
     found = []
     for reference in references:
         for pair in pairs:
-            strikes, bare = strikes_of(reference, pair, setup, netlist)
+            strikes, bare = strikes_of(reference, pair, setup, netlist, result.followers[reference.state.name])
             if strikes is None:
                 result.skipped.append((reference.state.name, pair, f"{bare} has no collecting junction"))
             else:
@@ -355,6 +460,10 @@ def summary_lines(result, scale_um=LAMBDA_UM):
                      f"{share:<32} {distance}")
     for state, pair, reason in result.skipped:
         lines.append(f"skipped {','.join(pair)} in {state}: {reason}")
+    listed = {tuple(item) for item in result.declared or ()}
+    for (node, kind, net), names in follower_states(result.followers).items():
+        note = "" if (node, kind, net) in listed else ", not in node_followers, so not spaced"
+        lines.append(f"follower {net} of {node} ({'NMOS' if kind == 'n' else 'PMOS'}) in {', '.join(names)}{note}")
     upsets = [point for point in result.points if not point.survived]
     unsettled = sum(not point.settled for point in result.points + result.steps)
     lines.append(f"pair {cell.name} {setup.corner}: {len(upsets)} of {len(result.points)} grid points upset, "
@@ -437,6 +546,7 @@ def main(argv=None):
 
         table = rules.load(RULES)
         marks = table.node_pairs[cell.name].value if cell.name in table.node_pairs else []
+        declared = table.node_followers[cell.name].value if cell.name in table.node_followers else None
         unspaced = set()
         for name in corners:
             corner = CORNERS[name]
@@ -444,7 +554,7 @@ def main(argv=None):
                                  tuple(netlist.ports), args.tau_f, args.tau_r, args.k)
             charges = args.charges or strike.grid(*args.q)
             result = study(setup, netlist, pairs, states, charges, args.out / f"{cell.name}_{name}",
-                           args.jobs, searches=not args.charges, marks=marks)
+                           args.jobs, searches=not args.charges, marks=marks, declared=declared)
             unspaced |= unmarked(result.points, marks)
             write_points(result, args.out / f"{cell.name}_{name}.csv")
             write_searches(result, args.out / f"{cell.name}_{name}_searches.csv")

@@ -16,6 +16,8 @@ class RuleError(Exception):
 
 SENSES = ("min", "max")
 RELATIONS = ("same", "opposite")
+EITHER = "both"
+JUNCTIONS = ("n", "p")
 
 # SG13G2 Process Specification, Sections 2.4 and 2.5: VGS = 3.3 V is rated only
 # at these gate lengths, which the kit's DRC deck does not enforce.
@@ -42,6 +44,7 @@ class Rules:
     hardening: dict = field(default_factory=dict)
     policy: dict = field(default_factory=dict)
     node_pairs: dict = field(default_factory=dict)
+    node_followers: dict = field(default_factory=dict)
 
     def __getitem__(self, name):
         for table in (self.template, self.hardening):
@@ -50,6 +53,32 @@ class Rules:
         if name in self.kit_values:
             return self.kit_values[name]
         raise KeyError(f"{name} is neither a template, hardening nor listed kit rule of {self.path}")
+
+
+def relations(mark):
+    """Relations that a node pair mark allows: same, opposite, both, or a table of holding state = relation."""
+    if isinstance(mark, dict):
+        return tuple(relation for relation in RELATIONS if relation in mark.values())
+    return RELATIONS if mark == EITHER else (mark,)
+
+
+def relation_text(mark):
+    found = relations(mark)
+    return found[0] if len(found) == 1 else EITHER
+
+
+def _mark(cell, pair):
+    where = f"[node_pairs.{cell}]"
+    mark = pair[2]
+    if isinstance(mark, dict):
+        if not mark:
+            raise RuleError(f"{where} {pair[0]}, {pair[1]} is marked by a table of no holding state")
+        wrong = [f"{state} = {value!r}" for state, value in mark.items() if value not in RELATIONS]
+        if wrong:
+            raise RuleError(f"{where} {pair[0]}, {pair[1]}: relation {', '.join(wrong)} is not same or opposite")
+    elif mark not in RELATIONS + (EITHER,):
+        raise RuleError(f"{where} relation {mark!r} is not same or opposite, {EITHER}, or a table of "
+                        f"holding state = same or opposite")
 
 
 def _expand(text):
@@ -186,11 +215,25 @@ def load(path, pdk_root=None):
             if (not isinstance(pair, list) or len(pair) != 3 or len(set(pair[:2])) != 2
                     or not all(isinstance(net, str) and net for net in pair[:2])):
                 raise RuleError(f"[node_pairs.{cell}] {pair!r} is not two net names and a relation")
-            if pair[2] not in RELATIONS:
-                raise RuleError(f"[node_pairs.{cell}] relation {pair[2]!r} is not same or opposite")
+            _mark(cell, pair)
         rules.node_pairs[cell] = entry
 
-    unknown = set(table) - {"kit", "values", "kit_rules", "template", "hardening", "policy", "node_pairs"}
+    # nets that follow a storage node, each with the junction kind through which it collects for it
+    for cell, body in table.get("node_followers", {}).items():
+        entry = _entry("node_followers", cell, body, need_number=False)
+        where = f"[node_followers.{cell}]"
+        if not isinstance(entry.value, list) or not entry.value:
+            raise RuleError(f"{where} value is not a list of [storage node, n or p, net]")
+        for item in entry.value:
+            if (not isinstance(item, list) or len(item) != 3 or not all(isinstance(net, str) and net for net in item)
+                    or item[1] not in JUNCTIONS or item[0] == item[2]):
+                raise RuleError(f"{where} {item!r} is not a storage node, n or p, and another net")
+        if len({tuple(item) for item in entry.value}) != len(entry.value):
+            raise RuleError(f"{where} lists a follower twice")
+        rules.node_followers[cell] = entry
+
+    unknown = set(table) - {"kit", "values", "kit_rules", "template", "hardening", "policy", "node_pairs",
+                            "node_followers"}
     if unknown:
         raise RuleError(f"{path} has unknown sections {sorted(unknown)}")
     return rules

@@ -13,7 +13,7 @@ import klayout.db as db
 
 from vorsa import command, spice
 from vorsa.layout import LAYERS, nm, read_cell
-from vorsa.rules import RuleError
+from vorsa.rules import EITHER, RELATIONS, RuleError, relation_text, relations
 
 GDS   = Path("build") / "gds"
 CELLS = Path("cells")
@@ -97,6 +97,16 @@ class Junctions:
         return self.n if kind == "n" else self.p
 
 
+def kinds_of(relation):
+    """Junction kinds (first, second) that collect under a node pair mark, over every relation it allows."""
+    if not isinstance(relation, dict) and relation not in RELATIONS + (EITHER,):
+        raise SpacingError(f"pair relation {relation!r} is not same or opposite, {EITHER}, or a table of "
+                           f"holding states")
+    if isinstance(relation, dict) and (not relation or any(value not in RELATIONS for value in relation.values())):
+        raise SpacingError(f"pair relation {relation!r} must give each holding state same or opposite")
+    return tuple(kinds for found in relations(relation) for kinds in COLLECTS[found])
+
+
 class Measured:
     """Junctions of every matched schematic net of one cell."""
 
@@ -113,22 +123,29 @@ class Measured:
             raise SpacingError(f"{self.cell}: schematic net {net} has no matched layout net")
         return self._junctions[net.upper()]
 
-    def spacing_nm(self, first, second, relation):
-        if relation not in COLLECTS:
-            raise SpacingError(f"pair relation {relation!r} is not same or opposite")
-        a, b = self.junctions(first), self.junctions(second)
+    def collecting(self, net, kind, followers=()):
+        """Junctions of one kind that collect for a net: its own and those of the nets that follow it."""
+        found = list(self.junctions(net).of(kind))
+        for node, follower_kind, follower in followers:
+            if node == net and follower_kind == kind:
+                found += self.junctions(follower).of(kind)
+        return found
+
+    def spacing_nm(self, first, second, relation, followers=()):
+        kinds = kinds_of(relation)
         least = math.inf
-        for kind_a, kind_b in COLLECTS[relation]:
-            for polygon_a in a.of(kind_a):
-                for polygon_b in b.of(kind_b):
+        for kind_a, kind_b in kinds:
+            for polygon_a in self.collecting(first, kind_a, followers):
+                for polygon_b in self.collecting(second, kind_b, followers):
                     least = min(least, distance(polygon_a, polygon_b))
         if least == math.inf:
-            raise SpacingError(f"{self.cell}: {first} and {second} have no junctions that collect as {relation}")
+            raise SpacingError(f"{self.cell}: {first} and {second} have no junctions that collect as "
+                               f"{relation_text(relation)}")
         return least * (self.dbu * 1000)
 
-    def spacing(self, first, second, relation):
+    def spacing(self, first, second, relation, followers=()):
         """Least distance in um between the junctions of two nets that collect a double strike."""
-        return self.spacing_nm(first, second, relation) / 1000
+        return self.spacing_nm(first, second, relation, followers) / 1000
 
 
 def net_cases(cdl):
@@ -283,7 +300,7 @@ def measure(gds, cdl, cell):
 class Pair:
     first: str
     second: str
-    relation: str
+    relation: object                  # same, opposite, both, or holding state: same or opposite
     spacing_nm: float
     rule_um: float
 
@@ -308,8 +325,12 @@ def pairs_of(table, cell):
     return table.node_pairs[cell].value
 
 
-def study(measured, pairs, rule_um):
-    return [Pair(first, second, relation, measured.spacing_nm(first, second, relation), rule_um)
+def followers_of(table, cell):
+    return table.node_followers[cell].value if cell in table.node_followers else []
+
+
+def study(measured, pairs, rule_um, followers=()):
+    return [Pair(first, second, relation, measured.spacing_nm(first, second, relation, followers), rule_um)
             for first, second, relation in pairs]
 
 
@@ -380,7 +401,7 @@ def check_areas(measured, areas, nets, source):
 # ------------------------------------------------------------------------------
 
 def _row(cell, pair):
-    return (f"{cell:<10} {pair.first:<5} {pair.second:<5} {pair.relation:<8} {pair.spacing_um:8.3f} "
+    return (f"{cell:<10} {pair.first:<5} {pair.second:<5} {relation_text(pair.relation):<8} {pair.spacing_um:8.3f} "
             f"{pair.rule_um:6.3f} {pair.margin_um:8.3f}{'  flagged' if pair.flagged else ''}")
 
 
@@ -405,11 +426,12 @@ def main(argv=None):
             raise SpacingError("--bench needs the extracted netlist of the cell ($SIGNOFF_NETLIST or --netlist)")
         table = rules.load(args.rules)
         pairs = pairs_of(table, args.cell)
+        followers = followers_of(table, args.cell)
         measured = measure(gds, cdl, args.cell)
-        nets = list(dict.fromkeys(net for pair in pairs for net in pair[:2]))
+        nets = list(dict.fromkeys([net for pair in pairs for net in pair[:2]] + [item[2] for item in followers]))
         if args.netlist:
             check_areas(measured, netlist_areas(args.netlist, args.cell), nets, args.netlist)
-        found = study(measured, pairs, table["node_spacing_um"])
+        found = study(measured, pairs, table["node_spacing_um"], followers)
         worst = least(found)
     except (SpacingError, RuleError, OSError) as error:
         return command.fail("vorsa spacing", error)

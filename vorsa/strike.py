@@ -74,11 +74,17 @@ class State:
     name: str
     entry: tuple
     hold: tuple
-    output: int
+    outputs: tuple                    # level of each output of the target while held
 
     @property
     def key(self):
         return self.name.replace(" ", "_").lower()
+
+    @property
+    def output(self):
+        if len(self.outputs) != 1:
+            raise StrikeError(f"holding state {self.name!r} has {len(self.outputs)} outputs, not one")
+        return self.outputs[0]
 
 
 @dataclass(frozen=True)
@@ -87,31 +93,36 @@ class StrikeTarget:
     name: str
     inputs: tuple
     tied: tuple = ()                  # (pin, level) held for the whole run
-    output: str = "Y"
+    outputs: tuple = ("Y",)
     storage: tuple = ()
     states: tuple = ()
 
 
 def target(cell):
-    """Strike target of a cell's facts; a combinational cell holds in every input vector."""
+    """Strike target of a cell's facts; a combinational cell holds in every input vector.
+
+    Pins at one level in every entry and hold vector (the reset pins of a storing cell) are tied.
+    """
     if cell.holding:
         held = [dict(state.entry) for state in cell.holding] + [dict(state.hold) for state in cell.holding]
         tied = tuple((pin, held[0][pin]) for pin in cell.inputs if len({levels[pin] for levels in held}) == 1)
         fixed = {pin for pin, _ in tied}
         inputs = tuple(pin for pin in cell.inputs if pin not in fixed)
         states = tuple(State(state.name, tuple(state.entry[pin] for pin in inputs),
-                             tuple(state.hold[pin] for pin in inputs), state.output) for state in cell.holding)
-        return StrikeTarget(cell.name, inputs, tied, cell.output, cell.storage, states)
+                             tuple(state.hold[pin] for pin in inputs),
+                             tuple(state.outputs[pin] for pin in cell.outputs)) for state in cell.holding)
+        return StrikeTarget(cell.name, inputs, tied, cell.outputs, cell.storage, states)
     states = []
     for levels in facts.vectors(cell.inputs):
         vector = tuple(levels[pin] for pin in cell.inputs)
-        states.append(State("".join(map(str, vector)), vector, vector, facts.next_state(cell, levels, None)))
-    return StrikeTarget(cell.name, cell.inputs, (), cell.output, cell.storage, tuple(states))
+        found = facts.output_levels(cell, levels, None)
+        states.append(State("".join(map(str, vector)), vector, vector, tuple(found[pin] for pin in cell.outputs)))
+    return StrikeTarget(cell.name, cell.inputs, (), cell.outputs, cell.storage, tuple(states))
 
 
 def targets_of_library():
     """Every cell with an output, by name."""
-    return {name: target(cell) for name, cell in facts.every().items() if cell.output}
+    return {name: target(cell) for name, cell in facts.every().items() if cell.outputs}
 
 
 # ------------------------------------------------------------------------------
@@ -125,13 +136,14 @@ class Netlist:
     ports: list
     junctions: dict                   # net: set of "n" and "p"
     nets: list                        # every net in order of appearance
+    devices: list = field(default_factory=list)       # (drain, gate, source, n or p)
 
 
 def read_netlist(path, cell):
     path = Path(path)
     header, body = spice.subckt(path, cell, StrikeError)
     ports = header[2:]
-    junctions, nets = {}, list(ports)
+    junctions, nets, devices = {}, list(ports), []
     for line in body:
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -144,6 +156,7 @@ def read_netlist(path, cell):
                 raise StrikeError(f"{path}: parameter without a value: {line.strip()}")
             for net in (words[1], words[3]):
                 junctions.setdefault(net, set()).add(JUNCTIONS[words[5]])
+            devices.append((words[1], words[2], words[3], JUNCTIONS[words[5]]))
             terminals = words[1:5]
         elif kind in ("c", "r"):
             if len(words) < 4:
@@ -154,27 +167,27 @@ def read_netlist(path, cell):
         nets += [net for net in terminals if net not in nets]
     if not junctions:
         raise StrikeError(f"{path}: .subckt {cell} holds no device")
-    return Netlist(str(path), cell, ports, junctions, nets)
+    return Netlist(str(path), cell, ports, junctions, nets, devices)
 
 
 def bench_nets(cell):
     nets = dict(SUPPLIES)
-    for pin in cell.inputs + tuple(pin for pin, _ in cell.tied) + (cell.output,):
+    for pin in cell.inputs + tuple(pin for pin, _ in cell.tied) + cell.outputs:
         nets[pin] = pin.lower()
     return nets
 
 
 def struck_nodes(cell, netlist, asked="all"):
-    """Every net but supplies and driven inputs, storage nodes and output first."""
+    """Every net but supplies and driven inputs, storage nodes and outputs first."""
     driven = set(SUPPLIES) | set(cell.inputs) | {pin for pin, _ in cell.tied}
     unknown = [port for port in netlist.ports if port not in bench_nets(cell)]
     if unknown:
         raise StrikeError(f"{cell.name}: ports {', '.join(unknown)} have no bench net")
-    missing = [node for node in cell.storage + (cell.output,) if node not in netlist.nets]
+    missing = [node for node in observed(cell) if node not in netlist.nets]
     if missing:
         raise StrikeError(f"{cell.name}: netlist has no net {', '.join(missing)}")
 
-    nodes = list(cell.storage) + [cell.output]
+    nodes = list(observed(cell))
     nodes += sorted(net for net in netlist.nets if net not in driven and net not in nodes)
     if asked == "all":
         return nodes
@@ -188,12 +201,12 @@ def struck_nodes(cell, netlist, asked="all"):
 
 
 def observed(cell):
-    return cell.storage + (cell.output,)
+    return cell.storage + cell.outputs
 
 
 def net_of(cell, node):
     # an inner net is reached from the top level by its flattened name
-    return node.lower() if node == cell.output else f"xdut.{node.lower()}"
+    return node.lower() if node in cell.outputs else f"xdut.{node.lower()}"
 
 
 def probe(cell, node):
@@ -293,8 +306,15 @@ class Outcome:
     changed: tuple
 
 
-def judge(time, traces, before, output, vdd, strike_at, tau_fall):
-    """Read the state once every observed node has held a rail for SETTLE, at the first read time that allows it."""
+def judge(time, traces, before, outputs, vdd, strike_at, tau_fall):
+    """Read the state once every observed node has held a rail for SETTLE, at the first read time that allows it.
+
+    The point survives when every traced node is read at its level before the strike. The pulse is the
+    longest over the outputs.
+    """
+    outputs = (outputs,) if isinstance(outputs, str) else tuple(outputs)
+    if not outputs or any(pin not in traces for pin in outputs):
+        raise SimulationError(f"outputs {' '.join(outputs)} are not all among the traces {' '.join(traces)}")
     read_at = None
     for moment in read_times(strike_at, tau_fall):
         if moment > time[-1] * (1 + 1e-9):
@@ -305,7 +325,7 @@ def judge(time, traces, before, output, vdd, strike_at, tau_fall):
             break
 
     end = read_at if read_at is not None else time[-1]
-    pulse = time_away(time, traces[output], before[output], vdd, strike_at, end)
+    pulse = max(time_away(time, traces[pin], before[pin], vdd, strike_at, end) for pin in outputs)
     if read_at is None:
         return Outcome(False, False, end, pulse, ())
     changed = tuple(node for node in traces if levels[node] != before[node])
@@ -384,7 +404,9 @@ def deck(setup, state, title, runs, probes, stop, *strikes):
         lines.append(f"V{pin} {pin.lower()} 0 {pwl(entry, hold, setup.vdd)}")
     for pin, level in cell.tied:
         lines.append(f"V{pin} {pin.lower()} 0 {level * setup.vdd:.6g}")
-    lines.append(f"CLOAD {nets[cell.output]} 0 {LOAD:.6g}")
+    for pin in cell.outputs:
+        name = "CLOAD" if len(cell.outputs) == 1 else f"CLOAD{pin}"
+        lines.append(f"{name} {nets[pin]} 0 {LOAD:.6g}")
     for index, (node, kind) in enumerate(strikes):
         lines.append(strike_line(setup, node, kind, index))
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
@@ -448,9 +470,13 @@ def reference_job(arguments):
         if before[node] is None:
             raise SimulationError(f"{cell.name} {setup.corner} {state.name}: {node} at {levels[node]:.4f} V "
                                   f"has not held a rail for {SETTLE * 1e9:g} ns before the strike")
-    if before[cell.output] != state.output:
-        raise SimulationError(f"{cell.name} {setup.corner} {state.name}: {cell.output} holds "
-                              f"{before[cell.output]}, not {state.output}")
+    if len(state.outputs) != len(cell.outputs):
+        raise SimulationError(f"{cell.name} {state.name}: {len(state.outputs)} output levels for the "
+                              f"{len(cell.outputs)} outputs {' '.join(cell.outputs)}")
+    wrong = [f"{pin} holds {before[pin]}, not {level}" for pin, level in zip(cell.outputs, state.outputs)
+             if before[pin] != level]
+    if wrong:
+        raise SimulationError(f"{cell.name} {setup.corner} {state.name}: {', '.join(wrong)}")
     return Reference(state, levels, before)
 
 
@@ -497,7 +523,7 @@ def strike_job(arguments):
             if rail(level_at(time, trace, STRIKE_AT), setup.vdd) != reference.before[observed_node]:
                 raise SimulationError(f"{folder}/{name}: {observed_node} differs from the reference before the strike")
             watched[observed_node] = trace
-        outcome = judge(time, watched, reference.before, cell.output, setup.vdd, STRIKE_AT, setup.tau_fall)
+        outcome = judge(time, watched, reference.before, cell.outputs, setup.vdd, STRIKE_AT, setup.tau_fall)
         extreme = furthest(time, traces[struck], kind, STRIKE_AT)
         points.append(Point(cell.name, setup.corner, reference.state.name, node, kind, charge,
                             outcome.survived, outcome.settled, outcome.read_at, outcome.pulse, outcome.changed,

@@ -1,0 +1,13 @@
+# ==============================================================================
+# pair_mark_number.toml  Node pair marked by a number
+# ==============================================================================
+
+kit    = "ihp-sg13g2"
+values = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+[kit_rules]
+use = ["grid", "Act_b"]
+
+[node_pairs.rbit_x1]
+value  = [["qb0", "rb0", 2]]
+reason = "test case"

@@ -41,6 +41,26 @@ measurably (493.6 CPU-s at commit 4dbd298, 474.8 CPU-s now). A run of the faults
 pair_too_close as its only fault took 152 CPU-s, almost all of it in that clean run, whose strike bench
 simulates c2h_x1 at both corners.
 
+### 1.2 Strike Bench of rbit_x1
+
+rbit_x1 has no layout yet, so its bench strike_rbit_x1 was measured on the schematic netlist that
+signoff writes from the CDL, with no junction areas and no wiring. It was run on 2026-12-20 with the code
+of branch strike-state (Section 3 of the report of that branch names the commit) as `signoff sim CONFIG
+strike_rbit_x1 --corner tt --schematic` and `--corner ss`, where CONFIG is signoff/vorsa.toml with
+rbit_x1 added to the cell list. The bench runs 7 reference transients and 752 grid points a corner,
+which are 94 pairs of a struck node and a holding state, on 2 processes. The times are given in the
+following table.
+
+| Corner | Transients | Wall (s) | CPU (s) | Core-minutes |
+|---|---|---|---|---|
+| tt | 759 | 327 | 641 | 10.7 |
+| ss | 759 | 349 | 659 | 11.0 |
+
+Both corners together take 21.7 core-minutes, which is more than the 9 core-minutes that the plan gives
+the strike benches of c2h_x1 and rbit_x1 with the fault copy. The bench must be measured again on the
+extracted netlist once the layout of rbit_x1 is built, and the plan's line must then be raised or the
+cost of a strike point cut.
+
 ## 2. Plan
 
 The following table sets the measured stages beside the budget of the vorsa architecture (Section 12),

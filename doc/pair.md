@@ -30,9 +30,22 @@ Two searches are made at each corner. Their settings are given in the following 
 | Equal charge | Q on both nodes, 8 points geometric from 5 to 200 fC | 4 bisections inside the first failing interval | `--q LOW:HIGH`, `--charges` for a plain list |
 | Share | 200 fC on one node and r·200 fC on the other | a run at r = 0.001, then 6 bisections of ln r between 0.001 and 1 | both orders of the two nodes |
 
-Before the searches, `vorsa pair` checks that every pair of the rule table holds the same or opposite
-values, as its node_pairs entry marks it, in every holding state, and it ends with an error when a pair
-that flips the cell is missing from node_pairs. Every grid point and search step goes to
+Before the searches, `vorsa pair` runs every holding state of the cell without a strike, also the
+states that `--state` leaves out, and checks that every pair of the rule table holds the values that its
+node_pairs entry marks. It ends with an error when a pair that flips the cell is missing from
+node_pairs. The marks are given in the following table.
+
+| Mark | Meaning | Check on the unstruck levels |
+|---|---|---|
+| `"same"` | The nodes hold the same value in every holding state | Same side of VDD/2 in every state |
+| `"opposite"` | The nodes hold opposite values in every holding state | Opposite sides in every state |
+| `"both"` | The relation depends on the holding state | Each relation in at least one state |
+| Table of holding state = `"same"` or `"opposite"` | The relation in each holding state | The table names every state of the cell and no other, and each state holds its relation |
+
+The relation of a pair of c2h_x1 is the same in every state. In rbit_x1 it can depend on the stored code,
+so qb0 and rb0 hold opposite values while a one or a zero is held and the same value while the spacer is
+held, and such a pair is marked as both or by a table such as `{"one E" = "opposite", ..., "spacer R" =
+"same"}`. Every grid point and search step goes to
 build/pair/CELL_CORNER.csv with its charges, result and read time, and every bracket to
 CELL_CORNER_searches.csv.
 
@@ -61,12 +74,36 @@ layout net is named by that comparison. A storage node with no matched net, a ma
 names another node, or a circuit that does not match ends the measurement with an error.
 
 The junctions of a node are the NMOS and PMOS S/D shapes of its net. The spacing of a pair is the
-least distance between the junctions that collect in one holding state (doc/template.md, Section 7).
+least distance between the junctions that collect in any holding state (doc/template.md, Section 7).
 For nodes that hold the same value these are the NMOS drains of both or the PMOS drains of both, and
-for nodes of opposite value the NMOS drains of one and the PMOS drains of the other. The distance is
+for nodes of opposite value the NMOS drains of one and the PMOS drains of the other. A pair marked
+both, or by a table that holds both relations, is measured over all four combinations. Note that a
+relation does not say which rail a pair holds, so a pair that holds the same value only at one rail
+(qb0 and rb0 of rbit_x1 are both high in the spacer) is measured on its PMOS drains too. The distance is
 the exact Euclidean distance between polygons. The same spacing taken from the shapes that the
 layout script draws is listed in doc/template.md, Section 7, and the two agree within 1 nm for every
 pair.
+
+### 2.1 Nets That Follow a Storage Node
+
+A net that is joined to a storage node through transistors that conduct in a holding state, and that
+lies on the node's side of VDD/2, follows the node, and its junctions collect charge for the node
+(doc/design_review.rst, P9). `vorsa pair` finds these nets in each holding state of the unstruck runs.
+From each storage node it passes every transistor whose gate turns it on (an NMOS gate above VDD/2, a
+PMOS gate at or below it) to a net on the node's side of VDD/2, and it stops at supplies, ports and the
+other storage nodes. A follower counts where it has a junction of the kind that collects at the node's
+level. Its junction kinds join those of the node when the node's collecting junction is chosen, while
+the strike current is still injected into the storage node itself. The report lists every follower with
+its holding states.
+
+The rule table lists the followers of a cell under `[node_followers.CELL]`, each as `[storage node, "n"
+or "p", net]`. `vorsa pair` ends with an error when it finds a follower that the list lacks, and the
+spacing measures the junctions of a node together with those of its listed followers of the same kind.
+A cell without the list is measured on its own nets, and `vorsa pair` marks every follower that it
+finds as not spaced. c2h_x1 has no list, because its followers lie further from the other node of each
+pair than the node does (3.42 and 3.49 um against 2.934 um, doc/design_review.rst, P9).
+
+### 2.2 Sign-off Bench
 
 The bench pair_c2h_x1 of signoff/vorsa.toml runs `python3 -m vorsa.spacing c2h_x1 --bench` and prints
 the least margin over the pairs as spacing_margin_um. The spec row c2h_pair_spacing holds it at 0 or
@@ -76,7 +113,8 @@ as) of that netlist within 1 % or 0.001 um², so that the spacing belongs to the
 judges. On c2h_x1 the areas agree exactly (yb0 has 0.456 um² of NMOS and 2.088 um² of PMOS S/D in
 both). The bench measures geometry only and takes about 0.6 s, so it runs in the fault copy too. The
 planted fault pair_too_close (tests/faults/pair_too_close.patch) moves y3 beside y1 at 1.48 um, and
-the bench then prints −1.020.
+the bench then prints −1.020. The bench pair_rbit_x1 runs the same command for rbit_x1, and the row
+rbit_pair_spacing reads it. It also checks the junction areas of the listed followers.
 
 ## 3. Results
 

@@ -64,7 +64,8 @@ and p2 stayed within 1.0 V past their rail.
 
 ### 2.1 Nodes and Junctions
 
-Every net of the cell is a node, except VDD, VSS and the inputs driven by the testbench (A, B and RN).
+Every net of the cell is a node, except VDD, VSS and the inputs driven by the testbench (A, B, RN0 and
+RN1 of c2h_x1, and E, R, S, RN0 and RN1 of rbit_x1).
 Charge is collected only by a reverse-biased junction. The junction that collects is chosen by the
 node's level at the strike time in an unstruck run of the same holding state, as in the following table.
 A node at a mid level (n0 of c2h_x1 sits at 2.38 V at tt with inputs 10 and Y = 0) is therefore struck
@@ -82,9 +83,11 @@ NMOS only) and p2 (high, PMOS only). None of these nodes is ever struck.
 
 ### 2.2 Holding States
 
-Strikes are made in every holding state of each cell, as listed in the following table. A C-element
-state is entered by driving the inputs through 00 or 11 first, never by an initial condition. RN is held
-high.
+Strikes are made in every holding state of each cell, as listed in the following table. The states of a
+storing cell are those of its facts file (cells/CELL/CELL.toml), and a state is entered by driving the
+inputs through its entry vector first, never by an initial condition. An input that has one level in
+every entry and hold vector is tied to it for the whole run, so the reset pins RN0 and RN1 of c2h_x1 and
+rbit_x1 are tied high. The outputs held in each state are those that the facts file gives.
 
 | Cell | State | Entered from | Inputs held | Y held |
 |---|---|---|---|---|
@@ -95,19 +98,34 @@ high.
 | inv_x1 | 0, 1 | the same vector | A | !A |
 | nand2_x1 | 00, 01, 10, 11 | the same vector | A, B | !(A·B) |
 
+The seven holding states of rbit_x1 hold each stored code at every legal input that keeps it. They are
+given in the following table, with the inputs in the order E, R, S.
+
+| State | Entered from | Inputs held | Q, QB, I held |
+|---|---|---|---|
+| one E | 1, 0, 1 | 1, 0, 0 | 1, 0, 1 |
+| one S | 1, 0, 1 | 0, 0, 1 | 1, 0, 1 |
+| zero E | 1, 1, 0 | 1, 0, 0 | 0, 1, 1 |
+| zero R | 1, 1, 0 | 0, 1, 0 | 0, 1, 1 |
+| spacer E | 0, 0, 0 | 1, 0, 0 | 0, 0, 0 |
+| spacer S | 0, 0, 0 | 0, 0, 1 | 0, 0, 0 |
+| spacer R | 0, 0, 0 | 0, 1, 0 | 0, 0, 0 |
+
 ### 2.3 Reading the State
 
-The observed nodes are the storage nodes and Y (yb0, y1, yb2, y3 and Y of c2h_x1, yb and Y of c2_x1, Y
-alone of inv_x1 and nand2_x1). Before the strike each of them must have held a rail for the settle
-interval, and Y must hold its expected value, or the run fails. After the strike the state is read at
+The observed nodes are the storage nodes and every output (yb0, y1, yb2, y3 and Y of c2h_x1, yb and Y
+of c2_x1, Y alone of inv_x1 and nand2_x1, and the eight storage nodes with Q, QB and I of rbit_x1).
+Before the strike each of them must have held a rail for the settle interval, and every output must
+hold the value that the holding state gives it, or the run fails. After the strike the state is read at
 the first read time at which every observed node has stayed within 10 % of VDD of one rail over the
 settle interval before it. The first read time is 10 tau_f plus the settle interval after the strike, and
 each later one is a fixed extension further. A point survives when every observed node is read at its
 value before the strike. A point that has not settled at the last read time is an unsettled miss.
 
-The output pulse of a point is the time that Y spends past VDD/2 away from its held value, between the
-strike and the read. It is recorded for every point and gates nothing, because a pulse on Y can flip the
-next cell even when the struck cell recovers (doc/design_review.rst, case U1). The furthest level of the
+The output pulse of a point is the time that an output spends past VDD/2 away from its held value,
+between the strike and the read, and for a cell with several outputs the longest of them. It is recorded
+for every point and gates nothing, because a pulse on an output can flip the next cell even when the
+struck cell recovers (doc/design_review.rst, case U1). The furthest level of the
 struck node from the strike time on (the lowest for an NMOS strike, the highest for a PMOS strike) is
 recorded for every point as extreme_V and gates nothing either.
 
@@ -115,7 +133,7 @@ The fixed settings of every run are listed in the following table.
 
 | Setting | Value |
 |---|---|
-| Load on Y | 10 fF to ground |
+| Load on every output | 10 fF to ground |
 | Inputs leave the entry vector | 1 ns, with 0.1 ns edges |
 | Strike time t_s | 5 ns |
 | Band around a rail | 10 % of VDD |
@@ -266,6 +284,10 @@ Strikes on every other node leave Y on its side of VDD/2 at every surviving poin
 The bench strike_c2h_x1 runs `python3 -m vorsa.strike c2h_x1 --bench --jobs 2` once for each corner on
 signoff's own extracted netlist and model header. It runs the grid of section 2.4 without bisection and
 prints survival_pct and upset_points, which the rows c2h_single_survival and c2h_single_upsets read.
+
+The bench strike_rbit_x1 runs `python3 -m vorsa.strike rbit_x1 --bench --jobs 2` in the same way and
+prints the same figures, which the rows rbit_single_survival and rbit_single_upsets read. It observes
+the eight storage nodes and the outputs Q, QB and I.
 
 The fault c2h_uncoupled (tests/faults/c2h_uncoupled.patch) gates both keepers of each yb stage from its
 own y node and makes each y node an inverter of its own yb node, in the CDL and in the layout script, so
