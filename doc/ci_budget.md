@@ -45,9 +45,9 @@ simulates c2h_x1 at both corners.
 
 rbit_x1 has no layout yet, so its bench strike_rbit_x1 was measured on the schematic netlist that
 signoff writes from the CDL, with no junction areas and no wiring. It was run on 2026-12-20 with the code
-of branch strike-state (Section 3 of the report of that branch names the commit) as `signoff sim CONFIG
-strike_rbit_x1 --corner tt --schematic` and `--corner ss`, where CONFIG is signoff/vorsa.toml with
-rbit_x1 added to the cell list. The bench runs 7 reference transients and 752 grid points a corner,
+of commit 79dc365 as `signoff sim CONFIG strike_rbit_x1 --corner tt --schematic` and `--corner ss`,
+where CONFIG is signoff/vorsa.toml with rbit_x1 added to the cell list, while other work loaded the
+8-core machine. The bench runs 7 reference transients and 752 grid points a corner,
 which are 94 pairs of a struck node and a holding state, on 2 processes. The times are given in the
 following table.
 

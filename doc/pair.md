@@ -20,8 +20,8 @@ Both nodes of a pair are struck at the same time with the current pulse of the s
 (doc/strike.md, Section 1: tau_f = 200 ps, tau_r = 50 ps, k = 1) on the netlist of `signoff extract`.
 Each node is struck through the junction that collects at its level just before the strike: through
 its NMOS drains into VSS when it lies above VDD/2, and through its PMOS drains from VDD when it lies
-at or below. The bench, the 10 fF load on Y and the read of the state once every storage node and Y
-has held a rail for 1 ns are those of the single-node study (doc/strike.md, Section 2).
+at or below. The bench, the 10 fF load on every output and the read of the state once every storage
+node and output has held a rail for 1 ns are those of the single-node study (doc/strike.md, Section 2).
 
 Two searches are made at each corner. Their settings are given in the following table.
 
@@ -187,6 +187,64 @@ A pair of opposite value flips the cell in one stored value only: yb0 with y1 an
 Y = 1, yb0 with y3 and y1 with yb2 when Y = 0. The pairs of the same value flip it in both. No grid
 point or search step of run pair-1 ended unsettled.
 
+### 3.4 rbit_x1 on its Schematic
+
+rbit_x1 has no layout yet, so `vorsa pair` was run on its schematic netlist, which has no junction
+areas and no wiring (run pair-4, Section 5). Its figures stand for the schematic only, and no spacing
+was measured. Of the 28 pairs of the eight storage nodes, the six pairs inside the Q store (qb0, q1,
+qb2 and q3) and the six inside the QB store (rb0, r1, rb2 and r3) flip the cell at tt and at ss. At ss
+qb0 with rb2 and qb2 with rb0 flip it too. The other 14 pairs hold with 200 fC on both nodes in every
+holding state at both corners.
+
+The figures of a QB store pair equal those of the Q store pair with rb, r, zero and spacer R in place of
+qb, q, one and spacer S, so the following table gives the Q store and the two pairs across the stores.
+
+| Pair | Values | Corner | Critical charge (fC) | Least share r | Full strike on | d_c at 1 um (um) |
+|---|---|---|---|---|---|---|
+| qb0, q1 | opposite | tt | 99.9 to 103.0 (one E) | 0.115 to 0.129 | qb0 (one E) | 2.05 to 2.16 |
+| | | ss | 72.7 to 75.8 (one E) | 0.084 to 0.093 | qb0 (one E) | 2.37 to 2.48 |
+| qb0, qb2 | same | tt | 128.3 to 133.4 (one E) | 0.305 to 0.340 | qb0 (one E) | 1.08 to 1.19 |
+| | | ss | 99.9 to 103.0 (one E) | 0.198 to 0.221 | qb0 (one E) | 1.51 to 1.62 |
+| qb0, q3 | opposite | tt | 112.0 to 115.1 (spacer S) | 0.129 to 0.143 | qb0 (spacer S) | 1.94 to 2.05 |
+| | | ss | 78.8 to 81.8 (spacer S) | 0.093 to 0.104 | qb0 (spacer S) | 2.27 to 2.37 |
+| q1, qb2 | opposite | tt | 115.1 to 118.1 (spacer S) | 0.143 to 0.160 | qb2 (spacer S) | 1.83 to 1.94 |
+| | | ss | 81.8 to 84.8 (spacer S) | 0.093 to 0.104 | qb2 (spacer S) | 2.27 to 2.37 |
+| q1, q3 | same | tt | 189.8 to 194.9 (one E) | 0.898 to 1.000 | q1 (one E) | 0.00 to 0.11 |
+| | | ss | 128.3 to 133.4 (one E) | 0.470 to 0.523 | q1 (one E) | 0.65 to 0.76 |
+| qb2, q3 | opposite | tt | 103.0 to 106.0 (one E) | 0.115 to 0.129 | qb2 (one E) | 2.05 to 2.16 |
+| | | ss | 75.8 to 78.8 (one E) | 0.084 to 0.093 | qb2 (one E) | 2.37 to 2.48 |
+| qb0, rb2 | both | tt | above 200 | holds at r = 1 | | |
+| | | ss | 184.6 to 189.8 (zero E) | 0.723 to 0.806 | rb2 (one E) | 0.22 to 0.32 |
+| qb2, rb0 | both | tt | above 200 | holds at r = 1 | | |
+| | | ss | 184.6 to 189.8 (one E) | 0.723 to 0.806 | rb0 (one E) | 0.22 to 0.32 |
+
+The greatest critical distance, 2.37 to 2.48 um at ss (qb0 with q1 and qb2 with q3), is that of yb0
+and y1 of c2h_x1 (Section 3.1), so a node_spacing_um of 2.5 um holds for every pair of the schematic at
+lambda = 1 um. qb0 and rb2, like qb2 and rb0, hold opposite values while a code word is held and the
+same value while the spacer is held, so their node_pairs entries need the mark both or a table of
+holding states. At their 200 fC grid points at ss the store of the held code flips to its spacer value
+(the Q store in one E, so Q and I fall, and the QB store in zero E), while the other store holds.
+
+Every other upset of the grid flips one store. In a one or zero state that store holds the code, so
+the cell falls to the spacer, and in a spacer state either store can flip, so the cell reads a code word
+with I high. At ss, qb0 with qb2 in zero E, and rb0 with rb2 in one E, flip both stores at 200 fC (and at
+189.8 fC in their bisection), so the cell moves from one code word to the other without passing the
+spacer.
+
+At ss, 26 of the 2,432 points ended unsettled: the 200 fC grid points, and bisection and share steps
+near them, of qb0 with q3 and q1 with qb2 in zero E, and of rb0 with r3 and r1 with rb2 in one E. In the
+grid point of qb0 and q3 in zero E the cell sits, from 8 ns to the end of the run at 28 ns, with qb0 low
+and qb2 high, q1 and r3 at 1.05 V and rb0 flipped high, while Q, QB and I keep their levels. Such a point
+counts as a miss. The nets that follow a storage node (Section 2.1) are listed in the following table,
+the same at tt and ss.
+
+| Storage node | Follower | Junction | Holding state |
+|---|---|---|---|
+| qb0, qb2 | b0, b2 | PMOS | one E |
+| rb0, rb2 | e0, e2 | PMOS | zero E |
+| qb0, qb2 | a0, a2 | NMOS | spacer S |
+| rb0, rb2 | d0, d2 | NMOS | spacer R |
+
 ## 4. Comparison with a Linear Sweep
 
 The bisection was compared with plain sweeps of equal charge on yb0 and y1 in state 01 Y1 at ss, the
@@ -210,10 +268,19 @@ changes of doc/design_review.rst (P4 to P8), gave the same figures.
 | pair-3 | `vorsa pair c2h_x1 --pair yb0,y1 --state "01 Y1" --corner ss --charges 66f,66.5f,...,76f` | 21 | about 10 s | Section 4 |
 | spacing-1 | `python3 -m vorsa.spacing c2h_x1 --bench --netlist build/pair/c2h_x1.spice` after `vorsa build --all` | none | 0.65 s | Sections 2 and 3.1 |
 
+Run pair-4 was made on 2026-12-20 with the code of commit 79dc365, on the schematic netlist of rbit_x1
+that `vorsa.cstate.subcircuit` writes from cells/rbit_x1/rbit_x1.cdl (as tests/netlists.py does), while
+other work loaded the 8-core machine. It ended with exit status 1 and the list of the 14 flipping pairs,
+because the rule table has no node_pairs for rbit_x1.
+
+| Run | Command | Transients | Time | Result |
+|---|---|---|---|---|
+| pair-4 | `vorsa pair rbit_x1 --netlist build/schem/rbit_x1.spice --jobs 3 --out build/pair_schem` | 2,151 at tt, 2,439 at ss | 36 min 43 s of wall time, 4,794 CPU-s | Section 3.4 |
+
 ## 6. Scope
 
-Only c2h_x1 was studied, with the default pulse, both strikes starting at the same instant and a
-10 fF load on Y. A pair was struck with equal charges or with a full 200 fC strike and a share of
-it, and no other split of charge was run. Charges above 200 fC, device mismatch and the ff corner
+c2h_x1 was studied on its extracted netlist and rbit_x1 on its schematic only, with the default pulse,
+both strikes starting at the same instant and a 10 fF load on every output. A pair was struck with
+equal charges or with a full 200 fC strike and a share of it, and no other split of charge was run. Charges above 200 fC, device mismatch and the ff corner
 were not simulated. The charge-sharing law and its lambda are assumptions and were not compared with
 any measurement or device simulation of SG13G2.

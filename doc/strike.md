@@ -287,7 +287,20 @@ prints survival_pct and upset_points, which the rows c2h_single_survival and c2h
 
 The bench strike_rbit_x1 runs `python3 -m vorsa.strike rbit_x1 --bench --jobs 2` in the same way and
 prints the same figures, which the rows rbit_single_survival and rbit_single_upsets read. It observes
-the eight storage nodes and the outputs Q, QB and I.
+the eight storage nodes and the outputs Q, QB and I. rbit_x1 has no layout yet, so the bench was run
+on the schematic netlist that signoff writes from the CDL, which has no junction areas and no wiring,
+with `signoff sim CONFIG strike_rbit_x1 --schematic` at each corner on 2026-12-20 with the code of commit
+79dc365 (CONFIG is signoff/vorsa.toml with rbit_x1 in the cell list). Its figures are given in the
+following table. They stand for the schematic only, and the bench must be run again on the extracted
+netlist.
+
+| Cell | Corner | Sensitive points | survival_pct | upset_points | Longest output pulse (ps) |
+|---|---|---|---|---|---|
+| rbit_x1, schematic | tt | 752 | 100 | 0 | 605 |
+| rbit_x1, schematic | ss | 752 | 100 | 0 | 926 |
+
+The longest pulses at ss came from 200 fC strikes on Q in the spacer states and on QB in zero R and the
+spacer states.
 
 The fault c2h_uncoupled (tests/faults/c2h_uncoupled.patch) gates both keepers of each yb stage from its
 own y node and makes each y node an inverter of its own yb node, in the CDL and in the layout script, so
