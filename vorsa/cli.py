@@ -46,6 +46,7 @@ def run(argv):
     commands.add_parser("lib", help="characterise the extracted cells and write Liberty", add_help=False)
     commands.add_parser("strike", help="single-node strikes on an extracted cell", add_help=False)
     commands.add_parser("pair", help="double strikes on pairs of storage nodes of an extracted cell", add_help=False)
+    commands.add_parser("glitch", help="reset glitches through a driver on a hardened cell", add_help=False)
 
     if argv[:1] == ["cstate"]:
         from vorsa import cstate
@@ -59,6 +60,9 @@ def run(argv):
     if argv[:1] == ["pair"]:
         from vorsa import pair
         return pair.main(argv[1:])
+    if argv[:1] == ["glitch"]:
+        from vorsa import glitch
+        return glitch.main(argv[1:])
     args = parser.parse_args(argv)
 
     if args.command == "build":

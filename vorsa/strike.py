@@ -293,17 +293,20 @@ class Outcome:
     changed: tuple
 
 
-def judge(time, traces, before, output, vdd, strike_at, tau_fall):
-    """Read the state once every observed node has held a rail for SETTLE, at the first read time that allows it."""
-    read_at = None
-    for moment in read_times(strike_at, tau_fall):
+def settled(time, traces, vdd, moments):
+    """The first of the moments at which every trace has held a rail for SETTLE, with the rails, or (None, None)."""
+    for moment in moments:
         if moment > time[-1] * (1 + 1e-9):
             raise SimulationError(f"run ends at {time[-1]:.4g} s, before the read at {moment:.4g} s")
         levels = {node: held(time, trace, moment - SETTLE, moment, vdd) for node, trace in traces.items()}
         if all(level is not None for level in levels.values()):
-            read_at = moment
-            break
+            return moment, levels
+    return None, None
 
+
+def judge(time, traces, before, output, vdd, strike_at, tau_fall):
+    """Read the state once every observed node has held a rail for SETTLE, at the first read time that allows it."""
+    read_at, levels = settled(time, traces, vdd, read_times(strike_at, tau_fall))
     end = read_at if read_at is not None else time[-1]
     pulse = time_away(time, traces[output], before[output], vdd, strike_at, end)
     if read_at is None:
@@ -351,11 +354,11 @@ def pwl(entry, hold, vdd):
             f"{HOLD_AT + EDGE:.6g} {hold * vdd:.6g})")
 
 
-def exp_source(charge, setup):
+def exp_source(charge, setup, at=STRIKE_AT):
     """ngspice EXP(V1 V2 TD1 TAU1 TD2 TAU2) with TD1 = TD2 gives (V2 - V1)(exp(-t/TAU2) - exp(-t/TAU1))."""
     amplitude = peak(charge, setup.tau_fall, setup.tau_rise, setup.k)
-    return (f"0 {amplitude:.9g} {STRIKE_AT:.6g} {setup.tau_rise:.6g} "
-            f"{STRIKE_AT:.6g} {setup.tau_fall:.6g}")
+    return (f"0 {amplitude:.9g} {at:.6g} {setup.tau_rise:.6g} "
+            f"{at:.6g} {setup.tau_fall:.6g}")
 
 
 def source_name(index):

@@ -21,7 +21,7 @@ CI runs `.ci/run`, which installs what it needs and then calls `make test`.
 ### 1.1 Cores
 
 JOBS sets the cores that one run of make may take, and it defaults to every core of the machine. It limits
-every pool of ngspice runs (`vorsa lib`, `vorsa strike`, `vorsa pair`) and the flow (NUM_CORES of OpenROAD-flow-scripts).
+every pool of ngspice runs (`vorsa lib`, `vorsa strike`, `vorsa pair`, `vorsa glitch`) and the flow (NUM_CORES of OpenROAD-flow-scripts).
 The Makefile hands it to the vorsa commands as VORSA_JOBS, which also lowers a larger `--jobs`.
 
     make all JOBS=4
@@ -91,10 +91,11 @@ The commands are listed in the following table.
 | `vorsa cstate --cell c2h_x1 --corner ss` | C-element state table, reset and power-up on the schematic (doc/c_elements.md) |
 | `vorsa strike c2h_x1 --node all --q 5f:200f --corner tt,ss` | Single-node strikes on the extracted cell: survival, misses, critical charge per node and output pulses (doc/strike.md) |
 | `vorsa pair c2h_x1 --corner tt,ss` | Double strikes on every pair of storage nodes of the extracted cell: critical charge with equal charge, least share of a 200 fC strike and critical distance (doc/pair.md) |
+| `vorsa glitch c2h_x1 --corner tt,ss` | Glitches on one reset pin through an inv_x1 driver with a block load, in every holding state and during a set and a clear, against the run without a glitch (doc/glitch.md) |
 | `python3 -m vorsa.spacing c2h_x1` | Spacing of every redundant node pair on the built GDS, with the nets named by a KLayout netlist comparison with the CDL; `--bench` prints spacing_margin_um |
 | `vorsa check drc lvs` | `signoff run signoff/vorsa.toml --only drc,lvs`, with its output and exit code unchanged |
 
-`vorsa lib`, `vorsa strike` and `vorsa pair` take `--jobs N` (at least 1) for the ngspice runs at once. Charges of
+`vorsa lib`, `vorsa strike`, `vorsa pair` and `vorsa glitch` take `--jobs N` (at least 1) for the ngspice runs at once. Charges of
 `vorsa strike --q` and `vorsa pair --q` need a unit, f or p, because a bare number would be read as coulombs.
 
 The committed LEF, Liberty, Verilog, template report and between-point reports must equal the rebuilt
