@@ -476,7 +476,7 @@ def test_bench_without_points_fails(signoff_environment, monkeypatch, capsys):
 
 @pytest.mark.parametrize("argv, message", [
     (["c2_x1"], "invalid choice"),
-    (["c2h_x1", "--schematic", "--netlist", "x.spice"], "--schematic takes no"),
+    (["c2h_x1", "--schematic", "--driver", "x.spice"], "--schematic takes no --driver"),
     (["c2h_x1", "--load", "0f"], "--load must be above 0"),
     (["c2h_x1", "--jobs", "0"], "must be at least 1"),
 ])
@@ -544,3 +544,38 @@ def test_study_runs_every_glitch_on_every_pin_in_every_scenario(monkeypatch, tmp
     assert len(result.points) == 4 * 2 * 3 + 2 * 5 * 2 * 3
     assert {(point.pin, point.glitch) for point in result.points} == {
         (pin, kind.name) for pin in glitch.RESETS for kind in glitch.GLITCHES}
+
+
+# c2h_x1 as it was before the split reset, with both halves on RN0
+SHARED = CASES / "c2h_shared.spice"
+
+
+def shared_reset_point(tmp_path, corner, load):
+    header = strike.kit_header(corner, os.environ["PDK_ROOT"])
+    driver = glitch.schematic_netlist("inv_x1", tmp_path)
+    bench = glitch.Bench(C2H, corner.name, corner.vdd, header, str(SHARED), PORTS, str(driver), DRIVER_PORTS, load)
+    scenario = next(item for item in glitch.scenarios(C2H) if item.name == "10 Y1")
+    reference = glitch.reference_job((bench, scenario, str(tmp_path / "reference")))
+    calibration = glitch.calibration_job((bench, scenario, "RN0", 1 * NS, str(tmp_path / "calibration")))
+    [point] = glitch.glitch_job((bench, reference, "RN0", glitch.GLITCHES[1], calibration, str(tmp_path / "glitch")))
+    return point
+
+
+def test_shared_reset_is_caught_with_a_light_load(tmp_path):
+    point = shared_reset_point(tmp_path, CORNERS["tt"], 20e-15)
+    assert point.result == "upset"
+    assert set(point.changed) == {"yb0", "y1", "yb2", "y3", "Y"}
+
+
+@pytest.mark.xfail(strict=True, reason="inv_x1 pulls the 400 fF net only to about 1.2 V in a 1 ns glitch at ss, "
+                                       "which does not reset even the cell with a shared reset")
+def test_shared_reset_is_caught_with_the_block_load_at_ss(tmp_path):
+    point = shared_reset_point(tmp_path, CORNERS["ss"], glitch.NET_LOAD)
+    assert point.result == "upset"
+
+
+def test_netlist_given_with_the_schematic_driver(tmp_path):
+    path, netlist = glitch.netlist_of("c2h_x1", SHARED, True, tmp_path)
+    assert path == tmp_path / "c2h_x1.spice" and "XMN11 foot2 RN0" in path.read_text()
+    path, driver = glitch.netlist_of("inv_x1", None, True, tmp_path)
+    assert path == tmp_path / "inv_x1.spice" and driver.ports == ["A", "Y", "VDD", "VSS"]

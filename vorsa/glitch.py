@@ -624,8 +624,8 @@ def schematic_netlist(name, out):
 
 
 def netlist_of(name, given, schematic, out):
-    """(path, Netlist) of a private copy of the netlist given, of the CDL, or of signoff extract."""
-    if schematic:
+    """(path, Netlist) of a private copy of the netlist given, else of the CDL or of signoff extract."""
+    if schematic and not given:
         given = schematic_netlist(name, Path(out) / "schematic")
     try:
         return strike.private_netlist(name, given, out)
@@ -671,7 +671,8 @@ def arguments(argv):
                         help="ngspice runs at once, at least 1 (default: VORSA_JOBS, else one a core)")
     parser.add_argument("--netlist", type=Path, help="netlist of the cell instead of signoff extract")
     parser.add_argument("--driver", type=Path, help=f"netlist of {DRIVER} instead of signoff extract")
-    parser.add_argument("--schematic", action="store_true", help="netlists of both cells from their CDL")
+    parser.add_argument("--schematic", action="store_true",
+                        help="netlists from the CDL, of the driver and of the cell unless --netlist is given")
     parser.add_argument("--load", type=strike.quantity, help=f"reset net load, default {NET_LOAD * 1e15:g}f")
     parser.add_argument("--out", type=Path, default=ROOT / RUNS)
     parser.add_argument("--bench", action="store_true",
@@ -681,8 +682,8 @@ def arguments(argv):
         args.jobs = command.pool_size(args.jobs)
     except ValueError as error:
         parser.error(str(error))
-    if args.schematic and (args.netlist or args.driver):
-        parser.error("--schematic takes no --netlist or --driver")
+    if args.schematic and args.driver:
+        parser.error("--schematic takes no --driver")
     if args.load is not None and not args.load > 0:
         parser.error("--load must be above 0")
     return args
