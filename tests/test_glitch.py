@@ -477,7 +477,9 @@ def test_bench_without_points_fails(signoff_environment, monkeypatch, capsys):
 @pytest.mark.parametrize("argv, message", [
     (["c2_x1"], "invalid choice"),
     (["c2h_x1", "--schematic", "--driver", "x.spice"], "--schematic takes no --driver"),
-    (["c2h_x1", "--load", "0f"], "--load must be above 0"),
+    (["c2h_x1", "--load", "0f"], "must be above 0"),
+    (["c2h_x1", "--load", "400"], "needs a unit, f or p"),
+    (["c2h_x1", "--load", "x1f"], "is not a number"),
     (["c2h_x1", "--jobs", "0"], "must be at least 1"),
 ])
 def test_wrong_arguments_end_in_one_line(argv, message, capsys):

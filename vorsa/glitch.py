@@ -2,6 +2,7 @@
 # glitch.py  Reset glitches through a real driver on the hardened cells
 # ==============================================================================
 
+import argparse
 import math
 import os
 import sys
@@ -663,6 +664,16 @@ def glitch_cells():
     return sorted(name for name, cell in facts.every().items() if cell.holding and set(RESETS) <= set(cell.inputs))
 
 
+def capacitance(text):
+    """A load in fF or pF; a bare number is refused, because it would be read as farads."""
+    if not text.strip().lower().endswith(("f", "p")):
+        raise argparse.ArgumentTypeError(f"load {text!r} needs a unit, f or p (e.g. 20f)")
+    value = strike.quantity(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"load {text!r} must be above 0")
+    return value
+
+
 def arguments(argv):
     parser = command.Parser(prog="vorsa glitch")
     parser.add_argument("cell", choices=glitch_cells())
@@ -673,7 +684,7 @@ def arguments(argv):
     parser.add_argument("--driver", type=Path, help=f"netlist of {DRIVER} instead of signoff extract")
     parser.add_argument("--schematic", action="store_true",
                         help="netlists from the CDL, of the driver and of the cell unless --netlist is given")
-    parser.add_argument("--load", type=strike.quantity, help=f"reset net load, default {NET_LOAD * 1e15:g}f")
+    parser.add_argument("--load", type=capacitance, help=f"reset net load, default {NET_LOAD * 1e15:g}f")
     parser.add_argument("--out", type=Path, default=ROOT / RUNS)
     parser.add_argument("--bench", action="store_true",
                         help="signoff command bench, at the corner that signoff sets, with the schematic driver")
@@ -684,8 +695,6 @@ def arguments(argv):
         parser.error(str(error))
     if args.schematic and args.driver:
         parser.error("--schematic takes no --driver")
-    if args.load is not None and not args.load > 0:
-        parser.error("--load must be above 0")
     return args
 
 
