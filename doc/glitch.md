@@ -9,11 +9,11 @@ reset net, glitches one pin at a time, and compares every run with the same run 
 
 A glitch must leave the stored code and must move no output past VDD/2 that does not move without it.
 Both cells met this at every one of their 864 points on the schematic netlists at tt and ss, with the
-block load of 400 fF and with a light load of 20 fF. Inside a set or a write the glitch holds one half
-back, so the output moves once but up to 1.58 ns late. With 400 fF the inv_x1 pulls the pin only to 1.14
-to 1.22 V in a 1 ns glitch, which at ss does not reset even a c2h_x1 whose two halves share one reset
-(Section 4.2). The light load takes the pin to full rail in a 1 ns glitch, and then the shared reset
-fails at tt and ss.
+block load of 400 fF and with a light load of 20 fF, and c2h_x1 met it again on the netlist of `signoff
+extract` (Section 3.1). Inside a set or a write the glitch holds one half back, so the output moves once
+but up to 1.58 ns late. With 400 fF the inv_x1 pulls the pin only to 1.14 to 1.22 V in a 1 ns glitch,
+which at ss does not reset even a c2h_x1 whose two halves share one reset (Section 4.2). The light load
+takes the pin to full rail in a 1 ns glitch, and then the shared reset fails at tt and ss.
 
 ## 1. Bench
 
@@ -138,9 +138,9 @@ every run.
 
 ## 3. Results
 
-The results of each cell are given in the following table. The closest held output is the least distance
-from VDD/2 of an output that does not move without the glitch, so a larger figure is better. The lag is
-the largest delay of an output that moves in a set, clear or write.
+The results of each cell on the schematic netlists are given in the following table. The closest held
+output is the least distance from VDD/2 of an output that does not move without the glitch, so a larger
+figure is better. The lag is the largest delay of an output that moves in a set, clear or write.
 
 | Cell | Corner | Load (fF) | Points | Failures | Closest held output (V) | Largest lag, 0.3 ns (ps) | Largest lag, 1 ns (ps) | Largest lag, 200 fC (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -159,6 +159,23 @@ state with Y = 1 (c2h_x1) or with a stored one or zero (rbit_x1). There one half
 the output's guard gate drives it no more and it floats. Seven points of rbit_x1 at ss with 400 fF were
 read at the second read time (13.1 ns), all of them 1 ns glitches during a write, and every other point
 was read at the first.
+
+### 3.1 c2h_x1 Extracted
+
+The layout of c2h_x1 with two reset pins was run as well, on the netlists of `signoff extract` for c2h_x1
+and inv_x1 (Section 5). Its results are given in the following table, in the form of the table above.
+
+| Cell | Corner | Load (fF) | Points | Failures | Closest held output (V) | Largest lag, 0.3 ns (ps) | Largest lag, 1 ns (ps) | Largest lag, 200 fC (ps) |
+|---|---|---|---|---|---|---|---|---|
+| c2h_x1 | tt | 400 | 84 | 0 | 1.579 | 633 | 1211 | 10 |
+| c2h_x1 | ss | 400 | 84 | 0 | 1.464 | 990 | 1390 | 25 |
+| c2h_x1 | tt | 20 | 84 | 0 | 1.532 | 404 | 1070 | 177 |
+| c2h_x1 | ss | 20 | 84 | 0 | 1.399 | 536 | 1059 | 815 |
+
+The input widths differ from those of the schematic by at most 3 ps, and the pin's lowest levels by at
+most 0.03 V. Every point was read at the first read time.
+
+### 3.2 Lag
 
 A glitch that overlaps a set or a write holds one half of the storage at spacer until the pin returns,
 and the output moves once when both halves agree. The lag grows with the glitch's width and its offset,
@@ -185,7 +202,9 @@ pulse outside its spread and an unsettled run end the bench with a non-zero exit
 
 `signoff sim signoff/vorsa.toml glitch_c2h_x1 --schematic`, run at commit f0e0907, gave glitch_failures =
 0 and glitch_points = 84 at tt and ss, the same points as Section 3, in 70 s of wall time and 164 CPU-s
-for both corners. The row glitch_rbit_x1 cannot run until rbit_x1 has a layout and stands in
+for both corners. On the netlist of `signoff extract`, after the layout with two reset pins was merged,
+`signoff sim signoff/vorsa.toml glitch_c2h_x1` at commit ba2f56a gave the same two figures in 105 s of
+wall time and 215 CPU-s. The row glitch_rbit_x1 cannot run until rbit_x1 has a layout and stands in
 library.cells, and it is listed on signoff/pending. On the schematics a corner of rbit_x1 took 194 to 213
 s of wall time with 2 jobs (Section 5), so the benches state `minutes = 10` for c2h_x1 and 20 for
 rbit_x1.
@@ -211,16 +230,17 @@ nearer full rail.
 
 ## 5. Runs
 
-The figures of Sections 2 and 3 come from the commands below, run from the repository root on 2026-12-21
-at commit f0e0907 with ngspice-45 and PDK_ROOT=/opt/pdk, once for each cell and corner. Each run wrote
-its points to build/glitch_block/CELL_CORNER.csv or build/glitch_light/CELL_CORNER.csv.
+The figures of Section 2 and of Section 3 outside 3.1 come from the commands below, run from the
+repository root on 2026-12-21 at commit f0e0907 with ngspice-45 and PDK_ROOT=/opt/pdk, once for each cell
+and corner. Each run wrote its points to build/glitch_block/CELL_CORNER.csv or
+build/glitch_light/CELL_CORNER.csv.
 
     build/venv/bin/python -m vorsa glitch CELL --schematic --corner CORNER --jobs 2 --out build/glitch_block
     build/venv/bin/python -m vorsa glitch CELL --schematic --corner CORNER --jobs 2 --load 20f --out build/glitch_light
 
-The size and run time of each run are given in the following table. The transients count the steps of
-the width search, one run without a glitch for each scenario and one run for each point, and the CPU
-time counts every child process.
+The size and run time of each run are given in the following table. The transients count the steps of the
+width search, one run without a glitch for each scenario and one run for each point, and the CPU time
+counts every child process.
 
 | Cell | Corner | Load (fF) | Transients | Wall (s) | CPU (s) |
 |---|---|---|---|---|---|
@@ -233,17 +253,32 @@ time counts every child process.
 | rbit_x1 | tt | 20 | 158 | 189.0 | 362.9 |
 | rbit_x1 | ss | 20 | 156 | 168.4 | 309.7 |
 
-The runs of Section 4.2 were made on the same date at commit 10d3011, which adds the shared copy and
-lets `--netlist` stand with `--schematic`, with the commands below. They took 32 to 43 s of wall time
-and 49 to 66 CPU-s for each corner.
+The runs of Section 4.2 were made on the same date at commit 10d3011, which adds the shared copy and lets
+`--netlist` stand with `--schematic`, with the commands below. They took 32 to 43 s of wall time and 49
+to 66 CPU-s for each corner.
 
     build/venv/bin/python -m vorsa glitch c2h_x1 --netlist tests/cases/glitch/c2h_shared.spice --schematic --corner CORNER --jobs 2 --out build/glitch_shared_block
     build/venv/bin/python -m vorsa glitch c2h_x1 --netlist tests/cases/glitch/c2h_shared.spice --schematic --corner CORNER --jobs 2 --load 20f --out build/glitch_shared_light
 
+The runs of Section 3.1 were made on the same date at commit ba2f56a, which merges the layout of c2h_x1
+with two reset pins from main, after `vorsa build c2h_x1 inv_x1`. Each command extracts c2h_x1 and inv_x1
+with `signoff extract signoff/vorsa.toml CELL --to build/extracted`. The commands and their run times are
+given below.
+
+    build/venv/bin/python -m vorsa glitch c2h_x1 --corner CORNER --jobs 2 --out build/glitch_extracted_block
+    build/venv/bin/python -m vorsa glitch c2h_x1 --corner CORNER --jobs 2 --load 20f --out build/glitch_extracted_light
+
+| Cell | Corner | Load (fF) | Transients | Wall (s) | CPU (s) |
+|---|---|---|---|---|---|
+| c2h_x1 | tt | 400 | 120 | 64.4 | 94.4 |
+| c2h_x1 | ss | 400 | 124 | 50.4 | 73.6 |
+| c2h_x1 | tt | 20 | 98 | 46.4 | 68.3 |
+| c2h_x1 | ss | 20 | 100 | 41.7 | 77.3 |
+
 ## 6. Scope
 
-The runs used the schematic netlists of c2h_x1, rbit_x1 and inv_x1, because the layouts with two reset
-pins are not on main yet, and they must be repeated on the netlists of `signoff extract`. The driver is
-inv_x1 and the net is one lumped capacitor, with no wire resistance. The other pin's driver was never
-glitched, and a glitch on both nets at once was not run, because that is a reset. Device mismatch, the ff
-corner and output loads other than 10 fF were not simulated.
+rbit_x1 was run on its schematic netlist only, because its layout is not drawn yet, and its runs must be
+repeated on the netlist of `signoff extract`. c2h_x1 was run on both. The driver is inv_x1 and the net is
+one lumped capacitor, with no wire resistance. The other pin's driver was never glitched, and a glitch on
+both nets at once was not run, because that is a reset. Device mismatch, the ff corner and output loads
+other than 10 fF were not simulated.
