@@ -154,6 +154,18 @@ def label(cell, levels, state):
     return f"{text} from {''.join(str(state[name]) for name in cell.state_names)}"
 
 
+def changes(cell, levels, state):
+    """Each legal change of one input from a vector and state, as (pin, vector after, state after)."""
+    for pin in cell.inputs:
+        after = dict(levels, **{pin: 1 - levels[pin]})
+        if facts.is_legal(cell, after):
+            yield pin, after, facts.step(cell, after, state)
+
+
+def node(levels, state):
+    return tuple(levels.values()), tuple(state.values())
+
+
 def tour(cell):
     """Legal vectors, one input changed at a time, that make every legal change from every reachable state.
 
@@ -163,62 +175,48 @@ def tour(cell):
     """
     legal = [levels for levels in facts.vectors(cell.inputs) if facts.is_legal(cell, levels)]
     start = next(levels for levels in legal if forces(cell, levels))
+    here = (start, facts.step(cell, start, None))
+    items = [(start, here[1], facts.output_levels(cell, *here))]
 
-    def key(levels, state):
-        return tuple(levels.values()), tuple(state.values())
-
-    def changes(levels, state):
-        for pin in cell.inputs:
-            after = dict(levels, **{pin: 1 - levels[pin]})
-            if facts.is_legal(cell, after):
-                yield pin, after, facts.step(cell, after, state)
-
-    state = facts.step(cell, start, None)
-    items = [(start, state, facts.output_levels(cell, start, state))]
-    made, here = set(), (start, state)
-    seen, queue = {key(*here)}, [here]
+    # every change from every state that the start reaches
+    nodes, queue = {node(*here): here}, [here]
     while queue:
-        for _, after, following in changes(*queue.pop()):
-            if key(after, following) not in seen:
-                seen.add(key(after, following))
+        for _, after, following in changes(cell, *queue.pop()):
+            if node(after, following) not in nodes:
+                nodes[node(after, following)] = (after, following)
                 queue.append((after, following))
-    left = {(key(levels, state), pin) for levels, state in
-            [(dict(zip(cell.inputs, k[0])), dict(zip(cell.state_names, k[1]))) for k in seen]
-            for pin, _, _ in changes(levels, state)}
+    left = {(key, pin) for key, found in nodes.items() for pin, _, _ in changes(cell, *found)}
 
     while left:
-        open_pins = [pin for pin, _, _ in changes(*here) if (key(*here), pin) in left]
-        if open_pins:
-            route = [open_pins[0]]
-        else:
-            route = nearest(cell, here, left, changes, key)
-        for pin in route:
+        route = [pin for pin, _, _ in changes(cell, *here) if (node(*here), pin) in left][:1]
+        for pin in route or nearest(cell, here, {key for key, _ in left}):
             levels, state = here
             after = dict(levels, **{pin: 1 - levels[pin]})
             following = facts.step(cell, after, state)
-            left.discard((key(levels, state), pin))
+            left.discard((node(levels, state), pin))
             items.append((after, state, facts.output_levels(cell, after, following)))
             here = (after, following)
     return items
 
 
-def nearest(cell, here, left, changes, key):
-    """Pins that lead by the fewest changes to a state with a change not yet made."""
-    before, queue = {key(*here): None}, [here]
+def nearest(cell, here, wanted):
+    """Pins that lead by the fewest changes to one of the wanted nodes."""
+    before, queue = {node(*here): None}, [here]
     while queue:
         following = []
         for levels, state in queue:
-            for pin, after, next_state in changes(levels, state):
-                if key(after, next_state) in before:
+            for pin, after, state_after in changes(cell, levels, state):
+                key = node(after, state_after)
+                if key in before:
                     continue
-                before[key(after, next_state)] = (key(levels, state), pin)
-                if any(item[0] == key(after, next_state) for item in left):
-                    route, point = [], key(after, next_state)
-                    while before[point]:
-                        point, pin_taken = before[point]
-                        route.append(pin_taken)
+                before[key] = (node(levels, state), pin)
+                if key in wanted:
+                    route = []
+                    while before[key]:
+                        key, taken = before[key]
+                        route.append(taken)
                     return route[::-1]
-                following.append((after, next_state))
+                following.append((after, state_after))
         queue = following
     raise ValueError(f"{cell.name}: input changes are left that no path reaches")
 
@@ -464,7 +462,6 @@ def run_one(arguments):
 
 def steps(cell, corner, run, values, landings):
     """Judged steps of one run. An expected run name stands for the rail that run landed on."""
-    name = cell.name if hasattr(cell, "name") else cell
     judged = []
     for probe in run.probes:
         if not probe.judged:
@@ -474,9 +471,10 @@ def steps(cell, corner, run, values, landings):
         if isinstance(expected, str):
             expected = landings.get((expected, probe.output))
             if expected is None:
-                judged.append(Step(name, corner.name, run.name, probe.label, probe.output, "none", measured, False))
+                judged.append(Step(cell.name, corner.name, run.name, probe.label, probe.output, "none", measured,
+                                   False))
                 continue
-        judged.append(Step(name, corner.name, run.name, probe.label, probe.output, expected, measured,
+        judged.append(Step(cell.name, corner.name, run.name, probe.label, probe.output, expected, measured,
                            judge(measured, expected, corner.vdd)))
     return judged
 
