@@ -45,3 +45,19 @@ def test_arc_without_power_fails(monkeypatch):
     library = verilog.parse((CASES / "verilog_lib" / "vorsa_tt_case.lib").read_text())
     with pytest.raises(verilog.LibertyError, match="lacks a rise or fall table"):
         compare.figures(library, "inv_x1", "A")
+
+
+# the C-element table
+def test_c_elements_are_the_cells_that_store_y_from_a_and_b():
+    assert compare.c_elements() == ["c2_x1", "c2h_x1"]
+
+
+@pytest.mark.parametrize("cell, whens", [("c2_x1", ("B&RN", "!B&RN")), ("c2h_x1", ("B&RN0&RN1", "!B"))])
+def test_arc_a_to_y_with_every_reset_pin_high(cell, whens):
+    assert compare.c_element_whens(cell) == whens
+
+
+def test_c_element_figures_read_the_arcs_of_their_when():
+    library = verilog.parse((CASES / "verilog_lib" / "vorsa_tt_case.lib").read_text())
+    with pytest.raises(verilog.LibertyError, match="lacks a rise or fall table"):
+        compare.figures(library, "c2_x1", "A", when=("B&RN", "!B&RN"))

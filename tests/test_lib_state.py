@@ -337,3 +337,11 @@ def test_garbled_dc_run_is_not_repeated_as_a_transient(tmp_path, monkeypatch):
     with pytest.raises(SimulationError, match="is not a number"):
         lib.run_job((split_job(tmp_path), str(tmp_path / "run")))
     assert len(decks) == 1
+
+
+def test_when_allows_levels_by_its_literals():
+    assert lib.allows("!B&RN0", {"B": 0, "RN0": 1, "A": 1})
+    assert not lib.allows("!B&RN0", {"B": 0, "RN0": 0})
+    assert not lib.allows("!B&RN0", {"B": 1, "RN0": 1})
+    assert lib.allows("", {"B": 1})
+    assert lib.allows("!B&RN0", {"B": 0})
