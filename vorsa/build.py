@@ -205,6 +205,11 @@ def report(table, template, drawn, tie_figures, library, pin_access, measured):
     reset_devices = 2 * 2
     stand_in = (f", counting four transistors for {' and '.join(undrawn)}, which "
                 f"{'is' if len(undrawn) == 1 else 'are'} not drawn yet" if undrawn else "")
+    # rbit_x1: foot and pull-up of each stage on its own pin, and the write gate and keeper leg on the other
+    register_text = ""
+    if "rbit_x1" in counts:
+        register_text = (f"The hardened rbit_x1 takes {counts['rbit_x1']} transistors, of which 8 reset a half of "
+                         "its storage and 8 block a write while the other half is reset. ")
     rule = table["node_spacing_um"]
     pair_rows, apart, unmeasured = [], [], []
     for name, entry in table.node_pairs.items():
@@ -286,7 +291,7 @@ def report(table, template, drawn, tie_figures, library, pin_access, measured):
         "30 transistors for the register bit of two C-elements and 44 for the single-stage RS bit with enable. "
         f"The same two-C-element bit built from this library (two c2_x1, one nor2_x1 and one inv_x1{stand_in}) takes "
         f"{two_c} transistors, of which {reset_devices} are the reset devices that the paper's bit does not have. "
-        "The counts are compared and not gated.",
+        f"{register_text}The counts are compared and not gated.",
         "## 7. Redundant Node Pairs",
         "A double strike flips a cell only through junctions that collect: the NMOS drains of a node that is high "
         "and the PMOS drains of a node that is low. The spacing of a pair is therefore the least distance between "
