@@ -17,12 +17,16 @@ design review that concern the same work. Findings Q1 to Q12 come from a review 
 (cell folders, pin access, errors) by a helper with no part in it, which added a scratch cell folder and tried
 bad facts files, pin shapes and command lines. Finding P1 comes from the pair study of issue 11, and findings
 P2 to P11 from a review of that study by a helper with no part in it, which reran the worst pair, worked pairs
-at the rule and tried the fault and bad inputs. A row whose test is not built yet names the row of the pending
+at the rule and tried the fault and bad inputs. Findings V6 to V10 are those of Section 4 of the vorsa design
+review, on the split reset. Findings R12-1 to R12-7 come from a review of the rbit_x1 schematic and of the split
+reset of rbit_x1 and c2h_x1, made by a helper with no part in them with about 6,000 ngspice runs of the
+schematics at tt and ss, before any layout of rbit_x1 existed. A row whose test is not built yet names the row of the pending
 list (signoff/pending) that stands for it. Section numbers in the table refer to the vorsa architecture unless
 another document is named.
 
-The library now holds the row template and the central cells inv_x1, nand2_x1, c2_x1, c2h_x1 and tap. Every
-other cell, study and fault is held on the pending list.
+The library now holds the row template and the central cells inv_x1, nand2_x1, c2_x1, c2h_x1 and tap, with two
+reset pins on c2h_x1. rbit_x1 has its schematic, facts, Verilog model and studies on the schematic, and no
+layout yet. Every other cell, study and fault is held on the pending list.
 
 
 1. Findings
@@ -231,13 +235,19 @@ The findings and their coverage are listed in the following table.
        study reports the output pulse of every point: strikes on the yb nodes of c2h_x1 give none, and a
        strike on Y itself gives 587 ps (tt) and 809 ps (ss) at 200 fC (doc/strike.md).
    * - U2
-     - RN drives both yb nodes. A low pulse on RN of 200 ps (tt) or 300 ps (ss) resets c2h_x1 from Y = 1,
-       exactly as it resets c2_x1, and a 200 fC strike on the output of an inv_x1 driving RN reset it at ss.
-       One strike in a shared reset tree resets every cell on its branch.
+     - RN drove both yb nodes. A low pulse on RN of 200 ps (tt) or 300 ps (ss) reset c2h_x1 from Y = 1,
+       exactly as it reset c2_x1, and a 200 fC strike on the output of an inv_x1 driving RN reset it at ss.
+       One strike in a shared reset tree reset every cell on its branch.
      - high
-     - Not fixed. A fix needs two reset pins, one for each yb node, fed from separate drivers, or a filter
-       on RN, and either changes the cell's pins and the demonstrator. The case stands on the pending list.
-     - Pending row ``brief:reset``.
+     - Fixed by two reset pins. RN0 resets the half of yb0 (of qb0 and rb0 in rbit_x1) and RN1 the other half,
+       and the block feeds them from separate nets, so a glitch on one net reaches one half of each cell,
+       which the other half restores. A filter on one pin was not chosen: its delay must exceed 1 ns at the
+       fastest corner while the reset pulse grows by the same delay at ss, and its output is a single node
+       that a strike turns into a reset of the half it drives, so each half needs its own filter and the
+       cells grow by about 20 transistors each. The cost of two pins is one more pin on each hardened cell, two
+       reset trees in a block (V8, V10), a function for one pin low alone (V9) and a crowbar current while the
+       halves are split (425 uA at tt and 247 uA at ss in rbit_x1, R12-4).
+     - Benches glitch_c2h_x1 and glitch_rbit_x1 with their rows of signoff/vorsa.toml (doc/glitch.md).
    * - U3
      - The bare internal nodes n0, p0, n2 and p2 sit at mid levels in some holding states (n0 at 2.40 V at
        tt when Y = 0 at input 10) and act as their yb node when struck. A strike study that picks the
@@ -605,11 +615,13 @@ The findings and their coverage are listed in the following table.
        folder a cell breaks the paths of the c2h_uncoupled patch.
      - medium
      - The patch moved with the files in the same change (cells/c2h_x1/), and it was written again for the
-       named slots of c2h_x1. No row cell was added in this change, so the central block still uses every
-       row cell. The stand-in block grows with each row cell as it lands, which the issues that add
-       rbit_x1 and the other cells must do.
+       named slots of c2h_x1 and again for its two reset pins. The stand-in block feeds RN0 and RN1 of every
+       c2h_x1 from two ports, and the flow stops when OpenROAD drops an instance pin that its Liberty lacks
+       (flow/Makefile, target links). rbit_x1 has no layout yet, so it is not in library.cells and the
+       block does not place it; the block must gain rbit_x1 instances in the change that draws it
+       (flow/central/central.v is ready for them). Open under ``brief:rbit_x1``.
      - signoff faults (c2h_uncoupled caught by spec:c2h_single_survival on the moved patch) in the CI of
-       every step; signoff routed on the central block.
+       every step; signoff routed on the central block; tests/test_flow.py (the pin guard).
    * - P1
      - node_spacing_um was a round 2.0 um, set before any double strike was simulated. The pair study gives
        a critical distance of 2.37 to 2.48 um at ss for yb0 and y1 (charge sharing falling as exp(-d/lambda)
@@ -705,6 +717,178 @@ The findings and their coverage are listed in the following table.
      - No change. The fault guards the rule, which is what the spec row holds. A rule for each relation
        would state the study's result more closely and can be considered when rbit_x1 is drawn.
      - doc/pair.md (run pair-1); bench on the patched copy.
+   * - V6
+     - The acceptance run of the split reset put a 200 fC pulse on the reset net. On the cell bench the pin
+       is an ideal source, which is never struck, and on a real net 200 fC moves a few hundred fF by tenths
+       of a volt, so the run could not fail. The threat is a struck driver whose output goes full rail.
+     - high
+     - Fixed. The glitch bench (vorsa/glitch.py) drives one reset pin through an inv_x1 with a block load of
+       400 fF, with full-rail pulses calibrated to 0.3 and 1 ns at VDD/2 on the pin and a 200 fC strike on the
+       driver's output, in every holding state and at five offsets around each set and clear, at tt and ss,
+       and judges every storage node and output against the run without a glitch. With 400 fF the inv_x1
+       cannot pull the pin past VDD/2 at ss within 1 ns, so a shared-reset copy of c2h_x1 is caught at tt
+       only (listed miss in tests/test_glitch.py); the documented runs repeat every case at 20 fF.
+     - Benches glitch_c2h_x1 and glitch_rbit_x1 with their rows in signoff/vorsa.toml; doc/glitch.md.
+   * - V7
+     - A glitch on one net reaches one half of every cell on the branch at once. If I of rbit_x1 followed
+       one half, I would drop on every bit together and the stage's indicator would see a false spacer.
+     - high
+     - Fixed for the handshake. Q and QB are guard gates on both halves and I is a NOR of Q and QB with an
+       inverter, so no output is driven while the halves disagree. The glitch bench fails on any output that
+       crosses VDD/2 when the run without a glitch does not. During a direct overwrite with E high a glitch
+       still drops I (R12-1), which stays open.
+     - Benches glitch_c2h_x1 and glitch_rbit_x1; R12-1 for the overwrite.
+   * - V8
+     - Separate drivers are not separate if both reset trees branch from one port or buffer, or if their last
+       drivers lie next to each other.
+     - high
+     - Open for the demonstrator. The stand-in block of signoff routed has two reset ports (rn0 and rn1) and
+       feeds RN0 and RN1 of every hardened cell from them, but the netlist check of the two trees and the
+       spacing of their last drivers belong to the demonstrator.
+     - Pending row ``brief:pipe`` (the demonstrator's reset netlist check).
+   * - V9
+     - One reset pin asserted alone is a legal input with its own function, which a statetable that treats
+       each pin as a reset, or one that resets only with both pins low, describes wrongly. A split state
+       draws a crowbar current.
+     - medium
+     - Fixed. The facts of c2h_x1 and rbit_x1 give the function of one pin low alone (hold, except that
+       A = B = 0 clears c2h_x1 and the return to spacer clears rbit_x1, and every write is blocked), and the
+       statetable, the primitives (vorsa_c2h and the rbit primitive in verilog/vorsa_udp.v) and the leakage
+       states are written from them, the split states with their crowbar current.
+     - signoff logic, liberty and arcs on c2h_x1 and rbit_x1; tests/test_facts.py (one pin alone);
+       tests/test_lib_state.py.
+   * - V10
+     - Reset acts only while both nets are low. Two pulses that do not overlap never reset, so a power-up
+       from mixed states is not reset although each pin meets its own width.
+     - medium
+     - Stated in the datasheets of the hardened cells: reset needs both pins low together for the minimum
+       width plus the worst skew between the two trees. The skew bound belongs to the block's constraints and
+       is checked on the demonstrator.
+     - vorsa cstate (reset of both pins together and skewed release from mixed states, doc/c_elements.md
+       and doc/rbit.md); the demonstrator's reset run at ss (pending row ``brief:pipe``).
+   * - R12-1
+     - A 1 ns glitch on one reset pin during a direct overwrite with E high (one to zero or zero to one)
+       takes Q and QB both below VDD/2, and I falls to between −0.07 and 1.11 V before the write
+       completes. This happened in 8 runs at tt (glitch starting 0.55 to 0.65 ns after the R or S edge)
+       and 12 at ss (0.90 to 1.05 ns), on both pins. The pin stops the new code in the half that it
+       resets, while the other half still clears the old code through its cross term (qb2 is pulled up
+       through rb2 alone). The outputs then go 10, 00, 01, which a receiver takes as an extra spacer and
+       token. The handshake never overwrites directly, but Section 4.3 makes it a legal sequence and the
+       requirement names a glitch during a set and a clear.
+     - medium
+     - Open. The proposed fix takes each cross term from both halves of the other store. The pull-up branch of qb0 and qb2 then
+       conducts only while rb0 and rb2 are both low (two PMOS in series), their keeper pull-down conducts
+       while either is high (two NMOS in parallel), and rb0 and rb2 are treated the same with qb0 and qb2.
+       This adds 8 transistors (102). A review copy of the schematic with this change gave the same
+       switch-level table, held every code at every legal input, matched the facts in the random walks
+       listed below, kept every code under 200 fC strikes at ss, and showed no extra crossing of I in the
+       1,184 runs of the fine sweep at tt and ss. Seven of those runs still failed on an output that
+       hovered at VDD/2 (R12-2), and the Q = QB = 1 overlap of a direct overwrite grows (R12-5). Any other
+       circuit that clears the old code only after both halves hold the new one would serve as well. The
+       change was not made in the schematic of this issue, because the layout of the 94-transistor cell was
+       being drawn from it, and it goes in with that layout.
+     - Not yet covered: the glitch bench holds writes from spacer and returns to spacer only. A glitch
+       bench or test that sweeps the glitch start through both overwrites, both pins, 0.3 and 1 ns, at tt
+       and ss, and fails on any crossing of I. Pending row ``brief:rbit_x1``.
+   * - R12-2
+     - A glitch during any write stops the output that is being written between 0.3 and 0.7 VDD, undriven,
+       until the pin returns. With 1 ns glitches the output stays in that band for up to 1.43 ns at tt and
+       1.66 ns at ss, against 0.20 and 0.30 ns without a glitch, and in two ss runs (RN0, 1.2 ns after the
+       edge) Q hovered at 1.41 to 1.54 V and crossed VDD/2 three times. I is a NOR of Q and QB whose
+       threshold lies below VDD/2, so I is high while neither Q nor QB is above 0.7 VDD for up to 1.04 ns
+       in a write from spacer and up to 1.22 ns in an overwrite, which never happens without a glitch.
+       With 0.3 ns glitches the figures are 0.70 ns in the band and 0.37 ns of I leading. A completion
+       detector on I can thus acknowledge while Q is at mid-rail. c2h_x1 shows the same pause, with Y in
+       the band for up to 1.24 ns (tt) and 1.40 ns (ss), and no extra crossing in 560 runs.
+     - medium
+     - Open, and no fix was simulated. I could be a guard gate on the four storage nodes (high while
+       qb0 and qb2 are low or rb0 and rb2 are low, low while all four are high, held otherwise), so that
+       it cannot lead Q and QB. Otherwise the datasheet and the glitch requirement must allow a write to
+       pause for the glitch length with its output undriven at mid-rail. The change of R12-1 leaves this
+       as it is (I leads by up to 1.06 ns).
+     - Not yet covered: the glitch bench of R12-1 with sets and clears from spacer, printing the time in
+       which I is high and neither output is above 0.7 VDD, bounded at 0. Pending row ``brief:rbit_x1``.
+   * - R12-3
+     - The facts file says that it lists each stored code at every legal input that keeps it, but it
+       lists seven holding states. A one held at (E, R, S) = (0, 1, 0) and a zero held at (0, 0, 1), both
+       with both pins high, are missing. They are reached by single changes (R rises in "one E" while RN0
+       is low, then E falls and RN0 rises) and hold statically for 20 us at 1 nA or less at tt and ss. They are
+       the states in which the cross term works through R or S: a 200 fC strike on rb0 pulls qb0 past
+       VDD/2 (tt and ss), and one on d0 pulls both qb0 and rb0 past it (ss). The strike study takes its
+       holding states from the facts, so it would leave them out. The 30 pairs of input and code that
+       hold with one pin low are neither listed nor excluded by a stated rule.
+     - medium
+     - Open. The strike bench enters a holding state by switching every input at once, which from a one
+       to (0, 1, 0) passes through the spacer, so the two states need an ordered entry first. Then add "one R" and "zero S". Add a facts test that compares the holding list with every legal input
+       and reachable state that holds, and state in the file that inputs with one pin low are left out
+       of the holding states, with the reason (R12-4).
+     - Not yet covered: tests/test_facts.py and the strike bench of rbit_x1 over nine holding states at
+       tt and ss. Pending row ``brief:rbit_x1``. doc/rbit.md, Section 4, names the two states.
+   * - R12-4
+     - With one pin low and a code stored, q3 or q1 (r3 or r1 for a zero) sits at 1.12 V (tt) or 1.05 V
+       (ss) between a conducting NMOS and PMOS. The cell then draws 425 uA (tt) and 247 uA (ss), and Q or
+       QB is undriven (3.42 V at tt after 20 us). The code held for 20 us in all 24 runs and came back on
+       release without an output crossing. In this state only one half is hardened: a 200 fC strike at ss
+       on the half that is not reset lost the code in 10 of 57 strikes with RN0 low and 10 of 54 with
+       RN1 low ("one E", "zero E" and "one S"), and the cell ended at spacer.
+     - low
+     - No fix in the cell, because the split reset leaves one half alone while one pin is low. The time
+       that one pin may be low alone is bounded by the skew of V10 and stated in the datasheet, and the
+       one-pin inputs are leakage states in Liberty (V9).
+     - Liberty leakage states of c2h_x1 with one pin low (lib/); those of rbit_x1 once it is drawn, and
+       the datasheet (pending rows ``brief:rbit_x1`` and ``brief:datasheets``).
+   * - R12-5
+     - A direct overwrite takes Q and QB both above VDD/2 for 0.31 to 0.35 ns at tt and 0.52 to 0.55 ns
+       at ss with 10 fF, and 0.09 to 0.23 ns with 100 fF, because the old code is cleared only after the
+       new one is stored. I stays high. A dual-rail receiver with zero spacer sees the illegal code 11.
+       The change of R12-1 makes the overlap 0.69 to 0.73 ns (tt) and 1.11 to 1.19 ns (ss) at 10 fF.
+     - low
+     - No fix, because the handshake never overwrites directly. The datasheet must state that a code change
+       without a spacer passes through Q = QB = 1 for about one output delay.
+     - Not yet covered: an own test of the direct overwrite in ngspice that measures the overlap and the
+       minimum of I. Pending rows ``brief:rbit_x1`` and ``brief:datasheets``.
+   * - R12-6
+     - Q and QB are guard gates with two devices in series, and I follows them through a NOR and an
+       inverter. From the S edge, Q crosses VDD/2 after 0.87 ns (tt, 10 fF) to 3.09 ns (ss, 148 fF) with
+       a 20 to 80 % slew of 0.33 to 2.66 ns, and I after 1.06 to 4.35 ns. In the sequence run at ss with
+       100 fF, the written output had reached only 2.81 to 2.85 V 4.8 ns after the input edge.
+     - low
+     - No fix. The Liberty tables and a max_capacitance like that of c2h_x1 (0.148 pF) carry the figures,
+       and the datasheet gives the S to I delay, which sets the stage cycle.
+     - ``vorsa lib`` arcs of rbit_x1 at tt and ss, once it is drawn (pending row ``brief:rbit_x1``).
+   * - R12-7
+     - Several series nets carry a storage node's level and act as it when struck: a0 and a2 (S high), d0
+       and d2 (R high), b0, c0, b2 and c2 (S low), e0, t0, e2 and t2 (R low). Through the cross term a
+       strike can move nodes of both stores. At ss, 36 of 131 strikes at 200 fC move another storage node
+       past VDD/2 and 10 of them move two (d0 moves qb0 and rb0 in "one R"). At 1 pC a strike on d0 moves
+       qb0, q3, rb0 and r1, and the cell still recovers. No single strike upset rbit_x1 at 200 fC (tt, ss)
+       or at 500 fC and 1 pC (ss), 131 strikes each. Double strikes across the two stores therefore need
+       the same care as those inside a store.
+     - medium
+     - Done on the schematic. The pair study of rbit_x1 strikes every pair of the eight storage nodes (28
+       pairs), with the nets that follow a node joining its junctions (P9), and node_pairs holds the 14
+       pairs that flip the cell in run pair-4 (doc/pair.md, Section 3.4).
+       With the change of R12-1 no single strike moves a node of the other store past VDD/2 (18 strikes
+       move one other node, none moves two).
+     - ``vorsa pair rbit_x1`` and the pair bench; pending rows ``brief:rbit_x1`` and
+       ``vorsa:spec:rbit_pair_spacing``.
+
+The review also worked the following cases and found them sound. Every code at every legal input with both
+pins high ends at the code of the facts and holds statically for 20 us, at 1 nA or less, at tt and ss. The
+sequence (E, R, S) = (1,1,0), (1,0,0), (1,0,1) ends at Q = 1 and QB = 0 at tt and ss with 10 and 100 fF, as
+do the direct overwrites with E high and the handshake order, and I does not dip in an overwrite without a
+glitch. From mixed node states (10 fixed seeds, E low or high) both pins together, or either pin released
+3 ns before the other, bring the cell to spacer at tt and ss. Pulses on the two pins that do not overlap
+leave a code in 5 of 10 seeds with E high, as V10 says, and with E low and the input at spacer the cell
+clears without reset. The facts function of one pin alone matches the circuit in 10 random walks of 81
+single-pin steps at each corner, with no wrong level at the end of a step and no unexpected output crossing
+inside one. The walks hold 290 input changes with one pin low, 92 blocked writes, 85 clears to spacer with
+one pin low, 23 skewed releases and 9 releases into a pending write. Glitches of 0.3 and 1 ns on either pin
+in every holding state move no output by more than 0.19 V (tt) and 0.16 V (ss). In c2h_x1, 560 glitch runs
+(set and clear by A or by B, six holding states) end in the right state with the right crossings. Output
+pulses under strikes come only from strikes on Q, QB, I, ib and pi, up to 0.92 ns at ss. rbit_x1 has 94
+transistors, against 44 for the RS bit with enable and 30 for the two-C-element bit in Section 3.2 of the
+reference paper.
 
 2. Pending Rows
 ===============
@@ -718,9 +902,9 @@ The findings that each pending row must cover when its part is built are listed 
    * - Pending row
      - Findings
    * - ``brief:rbit_x1``
-     - R3, S1, S3
-   * - ``brief:reset``
-     - U2
+     - R3, S1, S3, V5, R12-1, R12-2, R12-3, R12-5, R12-6
+   * - ``vorsa:spec:glitch_rbit_x1``
+     - U2, V6, V7 (rbit_x1)
    * - ``brief:fill``
      - R9, T1
    * - ``vorsa:routed``
@@ -728,6 +912,6 @@ The findings that each pending row must cover when its part is built are listed 
    * - ``brief:corner:ff``
      - T7
    * - ``brief:datasheets``
-     - T7
+     - T7, R12-4, R12-5
    * - ``brief:pipe``
-     - R5, R6, R10, S1, U5
+     - R5, R6, R10, S1, U5, V8, V10

@@ -18,16 +18,31 @@ CASES = Path(__file__).parent / "cases" / "facts"
 # Cell folders
 # ------------------------------------------------------------------------------
 
-def test_signoff_cell_list_equals_the_folders():
+def test_signoff_cell_list_equals_the_drawn_folders():
     config = tomllib.loads((ROOT / "signoff" / "vorsa.toml").read_text())
-    assert sorted(config["library"]["cells"]) == facts.folders()
+    assert sorted(config["library"]["cells"]) == facts.drawn()
 
 
 @pytest.mark.parametrize("name", facts.folders())
-def test_every_folder_holds_script_schematic_and_facts(name):
+def test_every_folder_holds_schematic_and_facts(name):
     folder = ROOT / "cells" / name
-    for suffix in (".py", ".cdl", ".toml"):
+    for suffix in (".cdl", ".toml"):
         assert (folder / f"{name}{suffix}").is_file()
+
+
+@pytest.mark.parametrize("name", sorted(set(facts.folders()) - set(facts.drawn())))
+def test_a_folder_without_layout_stands_on_the_pending_list(name):
+    rows = (ROOT / "signoff" / "pending").read_text().split("\n")
+    assert any(row.startswith(f"brief:{name} ") for row in rows)
+
+
+def test_folder_without_script_is_not_drawn(tmp_path):
+    for name in ("drawn_x1", "plain_x1"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / f"{name}.toml").write_text("")
+    (tmp_path / "drawn_x1" / "drawn_x1.py").write_text("")
+    assert facts.folders(tmp_path) == ["drawn_x1", "plain_x1"]
+    assert facts.drawn(tmp_path) == ["drawn_x1"]
 
 
 def test_folder_without_facts_file_is_not_a_cell(tmp_path):

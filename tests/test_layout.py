@@ -73,7 +73,7 @@ def test_missing_template_entry_fails(table):
 
 
 # cells against their schematics
-@pytest.mark.parametrize("name", facts.folders())
+@pytest.mark.parametrize("name", facts.drawn())
 def test_layout_ports_equal_cdl(table, name):
     cell = facts.draw(name, Template(table))
     ports, _ = views.read_ports(ROOT / "cells" / name / f"{name}.cdl", name)
@@ -178,7 +178,7 @@ def test_two_builds_are_byte_identical(tmp_path):
 # LEF
 def test_lef_has_every_port_and_tap_class(table):
     template = Template(table)
-    for name in facts.folders():
+    for name in facts.drawn():
         cell = facts.draw(name, template)
         _, directions = views.read_ports(ROOT / "cells" / name / f"{name}.cdl", name)
         text = views.cell_lef(cell, directions)

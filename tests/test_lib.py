@@ -702,12 +702,13 @@ DRIVES = {name: lib.Drive((0.004, 0.008, 0.016, 0.032, 0.064, 0.128, 0.256), 8.0
 def test_every_case_load_and_slew_gets_its_own_run(tmp_path):
     jobs = lib.table_jobs(tmp_path, TT, tmp_path / "tt", DRIVES)
     timed = [job for job, _ in jobs if job.kind == "timing"]
-    cases = sum(len(cell.cases) for cell in lib.CELLS.values())
+    cases = sum(len(cell.cases) for cell in lib.library())
     assert len(timed) == cases * 7 * len(lib.SLEWS)
     assert all(len(job.slews) == 1 for job in timed)
     assert len({folder for _, folder in jobs}) == len(jobs)
-    states = sum(len(lib.leakage_states(cell)) for cell in lib.CELLS.values() if cell.outputs)
-    assert sum(job.kind == "leakage" for job, _ in jobs) == states == 2 + 4 + 10 + 24 + 50
+    states = sum(len(lib.leakage_states(cell)) for cell in lib.library() if cell.outputs)
+    counted = {"inv_x1": 2, "nand2_x1": 4, "c2_x1": 10, "c2h_x1": 24, "rbit_x1": 50, "tap": 0}
+    assert sum(job.kind == "leakage" for job, _ in jobs) == states == sum(counted[cell.name] for cell in lib.library())
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from vorsa import verilog
+from vorsa import facts, verilog
 
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "verilog_lib"
@@ -72,7 +72,11 @@ def test_committed_specify_reads_back_from_liberty():
     libraries = {path: verilog.parse(path.read_text()) for path in sorted((root / "lib").glob("vorsa_*.lib"))}
     delays = verilog.triplets(libraries)
     text = (VERILOG / "vorsa.v").read_text()
+    drawn = facts.drawn()
     for cell, count in PATHS.items():
+        if cell not in drawn:
+            assert not re.search(rf"^module {cell} ", text, re.M)
+            continue
         lines = specify(text, cell)
         found = verilog.paths(delays, cell)
         assert len(lines) == len(found) == count
@@ -144,7 +148,11 @@ BENCHES = {
 }
 
 
-@pytest.mark.parametrize("cell", sorted(BENCHES))
+UNDRAWN = pytest.mark.xfail(strict=True, reason="rbit_x1 has no layout yet, so no Liberty and no model in vorsa.v")
+
+
+@pytest.mark.parametrize("cell", [pytest.param(name, marks=UNDRAWN) if name not in facts.drawn() else name
+                                  for name in sorted(BENCHES)])
 @pytest.mark.parametrize("corner, column", [("typ", 1), ("max", 2)])
 def test_simulated_delays_equal_the_table_point(tmp_path, cell, corner, column):
     import subprocess

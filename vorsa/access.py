@@ -344,7 +344,7 @@ def signal_pins(root):
 
     expected = {}
     folder = Path(root) / "cells"
-    for name in facts.folders(folder):
+    for name in facts.drawn(folder):
         try:
             ports, _ = views.read_ports(folder / name / f"{name}.cdl", name)
         except (OSError, ValueError) as error:

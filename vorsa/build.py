@@ -102,7 +102,7 @@ def build(names, out=ROOT / "build", update=False):
     (out / "vorsa.cdl").write_text(views.library_cdl(cell.cdl for cell in library.values()))
     # A cell not named now is drawn again and its GDS rewritten, so that the report and
     # the tie figures both come from the layout scripts as they stand.
-    every = {name: drawn.get(name) or facts.draw(name, template) for name in library}
+    every = {name: drawn.get(name) or facts.draw(name, template) for name in facts.drawn()}
     figures, pins = {}, []
     limits = access.AccessRules.from_table(table)
     for name, cell in every.items():
@@ -118,6 +118,8 @@ def build(names, out=ROOT / "build", update=False):
     access.write_figures(out / "access.json", pins)
     measured = {}
     for name in table.node_pairs:
+        if name not in every:
+            continue
         try:
             measured[name] = spacing.measure(out / "gds" / f"{name}.gds", library[name].cdl, name)
         except spacing.SpacingError as error:
@@ -211,8 +213,11 @@ def report(table, template, drawn, tie_figures, library, pin_access, measured):
         register_text = (f"The hardened rbit_x1 takes {counts['rbit_x1']} transistors, of which 8 reset a half of "
                          "its storage and 8 block a write while the other half is reset. ")
     rule = table["node_spacing_um"]
-    pair_rows, apart, unmeasured = [], [], []
+    pair_rows, apart, unmeasured, undrawn = [], [], [], []
     for name, entry in table.node_pairs.items():
+        if name not in drawn:
+            undrawn.append(name)
+            continue
         strip = drawn[name].strips[0]
         if isinstance(measured[name], Exception):
             unmeasured.append(f"{name} ({' '.join(str(measured[name]).split())})")
@@ -231,6 +236,8 @@ def report(table, template, drawn, tie_figures, library, pin_access, measured):
                  if not apart else f"The two spacings differ by more than 1 nm for {', '.join(apart)}.")
     if unmeasured:
         agreement += f" No spacing was measured for {', '.join(unmeasured)}."
+    if undrawn:
+        agreement += f" The pairs of {', '.join(undrawn)} are not listed, because it has no layout yet."
 
     def figure(value):
         return "none" if value is None else f"{value:.2f}"

@@ -67,8 +67,10 @@ def run(argv):
     args = parser.parse_args(argv)
 
     if args.command == "build":
-        known = facts.folders()
+        known = facts.drawn()
         names = known if args.all else args.cells
+        for name in sorted(set(facts.folders()) - set(known)):
+            print(f"{name} has no layout script yet and is not drawn")
         if not names:
             build_parser.error("name cells or give --all")
         unknown = [name for name in names if name not in known]

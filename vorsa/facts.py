@@ -389,6 +389,12 @@ def folders(root=None):
     return sorted(path.name for path in Path(root or FOLDER).iterdir() if (path / f"{path.name}.toml").is_file())
 
 
+def drawn(root=None):
+    """The cell folders that hold a layout script; the others are schematics that wait for a layout."""
+    base = Path(root or FOLDER)
+    return [name for name in folders(root) if (base / name / f"{name}.py").is_file()]
+
+
 def load(name, root=None):
     path = Path(root or FOLDER) / name / f"{name}.toml"
     if not path.is_file():

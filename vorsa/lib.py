@@ -485,6 +485,12 @@ def models():
 CELLS = models()
 
 
+def library():
+    """The cells that have a layout, which signoff extract can give netlists of."""
+    drawn = facts.drawn()
+    return [cell for name, cell in CELLS.items() if name in drawn]
+
+
 def walk(cell, case, steps=None):
     """Output levels before and after every step of a case, from the cell's facts."""
     levels = dict(case.start)
@@ -1270,7 +1276,7 @@ def extract(names, root):
 
 def probe_jobs(root, corner_folder):
     jobs = []
-    for cell in CELLS.values():
+    for cell in library():
         for case in cell.cases:
             for k, load in enumerate(PROBE_LOADS):
                 job = Job(f"probe_{cell.name}_{case.name}_c{k}", "timing", cell.name, PROBE_CORNER,
@@ -1297,7 +1303,7 @@ def table_jobs(root, corner, corner_folder, drives):
     edge into the next and moves the clear slew by up to 5 %.
     """
     jobs = []
-    for cell in CELLS.values():
+    for cell in library():
         netlist = str(root / EXTRACTED / f"{cell.name}.spice")
         for case in cell.cases:
             found = drives[cell.name]
@@ -1343,7 +1349,7 @@ def run_all(jobs, processes):
 def characterise(corner_name, processes=None, root=ROOT):
     corner = CORNERS[corner_name]
     processes = processes or os.cpu_count() or 1
-    names = list(CELLS)
+    names = [cell.name for cell in library()]
     extract(names, root)
 
     corner_folder = root / RUNS / corner.name
@@ -1359,7 +1365,7 @@ def characterise(corner_name, processes=None, root=ROOT):
     timing, leakage = gather(jobs, run_all(jobs, processes), drives)
 
     cells = []
-    for cell in CELLS.values():
+    for cell in library():
         data = CellData(cell.name, read_area(root / "lef" / f"{cell.name}.lef"))
         if cell.outputs:
             data.loads = drives[cell.name].loads
@@ -1421,7 +1427,7 @@ def main(argv=None):
 def write_verilog(update=False):
     from vorsa import verilog
 
-    text = verilog.write(sorted((ROOT / "lib").glob("vorsa_*.lib")), list(CELLS))
+    text = verilog.write(sorted((ROOT / "lib").glob("vorsa_*.lib")), [cell.name for cell in library()])
     targets = [ROOT / "build" / "verilog" / "vorsa.v"] + ([ROOT / "verilog" / "vorsa.v"] if update else [])
     for target in targets:
         target.parent.mkdir(parents=True, exist_ok=True)

@@ -107,14 +107,16 @@ ones, which the sign-off compares. A layout change therefore needs `vorsa build 
 Every cell has one folder, cells/CELL/, which holds the three files in the following table. Build,
 characterisation, the strike study, the storage cell bench and the kit comparison all read the cell from
 there. A new cell is therefore a new folder, its name in the cell list of signoff/vorsa.toml (which a
-unit test holds equal to the folders) and its Verilog model in verilog/CELL.v, from which `vorsa lib`
-writes verilog/vorsa.v. signoff logic then holds the transistors to the function and the model.
+unit test holds equal to the folders that have a layout script) and its Verilog model in verilog/CELL.v,
+from which `vorsa lib` writes verilog/vorsa.v. signoff logic then holds the transistors to the function
+and the model. A folder without a layout script is a schematic that waits for its layout: `vorsa build
+--all` names it and draws the others, `vorsa lib` leaves it out, and it must stand on signoff/pending.
 
 | File | Content |
 |---|---|
-| CELL.py | Layout script, a function `draw(template)` that returns the drawn cell |
+| CELL.py | Layout script, a function `draw(template)` that returns the drawn cell (absent until the cell is drawn) |
 | CELL.cdl | Hand-written schematic, with a *.PININFO line |
-| CELL.toml | Facts: pins and directions, function, clear pin, storage nodes, holding states, the kit's peer cell |
+| CELL.toml | Facts: pins and directions, function or stored state, storage nodes, holding states, the kit's peer cell |
 
 The keys of the facts file are listed in the following table.
 
@@ -122,10 +124,12 @@ The keys of the facts file are listed in the following table.
 |---|---|
 | about | One line on the cell |
 | pins | Every port in the order of the CDL, each input, output, power (VDD) or ground (VSS) |
-| function | Liberty expression of the output in !, & and \|, or C(A, B) for a C-element |
-| clear | Input that forces the output to 0 while it is low |
+| function | Liberty expression of the output of a gate in !, & and \| |
+| state | For a cell that stores: each state variable with its `set` and `clear` expressions of the inputs; it is 1 while set holds, 0 while clear holds, and kept otherwise |
+| outputs | For a cell that stores: each output as an expression of the state variables |
+| legal | Expression of the inputs that may be applied (rbit_x1: !(R & S)) |
 | storage | Inner nets that hold the state, struck and probed by the studies |
-| holding | States in which the cell holds, each with an entry vector that sets the output and a hold vector |
+| holding | States in which the cell holds, each with an entry vector that sets the state, a hold vector and the state |
 | kit_peer | The kit's cell of the same function, for the area and timing comparison |
 
 A combinational cell holds in every input vector, so it lists no holding states, and its arcs are derived

@@ -8,14 +8,14 @@ The error is the Liberty value less the ngspice value. The allowance is the grea
 
 ## 1. Summary
 
-Points: 468. Misses: 0. Worst share: 0.651838.
+Points: 520. Misses: 0. Worst share: 0.651838.
 
 The following table gives the points of each cell and the digest of the extracted subcircuit that was simulated, without its comments, against which the bench holds the netlist of signoff extract.
 
 | Cell | Points | Misses | Worst share | Netlist |
 |---|---|---|---|---|
 | c2_x1 | 156 | 0 | 0.277434 | a2ee4afe832ec474 |
-| c2h_x1 | 156 | 0 | 0.262351 | e8a71f94b3622f8d |
+| c2h_x1 | 208 | 0 | 0.474945 | 9551024050ab507c |
 | inv_x1 | 52 | 0 | 0.582869 | 0b7afdfb10c59a6d |
 | nand2_x1 | 104 | 0 | 0.651838 | cd0b43ef496003bc |
 
@@ -23,474 +23,526 @@ The following table gives the points of each cell and the digest of the extracte
 
 The following table lists every point.
 
-| Corner | Cell | Pin | Timing type | When | Table | Slew (ns) | Load (pF) | Liberty (ps) | ngspice (ps) | Error (ps) | Allowance (ps) | Share | Within |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | c2_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.00606 | 1174.900 | 1175.249 | -0.349 | 58.76245 | 0.005940 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.012305 | 1226.220 | 1227.021 | -0.801 | 61.35105 | 0.013057 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.02498 | 1320.640 | 1322.179 | -1.539 | 66.10895 | 0.023280 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.050705 | 1494.385 | 1496.495 | -2.110 | 74.82475 | 0.028200 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.10292 | 1824.440 | 1825.540 | -1.100 | 91.277 | 0.012052 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.20895 | 2471.845 | 2474.120 | -2.275 | 123.706 | 0.018391 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | cell_rise | 0.0343 | 0.004 | 644.586 | 644.829 | -0.243 | 32.24145 | 0.007537 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | cell_rise | 0.075 | 0.004 | 648.020 | 647.745 | 0.275 | 32.38725 | 0.008491 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | cell_rise | 0.16 | 0.004 | 659.249 | 658.131 | 1.118 | 32.90655 | 0.033975 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | cell_rise | 0.41 | 0.004 | 714.522 | 710.394 | 4.128 | 35.5197 | 0.116218 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | cell_rise | 0.975 | 0.004 | 849.614 | 857.224 | -7.610 | 42.8612 | 0.177550 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | cell_rise | 1.9287 | 0.004 | 1047.746 | 1053.190 | -5.444 | 52.6595 | 0.103382 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | cell_rise | 0.0966 | 0.01 | 702.141 | 702.683 | -0.542 | 35.13415 | 0.015427 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.00606 | 229.561 | 229.655 | -0.094 | 11.48275 | 0.008187 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.012305 | 280.058 | 280.068 | -0.010 | 14.0034 | 0.000715 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.02498 | 381.868 | 381.895 | -0.027 | 19.09475 | 0.001415 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.050705 | 589.998 | 589.012 | 0.986 | 29.4506 | 0.033480 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.10292 | 1021.072 | 1020.240 | 0.832 | 51.012 | 0.016310 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.20895 | 1911.035 | 1910.630 | 0.405 | 95.5315 | 0.004240 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | rise_transition | 0.0343 | 0.004 | 190.606 | 190.513 | 0.093 | 9.52565 | 0.009764 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | rise_transition | 0.075 | 0.004 | 190.646 | 190.648 | -0.002 | 9.5324 | 0.000210 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | rise_transition | 0.16 | 0.004 | 190.609 | 190.645 | -0.036 | 9.53225 | 0.003777 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | rise_transition | 0.41 | 0.004 | 190.610 | 190.343 | 0.267 | 9.51715 | 0.028055 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | rise_transition | 0.975 | 0.004 | 195.481 | 197.713 | -2.232 | 9.88565 | 0.225782 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | rise_transition | 1.9287 | 0.004 | 206.535 | 206.120 | 0.415 | 10.306 | 0.040268 | yes |
-| ss | c2_x1 | A | combinational_rise | B&RN | rise_transition | 0.0966 | 0.01 | 240.734 | 240.898 | -0.164 | 12.0449 | 0.013616 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.00606 | 1121.860 | 1122.200 | -0.340 | 56.11 | 0.006060 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.012305 | 1166.425 | 1167.260 | -0.835 | 58.363 | 0.014308 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.02498 | 1247.155 | 1248.610 | -1.455 | 62.4305 | 0.023306 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.050705 | 1393.855 | 1396.100 | -2.245 | 69.805 | 0.032162 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.10292 | 1670.020 | 1671.370 | -1.350 | 83.5685 | 0.016155 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.20895 | 2212.945 | 2214.520 | -1.575 | 110.726 | 0.014225 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 0.0343 | 0.004 | 560.165 | 560.720 | -0.555 | 28.036 | 0.019796 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 0.075 | 0.004 | 567.905 | 567.910 | -0.005 | 28.3955 | 0.000177 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 0.16 | 0.004 | 584.420 | 583.600 | 0.820 | 29.18 | 0.028102 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 0.41 | 0.004 | 649.340 | 646.550 | 2.790 | 32.3275 | 0.086305 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 0.975 | 0.004 | 794.055 | 801.650 | -7.595 | 40.0825 | 0.189485 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 1.9287 | 0.004 | 996.130 | 1002.350 | -6.220 | 50.1175 | 0.124109 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 0.0966 | 0.01 | 616.361 | 616.910 | -0.549 | 30.8455 | 0.017799 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.00606 | 210.060 | 210.190 | -0.130 | 10.5095 | 0.012370 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.012305 | 248.050 | 247.930 | 0.120 | 12.3965 | 0.009681 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.02498 | 325.380 | 324.970 | 0.410 | 16.2485 | 0.025234 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.050705 | 486.895 | 486.260 | 0.635 | 24.313 | 0.026118 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.10292 | 829.065 | 827.250 | 1.815 | 41.3625 | 0.043881 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.20895 | 1546.285 | 1545.320 | 0.965 | 77.266 | 0.012490 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 0.0343 | 0.004 | 163.715 | 163.750 | -0.035 | 8.1875 | 0.004275 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 0.075 | 0.004 | 163.695 | 163.740 | -0.045 | 8.187 | 0.005497 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 0.16 | 0.004 | 163.725 | 163.720 | 0.005 | 8.186 | 0.000611 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 0.41 | 0.004 | 164.120 | 163.790 | 0.330 | 8.1895 | 0.040296 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 0.975 | 0.004 | 171.800 | 173.620 | -1.820 | 8.681 | 0.209654 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 1.9287 | 0.004 | 188.235 | 188.410 | -0.175 | 9.4205 | 0.018577 | yes |
-| ss | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 0.0966 | 0.01 | 202.652 | 202.700 | -0.048 | 10.135 | 0.004737 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.00606 | 1018.965 | 1019.348 | -0.383 | 50.9674 | 0.007515 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.012305 | 1072.025 | 1072.931 | -0.906 | 53.64655 | 0.016889 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.02498 | 1168.685 | 1170.475 | -1.790 | 58.52375 | 0.030586 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.050705 | 1344.360 | 1346.919 | -2.559 | 67.34595 | 0.037998 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.10292 | 1674.585 | 1676.140 | -1.555 | 83.807 | 0.018555 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.20895 | 2321.565 | 2323.790 | -2.225 | 116.1895 | 0.019150 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | cell_rise | 0.0343 | 0.004 | 605.726 | 604.983 | 0.743 | 30.24915 | 0.024563 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | cell_rise | 0.075 | 0.004 | 605.356 | 604.826 | 0.530 | 30.2413 | 0.017526 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | cell_rise | 0.16 | 0.004 | 613.597 | 612.508 | 1.089 | 30.6254 | 0.035559 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | cell_rise | 0.41 | 0.004 | 657.097 | 654.601 | 2.496 | 32.73005 | 0.076261 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | cell_rise | 0.975 | 0.004 | 761.424 | 764.397 | -2.973 | 38.21985 | 0.077787 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | cell_rise | 1.9287 | 0.004 | 914.852 | 919.795 | -4.943 | 45.98975 | 0.107481 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | cell_rise | 0.0966 | 0.01 | 658.525 | 659.055 | -0.530 | 32.95275 | 0.016084 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.00606 | 235.817 | 235.921 | -0.104 | 11.79605 | 0.008817 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.012305 | 286.678 | 286.793 | -0.115 | 14.33965 | 0.008020 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.02498 | 388.016 | 388.041 | -0.025 | 19.40205 | 0.001289 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.050705 | 593.918 | 593.158 | 0.760 | 29.6579 | 0.025626 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.10292 | 1021.395 | 1020.090 | 1.305 | 51.0045 | 0.025586 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.20895 | 1909.655 | 1908.520 | 1.135 | 95.426 | 0.011895 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | rise_transition | 0.0343 | 0.004 | 190.651 | 190.548 | 0.103 | 9.5274 | 0.010811 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | rise_transition | 0.075 | 0.004 | 190.626 | 190.528 | 0.098 | 9.5264 | 0.010288 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | rise_transition | 0.16 | 0.004 | 190.553 | 190.410 | 0.143 | 9.5205 | 0.015021 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | rise_transition | 0.41 | 0.004 | 191.248 | 190.706 | 0.542 | 9.5353 | 0.056842 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | rise_transition | 0.975 | 0.004 | 197.586 | 199.363 | -1.777 | 9.96815 | 0.178268 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | rise_transition | 1.9287 | 0.004 | 210.962 | 210.877 | 0.085 | 10.54385 | 0.008062 | yes |
-| ss | c2_x1 | B | combinational_rise | A&RN | rise_transition | 0.0966 | 0.01 | 240.724 | 240.869 | -0.145 | 12.04345 | 0.012040 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.00606 | 867.425 | 867.800 | -0.375 | 43.39 | 0.008643 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.012305 | 914.130 | 915.030 | -0.900 | 45.7515 | 0.019672 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.02498 | 998.175 | 999.890 | -1.715 | 49.9945 | 0.034304 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.050705 | 1148.885 | 1151.600 | -2.715 | 57.58 | 0.047152 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.10292 | 1427.885 | 1429.540 | -1.655 | 71.477 | 0.023155 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.20895 | 1971.545 | 1973.580 | -2.035 | 98.679 | 0.020623 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 0.0343 | 0.004 | 540.630 | 541.460 | -0.830 | 27.073 | 0.030658 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 0.075 | 0.004 | 546.520 | 546.720 | -0.200 | 27.336 | 0.007317 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 0.16 | 0.004 | 554.985 | 554.350 | 0.635 | 27.7175 | 0.022910 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 0.41 | 0.004 | 590.605 | 588.800 | 1.805 | 29.44 | 0.061312 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 0.975 | 0.004 | 673.595 | 676.550 | -2.955 | 33.8275 | 0.087355 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 1.9287 | 0.004 | 789.000 | 794.120 | -5.120 | 39.706 | 0.128948 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 0.0966 | 0.01 | 593.236 | 593.830 | -0.594 | 29.6915 | 0.020006 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.00606 | 212.630 | 212.700 | -0.070 | 10.635 | 0.006583 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.012305 | 252.165 | 252.250 | -0.085 | 12.6125 | 0.006740 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.02498 | 330.800 | 330.650 | 0.150 | 16.5325 | 0.009074 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.050705 | 492.150 | 491.030 | 1.120 | 24.5515 | 0.045619 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.10292 | 831.430 | 830.080 | 1.350 | 41.504 | 0.032527 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.20895 | 1545.365 | 1543.630 | 1.735 | 77.1815 | 0.022480 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 0.0343 | 0.004 | 163.755 | 163.740 | 0.015 | 8.187 | 0.001833 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 0.075 | 0.004 | 163.775 | 163.730 | 0.045 | 8.1865 | 0.005497 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 0.16 | 0.004 | 163.775 | 163.750 | 0.025 | 8.1875 | 0.003054 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 0.41 | 0.004 | 164.925 | 163.960 | 0.965 | 8.198 | 0.117712 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 0.975 | 0.004 | 172.975 | 173.230 | -0.255 | 8.6615 | 0.029441 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 1.9287 | 0.004 | 189.570 | 189.960 | -0.390 | 9.498 | 0.041062 | yes |
-| ss | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 0.0966 | 0.01 | 202.597 | 202.730 | -0.133 | 10.1365 | 0.013121 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.00606 | 977.610 | 978.040 | -0.430 | 48.902 | 0.008794 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.012305 | 1033.005 | 1034.010 | -1.005 | 51.7005 | 0.019439 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.02498 | 1133.050 | 1135.110 | -2.060 | 56.7555 | 0.036297 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.050705 | 1312.305 | 1315.410 | -3.105 | 65.7705 | 0.047210 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.10292 | 1644.270 | 1646.430 | -2.160 | 82.3215 | 0.026239 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.20895 | 2290.005 | 2291.640 | -1.635 | 114.582 | 0.014270 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | cell_rise | 0.0343 | 0.004 | 652.728 | 652.614 | 0.114 | 32.6307 | 0.003494 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | cell_rise | 0.075 | 0.004 | 659.595 | 659.528 | 0.067 | 32.9764 | 0.002032 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | cell_rise | 0.16 | 0.004 | 674.616 | 674.779 | -0.163 | 33.73895 | 0.004832 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | cell_rise | 0.41 | 0.004 | 714.768 | 715.684 | -0.916 | 35.7842 | 0.025598 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | cell_rise | 0.975 | 0.004 | 792.180 | 795.514 | -3.334 | 39.7757 | 0.083821 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | cell_rise | 1.9287 | 0.004 | 899.072 | 902.439 | -3.367 | 45.12195 | 0.074621 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | cell_rise | 0.0966 | 0.01 | 715.856 | 716.469 | -0.613 | 35.82345 | 0.017112 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.00606 | 238.745 | 238.940 | -0.195 | 11.947 | 0.016323 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.012305 | 291.205 | 291.510 | -0.305 | 14.5755 | 0.020926 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.02498 | 393.725 | 394.170 | -0.445 | 19.7085 | 0.022580 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.050705 | 598.445 | 597.610 | 0.835 | 29.8805 | 0.027945 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.10292 | 1021.805 | 1019.360 | 2.445 | 50.968 | 0.047972 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.20895 | 1906.730 | 1905.300 | 1.430 | 95.265 | 0.015011 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | rise_transition | 0.0343 | 0.004 | 190.334 | 190.361 | -0.027 | 9.51805 | 0.002837 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | rise_transition | 0.075 | 0.004 | 190.382 | 190.280 | 0.102 | 9.514 | 0.010722 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | rise_transition | 0.16 | 0.004 | 190.400 | 190.456 | -0.056 | 9.5228 | 0.005881 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | rise_transition | 0.41 | 0.004 | 190.665 | 190.374 | 0.291 | 9.5187 | 0.030572 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | rise_transition | 0.975 | 0.004 | 196.158 | 196.305 | -0.147 | 9.81525 | 0.014977 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | rise_transition | 1.9287 | 0.004 | 211.204 | 210.855 | 0.349 | 10.54275 | 0.033104 | yes |
-| ss | c2_x1 | RN | combinational_rise | A&B | rise_transition | 0.0966 | 0.01 | 240.489 | 240.691 | -0.202 | 12.03455 | 0.016786 | yes |
-| ss | c2_x1 | RN | clear | - | cell_fall | 2.5074 | 0.00606 | 995.696 | 996.086 | -0.390 | 49.8043 | 0.007831 | yes |
-| ss | c2_x1 | RN | clear | - | cell_fall | 2.5074 | 0.012305 | 1037.370 | 1038.157 | -0.787 | 51.90785 | 0.015162 | yes |
-| ss | c2_x1 | RN | clear | - | cell_fall | 2.5074 | 0.02498 | 1112.855 | 1114.138 | -1.283 | 55.7069 | 0.023032 | yes |
-| ss | c2_x1 | RN | clear | - | cell_fall | 2.5074 | 0.050705 | 1252.795 | 1253.818 | -1.023 | 62.6909 | 0.016319 | yes |
-| ss | c2_x1 | RN | clear | - | cell_fall | 2.5074 | 0.10292 | 1523.680 | 1524.347 | -0.667 | 76.21735 | 0.008752 | yes |
-| ss | c2_x1 | RN | clear | - | cell_fall | 2.5074 | 0.20895 | 2064.390 | 2065.345 | -0.955 | 103.26725 | 0.009248 | yes |
-| ss | c2_x1 | RN | clear | - | cell_fall | 0.0343 | 0.004 | 409.594 | 409.514 | 0.080 | 20.4757 | 0.003908 | yes |
-| ss | c2_x1 | RN | clear | - | cell_fall | 0.075 | 0.004 | 421.380 | 421.249 | 0.131 | 21.06245 | 0.006220 | yes |
-| ss | c2_x1 | RN | clear | - | cell_fall | 0.16 | 0.004 | 447.966 | 447.662 | 0.304 | 22.3831 | 0.013582 | yes |
-| ss | c2_x1 | RN | clear | - | cell_fall | 0.41 | 0.004 | 530.098 | 530.508 | -0.410 | 26.5254 | 0.015457 | yes |
-| ss | c2_x1 | RN | clear | - | cell_fall | 0.975 | 0.004 | 686.226 | 695.879 | -9.653 | 34.79395 | 0.277434 | yes |
-| ss | c2_x1 | RN | clear | - | cell_fall | 1.9287 | 0.004 | 880.122 | 887.862 | -7.740 | 44.3931 | 0.174352 | yes |
-| ss | c2_x1 | RN | clear | - | cell_fall | 0.0966 | 0.01 | 467.379 | 467.779 | -0.400 | 23.38895 | 0.017103 | yes |
-| ss | c2_x1 | RN | clear | - | fall_transition | 2.5074 | 0.00606 | 203.333 | 203.432 | -0.099 | 10.1716 | 0.009733 | yes |
-| ss | c2_x1 | RN | clear | - | fall_transition | 2.5074 | 0.012305 | 240.368 | 240.220 | 0.148 | 12.011 | 0.012323 | yes |
-| ss | c2_x1 | RN | clear | - | fall_transition | 2.5074 | 0.02498 | 315.720 | 314.847 | 0.873 | 15.74235 | 0.055456 | yes |
-| ss | c2_x1 | RN | clear | - | fall_transition | 2.5074 | 0.050705 | 474.358 | 472.416 | 1.942 | 23.6208 | 0.082216 | yes |
-| ss | c2_x1 | RN | clear | - | fall_transition | 2.5074 | 0.10292 | 820.261 | 818.957 | 1.304 | 40.94785 | 0.031846 | yes |
-| ss | c2_x1 | RN | clear | - | fall_transition | 2.5074 | 0.20895 | 1545.830 | 1545.490 | 0.340 | 77.2745 | 0.004400 | yes |
-| ss | c2_x1 | RN | clear | - | fall_transition | 0.0343 | 0.004 | 143.279 | 143.280 | -0.001 | 7.164 | 0.000140 | yes |
-| ss | c2_x1 | RN | clear | - | fall_transition | 0.075 | 0.004 | 143.256 | 143.289 | -0.033 | 7.16445 | 0.004607 | yes |
-| ss | c2_x1 | RN | clear | - | fall_transition | 0.16 | 0.004 | 143.212 | 143.253 | -0.041 | 7.16265 | 0.005725 | yes |
-| ss | c2_x1 | RN | clear | - | fall_transition | 0.41 | 0.004 | 145.457 | 143.768 | 1.689 | 7.1884 | 0.234962 | yes |
-| ss | c2_x1 | RN | clear | - | fall_transition | 0.975 | 0.004 | 157.815 | 158.533 | -0.718 | 7.92665 | 0.090581 | yes |
-| ss | c2_x1 | RN | clear | - | fall_transition | 1.9287 | 0.004 | 179.390 | 180.222 | -0.832 | 9.0111 | 0.092331 | yes |
-| ss | c2_x1 | RN | clear | - | fall_transition | 0.0966 | 0.01 | 181.481 | 181.425 | 0.056 | 9.07125 | 0.006174 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.005651 | 1367.550 | 1368.723 | -1.173 | 68.43615 | 0.017141 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.010316 | 1449.030 | 1451.109 | -2.079 | 72.55545 | 0.028654 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.01883 | 1575.640 | 1578.315 | -2.675 | 78.91575 | 0.033897 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.03437 | 1778.970 | 1781.360 | -2.390 | 89.068 | 0.026834 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.062745 | 2125.735 | 2127.280 | -1.545 | 106.364 | 0.014526 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.11454 | 2741.050 | 2742.160 | -1.110 | 137.108 | 0.008096 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 0.0343 | 0.004 | 780.712 | 780.961 | -0.249 | 39.04805 | 0.006377 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 0.075 | 0.004 | 785.264 | 785.039 | 0.225 | 39.25195 | 0.005733 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 0.16 | 0.004 | 797.616 | 796.745 | 0.871 | 39.83725 | 0.021864 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 0.41 | 0.004 | 852.734 | 848.809 | 3.925 | 42.44045 | 0.092483 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 0.975 | 0.004 | 996.669 | 1002.175 | -5.506 | 50.10875 | 0.109882 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 1.9287 | 0.004 | 1215.370 | 1221.290 | -5.920 | 61.0645 | 0.096947 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 0.0966 | 0.01 | 897.704 | 899.872 | -2.168 | 44.9936 | 0.048185 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.005651 | 265.633 | 266.524 | -0.891 | 13.3262 | 0.066861 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.010316 | 335.988 | 336.357 | -0.369 | 16.81785 | 0.021941 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.01883 | 459.270 | 458.939 | 0.331 | 22.94695 | 0.014425 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.03437 | 690.479 | 688.594 | 1.885 | 34.4297 | 0.054750 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.062745 | 1132.115 | 1127.610 | 4.505 | 56.3805 | 0.079904 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.11454 | 1961.190 | 1961.050 | 0.140 | 98.0525 | 0.001428 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 0.0343 | 0.004 | 220.075 | 220.041 | 0.034 | 11.00205 | 0.003091 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 0.075 | 0.004 | 220.153 | 220.127 | 0.026 | 11.00635 | 0.002363 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 0.16 | 0.004 | 220.165 | 220.171 | -0.006 | 11.00855 | 0.000546 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 0.41 | 0.004 | 220.145 | 220.081 | 0.064 | 11.00405 | 0.005817 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 0.975 | 0.004 | 224.944 | 222.602 | 2.342 | 11.1301 | 0.210421 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 1.9287 | 0.004 | 234.546 | 233.947 | 0.599 | 11.69735 | 0.051209 | yes |
-| ss | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 0.0966 | 0.01 | 314.830 | 315.565 | -0.735 | 15.77825 | 0.046584 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.005651 | 1323.585 | 1324.960 | -1.375 | 66.248 | 0.020756 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.010316 | 1382.745 | 1384.650 | -1.905 | 69.2325 | 0.027516 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.01883 | 1471.690 | 1473.450 | -1.760 | 73.6725 | 0.023890 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.03437 | 1615.550 | 1616.580 | -1.030 | 80.829 | 0.012743 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.062745 | 1865.875 | 1866.190 | -0.315 | 93.3095 | 0.003376 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.11454 | 2317.160 | 2317.360 | -0.200 | 115.868 | 0.001727 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 0.0343 | 0.004 | 704.855 | 705.540 | -0.685 | 35.277 | 0.019418 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 0.075 | 0.004 | 713.085 | 713.080 | 0.005 | 35.654 | 0.000141 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 0.16 | 0.004 | 729.675 | 728.970 | 0.705 | 36.4485 | 0.019343 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 0.41 | 0.004 | 793.225 | 790.100 | 3.125 | 39.505 | 0.079104 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 0.975 | 0.004 | 948.315 | 954.810 | -6.495 | 47.7405 | 0.136049 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 1.9287 | 0.004 | 1175.785 | 1182.850 | -7.065 | 59.1425 | 0.119458 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 0.0966 | 0.01 | 796.738 | 798.490 | -1.752 | 39.9245 | 0.043883 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.005651 | 205.045 | 205.580 | -0.535 | 10.279 | 0.052048 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.010316 | 246.855 | 246.550 | 0.305 | 12.3275 | 0.024742 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.01883 | 327.230 | 325.740 | 1.490 | 16.287 | 0.091485 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.03437 | 491.590 | 489.230 | 2.360 | 24.4615 | 0.096479 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.062745 | 816.110 | 814.370 | 1.740 | 40.7185 | 0.042733 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.11454 | 1430.320 | 1431.010 | -0.690 | 71.5505 | 0.009644 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 0.0343 | 0.004 | 163.865 | 163.900 | -0.035 | 8.195 | 0.004271 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 0.075 | 0.004 | 163.885 | 163.860 | 0.025 | 8.193 | 0.003052 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 0.16 | 0.004 | 163.985 | 164.010 | -0.025 | 8.2005 | 0.003049 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 0.41 | 0.004 | 164.380 | 164.210 | 0.170 | 8.2105 | 0.020706 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 0.975 | 0.004 | 169.855 | 167.710 | 2.145 | 8.3855 | 0.255799 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 1.9287 | 0.004 | 182.465 | 182.920 | -0.455 | 9.146 | 0.049749 | yes |
-| ss | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 0.0966 | 0.01 | 223.525 | 223.450 | 0.075 | 11.1725 | 0.006713 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.005651 | 1204.335 | 1205.583 | -1.248 | 60.27915 | 0.020704 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.010316 | 1286.970 | 1289.183 | -2.213 | 64.45915 | 0.034332 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.01883 | 1414.430 | 1417.257 | -2.827 | 70.86285 | 0.039894 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.03437 | 1617.820 | 1620.337 | -2.517 | 81.01685 | 0.031068 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.062745 | 1963.690 | 1965.170 | -1.480 | 98.2585 | 0.015063 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.11454 | 2579.020 | 2580.230 | -1.210 | 129.0115 | 0.009380 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 0.0343 | 0.004 | 747.532 | 746.781 | 0.751 | 37.33905 | 0.020113 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 0.075 | 0.004 | 747.589 | 747.084 | 0.505 | 37.3542 | 0.013520 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 0.16 | 0.004 | 756.312 | 755.380 | 0.932 | 37.769 | 0.024677 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 0.41 | 0.004 | 799.566 | 796.894 | 2.672 | 39.8447 | 0.067061 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 0.975 | 0.004 | 909.609 | 913.799 | -4.190 | 45.68995 | 0.091706 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 1.9287 | 0.004 | 1077.795 | 1082.616 | -4.821 | 54.1308 | 0.089063 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 0.0966 | 0.01 | 858.929 | 861.036 | -2.107 | 43.0518 | 0.048942 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.005651 | 269.135 | 270.073 | -0.938 | 13.50365 | 0.069463 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.010316 | 339.352 | 339.932 | -0.580 | 16.9966 | 0.034125 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.01883 | 461.612 | 461.389 | 0.223 | 23.06945 | 0.009667 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.03437 | 691.101 | 688.937 | 2.164 | 34.44685 | 0.062822 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.062745 | 1130.505 | 1126.840 | 3.665 | 56.342 | 0.065050 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.11454 | 1960.960 | 1961.250 | -0.290 | 98.0625 | 0.002958 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 0.0343 | 0.004 | 220.420 | 220.392 | 0.028 | 11.0196 | 0.002541 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 0.075 | 0.004 | 220.378 | 220.390 | -0.012 | 11.0195 | 0.001089 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 0.16 | 0.004 | 220.356 | 220.372 | -0.016 | 11.0186 | 0.001453 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 0.41 | 0.004 | 220.574 | 220.412 | 0.162 | 11.0206 | 0.014700 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 0.975 | 0.004 | 225.736 | 226.470 | -0.734 | 11.3235 | 0.064821 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 1.9287 | 0.004 | 236.670 | 236.667 | 0.003 | 11.83335 | 0.000254 | yes |
-| ss | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 0.0966 | 0.01 | 315.220 | 315.978 | -0.758 | 15.7989 | 0.047979 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.005651 | 1046.965 | 1048.310 | -1.345 | 52.4155 | 0.025661 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.010316 | 1107.410 | 1109.350 | -1.940 | 55.4675 | 0.034976 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.01883 | 1197.705 | 1199.590 | -1.885 | 59.9795 | 0.031428 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.03437 | 1342.405 | 1343.620 | -1.215 | 67.181 | 0.018086 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.062745 | 1592.600 | 1592.950 | -0.350 | 79.6475 | 0.004395 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.11454 | 2043.100 | 2044.440 | -1.340 | 102.222 | 0.013109 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 0.0343 | 0.004 | 677.925 | 678.730 | -0.805 | 33.9365 | 0.023721 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 0.075 | 0.004 | 684.970 | 685.230 | -0.260 | 34.2615 | 0.007589 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 0.16 | 0.004 | 694.460 | 694.130 | 0.330 | 34.7065 | 0.009509 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 0.41 | 0.004 | 730.025 | 727.660 | 2.365 | 36.383 | 0.065003 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 0.975 | 0.004 | 818.830 | 821.940 | -3.110 | 41.097 | 0.075675 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 1.9287 | 0.004 | 950.460 | 955.720 | -5.260 | 47.786 | 0.110075 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 0.0966 | 0.01 | 767.741 | 769.580 | -1.839 | 38.479 | 0.047793 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.005651 | 205.225 | 205.760 | -0.535 | 10.288 | 0.052003 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.010316 | 248.060 | 248.010 | 0.050 | 12.4005 | 0.004033 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.01883 | 328.430 | 326.770 | 1.660 | 16.3385 | 0.101601 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.03437 | 491.590 | 489.580 | 2.010 | 24.479 | 0.082112 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.062745 | 816.150 | 814.580 | 1.570 | 40.729 | 0.038548 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.11454 | 1430.010 | 1426.600 | 3.410 | 71.33 | 0.047806 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 0.0343 | 0.004 | 164.820 | 164.820 | 0.000 | 8.241 | 0.000000 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 0.075 | 0.004 | 164.830 | 164.820 | 0.010 | 8.241 | 0.001214 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 0.16 | 0.004 | 164.865 | 164.870 | -0.005 | 8.2435 | 0.000607 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 0.41 | 0.004 | 165.340 | 165.120 | 0.220 | 8.256 | 0.026648 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 0.975 | 0.004 | 170.800 | 170.730 | 0.070 | 8.5365 | 0.008201 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 1.9287 | 0.004 | 182.660 | 182.900 | -0.240 | 9.145 | 0.026244 | yes |
-| ss | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 0.0966 | 0.01 | 224.513 | 224.360 | 0.153 | 11.218 | 0.013639 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.005651 | 1164.015 | 1165.290 | -1.275 | 58.2645 | 0.021883 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.010316 | 1251.590 | 1254.080 | -2.490 | 62.704 | 0.039711 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.01883 | 1385.075 | 1388.430 | -3.355 | 69.4215 | 0.048328 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.03437 | 1593.670 | 1596.780 | -3.110 | 79.839 | 0.038954 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.062745 | 1941.680 | 1943.480 | -1.800 | 97.174 | 0.018524 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.11454 | 2556.795 | 2557.740 | -0.945 | 127.887 | 0.007390 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 0.0343 | 0.004 | 804.997 | 804.961 | 0.036 | 40.24805 | 0.000895 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 0.075 | 0.004 | 812.254 | 812.254 | 0.000 | 40.6127 | 0.000000 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 0.16 | 0.004 | 826.882 | 827.220 | -0.338 | 41.361 | 0.008172 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 0.41 | 0.004 | 864.528 | 865.109 | -0.581 | 43.25545 | 0.013432 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 0.975 | 0.004 | 943.099 | 945.147 | -2.048 | 47.25735 | 0.043338 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 1.9287 | 0.004 | 1061.845 | 1064.650 | -2.805 | 53.2325 | 0.052694 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 0.0966 | 0.01 | 926.506 | 928.740 | -2.234 | 46.437 | 0.048109 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.005651 | 277.115 | 278.390 | -1.275 | 13.9195 | 0.091599 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.010316 | 350.740 | 351.930 | -1.190 | 17.5965 | 0.067628 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.01883 | 473.695 | 473.420 | 0.275 | 23.671 | 0.011618 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.03437 | 699.355 | 697.010 | 2.345 | 34.8505 | 0.067288 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.062745 | 1133.670 | 1129.710 | 3.960 | 56.4855 | 0.070107 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.11454 | 1960.535 | 1957.730 | 2.805 | 97.8865 | 0.028656 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 0.0343 | 0.004 | 220.079 | 220.104 | -0.025 | 11.0052 | 0.002272 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 0.075 | 0.004 | 220.073 | 220.144 | -0.071 | 11.0072 | 0.006451 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 0.16 | 0.004 | 220.063 | 220.147 | -0.084 | 11.00735 | 0.007632 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 0.41 | 0.004 | 220.118 | 220.098 | 0.020 | 11.0049 | 0.001818 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 0.975 | 0.004 | 224.794 | 223.273 | 1.521 | 11.16365 | 0.136246 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 1.9287 | 0.004 | 238.949 | 238.590 | 0.359 | 11.9295 | 0.030094 | yes |
-| ss | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 0.0966 | 0.01 | 314.879 | 315.548 | -0.669 | 15.7774 | 0.042403 | yes |
-| ss | c2h_x1 | RN | clear | - | cell_fall | 2.5074 | 0.005651 | 1140.260 | 1140.907 | -0.647 | 57.04535 | 0.011342 | yes |
-| ss | c2h_x1 | RN | clear | - | cell_fall | 2.5074 | 0.010316 | 1207.420 | 1209.268 | -1.848 | 60.4634 | 0.030564 | yes |
-| ss | c2h_x1 | RN | clear | - | cell_fall | 2.5074 | 0.01883 | 1310.725 | 1313.547 | -2.822 | 65.67735 | 0.042968 | yes |
-| ss | c2h_x1 | RN | clear | - | cell_fall | 2.5074 | 0.03437 | 1470.225 | 1473.058 | -2.833 | 73.6529 | 0.038465 | yes |
-| ss | c2h_x1 | RN | clear | - | cell_fall | 2.5074 | 0.062745 | 1732.060 | 1733.686 | -1.626 | 86.6843 | 0.018758 | yes |
-| ss | c2h_x1 | RN | clear | - | cell_fall | 2.5074 | 0.11454 | 2189.710 | 2190.250 | -0.540 | 109.5125 | 0.004931 | yes |
-| ss | c2h_x1 | RN | clear | - | cell_fall | 0.0343 | 0.004 | 495.026 | 494.947 | 0.079 | 24.74735 | 0.003193 | yes |
-| ss | c2h_x1 | RN | clear | - | cell_fall | 0.075 | 0.004 | 506.952 | 506.824 | 0.128 | 25.3412 | 0.005052 | yes |
-| ss | c2h_x1 | RN | clear | - | cell_fall | 0.16 | 0.004 | 533.712 | 533.445 | 0.267 | 26.67225 | 0.010011 | yes |
-| ss | c2h_x1 | RN | clear | - | cell_fall | 0.41 | 0.004 | 616.493 | 616.348 | 0.145 | 30.8174 | 0.004706 | yes |
-| ss | c2h_x1 | RN | clear | - | cell_fall | 0.975 | 0.004 | 784.313 | 794.738 | -10.425 | 39.7369 | 0.262351 | yes |
-| ss | c2h_x1 | RN | clear | - | cell_fall | 1.9287 | 0.004 | 1001.438 | 1010.151 | -8.713 | 50.50755 | 0.172509 | yes |
-| ss | c2h_x1 | RN | clear | - | cell_fall | 0.0966 | 0.01 | 594.260 | 595.664 | -1.404 | 29.7832 | 0.047141 | yes |
-| ss | c2h_x1 | RN | clear | - | fall_transition | 2.5074 | 0.005651 | 202.390 | 203.168 | -0.778 | 10.1584 | 0.076587 | yes |
-| ss | c2h_x1 | RN | clear | - | fall_transition | 2.5074 | 0.010316 | 261.182 | 262.215 | -1.033 | 13.11075 | 0.078791 | yes |
-| ss | c2h_x1 | RN | clear | - | fall_transition | 2.5074 | 0.01883 | 356.432 | 356.869 | -0.437 | 17.84345 | 0.024491 | yes |
-| ss | c2h_x1 | RN | clear | - | fall_transition | 2.5074 | 0.03437 | 523.271 | 521.936 | 1.335 | 26.0968 | 0.051156 | yes |
-| ss | c2h_x1 | RN | clear | - | fall_transition | 2.5074 | 0.062745 | 840.450 | 837.484 | 2.966 | 41.8742 | 0.070832 | yes |
-| ss | c2h_x1 | RN | clear | - | fall_transition | 2.5074 | 0.11454 | 1444.480 | 1443.380 | 1.100 | 72.169 | 0.015243 | yes |
-| ss | c2h_x1 | RN | clear | - | fall_transition | 0.0343 | 0.004 | 141.218 | 141.196 | 0.022 | 7.0598 | 0.003117 | yes |
-| ss | c2h_x1 | RN | clear | - | fall_transition | 0.075 | 0.004 | 141.227 | 141.243 | -0.016 | 7.06215 | 0.002266 | yes |
-| ss | c2h_x1 | RN | clear | - | fall_transition | 0.16 | 0.004 | 141.232 | 141.094 | 0.138 | 7.0547 | 0.019562 | yes |
-| ss | c2h_x1 | RN | clear | - | fall_transition | 0.41 | 0.004 | 141.852 | 141.422 | 0.430 | 7.0711 | 0.060811 | yes |
-| ss | c2h_x1 | RN | clear | - | fall_transition | 0.975 | 0.004 | 151.046 | 151.451 | -0.405 | 7.57255 | 0.053483 | yes |
-| ss | c2h_x1 | RN | clear | - | fall_transition | 1.9287 | 0.004 | 169.599 | 170.318 | -0.719 | 8.5159 | 0.084431 | yes |
-| ss | c2h_x1 | RN | clear | - | fall_transition | 0.0966 | 0.01 | 218.742 | 219.701 | -0.959 | 10.98505 | 0.087301 | yes |
-| ss | inv_x1 | A | combinational | - | cell_rise | 2.5074 | 0.0060865 | 395.485 | 397.950 | -2.465 | 19.8975 | 0.123885 | yes |
-| ss | inv_x1 | A | combinational | - | cell_rise | 2.5074 | 0.0124365 | 514.735 | 519.380 | -4.645 | 25.969 | 0.178868 | yes |
-| ss | inv_x1 | A | combinational | - | cell_rise | 2.5074 | 0.02541 | 703.425 | 711.120 | -7.695 | 35.556 | 0.216420 | yes |
-| ss | inv_x1 | A | combinational | - | cell_rise | 2.5074 | 0.051915 | 997.895 | 1009.700 | -11.805 | 50.485 | 0.233832 | yes |
-| ss | inv_x1 | A | combinational | - | cell_rise | 2.5074 | 0.106055 | 1458.005 | 1476.680 | -18.675 | 73.834 | 0.252933 | yes |
-| ss | inv_x1 | A | combinational | - | cell_rise | 2.5074 | 0.2167 | 2188.300 | 2201.370 | -13.070 | 110.0685 | 0.118745 | yes |
-| ss | inv_x1 | A | combinational | - | cell_rise | 0.0343 | 0.004 | 71.721 | 71.334 | 0.387 | 3.5667 | 0.108504 | yes |
-| ss | inv_x1 | A | combinational | - | cell_rise | 0.075 | 0.004 | 83.375 | 83.006 | 0.369 | 4.1503 | 0.088910 | yes |
-| ss | inv_x1 | A | combinational | - | cell_rise | 0.16 | 0.004 | 105.990 | 107.892 | -1.902 | 5.3946 | 0.352575 | yes |
-| ss | inv_x1 | A | combinational | - | cell_rise | 0.41 | 0.004 | 150.075 | 153.137 | -3.062 | 7.65685 | 0.399904 | yes |
-| ss | inv_x1 | A | combinational | - | cell_rise | 0.975 | 0.004 | 219.059 | 222.452 | -3.393 | 11.1226 | 0.305055 | yes |
-| ss | inv_x1 | A | combinational | - | cell_rise | 1.9287 | 0.004 | 304.202 | 307.004 | -2.802 | 15.3502 | 0.182539 | yes |
-| ss | inv_x1 | A | combinational | - | cell_rise | 0.0966 | 0.01 | 127.749 | 127.800 | -0.051 | 6.39 | 0.007982 | yes |
-| ss | inv_x1 | A | combinational | - | rise_transition | 2.5074 | 0.0060865 | 374.015 | 376.160 | -2.145 | 18.808 | 0.114048 | yes |
-| ss | inv_x1 | A | combinational | - | rise_transition | 2.5074 | 0.0124365 | 467.705 | 471.410 | -3.705 | 23.5705 | 0.157189 | yes |
-| ss | inv_x1 | A | combinational | - | rise_transition | 2.5074 | 0.02541 | 615.610 | 621.070 | -5.460 | 31.0535 | 0.175826 | yes |
-| ss | inv_x1 | A | combinational | - | rise_transition | 2.5074 | 0.051915 | 855.340 | 862.150 | -6.810 | 43.1075 | 0.157978 | yes |
-| ss | inv_x1 | A | combinational | - | rise_transition | 2.5074 | 0.106055 | 1253.770 | 1263.390 | -9.620 | 63.1695 | 0.152289 | yes |
-| ss | inv_x1 | A | combinational | - | rise_transition | 2.5074 | 0.2167 | 2044.310 | 2027.440 | 16.870 | 101.372 | 0.166417 | yes |
-| ss | inv_x1 | A | combinational | - | rise_transition | 0.0343 | 0.004 | 59.909 | 59.923 | -0.014 | 2.99615 | 0.004673 | yes |
-| ss | inv_x1 | A | combinational | - | rise_transition | 0.075 | 0.004 | 62.414 | 60.878 | 1.536 | 3.0439 | 0.504616 | yes |
-| ss | inv_x1 | A | combinational | - | rise_transition | 0.16 | 0.004 | 78.732 | 79.004 | -0.272 | 3.9502 | 0.068858 | yes |
-| ss | inv_x1 | A | combinational | - | rise_transition | 0.41 | 0.004 | 119.900 | 121.463 | -1.563 | 6.07315 | 0.257363 | yes |
-| ss | inv_x1 | A | combinational | - | rise_transition | 0.975 | 0.004 | 189.622 | 192.131 | -2.509 | 9.60655 | 0.261176 | yes |
-| ss | inv_x1 | A | combinational | - | rise_transition | 1.9287 | 0.004 | 284.848 | 287.344 | -2.496 | 14.3672 | 0.173730 | yes |
-| ss | inv_x1 | A | combinational | - | rise_transition | 0.0966 | 0.01 | 111.522 | 110.441 | 1.081 | 5.52205 | 0.195761 | yes |
-| ss | inv_x1 | A | combinational | - | cell_fall | 2.5074 | 0.0060865 | 247.720 | 250.108 | -2.388 | 12.5054 | 0.190958 | yes |
-| ss | inv_x1 | A | combinational | - | cell_fall | 2.5074 | 0.0124365 | 363.407 | 367.948 | -4.541 | 18.3974 | 0.246829 | yes |
-| ss | inv_x1 | A | combinational | - | cell_fall | 2.5074 | 0.02541 | 545.799 | 553.428 | -7.629 | 27.6714 | 0.275700 | yes |
-| ss | inv_x1 | A | combinational | - | cell_fall | 2.5074 | 0.051915 | 827.447 | 839.478 | -12.031 | 41.9739 | 0.286631 | yes |
-| ss | inv_x1 | A | combinational | - | cell_fall | 2.5074 | 0.106055 | 1258.618 | 1277.122 | -18.504 | 63.8561 | 0.289777 | yes |
-| ss | inv_x1 | A | combinational | - | cell_fall | 2.5074 | 0.2167 | 1916.995 | 1943.242 | -26.247 | 97.1621 | 0.270137 | yes |
-| ss | inv_x1 | A | combinational | - | cell_fall | 0.0343 | 0.004 | 64.690 | 64.357 | 0.333 | 3.21785 | 0.103486 | yes |
-| ss | inv_x1 | A | combinational | - | cell_fall | 0.075 | 0.004 | 75.946 | 75.588 | 0.358 | 3.7794 | 0.094725 | yes |
-| ss | inv_x1 | A | combinational | - | cell_fall | 0.16 | 0.004 | 94.926 | 96.493 | -1.567 | 4.82465 | 0.324791 | yes |
-| ss | inv_x1 | A | combinational | - | cell_fall | 0.41 | 0.004 | 125.106 | 128.413 | -3.307 | 6.42065 | 0.515057 | yes |
-| ss | inv_x1 | A | combinational | - | cell_fall | 0.975 | 0.004 | 161.708 | 165.106 | -3.398 | 8.2553 | 0.411615 | yes |
-| ss | inv_x1 | A | combinational | - | cell_fall | 1.9287 | 0.004 | 191.428 | 194.204 | -2.776 | 9.7102 | 0.285885 | yes |
-| ss | inv_x1 | A | combinational | - | cell_fall | 0.0966 | 0.01 | 114.129 | 114.146 | -0.017 | 5.7073 | 0.002979 | yes |
-| ss | inv_x1 | A | combinational | - | fall_transition | 2.5074 | 0.0060865 | 369.906 | 372.184 | -2.278 | 18.6092 | 0.122413 | yes |
-| ss | inv_x1 | A | combinational | - | fall_transition | 2.5074 | 0.0124365 | 459.931 | 463.890 | -3.959 | 23.1945 | 0.170688 | yes |
-| ss | inv_x1 | A | combinational | - | fall_transition | 2.5074 | 0.02541 | 596.988 | 602.863 | -5.875 | 30.14315 | 0.194904 | yes |
-| ss | inv_x1 | A | combinational | - | fall_transition | 2.5074 | 0.051915 | 807.256 | 815.438 | -8.182 | 40.7719 | 0.200678 | yes |
-| ss | inv_x1 | A | combinational | - | fall_transition | 2.5074 | 0.106055 | 1137.972 | 1151.451 | -13.479 | 57.57255 | 0.234122 | yes |
-| ss | inv_x1 | A | combinational | - | fall_transition | 2.5074 | 0.2167 | 1751.640 | 1735.501 | 16.139 | 86.77505 | 0.185987 | yes |
-| ss | inv_x1 | A | combinational | - | fall_transition | 0.0343 | 0.004 | 46.887 | 46.708 | 0.179 | 2.3354 | 0.076647 | yes |
-| ss | inv_x1 | A | combinational | - | fall_transition | 0.075 | 0.004 | 49.968 | 48.553 | 1.415 | 2.42765 | 0.582869 | yes |
-| ss | inv_x1 | A | combinational | - | fall_transition | 0.16 | 0.004 | 66.574 | 68.112 | -1.538 | 3.4056 | 0.451610 | yes |
-| ss | inv_x1 | A | combinational | - | fall_transition | 0.41 | 0.004 | 109.222 | 111.525 | -2.303 | 5.57625 | 0.413002 | yes |
-| ss | inv_x1 | A | combinational | - | fall_transition | 0.975 | 0.004 | 182.136 | 184.863 | -2.727 | 9.24315 | 0.295030 | yes |
-| ss | inv_x1 | A | combinational | - | fall_transition | 1.9287 | 0.004 | 280.154 | 282.731 | -2.577 | 14.13655 | 0.182294 | yes |
-| ss | inv_x1 | A | combinational | - | fall_transition | 0.0966 | 0.01 | 89.562 | 88.795 | 0.767 | 4.43975 | 0.172758 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_rise | 2.5074 | 0.0058545 | 436.880 | 438.150 | -1.270 | 21.9075 | 0.057972 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_rise | 2.5074 | 0.0112845 | 530.580 | 533.200 | -2.620 | 26.66 | 0.098275 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_rise | 2.5074 | 0.02175 | 680.325 | 685.130 | -4.805 | 34.2565 | 0.140266 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_rise | 2.5074 | 0.041915 | 913.425 | 921.500 | -8.075 | 46.075 | 0.175258 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_rise | 2.5074 | 0.080795 | 1272.235 | 1284.620 | -12.385 | 64.231 | 0.192820 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_rise | 2.5074 | 0.1557 | 1815.520 | 1838.100 | -22.580 | 91.905 | 0.245689 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_rise | 0.0343 | 0.004 | 91.171 | 90.952 | 0.219 | 4.5476 | 0.048158 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_rise | 0.075 | 0.004 | 102.970 | 102.698 | 0.272 | 5.1349 | 0.052971 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_rise | 0.16 | 0.004 | 128.782 | 130.931 | -2.149 | 6.54655 | 0.328265 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_rise | 0.41 | 0.004 | 181.354 | 185.596 | -4.242 | 9.2798 | 0.457122 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_rise | 0.975 | 0.004 | 259.739 | 263.915 | -4.176 | 13.19575 | 0.316466 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_rise | 1.9287 | 0.004 | 352.475 | 355.883 | -3.408 | 17.79415 | 0.191524 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_rise | 0.0966 | 0.01 | 147.111 | 147.163 | -0.052 | 7.35815 | 0.007067 | yes |
-| ss | nand2_x1 | A | combinational | - | rise_transition | 2.5074 | 0.0058545 | 438.055 | 439.570 | -1.515 | 21.9785 | 0.068932 | yes |
-| ss | nand2_x1 | A | combinational | - | rise_transition | 2.5074 | 0.0112845 | 515.545 | 518.200 | -2.655 | 25.91 | 0.102471 | yes |
-| ss | nand2_x1 | A | combinational | - | rise_transition | 2.5074 | 0.02175 | 634.805 | 638.870 | -4.065 | 31.9435 | 0.127256 | yes |
-| ss | nand2_x1 | A | combinational | - | rise_transition | 2.5074 | 0.041915 | 820.125 | 825.450 | -5.325 | 41.2725 | 0.129021 | yes |
-| ss | nand2_x1 | A | combinational | - | rise_transition | 2.5074 | 0.080795 | 1114.560 | 1123.860 | -9.300 | 56.193 | 0.165502 | yes |
-| ss | nand2_x1 | A | combinational | - | rise_transition | 2.5074 | 0.1557 | 1630.700 | 1623.170 | 7.530 | 81.1585 | 0.092782 | yes |
-| ss | nand2_x1 | A | combinational | - | rise_transition | 0.0343 | 0.004 | 82.098 | 82.024 | 0.074 | 4.1012 | 0.018044 | yes |
-| ss | nand2_x1 | A | combinational | - | rise_transition | 0.075 | 0.004 | 82.860 | 81.979 | 0.881 | 4.09895 | 0.214934 | yes |
-| ss | nand2_x1 | A | combinational | - | rise_transition | 0.16 | 0.004 | 95.767 | 93.960 | 1.807 | 4.698 | 0.384632 | yes |
-| ss | nand2_x1 | A | combinational | - | rise_transition | 0.41 | 0.004 | 141.763 | 144.842 | -3.079 | 7.2421 | 0.425153 | yes |
-| ss | nand2_x1 | A | combinational | - | rise_transition | 0.975 | 0.004 | 226.938 | 229.710 | -2.772 | 11.4855 | 0.241348 | yes |
-| ss | nand2_x1 | A | combinational | - | rise_transition | 1.9287 | 0.004 | 342.924 | 345.703 | -2.779 | 17.28515 | 0.160774 | yes |
-| ss | nand2_x1 | A | combinational | - | rise_transition | 0.0966 | 0.01 | 132.972 | 133.064 | -0.092 | 6.6532 | 0.013828 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_fall | 2.5074 | 0.0058545 | 299.129 | 300.897 | -1.768 | 15.04485 | 0.117516 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_fall | 2.5074 | 0.0112845 | 404.177 | 407.501 | -3.324 | 20.37505 | 0.163141 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_fall | 2.5074 | 0.02175 | 568.649 | 574.088 | -5.439 | 28.7044 | 0.189484 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_fall | 2.5074 | 0.041915 | 824.335 | 832.127 | -7.792 | 41.60635 | 0.187280 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_fall | 2.5074 | 0.080795 | 1231.634 | 1240.835 | -9.201 | 62.04175 | 0.148304 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_fall | 2.5074 | 0.1557 | 1910.990 | 1922.561 | -11.571 | 96.12805 | 0.120371 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_fall | 0.0343 | 0.004 | 114.450 | 114.634 | -0.184 | 5.7317 | 0.032103 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_fall | 0.075 | 0.004 | 119.418 | 119.110 | 0.308 | 5.9555 | 0.051717 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_fall | 0.16 | 0.004 | 131.166 | 132.312 | -1.146 | 6.6156 | 0.173227 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_fall | 0.41 | 0.004 | 158.076 | 159.983 | -1.907 | 7.99915 | 0.238401 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_fall | 0.975 | 0.004 | 198.550 | 201.681 | -3.131 | 10.08405 | 0.310491 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_fall | 1.9287 | 0.004 | 239.614 | 242.536 | -2.922 | 12.1268 | 0.240954 | yes |
-| ss | nand2_x1 | A | combinational | - | cell_fall | 0.0966 | 0.01 | 177.556 | 177.699 | -0.143 | 8.88495 | 0.016095 | yes |
-| ss | nand2_x1 | A | combinational | - | fall_transition | 2.5074 | 0.0058545 | 422.028 | 423.080 | -1.052 | 21.154 | 0.049731 | yes |
-| ss | nand2_x1 | A | combinational | - | fall_transition | 2.5074 | 0.0112845 | 502.210 | 504.157 | -1.947 | 25.20785 | 0.077238 | yes |
-| ss | nand2_x1 | A | combinational | - | fall_transition | 2.5074 | 0.02175 | 634.377 | 637.159 | -2.782 | 31.85795 | 0.087326 | yes |
-| ss | nand2_x1 | A | combinational | - | fall_transition | 2.5074 | 0.041915 | 858.054 | 859.774 | -1.720 | 42.9887 | 0.040011 | yes |
-| ss | nand2_x1 | A | combinational | - | fall_transition | 2.5074 | 0.080795 | 1260.782 | 1263.847 | -3.065 | 63.19235 | 0.048503 | yes |
-| ss | nand2_x1 | A | combinational | - | fall_transition | 2.5074 | 0.1557 | 2050.855 | 2039.356 | 11.499 | 101.9678 | 0.112771 | yes |
-| ss | nand2_x1 | A | combinational | - | fall_transition | 0.0343 | 0.004 | 88.576 | 88.678 | -0.102 | 4.4339 | 0.023005 | yes |
-| ss | nand2_x1 | A | combinational | - | fall_transition | 0.075 | 0.004 | 89.091 | 88.649 | 0.442 | 4.43245 | 0.099720 | yes |
-| ss | nand2_x1 | A | combinational | - | fall_transition | 0.16 | 0.004 | 99.252 | 97.663 | 1.589 | 4.88315 | 0.325405 | yes |
-| ss | nand2_x1 | A | combinational | - | fall_transition | 0.41 | 0.004 | 139.492 | 140.881 | -1.389 | 7.04405 | 0.197188 | yes |
-| ss | nand2_x1 | A | combinational | - | fall_transition | 0.975 | 0.004 | 219.469 | 222.354 | -2.885 | 11.1177 | 0.259497 | yes |
-| ss | nand2_x1 | A | combinational | - | fall_transition | 1.9287 | 0.004 | 330.334 | 333.351 | -3.017 | 16.66755 | 0.181011 | yes |
-| ss | nand2_x1 | A | combinational | - | fall_transition | 0.0966 | 0.01 | 160.539 | 160.345 | 0.194 | 8.01725 | 0.024198 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_rise | 2.5074 | 0.0058545 | 312.030 | 314.260 | -2.230 | 15.713 | 0.141921 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_rise | 2.5074 | 0.0112845 | 425.145 | 429.180 | -4.035 | 21.459 | 0.188033 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_rise | 2.5074 | 0.02175 | 596.810 | 603.390 | -6.580 | 30.1695 | 0.218102 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_rise | 2.5074 | 0.041915 | 852.245 | 862.190 | -9.945 | 43.1095 | 0.230692 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_rise | 2.5074 | 0.080795 | 1230.905 | 1245.300 | -14.395 | 62.265 | 0.231190 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_rise | 2.5074 | 0.1557 | 1789.060 | 1812.750 | -23.690 | 90.6375 | 0.261371 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_rise | 0.0343 | 0.004 | 74.060 | 73.808 | 0.252 | 3.6904 | 0.068286 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_rise | 0.075 | 0.004 | 85.820 | 85.577 | 0.243 | 4.27885 | 0.056791 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_rise | 0.16 | 0.004 | 107.576 | 109.839 | -2.263 | 5.49195 | 0.412058 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_rise | 0.41 | 0.004 | 145.632 | 149.255 | -3.623 | 7.46275 | 0.485478 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_rise | 0.975 | 0.004 | 195.771 | 199.617 | -3.846 | 9.98085 | 0.385338 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_rise | 1.9287 | 0.004 | 244.718 | 247.889 | -3.171 | 12.39445 | 0.255841 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_rise | 0.0966 | 0.01 | 130.608 | 130.681 | -0.073 | 6.53405 | 0.011173 | yes |
-| ss | nand2_x1 | B | combinational | - | rise_transition | 2.5074 | 0.0058545 | 397.440 | 399.510 | -2.070 | 19.9755 | 0.103627 | yes |
-| ss | nand2_x1 | B | combinational | - | rise_transition | 2.5074 | 0.0112845 | 483.910 | 487.380 | -3.470 | 24.369 | 0.142395 | yes |
-| ss | nand2_x1 | B | combinational | - | rise_transition | 2.5074 | 0.02175 | 611.780 | 616.780 | -5.000 | 30.839 | 0.162133 | yes |
-| ss | nand2_x1 | B | combinational | - | rise_transition | 2.5074 | 0.041915 | 804.055 | 809.750 | -5.695 | 40.4875 | 0.140661 | yes |
-| ss | nand2_x1 | B | combinational | - | rise_transition | 2.5074 | 0.080795 | 1103.820 | 1113.660 | -9.840 | 55.683 | 0.176715 | yes |
-| ss | nand2_x1 | B | combinational | - | rise_transition | 2.5074 | 0.1557 | 1619.755 | 1607.190 | 12.565 | 80.3595 | 0.156360 | yes |
-| ss | nand2_x1 | B | combinational | - | rise_transition | 0.0343 | 0.004 | 60.144 | 60.182 | -0.038 | 3.0091 | 0.012629 | yes |
-| ss | nand2_x1 | B | combinational | - | rise_transition | 0.075 | 0.004 | 62.066 | 60.107 | 1.959 | 3.00535 | 0.651838 | yes |
-| ss | nand2_x1 | B | combinational | - | rise_transition | 0.16 | 0.004 | 77.544 | 77.053 | 0.491 | 3.85265 | 0.127445 | yes |
-| ss | nand2_x1 | B | combinational | - | rise_transition | 0.41 | 0.004 | 121.339 | 123.115 | -1.776 | 6.15575 | 0.288511 | yes |
-| ss | nand2_x1 | B | combinational | - | rise_transition | 0.975 | 0.004 | 198.799 | 201.769 | -2.970 | 10.08845 | 0.294397 | yes |
-| ss | nand2_x1 | B | combinational | - | rise_transition | 1.9287 | 0.004 | 304.359 | 307.239 | -2.880 | 15.36195 | 0.187477 | yes |
-| ss | nand2_x1 | B | combinational | - | rise_transition | 0.0966 | 0.01 | 111.460 | 110.772 | 0.688 | 5.5386 | 0.124220 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_fall | 2.5074 | 0.0058545 | 419.228 | 421.446 | -2.218 | 21.0723 | 0.105257 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_fall | 2.5074 | 0.0112845 | 539.343 | 543.342 | -3.999 | 27.1671 | 0.147201 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_fall | 2.5074 | 0.02175 | 724.959 | 731.451 | -6.492 | 36.57255 | 0.177511 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_fall | 2.5074 | 0.041915 | 1009.336 | 1018.814 | -9.478 | 50.9407 | 0.186060 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_fall | 2.5074 | 0.080795 | 1448.430 | 1462.488 | -14.058 | 73.1244 | 0.192248 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_fall | 2.5074 | 0.1557 | 2139.535 | 2150.211 | -10.676 | 107.51055 | 0.099302 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_fall | 0.0343 | 0.004 | 99.814 | 99.286 | 0.528 | 4.9643 | 0.106360 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_fall | 0.075 | 0.004 | 107.188 | 106.655 | 0.533 | 5.33275 | 0.099949 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_fall | 0.16 | 0.004 | 127.920 | 129.940 | -2.020 | 6.497 | 0.310913 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_fall | 0.41 | 0.004 | 173.141 | 176.410 | -3.269 | 8.8205 | 0.370614 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_fall | 0.975 | 0.004 | 243.256 | 246.903 | -3.647 | 12.34515 | 0.295420 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_fall | 1.9287 | 0.004 | 327.784 | 330.925 | -3.141 | 16.54625 | 0.189832 | yes |
-| ss | nand2_x1 | B | combinational | - | cell_fall | 0.0966 | 0.01 | 166.824 | 166.908 | -0.084 | 8.3454 | 0.010066 | yes |
-| ss | nand2_x1 | B | combinational | - | fall_transition | 2.5074 | 0.0058545 | 409.376 | 411.379 | -2.003 | 20.56895 | 0.097380 | yes |
-| ss | nand2_x1 | B | combinational | - | fall_transition | 2.5074 | 0.0112845 | 508.138 | 511.538 | -3.400 | 25.5769 | 0.132933 | yes |
-| ss | nand2_x1 | B | combinational | - | fall_transition | 2.5074 | 0.02175 | 661.564 | 666.011 | -4.447 | 33.30055 | 0.133542 | yes |
-| ss | nand2_x1 | B | combinational | - | fall_transition | 2.5074 | 0.041915 | 906.564 | 912.118 | -5.554 | 45.6059 | 0.121783 | yes |
-| ss | nand2_x1 | B | combinational | - | fall_transition | 2.5074 | 0.080795 | 1312.575 | 1318.297 | -5.722 | 65.91485 | 0.086809 | yes |
-| ss | nand2_x1 | B | combinational | - | fall_transition | 2.5074 | 0.1557 | 2078.105 | 2065.911 | 12.194 | 103.29555 | 0.118050 | yes |
-| ss | nand2_x1 | B | combinational | - | fall_transition | 0.0343 | 0.004 | 88.712 | 88.679 | 0.033 | 4.43395 | 0.007443 | yes |
-| ss | nand2_x1 | B | combinational | - | fall_transition | 0.075 | 0.004 | 89.313 | 88.749 | 0.564 | 4.43745 | 0.127101 | yes |
-| ss | nand2_x1 | B | combinational | - | fall_transition | 0.16 | 0.004 | 101.272 | 99.407 | 1.865 | 4.97035 | 0.375226 | yes |
-| ss | nand2_x1 | B | combinational | - | fall_transition | 0.41 | 0.004 | 140.814 | 143.149 | -2.335 | 7.15745 | 0.326234 | yes |
-| ss | nand2_x1 | B | combinational | - | fall_transition | 0.975 | 0.004 | 213.581 | 215.881 | -2.300 | 10.79405 | 0.213081 | yes |
-| ss | nand2_x1 | B | combinational | - | fall_transition | 1.9287 | 0.004 | 314.368 | 317.030 | -2.662 | 15.8515 | 0.167934 | yes |
-| ss | nand2_x1 | B | combinational | - | fall_transition | 0.0966 | 0.01 | 160.440 | 160.360 | 0.080 | 8.018 | 0.009978 | yes |
+| Corner | Cell | Pin | Output | Timing type | When | Table | Slew (ns) | Load (pF) | Liberty (ps) | ngspice (ps) | Error (ps) | Allowance (ps) | Share | Within |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 2.5074 | 0.00606 | 1174.900 | 1175.249 | -0.349 | 58.76245 | 0.005940 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 2.5074 | 0.012305 | 1226.220 | 1227.021 | -0.801 | 61.35105 | 0.013057 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 2.5074 | 0.02498 | 1320.640 | 1322.181 | -1.541 | 66.10905 | 0.023310 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 2.5074 | 0.050705 | 1494.375 | 1496.486 | -2.111 | 74.8243 | 0.028213 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 2.5074 | 0.10292 | 1824.420 | 1825.530 | -1.110 | 91.2765 | 0.012161 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 2.5074 | 0.20895 | 2471.730 | 2473.997 | -2.267 | 123.69985 | 0.018327 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 0.0343 | 0.004 | 644.588 | 644.828 | -0.240 | 32.2414 | 0.007444 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 0.075 | 0.004 | 648.020 | 647.744 | 0.276 | 32.3872 | 0.008522 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 0.16 | 0.004 | 659.250 | 658.127 | 1.123 | 32.90635 | 0.034128 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 0.41 | 0.004 | 714.523 | 710.399 | 4.124 | 35.51995 | 0.116104 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 0.975 | 0.004 | 849.614 | 857.224 | -7.610 | 42.8612 | 0.177550 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 1.9287 | 0.004 | 1047.746 | 1053.190 | -5.444 | 52.6595 | 0.103382 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 0.0966 | 0.01 | 702.140 | 702.680 | -0.540 | 35.134 | 0.015370 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 2.5074 | 0.00606 | 229.561 | 229.655 | -0.094 | 11.48275 | 0.008187 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 2.5074 | 0.012305 | 280.058 | 280.068 | -0.010 | 14.0034 | 0.000715 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 2.5074 | 0.02498 | 381.868 | 381.882 | -0.014 | 19.0941 | 0.000734 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 2.5074 | 0.050705 | 589.997 | 589.037 | 0.960 | 29.45185 | 0.032596 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 2.5074 | 0.10292 | 1021.221 | 1020.515 | 0.706 | 51.02575 | 0.013837 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 2.5074 | 0.20895 | 1911.135 | 1908.694 | 2.441 | 95.4347 | 0.025578 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 0.0343 | 0.004 | 190.596 | 190.496 | 0.100 | 9.5248 | 0.010499 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 0.075 | 0.004 | 190.638 | 190.620 | 0.018 | 9.531 | 0.001889 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 0.16 | 0.004 | 190.621 | 190.634 | -0.013 | 9.5317 | 0.001364 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 0.41 | 0.004 | 190.618 | 190.425 | 0.193 | 9.52125 | 0.020271 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 0.975 | 0.004 | 195.481 | 197.713 | -2.232 | 9.88565 | 0.225782 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 1.9287 | 0.004 | 206.535 | 206.120 | 0.415 | 10.306 | 0.040268 | yes |
+| ss | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 0.0966 | 0.01 | 240.756 | 240.925 | -0.169 | 12.04625 | 0.014030 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.00606 | 1121.860 | 1122.203 | -0.343 | 56.11015 | 0.006113 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.012305 | 1166.425 | 1167.260 | -0.835 | 58.363 | 0.014308 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.02498 | 1247.155 | 1248.608 | -1.453 | 62.4304 | 0.023274 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.050705 | 1393.855 | 1396.075 | -2.220 | 69.80375 | 0.031804 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.10292 | 1670.100 | 1671.241 | -1.141 | 83.56205 | 0.013655 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.20895 | 2213.060 | 2214.149 | -1.089 | 110.70745 | 0.009837 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 0.0343 | 0.004 | 560.162 | 560.718 | -0.556 | 28.0359 | 0.019832 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 0.075 | 0.004 | 567.912 | 567.889 | 0.023 | 28.39445 | 0.000811 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 0.16 | 0.004 | 584.426 | 583.597 | 0.829 | 29.17985 | 0.028411 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 0.41 | 0.004 | 649.338 | 646.550 | 2.788 | 32.3275 | 0.086243 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 0.975 | 0.004 | 794.055 | 801.650 | -7.595 | 40.0825 | 0.189485 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 1.9287 | 0.004 | 996.131 | 1002.353 | -6.222 | 50.11765 | 0.124148 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 0.0966 | 0.01 | 616.361 | 616.908 | -0.547 | 30.8454 | 0.017734 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.00606 | 210.058 | 210.190 | -0.132 | 10.5095 | 0.012561 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.012305 | 248.008 | 247.887 | 0.121 | 12.39435 | 0.009763 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.02498 | 325.330 | 324.973 | 0.357 | 16.24865 | 0.021972 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.050705 | 486.889 | 485.746 | 1.143 | 24.2873 | 0.047062 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.10292 | 829.476 | 827.443 | 2.033 | 41.37215 | 0.049140 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.20895 | 1546.165 | 1544.064 | 2.101 | 77.2032 | 0.027214 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 0.0343 | 0.004 | 163.728 | 163.685 | 0.043 | 8.18425 | 0.005254 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 0.075 | 0.004 | 163.733 | 163.746 | -0.013 | 8.1873 | 0.001588 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 0.16 | 0.004 | 163.732 | 163.719 | 0.013 | 8.18595 | 0.001589 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 0.41 | 0.004 | 164.118 | 163.796 | 0.322 | 8.1898 | 0.039318 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 0.975 | 0.004 | 171.801 | 173.620 | -1.819 | 8.681 | 0.209539 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 1.9287 | 0.004 | 188.233 | 188.416 | -0.183 | 9.4208 | 0.019426 | yes |
+| ss | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 0.0966 | 0.01 | 202.671 | 202.676 | -0.005 | 10.1338 | 0.000494 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 2.5074 | 0.00606 | 1018.965 | 1019.347 | -0.382 | 50.96735 | 0.007495 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 2.5074 | 0.012305 | 1072.025 | 1072.931 | -0.906 | 53.64655 | 0.016889 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 2.5074 | 0.02498 | 1168.685 | 1170.475 | -1.790 | 58.52375 | 0.030586 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 2.5074 | 0.050705 | 1344.375 | 1346.948 | -2.573 | 67.3474 | 0.038205 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 2.5074 | 0.10292 | 1674.635 | 1676.099 | -1.464 | 83.80495 | 0.017470 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 2.5074 | 0.20895 | 2321.455 | 2323.619 | -2.164 | 116.18095 | 0.018627 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 0.0343 | 0.004 | 605.717 | 604.976 | 0.741 | 30.2488 | 0.024497 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 0.075 | 0.004 | 605.346 | 604.822 | 0.524 | 30.2411 | 0.017328 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 0.16 | 0.004 | 613.588 | 612.500 | 1.088 | 30.625 | 0.035527 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 0.41 | 0.004 | 657.092 | 654.595 | 2.497 | 32.72975 | 0.076292 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 0.975 | 0.004 | 761.422 | 764.394 | -2.972 | 38.2197 | 0.077761 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 1.9287 | 0.004 | 914.851 | 919.794 | -4.943 | 45.9897 | 0.107481 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 0.0966 | 0.01 | 658.491 | 659.013 | -0.522 | 32.95065 | 0.015842 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 2.5074 | 0.00606 | 235.816 | 235.922 | -0.106 | 11.7961 | 0.008987 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 2.5074 | 0.012305 | 286.676 | 286.793 | -0.117 | 14.33965 | 0.008160 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 2.5074 | 0.02498 | 388.016 | 388.025 | -0.009 | 19.40125 | 0.000464 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 2.5074 | 0.050705 | 593.992 | 593.197 | 0.795 | 29.65985 | 0.026804 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 2.5074 | 0.10292 | 1021.839 | 1020.125 | 1.714 | 51.00625 | 0.033604 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 2.5074 | 0.20895 | 1908.985 | 1909.230 | -0.245 | 95.4615 | 0.002567 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 0.0343 | 0.004 | 190.662 | 190.538 | 0.124 | 9.5269 | 0.013016 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 0.075 | 0.004 | 190.630 | 190.574 | 0.056 | 9.5287 | 0.005877 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 0.16 | 0.004 | 190.588 | 190.411 | 0.177 | 9.52055 | 0.018592 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 0.41 | 0.004 | 191.277 | 190.697 | 0.580 | 9.53485 | 0.060830 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 0.975 | 0.004 | 197.585 | 199.363 | -1.778 | 9.96815 | 0.178369 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 1.9287 | 0.004 | 210.962 | 210.877 | 0.085 | 10.54385 | 0.008062 | yes |
+| ss | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 0.0966 | 0.01 | 240.726 | 240.874 | -0.148 | 12.0437 | 0.012289 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.00606 | 867.427 | 867.795 | -0.368 | 43.38975 | 0.008482 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.012305 | 914.130 | 915.033 | -0.903 | 45.75165 | 0.019737 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.02498 | 998.175 | 999.874 | -1.699 | 49.9937 | 0.033985 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.050705 | 1148.835 | 1151.589 | -2.754 | 57.57945 | 0.047830 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.10292 | 1427.925 | 1429.422 | -1.497 | 71.4711 | 0.020946 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.20895 | 1971.705 | 1973.472 | -1.767 | 98.6736 | 0.017908 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 0.0343 | 0.004 | 540.632 | 541.446 | -0.814 | 27.0723 | 0.030068 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 0.075 | 0.004 | 546.508 | 546.716 | -0.208 | 27.3358 | 0.007610 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 0.16 | 0.004 | 554.968 | 554.342 | 0.626 | 27.7171 | 0.022586 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 0.41 | 0.004 | 590.594 | 588.793 | 1.801 | 29.43965 | 0.061176 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 0.975 | 0.004 | 673.589 | 676.550 | -2.961 | 33.8275 | 0.087533 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 1.9287 | 0.004 | 789.000 | 794.119 | -5.119 | 39.70595 | 0.128923 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 0.0966 | 0.01 | 593.212 | 593.803 | -0.591 | 29.69015 | 0.019906 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.00606 | 212.628 | 212.697 | -0.069 | 10.63485 | 0.006489 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.012305 | 252.164 | 252.246 | -0.082 | 12.6123 | 0.006502 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.02498 | 330.801 | 330.670 | 0.131 | 16.5335 | 0.007924 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.050705 | 491.997 | 490.858 | 1.139 | 24.5429 | 0.046409 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.10292 | 831.446 | 828.893 | 2.553 | 41.44465 | 0.061601 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.20895 | 1545.465 | 1542.802 | 2.663 | 77.1401 | 0.034522 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 0.0343 | 0.004 | 163.774 | 163.764 | 0.010 | 8.1882 | 0.001222 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 0.075 | 0.004 | 163.743 | 163.734 | 0.009 | 8.1867 | 0.001100 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 0.16 | 0.004 | 163.740 | 163.765 | -0.025 | 8.18825 | 0.003054 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 0.41 | 0.004 | 164.924 | 163.957 | 0.967 | 8.19785 | 0.117958 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 0.975 | 0.004 | 172.972 | 173.232 | -0.260 | 8.6616 | 0.030018 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 1.9287 | 0.004 | 189.566 | 189.962 | -0.396 | 9.4981 | 0.041693 | yes |
+| ss | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 0.0966 | 0.01 | 202.704 | 202.730 | -0.026 | 10.1365 | 0.002565 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 2.5074 | 0.00606 | 982.275 | 982.699 | -0.424 | 49.13495 | 0.008630 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 2.5074 | 0.012305 | 1037.605 | 1038.608 | -1.003 | 51.9304 | 0.019315 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 2.5074 | 0.02498 | 1137.550 | 1139.598 | -2.048 | 56.9799 | 0.035943 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 2.5074 | 0.050705 | 1316.645 | 1319.799 | -3.154 | 65.98995 | 0.047796 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 2.5074 | 0.10292 | 1648.395 | 1650.590 | -2.195 | 82.5295 | 0.026597 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 2.5074 | 0.20895 | 2293.990 | 2295.633 | -1.643 | 114.78165 | 0.014315 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 0.0343 | 0.004 | 661.953 | 661.841 | 0.112 | 33.09205 | 0.003385 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 0.075 | 0.004 | 669.155 | 669.057 | 0.098 | 33.45285 | 0.002930 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 0.16 | 0.004 | 685.244 | 685.343 | -0.099 | 34.26715 | 0.002890 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 0.41 | 0.004 | 727.264 | 728.978 | -1.714 | 36.4489 | 0.047025 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 0.975 | 0.004 | 804.166 | 808.019 | -3.853 | 40.40095 | 0.095370 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 1.9287 | 0.004 | 906.632 | 909.675 | -3.043 | 45.48375 | 0.066904 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 0.0966 | 0.01 | 725.355 | 725.967 | -0.612 | 36.29835 | 0.016861 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 2.5074 | 0.00606 | 238.261 | 238.410 | -0.149 | 11.9205 | 0.012500 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 2.5074 | 0.012305 | 290.780 | 291.112 | -0.332 | 14.5556 | 0.022810 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 2.5074 | 0.02498 | 393.351 | 393.864 | -0.513 | 19.6932 | 0.026050 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 2.5074 | 0.050705 | 598.077 | 597.278 | 0.799 | 29.8639 | 0.026755 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 2.5074 | 0.10292 | 1021.196 | 1020.030 | 1.166 | 51.0015 | 0.022863 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 2.5074 | 0.20895 | 1905.515 | 1904.924 | 0.591 | 95.2462 | 0.006205 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 0.0343 | 0.004 | 190.348 | 190.445 | -0.097 | 9.52225 | 0.010187 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 0.075 | 0.004 | 190.407 | 190.363 | 0.044 | 9.51815 | 0.004623 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 0.16 | 0.004 | 190.445 | 190.451 | -0.006 | 9.52255 | 0.000631 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 0.41 | 0.004 | 190.582 | 190.500 | 0.082 | 9.525 | 0.008609 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 0.975 | 0.004 | 195.850 | 195.873 | -0.023 | 9.79365 | 0.002349 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 1.9287 | 0.004 | 210.714 | 210.217 | 0.497 | 10.51085 | 0.047285 | yes |
+| ss | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 0.0966 | 0.01 | 240.476 | 240.635 | -0.159 | 12.03175 | 0.013216 | yes |
+| ss | c2_x1 | RN | Y | clear | - | cell_fall | 2.5074 | 0.00606 | 995.696 | 996.086 | -0.390 | 49.8043 | 0.007831 | yes |
+| ss | c2_x1 | RN | Y | clear | - | cell_fall | 2.5074 | 0.012305 | 1037.370 | 1038.157 | -0.787 | 51.90785 | 0.015162 | yes |
+| ss | c2_x1 | RN | Y | clear | - | cell_fall | 2.5074 | 0.02498 | 1112.855 | 1114.138 | -1.283 | 55.7069 | 0.023032 | yes |
+| ss | c2_x1 | RN | Y | clear | - | cell_fall | 2.5074 | 0.050705 | 1252.795 | 1253.853 | -1.058 | 62.69265 | 0.016876 | yes |
+| ss | c2_x1 | RN | Y | clear | - | cell_fall | 2.5074 | 0.10292 | 1523.535 | 1524.350 | -0.815 | 76.2175 | 0.010694 | yes |
+| ss | c2_x1 | RN | Y | clear | - | cell_fall | 2.5074 | 0.20895 | 2064.245 | 2065.333 | -1.088 | 103.26665 | 0.010536 | yes |
+| ss | c2_x1 | RN | Y | clear | - | cell_fall | 0.0343 | 0.004 | 409.594 | 409.514 | 0.080 | 20.4757 | 0.003908 | yes |
+| ss | c2_x1 | RN | Y | clear | - | cell_fall | 0.075 | 0.004 | 421.380 | 421.249 | 0.131 | 21.06245 | 0.006220 | yes |
+| ss | c2_x1 | RN | Y | clear | - | cell_fall | 0.16 | 0.004 | 447.966 | 447.662 | 0.304 | 22.3831 | 0.013582 | yes |
+| ss | c2_x1 | RN | Y | clear | - | cell_fall | 0.41 | 0.004 | 530.098 | 530.508 | -0.410 | 26.5254 | 0.015457 | yes |
+| ss | c2_x1 | RN | Y | clear | - | cell_fall | 0.975 | 0.004 | 686.226 | 695.879 | -9.653 | 34.79395 | 0.277434 | yes |
+| ss | c2_x1 | RN | Y | clear | - | cell_fall | 1.9287 | 0.004 | 880.122 | 887.862 | -7.740 | 44.3931 | 0.174352 | yes |
+| ss | c2_x1 | RN | Y | clear | - | cell_fall | 0.0966 | 0.01 | 467.379 | 467.779 | -0.400 | 23.38895 | 0.017103 | yes |
+| ss | c2_x1 | RN | Y | clear | - | fall_transition | 2.5074 | 0.00606 | 203.272 | 203.475 | -0.203 | 10.17375 | 0.019954 | yes |
+| ss | c2_x1 | RN | Y | clear | - | fall_transition | 2.5074 | 0.012305 | 240.364 | 240.217 | 0.147 | 12.01085 | 0.012239 | yes |
+| ss | c2_x1 | RN | Y | clear | - | fall_transition | 2.5074 | 0.02498 | 315.718 | 314.913 | 0.805 | 15.74565 | 0.051126 | yes |
+| ss | c2_x1 | RN | Y | clear | - | fall_transition | 2.5074 | 0.050705 | 474.363 | 472.414 | 1.949 | 23.6207 | 0.082513 | yes |
+| ss | c2_x1 | RN | Y | clear | - | fall_transition | 2.5074 | 0.10292 | 820.106 | 818.817 | 1.289 | 40.94085 | 0.031485 | yes |
+| ss | c2_x1 | RN | Y | clear | - | fall_transition | 2.5074 | 0.20895 | 1545.670 | 1545.515 | 0.155 | 77.27575 | 0.002006 | yes |
+| ss | c2_x1 | RN | Y | clear | - | fall_transition | 0.0343 | 0.004 | 143.261 | 143.274 | -0.013 | 7.1637 | 0.001815 | yes |
+| ss | c2_x1 | RN | Y | clear | - | fall_transition | 0.075 | 0.004 | 143.244 | 143.229 | 0.015 | 7.16145 | 0.002095 | yes |
+| ss | c2_x1 | RN | Y | clear | - | fall_transition | 0.16 | 0.004 | 143.212 | 143.200 | 0.012 | 7.16 | 0.001676 | yes |
+| ss | c2_x1 | RN | Y | clear | - | fall_transition | 0.41 | 0.004 | 145.466 | 143.711 | 1.755 | 7.18555 | 0.244241 | yes |
+| ss | c2_x1 | RN | Y | clear | - | fall_transition | 0.975 | 0.004 | 157.768 | 158.664 | -0.896 | 7.9332 | 0.112944 | yes |
+| ss | c2_x1 | RN | Y | clear | - | fall_transition | 1.9287 | 0.004 | 179.289 | 180.221 | -0.932 | 9.01105 | 0.103429 | yes |
+| ss | c2_x1 | RN | Y | clear | - | fall_transition | 0.0966 | 0.01 | 181.491 | 181.360 | 0.131 | 9.068 | 0.014447 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 2.5074 | 0.005651 | 1365.760 | 1366.941 | -1.181 | 68.34705 | 0.017280 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 2.5074 | 0.010316 | 1447.250 | 1449.311 | -2.061 | 72.46555 | 0.028442 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 2.5074 | 0.01883 | 1573.845 | 1576.492 | -2.647 | 78.8246 | 0.033581 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 2.5074 | 0.03437 | 1777.250 | 1779.542 | -2.292 | 88.9771 | 0.025760 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 2.5074 | 0.062745 | 2123.910 | 2125.345 | -1.435 | 106.26725 | 0.013504 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 2.5074 | 0.11454 | 2739.085 | 2740.444 | -1.359 | 137.0222 | 0.009919 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 0.0343 | 0.004 | 779.518 | 779.774 | -0.256 | 38.9887 | 0.006567 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 0.075 | 0.004 | 784.040 | 783.820 | 0.220 | 39.191 | 0.005614 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 0.16 | 0.004 | 796.365 | 795.492 | 0.873 | 39.7746 | 0.021949 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 0.41 | 0.004 | 851.475 | 847.543 | 3.932 | 42.37715 | 0.092786 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 0.975 | 0.004 | 995.301 | 1000.870 | -5.569 | 50.0435 | 0.111284 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 1.9287 | 0.004 | 1213.730 | 1219.636 | -5.906 | 60.9818 | 0.096849 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 0.0966 | 0.01 | 896.495 | 898.648 | -2.153 | 44.9324 | 0.047917 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 2.5074 | 0.005651 | 265.456 | 266.315 | -0.859 | 13.31575 | 0.064511 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 2.5074 | 0.010316 | 335.633 | 336.208 | -0.575 | 16.8104 | 0.034206 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 2.5074 | 0.01883 | 459.096 | 458.665 | 0.431 | 22.93325 | 0.018794 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 2.5074 | 0.03437 | 690.409 | 688.343 | 2.066 | 34.41715 | 0.060029 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 2.5074 | 0.062745 | 1131.236 | 1128.984 | 2.252 | 56.4492 | 0.039895 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 2.5074 | 0.11454 | 1960.275 | 1961.334 | -1.059 | 98.0667 | 0.010799 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 0.0343 | 0.004 | 219.800 | 219.755 | 0.045 | 10.98775 | 0.004096 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 0.075 | 0.004 | 219.831 | 219.864 | -0.033 | 10.9932 | 0.003002 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 0.16 | 0.004 | 219.858 | 219.881 | -0.023 | 10.99405 | 0.002093 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 0.41 | 0.004 | 219.830 | 219.732 | 0.098 | 10.9866 | 0.008920 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 0.975 | 0.004 | 224.640 | 222.406 | 2.234 | 11.1203 | 0.200894 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 1.9287 | 0.004 | 234.330 | 233.749 | 0.581 | 11.68745 | 0.049712 | yes |
+| ss | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 0.0966 | 0.01 | 314.536 | 315.345 | -0.809 | 15.76725 | 0.051309 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 2.5074 | 0.005651 | 1323.515 | 1324.891 | -1.376 | 66.24455 | 0.020772 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 2.5074 | 0.010316 | 1382.680 | 1384.585 | -1.905 | 69.22925 | 0.027518 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 2.5074 | 0.01883 | 1471.600 | 1473.466 | -1.866 | 73.6733 | 0.025329 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 2.5074 | 0.03437 | 1615.470 | 1616.593 | -1.123 | 80.82965 | 0.013894 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 2.5074 | 0.062745 | 1865.755 | 1866.297 | -0.542 | 93.31485 | 0.005809 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 2.5074 | 0.11454 | 2316.875 | 2317.328 | -0.453 | 115.8664 | 0.003910 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 0.0343 | 0.004 | 704.940 | 705.652 | -0.712 | 35.2826 | 0.020180 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 0.075 | 0.004 | 713.170 | 713.176 | -0.006 | 35.6588 | 0.000169 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 0.16 | 0.004 | 729.755 | 729.057 | 0.698 | 36.45285 | 0.019149 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 0.41 | 0.004 | 793.294 | 790.157 | 3.137 | 39.50785 | 0.079402 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 0.975 | 0.004 | 948.338 | 954.837 | -6.499 | 47.74185 | 0.136128 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 1.9287 | 0.004 | 1175.745 | 1182.799 | -7.054 | 59.13995 | 0.119277 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 0.0966 | 0.01 | 796.816 | 798.538 | -1.722 | 39.9269 | 0.043129 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 2.5074 | 0.005651 | 217.739 | 217.614 | 0.125 | 10.8807 | 0.011489 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 2.5074 | 0.010316 | 251.297 | 250.286 | 1.011 | 12.5143 | 0.080788 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 2.5074 | 0.01883 | 326.962 | 325.302 | 1.660 | 16.2651 | 0.102060 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 2.5074 | 0.03437 | 491.244 | 488.821 | 2.423 | 24.44105 | 0.099137 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 2.5074 | 0.062745 | 816.221 | 814.982 | 1.239 | 40.7491 | 0.030406 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 2.5074 | 0.11454 | 1430.925 | 1430.060 | 0.865 | 71.503 | 0.012098 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 0.0343 | 0.004 | 163.500 | 163.433 | 0.067 | 8.17165 | 0.008200 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 0.075 | 0.004 | 163.484 | 163.510 | -0.026 | 8.1755 | 0.003181 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 0.16 | 0.004 | 163.570 | 163.569 | 0.001 | 8.17845 | 0.000123 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 0.41 | 0.004 | 163.961 | 163.830 | 0.131 | 8.1915 | 0.015993 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 0.975 | 0.004 | 169.480 | 167.350 | 2.130 | 8.3675 | 0.254557 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 1.9287 | 0.004 | 190.620 | 190.464 | 0.156 | 9.5232 | 0.016382 | yes |
+| ss | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 0.0966 | 0.01 | 223.170 | 223.130 | 0.040 | 11.1565 | 0.003586 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 2.5074 | 0.005651 | 1204.185 | 1205.436 | -1.251 | 60.2718 | 0.020756 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 2.5074 | 0.010316 | 1286.825 | 1289.038 | -2.213 | 64.4519 | 0.034336 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 2.5074 | 0.01883 | 1414.275 | 1417.103 | -2.828 | 70.85515 | 0.039913 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 2.5074 | 0.03437 | 1617.705 | 1620.201 | -2.496 | 81.01005 | 0.030811 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 2.5074 | 0.062745 | 1963.580 | 1964.711 | -1.131 | 98.23555 | 0.011514 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 2.5074 | 0.11454 | 2578.865 | 2579.964 | -1.099 | 128.9982 | 0.008520 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 0.0343 | 0.004 | 749.990 | 749.223 | 0.767 | 37.46115 | 0.020475 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 0.075 | 0.004 | 749.732 | 749.210 | 0.522 | 37.4605 | 0.013935 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 0.16 | 0.004 | 758.108 | 757.133 | 0.975 | 37.85665 | 0.025756 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 0.41 | 0.004 | 800.970 | 798.243 | 2.727 | 39.91215 | 0.068326 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 0.975 | 0.004 | 910.414 | 914.629 | -4.215 | 45.73145 | 0.092169 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 1.9287 | 0.004 | 1077.914 | 1082.662 | -4.748 | 54.1331 | 0.087710 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 0.0966 | 0.01 | 860.934 | 863.012 | -2.078 | 43.1506 | 0.048157 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 2.5074 | 0.005651 | 268.959 | 269.895 | -0.936 | 13.49475 | 0.069361 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 2.5074 | 0.010316 | 339.141 | 339.712 | -0.571 | 16.9856 | 0.033617 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 2.5074 | 0.01883 | 461.311 | 461.115 | 0.196 | 23.05575 | 0.008502 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 2.5074 | 0.03437 | 690.937 | 687.924 | 3.013 | 34.3962 | 0.087597 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 2.5074 | 0.062745 | 1130.908 | 1127.549 | 3.359 | 56.37745 | 0.059581 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 2.5074 | 0.11454 | 1961.275 | 1960.031 | 1.244 | 98.00155 | 0.012694 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 0.0343 | 0.004 | 220.132 | 220.150 | -0.018 | 11.0075 | 0.001636 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 0.075 | 0.004 | 220.058 | 220.141 | -0.083 | 11.00705 | 0.007541 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 0.16 | 0.004 | 220.068 | 220.080 | -0.012 | 11.004 | 0.001091 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 0.41 | 0.004 | 220.288 | 220.113 | 0.175 | 11.00565 | 0.015901 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 0.975 | 0.004 | 225.523 | 226.388 | -0.865 | 11.3194 | 0.076418 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 1.9287 | 0.004 | 236.536 | 236.509 | 0.027 | 11.82545 | 0.002284 | yes |
+| ss | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 0.0966 | 0.01 | 314.945 | 315.598 | -0.653 | 15.7799 | 0.041382 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 2.5074 | 0.005651 | 1047.510 | 1048.855 | -1.345 | 52.44275 | 0.025648 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 2.5074 | 0.010316 | 1107.940 | 1109.903 | -1.963 | 55.49515 | 0.035373 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 2.5074 | 0.01883 | 1198.265 | 1200.151 | -1.886 | 60.00755 | 0.031430 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 2.5074 | 0.03437 | 1343.005 | 1344.315 | -1.310 | 67.21575 | 0.019490 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 2.5074 | 0.062745 | 1593.350 | 1593.716 | -0.366 | 79.6858 | 0.004594 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 2.5074 | 0.11454 | 2044.115 | 2045.231 | -1.116 | 102.26155 | 0.010914 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 0.0343 | 0.004 | 679.557 | 680.359 | -0.802 | 34.01795 | 0.023576 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 0.075 | 0.004 | 686.459 | 686.766 | -0.307 | 34.3383 | 0.008941 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 0.16 | 0.004 | 695.789 | 695.452 | 0.337 | 34.7726 | 0.009692 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 0.41 | 0.004 | 731.200 | 728.819 | 2.381 | 36.44095 | 0.065339 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 0.975 | 0.004 | 819.747 | 822.858 | -3.111 | 41.1429 | 0.075615 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 1.9287 | 0.004 | 951.105 | 956.327 | -5.222 | 47.81635 | 0.109210 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 0.0966 | 0.01 | 769.124 | 770.983 | -1.859 | 38.54915 | 0.048225 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 2.5074 | 0.005651 | 211.882 | 211.986 | -0.104 | 10.5993 | 0.009812 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 2.5074 | 0.010316 | 249.772 | 249.024 | 0.748 | 12.4512 | 0.060075 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 2.5074 | 0.01883 | 328.342 | 326.438 | 1.904 | 16.3219 | 0.116654 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 2.5074 | 0.03437 | 491.925 | 488.525 | 3.400 | 24.42625 | 0.139195 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 2.5074 | 0.062745 | 816.358 | 814.240 | 2.118 | 40.712 | 0.052024 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 2.5074 | 0.11454 | 1429.465 | 1429.960 | -0.495 | 71.498 | 0.006924 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 0.0343 | 0.004 | 164.376 | 164.401 | -0.025 | 8.22005 | 0.003042 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 0.075 | 0.004 | 164.384 | 164.384 | 0.000 | 8.2192 | 0.000000 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 0.16 | 0.004 | 164.422 | 164.423 | -0.001 | 8.22115 | 0.000122 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 0.41 | 0.004 | 164.896 | 164.648 | 0.248 | 8.2324 | 0.030125 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 0.975 | 0.004 | 170.432 | 170.406 | 0.026 | 8.5203 | 0.003052 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 1.9287 | 0.004 | 187.180 | 184.845 | 2.335 | 9.24225 | 0.252645 | yes |
+| ss | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 0.0966 | 0.01 | 224.038 | 223.873 | 0.165 | 11.19365 | 0.014741 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 2.5074 | 0.005651 | 1100.495 | 1101.625 | -1.130 | 55.08125 | 0.020516 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 2.5074 | 0.010316 | 1181.910 | 1183.841 | -1.931 | 59.19205 | 0.032623 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 2.5074 | 0.01883 | 1309.440 | 1312.204 | -2.764 | 65.6102 | 0.042128 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 2.5074 | 0.03437 | 1513.870 | 1516.623 | -2.753 | 75.83115 | 0.036305 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 2.5074 | 0.062745 | 1859.175 | 1860.849 | -1.674 | 93.04245 | 0.017992 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 2.5074 | 0.11454 | 2471.360 | 2471.225 | 0.135 | 123.56125 | 0.001093 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 0.0343 | 0.004 | 777.649 | 777.620 | 0.029 | 38.881 | 0.000746 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 0.075 | 0.004 | 785.939 | 785.939 | 0.000 | 39.29695 | 0.000000 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 0.16 | 0.004 | 802.704 | 803.113 | -0.409 | 40.15565 | 0.010186 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 0.41 | 0.004 | 843.006 | 844.845 | -1.839 | 42.24225 | 0.043535 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 0.975 | 0.004 | 916.914 | 919.885 | -2.971 | 45.99425 | 0.064596 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 1.9287 | 0.004 | 1015.476 | 1019.270 | -3.794 | 50.9635 | 0.074446 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 0.0966 | 0.01 | 889.074 | 890.621 | -1.547 | 44.53105 | 0.034740 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 2.5074 | 0.005651 | 232.396 | 232.999 | -0.603 | 11.64995 | 0.051760 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 2.5074 | 0.010316 | 311.798 | 312.862 | -1.064 | 15.6431 | 0.068018 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 2.5074 | 0.01883 | 445.493 | 445.895 | -0.402 | 22.29475 | 0.018032 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 2.5074 | 0.03437 | 682.925 | 682.191 | 0.734 | 34.10955 | 0.021519 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 2.5074 | 0.062745 | 1126.358 | 1124.256 | 2.102 | 56.2128 | 0.037394 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 2.5074 | 0.11454 | 1957.995 | 1955.087 | 2.908 | 97.75435 | 0.029749 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 0.0343 | 0.004 | 181.526 | 181.609 | -0.083 | 9.08045 | 0.009141 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 0.075 | 0.004 | 181.534 | 181.480 | 0.054 | 9.074 | 0.005952 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 0.16 | 0.004 | 181.526 | 181.481 | 0.045 | 9.07405 | 0.004960 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 0.41 | 0.004 | 181.528 | 181.526 | 0.002 | 9.0763 | 0.000221 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 0.975 | 0.004 | 184.603 | 183.507 | 1.096 | 9.17535 | 0.119451 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 1.9287 | 0.004 | 195.066 | 194.622 | 0.444 | 9.7311 | 0.045627 | yes |
+| ss | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 0.0966 | 0.01 | 282.732 | 283.466 | -0.734 | 14.1733 | 0.051788 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 2.5074 | 0.005651 | 1039.705 | 1040.585 | -0.880 | 52.02925 | 0.016914 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 2.5074 | 0.010316 | 1105.100 | 1106.890 | -1.790 | 55.3445 | 0.032343 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 2.5074 | 0.01883 | 1205.465 | 1208.070 | -2.605 | 60.4035 | 0.043127 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 2.5074 | 0.03437 | 1361.565 | 1364.137 | -2.572 | 68.20685 | 0.037709 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 2.5074 | 0.062745 | 1619.680 | 1621.170 | -1.490 | 81.0585 | 0.018382 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 2.5074 | 0.11454 | 2073.060 | 2073.694 | -0.634 | 103.6847 | 0.006115 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 0.0343 | 0.004 | 459.456 | 459.386 | 0.070 | 22.9693 | 0.003048 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 0.075 | 0.004 | 471.491 | 471.372 | 0.119 | 23.5686 | 0.005050 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 0.16 | 0.004 | 498.640 | 498.314 | 0.326 | 24.9157 | 0.013085 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 0.41 | 0.004 | 581.435 | 582.548 | -1.113 | 29.1274 | 0.038212 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 0.975 | 0.004 | 737.021 | 748.192 | -11.171 | 37.4096 | 0.298614 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 1.9287 | 0.004 | 921.739 | 930.645 | -8.906 | 46.53225 | 0.191395 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 0.0966 | 0.01 | 552.073 | 553.144 | -1.071 | 27.6572 | 0.038725 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 2.5074 | 0.005651 | 187.638 | 188.091 | -0.453 | 9.40455 | 0.048169 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 2.5074 | 0.010316 | 247.294 | 248.477 | -1.183 | 12.42385 | 0.095221 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 2.5074 | 0.01883 | 345.316 | 346.202 | -0.886 | 17.3101 | 0.051184 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 2.5074 | 0.03437 | 516.654 | 516.094 | 0.560 | 25.8047 | 0.021702 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 2.5074 | 0.062745 | 837.089 | 833.721 | 3.368 | 41.68605 | 0.080795 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 2.5074 | 0.11454 | 1441.365 | 1440.019 | 1.346 | 72.00095 | 0.018695 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 0.0343 | 0.004 | 128.604 | 128.554 | 0.050 | 6.4277 | 0.007779 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 0.075 | 0.004 | 128.546 | 128.706 | -0.160 | 6.4353 | 0.024863 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 0.16 | 0.004 | 128.460 | 128.456 | 0.004 | 6.4228 | 0.000623 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 0.41 | 0.004 | 128.282 | 127.839 | 0.443 | 6.39195 | 0.069306 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 0.975 | 0.004 | 135.533 | 134.550 | 0.983 | 6.7275 | 0.146117 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 1.9287 | 0.004 | 153.908 | 154.585 | -0.677 | 7.72925 | 0.087590 | yes |
+| ss | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 0.0966 | 0.01 | 206.395 | 207.242 | -0.847 | 10.3621 | 0.081741 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 2.5074 | 0.005651 | 940.753 | 941.991 | -1.238 | 47.09955 | 0.026285 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 2.5074 | 0.010316 | 1026.362 | 1028.506 | -2.144 | 51.4253 | 0.041692 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 2.5074 | 0.01883 | 1159.455 | 1162.561 | -3.106 | 58.12805 | 0.053434 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 2.5074 | 0.03437 | 1369.885 | 1373.037 | -3.152 | 68.65185 | 0.045913 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 2.5074 | 0.062745 | 1720.475 | 1722.320 | -1.845 | 86.116 | 0.021425 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 2.5074 | 0.11454 | 2336.940 | 2337.618 | -0.678 | 116.8809 | 0.005801 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 0.0343 | 0.004 | 653.325 | 653.308 | 0.017 | 32.6654 | 0.000521 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 0.075 | 0.004 | 661.674 | 661.717 | -0.043 | 33.08585 | 0.001300 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 0.16 | 0.004 | 678.146 | 678.665 | -0.519 | 33.93325 | 0.015295 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 0.41 | 0.004 | 716.681 | 718.451 | -1.770 | 35.92255 | 0.049273 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 0.975 | 0.004 | 783.010 | 786.471 | -3.461 | 39.32355 | 0.088014 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 1.9287 | 0.004 | 864.678 | 868.662 | -3.984 | 43.4331 | 0.091728 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 0.0966 | 0.01 | 768.200 | 769.689 | -1.489 | 38.48445 | 0.038691 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 2.5074 | 0.005651 | 256.230 | 256.187 | 0.043 | 12.80935 | 0.003357 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 2.5074 | 0.010316 | 327.442 | 327.946 | -0.504 | 16.3973 | 0.030737 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 2.5074 | 0.01883 | 453.650 | 453.487 | 0.163 | 22.67435 | 0.007189 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 2.5074 | 0.03437 | 685.433 | 684.094 | 1.339 | 34.2047 | 0.039147 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 2.5074 | 0.062745 | 1125.678 | 1121.681 | 3.997 | 56.08405 | 0.071269 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 2.5074 | 0.11454 | 1955.515 | 1953.410 | 2.105 | 97.6705 | 0.021553 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 0.0343 | 0.004 | 198.056 | 198.073 | -0.017 | 9.90365 | 0.001717 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 0.075 | 0.004 | 198.002 | 198.018 | -0.016 | 9.9009 | 0.001617 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 0.16 | 0.004 | 198.034 | 197.988 | 0.046 | 9.8994 | 0.004647 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 0.41 | 0.004 | 198.222 | 197.900 | 0.322 | 9.895 | 0.032542 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 0.975 | 0.004 | 203.296 | 202.782 | 0.514 | 10.1391 | 0.050695 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 1.9287 | 0.004 | 219.392 | 218.636 | 0.756 | 10.9318 | 0.069157 | yes |
+| ss | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 0.0966 | 0.01 | 294.550 | 295.233 | -0.683 | 14.76165 | 0.046269 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 2.5074 | 0.005651 | 900.758 | 902.604 | -1.846 | 45.1302 | 0.040904 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 2.5074 | 0.010316 | 973.820 | 976.161 | -2.341 | 48.80805 | 0.047964 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 2.5074 | 0.01883 | 1080.805 | 1083.895 | -3.090 | 54.19475 | 0.057017 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 2.5074 | 0.03437 | 1243.055 | 1246.244 | -3.189 | 62.3122 | 0.051178 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 2.5074 | 0.062745 | 1505.845 | 1508.054 | -2.209 | 75.4027 | 0.029297 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 2.5074 | 0.11454 | 1961.990 | 1963.505 | -1.515 | 98.17525 | 0.015432 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 0.0343 | 0.004 | 375.938 | 375.878 | 0.060 | 18.7939 | 0.003193 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 0.075 | 0.004 | 387.977 | 387.852 | 0.125 | 19.3926 | 0.006446 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 0.16 | 0.004 | 415.246 | 414.900 | 0.346 | 20.745 | 0.016679 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 0.41 | 0.004 | 496.952 | 499.440 | -2.488 | 24.972 | 0.099632 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 0.975 | 0.004 | 639.080 | 649.910 | -10.830 | 32.4955 | 0.333277 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 1.9287 | 0.004 | 794.970 | 803.287 | -8.317 | 40.16435 | 0.207075 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 0.0966 | 0.01 | 469.307 | 470.193 | -0.886 | 23.50965 | 0.037687 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 2.5074 | 0.005651 | 218.729 | 218.947 | -0.218 | 10.94735 | 0.019914 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 2.5074 | 0.010316 | 260.725 | 258.707 | 2.018 | 12.93535 | 0.156007 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 2.5074 | 0.01883 | 345.660 | 345.354 | 0.306 | 17.2677 | 0.017721 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 2.5074 | 0.03437 | 511.658 | 510.427 | 1.231 | 25.52135 | 0.048235 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 2.5074 | 0.062745 | 831.058 | 828.913 | 2.145 | 41.44565 | 0.051755 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 2.5074 | 0.11454 | 1437.340 | 1435.872 | 1.468 | 71.7936 | 0.020448 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 0.0343 | 0.004 | 133.204 | 133.266 | -0.062 | 6.6633 | 0.009305 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 0.075 | 0.004 | 133.148 | 133.216 | -0.068 | 6.6608 | 0.010209 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 0.16 | 0.004 | 132.925 | 132.997 | -0.072 | 6.64985 | 0.010828 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 0.41 | 0.004 | 135.366 | 132.226 | 3.140 | 6.6113 | 0.474945 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 0.975 | 0.004 | 152.903 | 153.537 | -0.634 | 7.67685 | 0.082586 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 1.9287 | 0.004 | 186.352 | 187.648 | -1.296 | 9.3824 | 0.138131 | yes |
+| ss | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 0.0966 | 0.01 | 203.732 | 203.924 | -0.192 | 10.1962 | 0.018831 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.0060865 | 395.485 | 397.950 | -2.465 | 19.8975 | 0.123885 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.0124365 | 514.735 | 519.380 | -4.645 | 25.969 | 0.178868 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.02541 | 703.425 | 711.120 | -7.695 | 35.556 | 0.216420 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.051915 | 997.895 | 1009.700 | -11.805 | 50.485 | 0.233832 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.106055 | 1458.005 | 1476.680 | -18.675 | 73.834 | 0.252933 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.2167 | 2188.300 | 2201.370 | -13.070 | 110.0685 | 0.118745 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_rise | 0.0343 | 0.004 | 71.721 | 71.334 | 0.387 | 3.5667 | 0.108504 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_rise | 0.075 | 0.004 | 83.375 | 83.006 | 0.369 | 4.1503 | 0.088910 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_rise | 0.16 | 0.004 | 105.990 | 107.892 | -1.902 | 5.3946 | 0.352575 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_rise | 0.41 | 0.004 | 150.075 | 153.137 | -3.062 | 7.65685 | 0.399904 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_rise | 0.975 | 0.004 | 219.059 | 222.452 | -3.393 | 11.1226 | 0.305055 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_rise | 1.9287 | 0.004 | 304.202 | 307.004 | -2.802 | 15.3502 | 0.182539 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_rise | 0.0966 | 0.01 | 127.749 | 127.800 | -0.051 | 6.39 | 0.007982 | yes |
+| ss | inv_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.0060865 | 374.015 | 376.160 | -2.145 | 18.808 | 0.114048 | yes |
+| ss | inv_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.0124365 | 467.705 | 471.410 | -3.705 | 23.5705 | 0.157189 | yes |
+| ss | inv_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.02541 | 615.610 | 621.070 | -5.460 | 31.0535 | 0.175826 | yes |
+| ss | inv_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.051915 | 855.340 | 862.150 | -6.810 | 43.1075 | 0.157978 | yes |
+| ss | inv_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.106055 | 1253.770 | 1263.390 | -9.620 | 63.1695 | 0.152289 | yes |
+| ss | inv_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.2167 | 2044.310 | 2027.440 | 16.870 | 101.372 | 0.166417 | yes |
+| ss | inv_x1 | A | Y | combinational | - | rise_transition | 0.0343 | 0.004 | 59.909 | 59.923 | -0.014 | 2.99615 | 0.004673 | yes |
+| ss | inv_x1 | A | Y | combinational | - | rise_transition | 0.075 | 0.004 | 62.414 | 60.878 | 1.536 | 3.0439 | 0.504616 | yes |
+| ss | inv_x1 | A | Y | combinational | - | rise_transition | 0.16 | 0.004 | 78.732 | 79.004 | -0.272 | 3.9502 | 0.068858 | yes |
+| ss | inv_x1 | A | Y | combinational | - | rise_transition | 0.41 | 0.004 | 119.900 | 121.463 | -1.563 | 6.07315 | 0.257363 | yes |
+| ss | inv_x1 | A | Y | combinational | - | rise_transition | 0.975 | 0.004 | 189.622 | 192.131 | -2.509 | 9.60655 | 0.261176 | yes |
+| ss | inv_x1 | A | Y | combinational | - | rise_transition | 1.9287 | 0.004 | 284.848 | 287.344 | -2.496 | 14.3672 | 0.173730 | yes |
+| ss | inv_x1 | A | Y | combinational | - | rise_transition | 0.0966 | 0.01 | 111.522 | 110.441 | 1.081 | 5.52205 | 0.195761 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.0060865 | 247.720 | 250.108 | -2.388 | 12.5054 | 0.190958 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.0124365 | 363.407 | 367.948 | -4.541 | 18.3974 | 0.246829 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.02541 | 545.799 | 553.428 | -7.629 | 27.6714 | 0.275700 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.051915 | 827.447 | 839.478 | -12.031 | 41.9739 | 0.286631 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.106055 | 1258.618 | 1277.122 | -18.504 | 63.8561 | 0.289777 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.2167 | 1916.995 | 1943.242 | -26.247 | 97.1621 | 0.270137 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_fall | 0.0343 | 0.004 | 64.690 | 64.357 | 0.333 | 3.21785 | 0.103486 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_fall | 0.075 | 0.004 | 75.946 | 75.588 | 0.358 | 3.7794 | 0.094725 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_fall | 0.16 | 0.004 | 94.926 | 96.493 | -1.567 | 4.82465 | 0.324791 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_fall | 0.41 | 0.004 | 125.106 | 128.413 | -3.307 | 6.42065 | 0.515057 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_fall | 0.975 | 0.004 | 161.708 | 165.106 | -3.398 | 8.2553 | 0.411615 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_fall | 1.9287 | 0.004 | 191.428 | 194.204 | -2.776 | 9.7102 | 0.285885 | yes |
+| ss | inv_x1 | A | Y | combinational | - | cell_fall | 0.0966 | 0.01 | 114.129 | 114.146 | -0.017 | 5.7073 | 0.002979 | yes |
+| ss | inv_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.0060865 | 369.906 | 372.184 | -2.278 | 18.6092 | 0.122413 | yes |
+| ss | inv_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.0124365 | 459.931 | 463.890 | -3.959 | 23.1945 | 0.170688 | yes |
+| ss | inv_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.02541 | 596.988 | 602.863 | -5.875 | 30.14315 | 0.194904 | yes |
+| ss | inv_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.051915 | 807.256 | 815.438 | -8.182 | 40.7719 | 0.200678 | yes |
+| ss | inv_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.106055 | 1137.972 | 1151.451 | -13.479 | 57.57255 | 0.234122 | yes |
+| ss | inv_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.2167 | 1751.640 | 1735.501 | 16.139 | 86.77505 | 0.185987 | yes |
+| ss | inv_x1 | A | Y | combinational | - | fall_transition | 0.0343 | 0.004 | 46.887 | 46.708 | 0.179 | 2.3354 | 0.076647 | yes |
+| ss | inv_x1 | A | Y | combinational | - | fall_transition | 0.075 | 0.004 | 49.968 | 48.553 | 1.415 | 2.42765 | 0.582869 | yes |
+| ss | inv_x1 | A | Y | combinational | - | fall_transition | 0.16 | 0.004 | 66.574 | 68.112 | -1.538 | 3.4056 | 0.451610 | yes |
+| ss | inv_x1 | A | Y | combinational | - | fall_transition | 0.41 | 0.004 | 109.222 | 111.525 | -2.303 | 5.57625 | 0.413002 | yes |
+| ss | inv_x1 | A | Y | combinational | - | fall_transition | 0.975 | 0.004 | 182.136 | 184.863 | -2.727 | 9.24315 | 0.295030 | yes |
+| ss | inv_x1 | A | Y | combinational | - | fall_transition | 1.9287 | 0.004 | 280.154 | 282.731 | -2.577 | 14.13655 | 0.182294 | yes |
+| ss | inv_x1 | A | Y | combinational | - | fall_transition | 0.0966 | 0.01 | 89.562 | 88.795 | 0.767 | 4.43975 | 0.172758 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.0058545 | 436.880 | 438.150 | -1.270 | 21.9075 | 0.057972 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.0112845 | 530.580 | 533.200 | -2.620 | 26.66 | 0.098275 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.02175 | 680.325 | 685.130 | -4.805 | 34.2565 | 0.140266 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.041915 | 913.425 | 921.500 | -8.075 | 46.075 | 0.175258 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.080795 | 1272.235 | 1284.620 | -12.385 | 64.231 | 0.192820 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.1557 | 1815.520 | 1838.100 | -22.580 | 91.905 | 0.245689 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_rise | 0.0343 | 0.004 | 91.171 | 90.952 | 0.219 | 4.5476 | 0.048158 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_rise | 0.075 | 0.004 | 102.970 | 102.698 | 0.272 | 5.1349 | 0.052971 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_rise | 0.16 | 0.004 | 128.782 | 130.931 | -2.149 | 6.54655 | 0.328265 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_rise | 0.41 | 0.004 | 181.354 | 185.596 | -4.242 | 9.2798 | 0.457122 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_rise | 0.975 | 0.004 | 259.739 | 263.915 | -4.176 | 13.19575 | 0.316466 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_rise | 1.9287 | 0.004 | 352.475 | 355.883 | -3.408 | 17.79415 | 0.191524 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_rise | 0.0966 | 0.01 | 147.111 | 147.163 | -0.052 | 7.35815 | 0.007067 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.0058545 | 438.055 | 439.570 | -1.515 | 21.9785 | 0.068932 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.0112845 | 515.545 | 518.200 | -2.655 | 25.91 | 0.102471 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.02175 | 634.805 | 638.870 | -4.065 | 31.9435 | 0.127256 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.041915 | 820.125 | 825.450 | -5.325 | 41.2725 | 0.129021 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.080795 | 1114.560 | 1123.860 | -9.300 | 56.193 | 0.165502 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.1557 | 1630.700 | 1623.170 | 7.530 | 81.1585 | 0.092782 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | rise_transition | 0.0343 | 0.004 | 82.098 | 82.024 | 0.074 | 4.1012 | 0.018044 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | rise_transition | 0.075 | 0.004 | 82.860 | 81.979 | 0.881 | 4.09895 | 0.214934 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | rise_transition | 0.16 | 0.004 | 95.767 | 93.960 | 1.807 | 4.698 | 0.384632 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | rise_transition | 0.41 | 0.004 | 141.763 | 144.842 | -3.079 | 7.2421 | 0.425153 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | rise_transition | 0.975 | 0.004 | 226.938 | 229.710 | -2.772 | 11.4855 | 0.241348 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | rise_transition | 1.9287 | 0.004 | 342.924 | 345.703 | -2.779 | 17.28515 | 0.160774 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | rise_transition | 0.0966 | 0.01 | 132.972 | 133.064 | -0.092 | 6.6532 | 0.013828 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.0058545 | 299.129 | 300.897 | -1.768 | 15.04485 | 0.117516 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.0112845 | 404.177 | 407.501 | -3.324 | 20.37505 | 0.163141 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.02175 | 568.649 | 574.088 | -5.439 | 28.7044 | 0.189484 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.041915 | 824.335 | 832.127 | -7.792 | 41.60635 | 0.187280 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.080795 | 1231.634 | 1240.835 | -9.201 | 62.04175 | 0.148304 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.1557 | 1910.990 | 1922.561 | -11.571 | 96.12805 | 0.120371 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_fall | 0.0343 | 0.004 | 114.450 | 114.634 | -0.184 | 5.7317 | 0.032103 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_fall | 0.075 | 0.004 | 119.418 | 119.110 | 0.308 | 5.9555 | 0.051717 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_fall | 0.16 | 0.004 | 131.166 | 132.312 | -1.146 | 6.6156 | 0.173227 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_fall | 0.41 | 0.004 | 158.076 | 159.983 | -1.907 | 7.99915 | 0.238401 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_fall | 0.975 | 0.004 | 198.550 | 201.681 | -3.131 | 10.08405 | 0.310491 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_fall | 1.9287 | 0.004 | 239.614 | 242.536 | -2.922 | 12.1268 | 0.240954 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | cell_fall | 0.0966 | 0.01 | 177.556 | 177.699 | -0.143 | 8.88495 | 0.016095 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.0058545 | 422.028 | 423.080 | -1.052 | 21.154 | 0.049731 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.0112845 | 502.210 | 504.157 | -1.947 | 25.20785 | 0.077238 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.02175 | 634.377 | 637.159 | -2.782 | 31.85795 | 0.087326 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.041915 | 858.054 | 859.774 | -1.720 | 42.9887 | 0.040011 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.080795 | 1260.782 | 1263.847 | -3.065 | 63.19235 | 0.048503 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.1557 | 2050.855 | 2039.356 | 11.499 | 101.9678 | 0.112771 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | fall_transition | 0.0343 | 0.004 | 88.576 | 88.678 | -0.102 | 4.4339 | 0.023005 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | fall_transition | 0.075 | 0.004 | 89.091 | 88.649 | 0.442 | 4.43245 | 0.099720 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | fall_transition | 0.16 | 0.004 | 99.252 | 97.663 | 1.589 | 4.88315 | 0.325405 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | fall_transition | 0.41 | 0.004 | 139.492 | 140.881 | -1.389 | 7.04405 | 0.197188 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | fall_transition | 0.975 | 0.004 | 219.469 | 222.354 | -2.885 | 11.1177 | 0.259497 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | fall_transition | 1.9287 | 0.004 | 330.334 | 333.351 | -3.017 | 16.66755 | 0.181011 | yes |
+| ss | nand2_x1 | A | Y | combinational | - | fall_transition | 0.0966 | 0.01 | 160.539 | 160.345 | 0.194 | 8.01725 | 0.024198 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_rise | 2.5074 | 0.0058545 | 312.030 | 314.260 | -2.230 | 15.713 | 0.141921 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_rise | 2.5074 | 0.0112845 | 425.145 | 429.180 | -4.035 | 21.459 | 0.188033 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_rise | 2.5074 | 0.02175 | 596.810 | 603.390 | -6.580 | 30.1695 | 0.218102 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_rise | 2.5074 | 0.041915 | 852.245 | 862.190 | -9.945 | 43.1095 | 0.230692 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_rise | 2.5074 | 0.080795 | 1230.905 | 1245.300 | -14.395 | 62.265 | 0.231190 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_rise | 2.5074 | 0.1557 | 1789.060 | 1812.750 | -23.690 | 90.6375 | 0.261371 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_rise | 0.0343 | 0.004 | 74.060 | 73.808 | 0.252 | 3.6904 | 0.068286 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_rise | 0.075 | 0.004 | 85.820 | 85.577 | 0.243 | 4.27885 | 0.056791 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_rise | 0.16 | 0.004 | 107.576 | 109.839 | -2.263 | 5.49195 | 0.412058 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_rise | 0.41 | 0.004 | 145.632 | 149.255 | -3.623 | 7.46275 | 0.485478 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_rise | 0.975 | 0.004 | 195.771 | 199.617 | -3.846 | 9.98085 | 0.385338 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_rise | 1.9287 | 0.004 | 244.718 | 247.889 | -3.171 | 12.39445 | 0.255841 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_rise | 0.0966 | 0.01 | 130.608 | 130.681 | -0.073 | 6.53405 | 0.011173 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | rise_transition | 2.5074 | 0.0058545 | 397.440 | 399.510 | -2.070 | 19.9755 | 0.103627 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | rise_transition | 2.5074 | 0.0112845 | 483.910 | 487.380 | -3.470 | 24.369 | 0.142395 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | rise_transition | 2.5074 | 0.02175 | 611.780 | 616.780 | -5.000 | 30.839 | 0.162133 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | rise_transition | 2.5074 | 0.041915 | 804.055 | 809.750 | -5.695 | 40.4875 | 0.140661 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | rise_transition | 2.5074 | 0.080795 | 1103.820 | 1113.660 | -9.840 | 55.683 | 0.176715 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | rise_transition | 2.5074 | 0.1557 | 1619.755 | 1607.190 | 12.565 | 80.3595 | 0.156360 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | rise_transition | 0.0343 | 0.004 | 60.144 | 60.182 | -0.038 | 3.0091 | 0.012629 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | rise_transition | 0.075 | 0.004 | 62.066 | 60.107 | 1.959 | 3.00535 | 0.651838 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | rise_transition | 0.16 | 0.004 | 77.544 | 77.053 | 0.491 | 3.85265 | 0.127445 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | rise_transition | 0.41 | 0.004 | 121.339 | 123.115 | -1.776 | 6.15575 | 0.288511 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | rise_transition | 0.975 | 0.004 | 198.799 | 201.769 | -2.970 | 10.08845 | 0.294397 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | rise_transition | 1.9287 | 0.004 | 304.359 | 307.239 | -2.880 | 15.36195 | 0.187477 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | rise_transition | 0.0966 | 0.01 | 111.460 | 110.772 | 0.688 | 5.5386 | 0.124220 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_fall | 2.5074 | 0.0058545 | 419.228 | 421.446 | -2.218 | 21.0723 | 0.105257 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_fall | 2.5074 | 0.0112845 | 539.343 | 543.342 | -3.999 | 27.1671 | 0.147201 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_fall | 2.5074 | 0.02175 | 724.959 | 731.451 | -6.492 | 36.57255 | 0.177511 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_fall | 2.5074 | 0.041915 | 1009.336 | 1018.814 | -9.478 | 50.9407 | 0.186060 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_fall | 2.5074 | 0.080795 | 1448.430 | 1462.488 | -14.058 | 73.1244 | 0.192248 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_fall | 2.5074 | 0.1557 | 2139.535 | 2150.211 | -10.676 | 107.51055 | 0.099302 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_fall | 0.0343 | 0.004 | 99.814 | 99.286 | 0.528 | 4.9643 | 0.106360 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_fall | 0.075 | 0.004 | 107.188 | 106.655 | 0.533 | 5.33275 | 0.099949 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_fall | 0.16 | 0.004 | 127.920 | 129.940 | -2.020 | 6.497 | 0.310913 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_fall | 0.41 | 0.004 | 173.141 | 176.410 | -3.269 | 8.8205 | 0.370614 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_fall | 0.975 | 0.004 | 243.256 | 246.903 | -3.647 | 12.34515 | 0.295420 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_fall | 1.9287 | 0.004 | 327.784 | 330.925 | -3.141 | 16.54625 | 0.189832 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | cell_fall | 0.0966 | 0.01 | 166.824 | 166.908 | -0.084 | 8.3454 | 0.010066 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | fall_transition | 2.5074 | 0.0058545 | 409.376 | 411.379 | -2.003 | 20.56895 | 0.097380 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | fall_transition | 2.5074 | 0.0112845 | 508.138 | 511.538 | -3.400 | 25.5769 | 0.132933 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | fall_transition | 2.5074 | 0.02175 | 661.564 | 666.011 | -4.447 | 33.30055 | 0.133542 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | fall_transition | 2.5074 | 0.041915 | 906.564 | 912.118 | -5.554 | 45.6059 | 0.121783 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | fall_transition | 2.5074 | 0.080795 | 1312.575 | 1318.297 | -5.722 | 65.91485 | 0.086809 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | fall_transition | 2.5074 | 0.1557 | 2078.105 | 2065.911 | 12.194 | 103.29555 | 0.118050 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | fall_transition | 0.0343 | 0.004 | 88.712 | 88.679 | 0.033 | 4.43395 | 0.007443 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | fall_transition | 0.075 | 0.004 | 89.313 | 88.749 | 0.564 | 4.43745 | 0.127101 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | fall_transition | 0.16 | 0.004 | 101.272 | 99.407 | 1.865 | 4.97035 | 0.375226 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | fall_transition | 0.41 | 0.004 | 140.814 | 143.149 | -2.335 | 7.15745 | 0.326234 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | fall_transition | 0.975 | 0.004 | 213.581 | 215.881 | -2.300 | 10.79405 | 0.213081 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | fall_transition | 1.9287 | 0.004 | 314.368 | 317.030 | -2.662 | 15.8515 | 0.167934 | yes |
+| ss | nand2_x1 | B | Y | combinational | - | fall_transition | 0.0966 | 0.01 | 160.440 | 160.360 | 0.080 | 8.018 | 0.009978 | yes |
 

@@ -8,14 +8,14 @@ The error is the Liberty value less the ngspice value. The allowance is the grea
 
 ## 1. Summary
 
-Points: 468. Misses: 0. Worst share: 0.669424.
+Points: 520. Misses: 0. Worst share: 0.669424.
 
 The following table gives the points of each cell and the digest of the extracted subcircuit that was simulated, without its comments, against which the bench holds the netlist of signoff extract.
 
 | Cell | Points | Misses | Worst share | Netlist |
 |---|---|---|---|---|
-| c2_x1 | 156 | 0 | 0.434783 | a2ee4afe832ec474 |
-| c2h_x1 | 156 | 0 | 0.448611 | e8a71f94b3622f8d |
+| c2_x1 | 156 | 0 | 0.431902 | a2ee4afe832ec474 |
+| c2h_x1 | 208 | 0 | 0.467637 | 9551024050ab507c |
 | inv_x1 | 52 | 0 | 0.633862 | 0b7afdfb10c59a6d |
 | nand2_x1 | 104 | 0 | 0.669424 | cd0b43ef496003bc |
 
@@ -23,474 +23,526 @@ The following table gives the points of each cell and the digest of the extracte
 
 The following table lists every point.
 
-| Corner | Cell | Pin | Timing type | When | Table | Slew (ns) | Load (pF) | Liberty (ps) | ngspice (ps) | Error (ps) | Allowance (ps) | Share | Within |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | c2_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.00606 | 806.283 | 806.487 | -0.204 | 40.32435 | 0.005059 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.012305 | 838.779 | 839.263 | -0.484 | 41.96315 | 0.011534 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.02498 | 898.865 | 899.867 | -1.002 | 44.99335 | 0.022270 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.050705 | 1009.988 | 1011.127 | -1.139 | 50.55635 | 0.022530 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.10292 | 1221.850 | 1222.800 | -0.950 | 61.14 | 0.015539 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.20895 | 1640.360 | 1640.450 | -0.090 | 82.0225 | 0.001098 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | cell_rise | 0.0343 | 0.004 | 398.633 | 398.502 | 0.131 | 19.9251 | 0.006575 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | cell_rise | 0.075 | 0.004 | 402.383 | 402.007 | 0.376 | 20.10035 | 0.018707 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | cell_rise | 0.16 | 0.004 | 416.074 | 414.893 | 1.181 | 20.74465 | 0.056931 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | cell_rise | 0.41 | 0.004 | 470.791 | 472.892 | -2.101 | 23.6446 | 0.088858 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | cell_rise | 0.975 | 0.004 | 578.712 | 582.655 | -3.943 | 29.13275 | 0.135346 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | cell_rise | 1.9287 | 0.004 | 718.876 | 723.927 | -5.051 | 36.19635 | 0.139545 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | cell_rise | 0.0966 | 0.01 | 437.873 | 438.118 | -0.245 | 21.9059 | 0.011185 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.00606 | 155.829 | 155.679 | 0.150 | 7.78395 | 0.019271 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.012305 | 187.719 | 187.510 | 0.209 | 9.3755 | 0.022293 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.02498 | 252.410 | 252.611 | -0.201 | 12.63055 | 0.015914 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.050705 | 385.039 | 383.904 | 1.135 | 19.1952 | 0.059130 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.10292 | 660.796 | 659.250 | 1.546 | 32.9625 | 0.046902 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.20895 | 1230.590 | 1230.210 | 0.380 | 61.5105 | 0.006178 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | rise_transition | 0.0343 | 0.004 | 121.884 | 121.769 | 0.115 | 6.08845 | 0.018889 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | rise_transition | 0.075 | 0.004 | 121.866 | 121.803 | 0.063 | 6.09015 | 0.010345 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | rise_transition | 0.16 | 0.004 | 121.797 | 121.781 | 0.016 | 6.08905 | 0.002628 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | rise_transition | 0.41 | 0.004 | 124.339 | 122.271 | 2.068 | 6.11355 | 0.338266 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | rise_transition | 0.975 | 0.004 | 129.638 | 128.653 | 0.985 | 6.43265 | 0.153126 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | rise_transition | 1.9287 | 0.004 | 138.850 | 138.920 | -0.070 | 6.946 | 0.010078 | yes |
-| tt | c2_x1 | A | combinational_rise | B&RN | rise_transition | 0.0966 | 0.01 | 153.880 | 154.020 | -0.140 | 7.701 | 0.018180 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.00606 | 907.455 | 907.690 | -0.235 | 45.3845 | 0.005178 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.012305 | 936.445 | 937.040 | -0.595 | 46.852 | 0.012700 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.02498 | 988.515 | 989.580 | -1.065 | 49.479 | 0.021525 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.050705 | 1082.510 | 1083.810 | -1.300 | 54.1905 | 0.023990 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.10292 | 1259.125 | 1259.960 | -0.835 | 62.998 | 0.013255 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.20895 | 1608.030 | 1608.440 | -0.410 | 80.422 | 0.005099 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 0.0343 | 0.004 | 360.860 | 360.930 | -0.070 | 18.0465 | 0.003879 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 0.075 | 0.004 | 367.500 | 367.230 | 0.270 | 18.3615 | 0.014705 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 0.16 | 0.004 | 386.260 | 385.010 | 1.250 | 19.2505 | 0.064934 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 0.41 | 0.004 | 455.495 | 456.990 | -1.495 | 22.8495 | 0.065429 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 0.975 | 0.004 | 596.210 | 600.720 | -4.510 | 30.036 | 0.150154 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 1.9287 | 0.004 | 789.635 | 794.960 | -5.325 | 39.748 | 0.133970 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | cell_fall | 0.0966 | 0.01 | 399.567 | 399.840 | -0.273 | 19.992 | 0.013656 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.00606 | 148.680 | 148.880 | -0.200 | 7.444 | 0.026868 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.012305 | 172.220 | 172.160 | 0.060 | 8.608 | 0.006971 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.02498 | 219.440 | 219.360 | 0.080 | 10.968 | 0.007294 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.050705 | 318.320 | 317.120 | 1.200 | 15.856 | 0.075682 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.10292 | 531.340 | 528.880 | 2.460 | 26.444 | 0.093027 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.20895 | 983.585 | 981.530 | 2.055 | 49.0765 | 0.041874 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 0.0343 | 0.004 | 104.530 | 104.530 | 0.000 | 5.2265 | 0.000000 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 0.075 | 0.004 | 104.510 | 104.560 | -0.050 | 5.228 | 0.009564 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 0.16 | 0.004 | 104.530 | 104.540 | -0.010 | 5.227 | 0.001914 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 0.41 | 0.004 | 107.630 | 105.340 | 2.290 | 5.267 | 0.434783 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 0.975 | 0.004 | 117.045 | 116.760 | 0.285 | 5.838 | 0.048819 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 1.9287 | 0.004 | 132.065 | 132.670 | -0.605 | 6.6335 | 0.091204 | yes |
-| tt | c2_x1 | A | combinational_fall | !B&RN | fall_transition | 0.0966 | 0.01 | 128.887 | 128.960 | -0.073 | 6.448 | 0.011322 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.00606 | 668.828 | 669.057 | -0.229 | 33.45285 | 0.006846 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.012305 | 703.068 | 703.638 | -0.570 | 35.1819 | 0.016202 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.02498 | 765.762 | 766.920 | -1.158 | 38.346 | 0.030199 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.050705 | 880.042 | 881.513 | -1.471 | 44.07565 | 0.033375 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.10292 | 1094.872 | 1096.320 | -1.448 | 54.816 | 0.026416 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.20895 | 1514.155 | 1515.380 | -1.225 | 75.769 | 0.016168 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | cell_rise | 0.0343 | 0.004 | 373.549 | 372.877 | 0.672 | 18.64385 | 0.036045 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | cell_rise | 0.075 | 0.004 | 374.667 | 374.266 | 0.401 | 18.7133 | 0.021429 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | cell_rise | 0.16 | 0.004 | 384.540 | 383.548 | 0.992 | 19.1774 | 0.051728 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | cell_rise | 0.41 | 0.004 | 423.987 | 426.000 | -2.013 | 21.3 | 0.094508 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | cell_rise | 0.975 | 0.004 | 503.687 | 507.520 | -3.833 | 25.376 | 0.151049 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | cell_rise | 1.9287 | 0.004 | 604.478 | 609.572 | -5.094 | 30.4786 | 0.167134 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | cell_rise | 0.0966 | 0.01 | 409.140 | 409.405 | -0.265 | 20.47025 | 0.012946 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.00606 | 162.636 | 162.662 | -0.026 | 8.1331 | 0.003197 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.012305 | 195.291 | 195.280 | 0.011 | 9.764 | 0.001127 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.02498 | 260.528 | 260.915 | -0.387 | 13.04575 | 0.029665 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.050705 | 392.263 | 392.090 | 0.173 | 19.6045 | 0.008825 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.10292 | 665.644 | 664.580 | 1.064 | 33.229 | 0.032021 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.20895 | 1232.750 | 1230.790 | 1.960 | 61.5395 | 0.031850 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | rise_transition | 0.0343 | 0.004 | 121.758 | 121.926 | -0.168 | 6.0963 | 0.027558 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | rise_transition | 0.075 | 0.004 | 121.749 | 121.756 | -0.007 | 6.0878 | 0.001150 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | rise_transition | 0.16 | 0.004 | 121.843 | 121.864 | -0.021 | 6.0932 | 0.003447 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | rise_transition | 0.41 | 0.004 | 124.551 | 123.952 | 0.599 | 6.1976 | 0.096651 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | rise_transition | 0.975 | 0.004 | 131.814 | 131.350 | 0.464 | 6.5675 | 0.070651 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | rise_transition | 1.9287 | 0.004 | 144.112 | 144.290 | -0.178 | 7.2145 | 0.024673 | yes |
-| tt | c2_x1 | B | combinational_rise | A&RN | rise_transition | 0.0966 | 0.01 | 153.884 | 154.001 | -0.117 | 7.70005 | 0.015195 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.00606 | 684.835 | 685.080 | -0.245 | 34.254 | 0.007153 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.012305 | 715.695 | 716.300 | -0.605 | 35.815 | 0.016893 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.02498 | 771.120 | 772.330 | -1.210 | 38.6165 | 0.031334 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.050705 | 870.020 | 871.920 | -1.900 | 43.596 | 0.043582 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.10292 | 1052.345 | 1053.690 | -1.345 | 52.6845 | 0.025530 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.20895 | 1405.055 | 1406.060 | -1.005 | 70.303 | 0.014296 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 0.0343 | 0.004 | 348.695 | 349.010 | -0.315 | 17.4505 | 0.018052 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 0.075 | 0.004 | 352.390 | 352.180 | 0.210 | 17.609 | 0.011926 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 0.16 | 0.004 | 363.105 | 362.170 | 0.935 | 18.1085 | 0.051634 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 0.41 | 0.004 | 405.265 | 406.130 | -0.865 | 20.3065 | 0.042598 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 0.975 | 0.004 | 493.755 | 497.730 | -3.975 | 24.8865 | 0.159726 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 1.9287 | 0.004 | 611.235 | 615.960 | -4.725 | 30.798 | 0.153420 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | cell_fall | 0.0966 | 0.01 | 382.586 | 382.890 | -0.304 | 19.1445 | 0.015880 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.00606 | 151.665 | 151.930 | -0.265 | 7.5965 | 0.034885 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.012305 | 176.860 | 177.020 | -0.160 | 8.851 | 0.018078 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.02498 | 226.380 | 226.650 | -0.270 | 11.3325 | 0.023826 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.050705 | 326.920 | 325.950 | 0.970 | 16.2975 | 0.059519 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.10292 | 538.690 | 536.900 | 1.790 | 26.845 | 0.066680 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.20895 | 987.175 | 984.990 | 2.185 | 49.2495 | 0.044366 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 0.0343 | 0.004 | 104.535 | 104.530 | 0.005 | 5.2265 | 0.000957 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 0.075 | 0.004 | 104.490 | 104.560 | -0.070 | 5.228 | 0.013390 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 0.16 | 0.004 | 104.500 | 104.570 | -0.070 | 5.2285 | 0.013389 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 0.41 | 0.004 | 107.660 | 106.770 | 0.890 | 5.3385 | 0.166714 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 0.975 | 0.004 | 117.875 | 118.010 | -0.135 | 5.9005 | 0.022880 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 1.9287 | 0.004 | 134.050 | 134.620 | -0.570 | 6.731 | 0.084683 | yes |
-| tt | c2_x1 | B | combinational_fall | !A&RN | fall_transition | 0.0966 | 0.01 | 128.937 | 128.970 | -0.033 | 6.4485 | 0.005118 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.00606 | 609.915 | 610.210 | -0.295 | 30.5105 | 0.009669 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.012305 | 646.690 | 647.350 | -0.660 | 32.3675 | 0.020391 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.02498 | 713.155 | 714.540 | -1.385 | 35.727 | 0.038767 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.050705 | 832.085 | 834.140 | -2.055 | 41.707 | 0.049273 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.10292 | 1050.475 | 1052.590 | -2.115 | 52.6295 | 0.040187 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.20895 | 1469.405 | 1471.450 | -2.045 | 73.5725 | 0.027796 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | cell_rise | 0.0343 | 0.004 | 407.821 | 407.727 | 0.094 | 20.38635 | 0.004611 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | cell_rise | 0.075 | 0.004 | 413.532 | 413.539 | -0.007 | 20.67695 | 0.000339 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | cell_rise | 0.16 | 0.004 | 424.912 | 425.175 | -0.263 | 21.25875 | 0.012372 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | cell_rise | 0.41 | 0.004 | 453.283 | 454.800 | -1.517 | 22.74 | 0.066711 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | cell_rise | 0.975 | 0.004 | 504.164 | 506.500 | -2.336 | 25.325 | 0.092241 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | cell_rise | 1.9287 | 0.004 | 565.702 | 569.500 | -3.798 | 28.475 | 0.133381 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | cell_rise | 0.0966 | 0.01 | 449.717 | 450.077 | -0.360 | 22.50385 | 0.015998 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.00606 | 169.440 | 169.330 | 0.110 | 8.4665 | 0.012993 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.012305 | 203.750 | 203.750 | 0.000 | 10.1875 | 0.000000 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.02498 | 271.110 | 271.570 | -0.460 | 13.5785 | 0.033878 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.050705 | 403.755 | 403.510 | 0.245 | 20.1755 | 0.012144 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.10292 | 673.820 | 671.700 | 2.120 | 33.585 | 0.063124 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.20895 | 1234.580 | 1229.780 | 4.800 | 61.489 | 0.078063 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | rise_transition | 0.0343 | 0.004 | 121.637 | 121.668 | -0.031 | 6.0834 | 0.005096 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | rise_transition | 0.075 | 0.004 | 121.640 | 121.654 | -0.014 | 6.0827 | 0.002302 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | rise_transition | 0.16 | 0.004 | 121.654 | 121.658 | -0.004 | 6.0829 | 0.000658 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | rise_transition | 0.41 | 0.004 | 123.450 | 122.397 | 1.053 | 6.11985 | 0.172064 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | rise_transition | 0.975 | 0.004 | 131.301 | 130.778 | 0.523 | 6.5389 | 0.079983 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | rise_transition | 1.9287 | 0.004 | 147.653 | 147.882 | -0.229 | 7.3941 | 0.030971 | yes |
-| tt | c2_x1 | RN | combinational_rise | A&B | rise_transition | 0.0966 | 0.01 | 153.713 | 153.889 | -0.176 | 7.69445 | 0.022874 | yes |
-| tt | c2_x1 | RN | clear | - | cell_fall | 2.5074 | 0.00606 | 819.789 | 820.047 | -0.258 | 41.00235 | 0.006293 | yes |
-| tt | c2_x1 | RN | clear | - | cell_fall | 2.5074 | 0.012305 | 848.340 | 849.007 | -0.667 | 42.45035 | 0.015713 | yes |
-| tt | c2_x1 | RN | clear | - | cell_fall | 2.5074 | 0.02498 | 898.584 | 899.679 | -1.095 | 44.98395 | 0.024343 | yes |
-| tt | c2_x1 | RN | clear | - | cell_fall | 2.5074 | 0.050705 | 989.428 | 990.455 | -1.027 | 49.52275 | 0.020738 | yes |
-| tt | c2_x1 | RN | clear | - | cell_fall | 2.5074 | 0.10292 | 1164.085 | 1164.519 | -0.434 | 58.22595 | 0.007454 | yes |
-| tt | c2_x1 | RN | clear | - | cell_fall | 2.5074 | 0.20895 | 1512.580 | 1513.408 | -0.828 | 75.6704 | 0.010943 | yes |
-| tt | c2_x1 | RN | clear | - | cell_fall | 0.0343 | 0.004 | 268.902 | 268.784 | 0.118 | 13.4392 | 0.008781 | yes |
-| tt | c2_x1 | RN | clear | - | cell_fall | 0.075 | 0.004 | 281.112 | 280.932 | 0.180 | 14.0466 | 0.012815 | yes |
-| tt | c2_x1 | RN | clear | - | cell_fall | 0.16 | 0.004 | 309.092 | 308.761 | 0.331 | 15.43805 | 0.021441 | yes |
-| tt | c2_x1 | RN | clear | - | cell_fall | 0.41 | 0.004 | 389.732 | 394.250 | -4.518 | 19.7125 | 0.229195 | yes |
-| tt | c2_x1 | RN | clear | - | cell_fall | 0.975 | 0.004 | 533.475 | 540.430 | -6.955 | 27.0215 | 0.257388 | yes |
-| tt | c2_x1 | RN | clear | - | cell_fall | 1.9287 | 0.004 | 713.154 | 719.065 | -5.911 | 35.95325 | 0.164408 | yes |
-| tt | c2_x1 | RN | clear | - | cell_fall | 0.0966 | 0.01 | 313.272 | 313.533 | -0.261 | 15.67665 | 0.016649 | yes |
-| tt | c2_x1 | RN | clear | - | fall_transition | 2.5074 | 0.00606 | 146.813 | 146.950 | -0.137 | 7.3475 | 0.018646 | yes |
-| tt | c2_x1 | RN | clear | - | fall_transition | 2.5074 | 0.012305 | 170.400 | 170.492 | -0.092 | 8.5246 | 0.010793 | yes |
-| tt | c2_x1 | RN | clear | - | fall_transition | 2.5074 | 0.02498 | 216.956 | 217.040 | -0.084 | 10.852 | 0.007741 | yes |
-| tt | c2_x1 | RN | clear | - | fall_transition | 2.5074 | 0.050705 | 313.910 | 312.620 | 1.290 | 15.631 | 0.082529 | yes |
-| tt | c2_x1 | RN | clear | - | fall_transition | 2.5074 | 0.10292 | 527.772 | 526.082 | 1.690 | 26.3041 | 0.064249 | yes |
-| tt | c2_x1 | RN | clear | - | fall_transition | 2.5074 | 0.20895 | 983.925 | 984.732 | -0.807 | 49.2366 | 0.016391 | yes |
-| tt | c2_x1 | RN | clear | - | fall_transition | 0.0343 | 0.004 | 91.766 | 91.767 | -0.001 | 4.58835 | 0.000218 | yes |
-| tt | c2_x1 | RN | clear | - | fall_transition | 0.075 | 0.004 | 91.739 | 91.689 | 0.050 | 4.58445 | 0.010907 | yes |
-| tt | c2_x1 | RN | clear | - | fall_transition | 0.16 | 0.004 | 91.789 | 91.736 | 0.053 | 4.5868 | 0.011555 | yes |
-| tt | c2_x1 | RN | clear | - | fall_transition | 0.41 | 0.004 | 96.727 | 95.719 | 1.008 | 4.78595 | 0.210617 | yes |
-| tt | c2_x1 | RN | clear | - | fall_transition | 0.975 | 0.004 | 110.619 | 111.457 | -0.838 | 5.57285 | 0.150372 | yes |
-| tt | c2_x1 | RN | clear | - | fall_transition | 1.9287 | 0.004 | 129.182 | 130.006 | -0.824 | 6.5003 | 0.126764 | yes |
-| tt | c2_x1 | RN | clear | - | fall_transition | 0.0966 | 0.01 | 115.748 | 115.684 | 0.064 | 5.7842 | 0.011065 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.005651 | 943.502 | 944.206 | -0.704 | 47.2103 | 0.014913 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.010316 | 994.278 | 995.577 | -1.299 | 49.77885 | 0.026096 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.01883 | 1073.435 | 1075.109 | -1.674 | 53.75545 | 0.031142 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.03437 | 1201.035 | 1202.302 | -1.267 | 60.1151 | 0.021077 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.062745 | 1420.080 | 1420.660 | -0.580 | 71.033 | 0.008166 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 2.5074 | 0.11454 | 1812.905 | 1813.350 | -0.445 | 90.6675 | 0.004909 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 0.0343 | 0.004 | 484.215 | 484.110 | 0.105 | 24.2055 | 0.004338 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 0.075 | 0.004 | 488.713 | 488.452 | 0.261 | 24.4226 | 0.010687 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 0.16 | 0.004 | 502.681 | 501.636 | 1.045 | 25.0818 | 0.041664 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 0.41 | 0.004 | 560.162 | 558.958 | 1.204 | 27.9479 | 0.043081 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 0.975 | 0.004 | 679.262 | 684.382 | -5.120 | 34.2191 | 0.149625 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 1.9287 | 0.004 | 837.709 | 843.166 | -5.457 | 42.1583 | 0.129441 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | cell_rise | 0.0966 | 0.01 | 561.212 | 562.532 | -1.320 | 28.1266 | 0.046931 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.005651 | 173.928 | 174.409 | -0.481 | 8.72045 | 0.055158 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.010316 | 217.954 | 218.240 | -0.286 | 10.912 | 0.026210 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.01883 | 295.915 | 295.959 | -0.044 | 14.79795 | 0.002974 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.03437 | 442.274 | 441.091 | 1.183 | 22.05455 | 0.053640 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.062745 | 723.715 | 722.200 | 1.515 | 36.11 | 0.041956 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 2.5074 | 0.11454 | 1255.870 | 1255.490 | 0.380 | 62.7745 | 0.006054 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 0.0343 | 0.004 | 138.924 | 138.950 | -0.026 | 6.9475 | 0.003743 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 0.075 | 0.004 | 138.937 | 138.845 | 0.092 | 6.94225 | 0.013253 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 0.16 | 0.004 | 138.931 | 138.924 | 0.007 | 6.9462 | 0.001008 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 0.41 | 0.004 | 139.840 | 139.072 | 0.768 | 6.9536 | 0.110447 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 0.975 | 0.004 | 144.411 | 145.130 | -0.719 | 7.2565 | 0.099084 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 1.9287 | 0.004 | 152.806 | 152.855 | -0.049 | 7.64275 | 0.006412 | yes |
-| tt | c2h_x1 | A | combinational_rise | B&RN | rise_transition | 0.0966 | 0.01 | 200.016 | 200.507 | -0.491 | 10.02535 | 0.048976 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.005651 | 1042.385 | 1043.400 | -1.015 | 52.17 | 0.019456 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.010316 | 1079.625 | 1080.840 | -1.215 | 54.042 | 0.022483 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.01883 | 1134.040 | 1135.320 | -1.280 | 56.766 | 0.022549 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.03437 | 1220.380 | 1221.010 | -0.630 | 61.0505 | 0.010320 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.062745 | 1370.295 | 1370.170 | 0.125 | 68.5085 | 0.001825 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.11454 | 1642.535 | 1642.760 | -0.225 | 82.138 | 0.002740 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 0.0343 | 0.004 | 447.890 | 447.970 | -0.080 | 22.3985 | 0.003572 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 0.075 | 0.004 | 454.745 | 454.530 | 0.215 | 22.7265 | 0.009461 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 0.16 | 0.004 | 473.000 | 471.900 | 1.100 | 23.595 | 0.046621 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 0.41 | 0.004 | 543.395 | 541.850 | 1.545 | 27.0925 | 0.057027 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 0.975 | 0.004 | 695.285 | 701.310 | -6.025 | 35.0655 | 0.171822 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 1.9287 | 0.004 | 908.820 | 914.810 | -5.990 | 45.7405 | 0.130957 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | cell_fall | 0.0966 | 0.01 | 508.470 | 509.620 | -1.150 | 25.481 | 0.045132 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.005651 | 140.745 | 141.150 | -0.405 | 7.0575 | 0.057386 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.010316 | 163.565 | 163.410 | 0.155 | 8.1705 | 0.018971 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.01883 | 207.920 | 206.280 | 1.640 | 10.314 | 0.159008 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.03437 | 302.300 | 300.380 | 1.920 | 15.019 | 0.127839 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.062745 | 495.160 | 494.100 | 1.060 | 24.705 | 0.042907 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.11454 | 866.580 | 864.790 | 1.790 | 43.2395 | 0.041398 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 0.0343 | 0.004 | 103.265 | 103.320 | -0.055 | 5.166 | 0.010647 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 0.075 | 0.004 | 103.310 | 103.400 | -0.090 | 5.17 | 0.017409 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 0.16 | 0.004 | 103.370 | 103.460 | -0.090 | 5.173 | 0.017399 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 0.41 | 0.004 | 104.445 | 103.770 | 0.675 | 5.1885 | 0.130096 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 0.975 | 0.004 | 112.000 | 112.900 | -0.900 | 5.645 | 0.159434 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 1.9287 | 0.004 | 125.340 | 125.890 | -0.550 | 6.2945 | 0.087378 | yes |
-| tt | c2h_x1 | A | combinational_fall | !B&RN | fall_transition | 0.0966 | 0.01 | 139.289 | 139.180 | 0.109 | 6.959 | 0.015664 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.005651 | 799.590 | 800.362 | -0.772 | 40.0181 | 0.019292 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.010316 | 851.462 | 852.877 | -1.415 | 42.64385 | 0.033182 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.01883 | 931.516 | 933.269 | -1.753 | 46.66345 | 0.037567 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.03437 | 1059.437 | 1060.841 | -1.404 | 53.04205 | 0.026470 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.062745 | 1278.115 | 1278.420 | -0.305 | 63.921 | 0.004772 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 2.5074 | 0.11454 | 1670.020 | 1670.210 | -0.190 | 83.5105 | 0.002276 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 0.0343 | 0.004 | 462.214 | 461.569 | 0.645 | 23.07845 | 0.027949 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 0.075 | 0.004 | 463.675 | 463.318 | 0.357 | 23.1659 | 0.015411 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 0.16 | 0.004 | 473.594 | 472.707 | 0.887 | 23.63535 | 0.037529 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 0.41 | 0.004 | 515.279 | 515.104 | 0.175 | 25.7552 | 0.006795 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 0.975 | 0.004 | 602.668 | 606.070 | -3.402 | 30.3035 | 0.112265 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 1.9287 | 0.004 | 717.831 | 722.913 | -5.082 | 36.14565 | 0.140598 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | cell_rise | 0.0966 | 0.01 | 535.097 | 536.394 | -1.297 | 26.8197 | 0.048360 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.005651 | 177.701 | 178.258 | -0.557 | 8.9129 | 0.062494 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.010316 | 221.826 | 222.199 | -0.373 | 11.10995 | 0.033574 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.01883 | 299.088 | 298.905 | 0.183 | 14.94525 | 0.012245 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.03437 | 443.946 | 442.194 | 1.752 | 22.1097 | 0.079242 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.062745 | 723.844 | 721.090 | 2.754 | 36.0545 | 0.076385 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 2.5074 | 0.11454 | 1253.195 | 1255.420 | -2.225 | 62.771 | 0.035447 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 0.0343 | 0.004 | 139.136 | 139.141 | -0.005 | 6.95705 | 0.000719 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 0.075 | 0.004 | 139.022 | 138.919 | 0.103 | 6.94595 | 0.014829 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 0.16 | 0.004 | 139.004 | 139.069 | -0.065 | 6.95345 | 0.009348 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 0.41 | 0.004 | 141.176 | 139.777 | 1.399 | 6.98885 | 0.200176 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 0.975 | 0.004 | 146.664 | 146.502 | 0.162 | 7.3251 | 0.022116 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 1.9287 | 0.004 | 155.636 | 155.922 | -0.286 | 7.7961 | 0.036686 | yes |
-| tt | c2h_x1 | B | combinational_rise | A&RN | rise_transition | 0.0966 | 0.01 | 200.242 | 200.829 | -0.587 | 10.04145 | 0.058458 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.005651 | 804.830 | 805.840 | -1.010 | 40.292 | 0.025068 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.010316 | 842.905 | 844.210 | -1.305 | 42.2105 | 0.030917 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.01883 | 898.410 | 899.770 | -1.360 | 44.9885 | 0.030230 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.03437 | 985.635 | 986.430 | -0.795 | 49.3215 | 0.016119 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.062745 | 1136.045 | 1135.990 | 0.055 | 56.7995 | 0.000969 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.11454 | 1408.145 | 1408.510 | -0.365 | 70.4255 | 0.005183 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 0.0343 | 0.004 | 430.840 | 431.190 | -0.350 | 21.5595 | 0.016235 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 0.075 | 0.004 | 435.495 | 435.430 | 0.065 | 21.7715 | 0.002986 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 0.16 | 0.004 | 446.330 | 445.550 | 0.780 | 22.2775 | 0.035013 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 0.41 | 0.004 | 489.590 | 488.700 | 0.890 | 24.435 | 0.036424 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 0.975 | 0.004 | 585.380 | 589.010 | -3.630 | 29.4505 | 0.123258 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 1.9287 | 0.004 | 717.615 | 722.580 | -4.965 | 36.129 | 0.137425 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | cell_fall | 0.0966 | 0.01 | 487.899 | 489.130 | -1.231 | 24.4565 | 0.050335 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.005651 | 140.785 | 141.530 | -0.745 | 7.0765 | 0.105279 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.010316 | 164.785 | 164.660 | 0.125 | 8.233 | 0.015183 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.01883 | 209.815 | 208.690 | 1.125 | 10.4345 | 0.107816 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.03437 | 303.845 | 301.490 | 2.355 | 15.0745 | 0.156225 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.062745 | 495.895 | 493.680 | 2.215 | 24.684 | 0.089735 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.11454 | 864.890 | 864.590 | 0.300 | 43.2295 | 0.006940 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 0.0343 | 0.004 | 103.715 | 103.740 | -0.025 | 5.187 | 0.004820 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 0.075 | 0.004 | 103.735 | 103.740 | -0.005 | 5.187 | 0.000964 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 0.16 | 0.004 | 103.770 | 103.740 | 0.030 | 5.187 | 0.005784 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 0.41 | 0.004 | 105.655 | 104.520 | 1.135 | 5.226 | 0.217184 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 0.975 | 0.004 | 112.950 | 113.170 | -0.220 | 5.6585 | 0.038880 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 1.9287 | 0.004 | 125.040 | 125.500 | -0.460 | 6.275 | 0.073307 | yes |
-| tt | c2h_x1 | B | combinational_fall | !A&RN | fall_transition | 0.0966 | 0.01 | 139.953 | 139.790 | 0.163 | 6.9895 | 0.023321 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.005651 | 741.480 | 742.280 | -0.800 | 37.114 | 0.021556 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.010316 | 799.975 | 801.680 | -1.705 | 40.084 | 0.042536 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.01883 | 888.665 | 891.130 | -2.465 | 44.5565 | 0.055324 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.03437 | 1025.105 | 1027.420 | -2.315 | 51.371 | 0.045065 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.062745 | 1249.475 | 1251.000 | -1.525 | 62.55 | 0.024381 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 2.5074 | 0.11454 | 1642.990 | 1643.270 | -0.280 | 82.1635 | 0.003408 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 0.0343 | 0.004 | 502.684 | 502.662 | 0.022 | 25.1331 | 0.000876 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 0.075 | 0.004 | 508.439 | 508.526 | -0.087 | 25.4263 | 0.003422 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 0.16 | 0.004 | 518.950 | 519.245 | -0.295 | 25.96225 | 0.011363 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 0.41 | 0.004 | 546.483 | 546.443 | 0.040 | 27.32215 | 0.001465 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 0.975 | 0.004 | 602.180 | 603.749 | -1.569 | 30.18745 | 0.051976 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 1.9287 | 0.004 | 677.951 | 681.983 | -4.032 | 34.09915 | 0.118244 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | cell_rise | 0.0966 | 0.01 | 581.187 | 582.598 | -1.411 | 29.1299 | 0.048439 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.005651 | 192.000 | 192.870 | -0.870 | 9.6435 | 0.090217 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.010316 | 241.100 | 242.050 | -0.950 | 12.1025 | 0.078497 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.01883 | 320.640 | 321.530 | -0.890 | 16.0765 | 0.055361 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.03437 | 462.420 | 461.350 | 1.070 | 23.0675 | 0.046386 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.062745 | 733.850 | 732.310 | 1.540 | 36.6155 | 0.042059 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 2.5074 | 0.11454 | 1255.480 | 1255.780 | -0.300 | 62.789 | 0.004778 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 0.0343 | 0.004 | 138.818 | 138.742 | 0.076 | 6.9371 | 0.010956 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 0.075 | 0.004 | 138.769 | 138.749 | 0.020 | 6.93745 | 0.002883 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 0.16 | 0.004 | 138.847 | 138.914 | -0.067 | 6.9457 | 0.009647 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 0.41 | 0.004 | 139.942 | 139.115 | 0.827 | 6.95575 | 0.118895 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 0.975 | 0.004 | 146.853 | 146.527 | 0.326 | 7.32635 | 0.044497 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 1.9287 | 0.004 | 162.637 | 162.786 | -0.149 | 8.1393 | 0.018307 | yes |
-| tt | c2h_x1 | RN | combinational_rise | A&B | rise_transition | 0.0966 | 0.01 | 200.090 | 200.463 | -0.373 | 10.02315 | 0.037214 | yes |
-| tt | c2h_x1 | RN | clear | - | cell_fall | 2.5074 | 0.005651 | 917.468 | 918.004 | -0.536 | 45.9002 | 0.011678 | yes |
-| tt | c2h_x1 | RN | clear | - | cell_fall | 2.5074 | 0.010316 | 962.985 | 964.340 | -1.355 | 48.217 | 0.028103 | yes |
-| tt | c2h_x1 | RN | clear | - | cell_fall | 2.5074 | 0.01883 | 1031.617 | 1033.909 | -2.292 | 51.69545 | 0.044337 | yes |
-| tt | c2h_x1 | RN | clear | - | cell_fall | 2.5074 | 0.03437 | 1133.800 | 1136.088 | -2.288 | 56.8044 | 0.040279 | yes |
-| tt | c2h_x1 | RN | clear | - | cell_fall | 2.5074 | 0.062745 | 1296.070 | 1297.652 | -1.582 | 64.8826 | 0.024383 | yes |
-| tt | c2h_x1 | RN | clear | - | cell_fall | 2.5074 | 0.11454 | 1574.935 | 1575.873 | -0.938 | 78.79365 | 0.011905 | yes |
-| tt | c2h_x1 | RN | clear | - | cell_fall | 0.0343 | 0.004 | 318.192 | 318.102 | 0.090 | 15.9051 | 0.005659 | yes |
-| tt | c2h_x1 | RN | clear | - | cell_fall | 0.075 | 0.004 | 330.520 | 330.370 | 0.150 | 16.5185 | 0.009081 | yes |
-| tt | c2h_x1 | RN | clear | - | cell_fall | 0.16 | 0.004 | 358.537 | 358.246 | 0.291 | 17.9123 | 0.016246 | yes |
-| tt | c2h_x1 | RN | clear | - | cell_fall | 0.41 | 0.004 | 442.472 | 444.504 | -2.032 | 22.2252 | 0.091428 | yes |
-| tt | c2h_x1 | RN | clear | - | cell_fall | 0.975 | 0.004 | 597.870 | 605.853 | -7.983 | 30.29265 | 0.263530 | yes |
-| tt | c2h_x1 | RN | clear | - | cell_fall | 1.9287 | 0.004 | 794.626 | 801.267 | -6.641 | 40.06335 | 0.165763 | yes |
-| tt | c2h_x1 | RN | clear | - | cell_fall | 0.0966 | 0.01 | 386.940 | 387.734 | -0.794 | 19.3867 | 0.040956 | yes |
-| tt | c2h_x1 | RN | clear | - | fall_transition | 2.5074 | 0.005651 | 145.610 | 146.106 | -0.496 | 7.3053 | 0.067896 | yes |
-| tt | c2h_x1 | RN | clear | - | fall_transition | 2.5074 | 0.010316 | 182.893 | 183.829 | -0.936 | 9.19145 | 0.101834 | yes |
-| tt | c2h_x1 | RN | clear | - | fall_transition | 2.5074 | 0.01883 | 240.177 | 240.863 | -0.686 | 12.04315 | 0.056962 | yes |
-| tt | c2h_x1 | RN | clear | - | fall_transition | 2.5074 | 0.03437 | 337.177 | 335.972 | 1.205 | 16.7986 | 0.071733 | yes |
-| tt | c2h_x1 | RN | clear | - | fall_transition | 2.5074 | 0.062745 | 521.970 | 518.742 | 3.228 | 25.9371 | 0.124455 | yes |
-| tt | c2h_x1 | RN | clear | - | fall_transition | 2.5074 | 0.11454 | 880.457 | 878.331 | 2.126 | 43.91655 | 0.048410 | yes |
-| tt | c2h_x1 | RN | clear | - | fall_transition | 0.0343 | 0.004 | 87.238 | 87.115 | 0.123 | 4.35575 | 0.028239 | yes |
-| tt | c2h_x1 | RN | clear | - | fall_transition | 0.075 | 0.004 | 87.254 | 87.264 | -0.010 | 4.3632 | 0.002292 | yes |
-| tt | c2h_x1 | RN | clear | - | fall_transition | 0.16 | 0.004 | 87.318 | 87.223 | 0.095 | 4.36115 | 0.021784 | yes |
-| tt | c2h_x1 | RN | clear | - | fall_transition | 0.41 | 0.004 | 90.754 | 88.763 | 1.991 | 4.43815 | 0.448611 | yes |
-| tt | c2h_x1 | RN | clear | - | fall_transition | 0.975 | 0.004 | 102.166 | 103.154 | -0.988 | 5.1577 | 0.191559 | yes |
-| tt | c2h_x1 | RN | clear | - | fall_transition | 1.9287 | 0.004 | 120.436 | 120.894 | -0.458 | 6.0447 | 0.075769 | yes |
-| tt | c2h_x1 | RN | clear | - | fall_transition | 0.0966 | 0.01 | 134.347 | 134.970 | -0.623 | 6.7485 | 0.092317 | yes |
-| tt | inv_x1 | A | combinational | - | cell_rise | 2.5074 | 0.0060865 | 385.575 | 387.460 | -1.885 | 19.373 | 0.097301 | yes |
-| tt | inv_x1 | A | combinational | - | cell_rise | 2.5074 | 0.0124365 | 475.700 | 479.280 | -3.580 | 23.964 | 0.149391 | yes |
-| tt | inv_x1 | A | combinational | - | cell_rise | 2.5074 | 0.02541 | 617.390 | 623.390 | -6.000 | 31.1695 | 0.192496 | yes |
-| tt | inv_x1 | A | combinational | - | cell_rise | 2.5074 | 0.051915 | 836.325 | 845.430 | -9.105 | 42.2715 | 0.215394 | yes |
-| tt | inv_x1 | A | combinational | - | cell_rise | 2.5074 | 0.106055 | 1176.830 | 1189.530 | -12.700 | 59.4765 | 0.213530 | yes |
-| tt | inv_x1 | A | combinational | - | cell_rise | 2.5074 | 0.2167 | 1710.710 | 1733.740 | -23.030 | 86.687 | 0.265669 | yes |
-| tt | inv_x1 | A | combinational | - | cell_rise | 0.0343 | 0.004 | 49.563 | 49.095 | 0.468 | 2.45475 | 0.190651 | yes |
-| tt | inv_x1 | A | combinational | - | cell_rise | 0.075 | 0.004 | 61.809 | 62.883 | -1.074 | 3.14415 | 0.341587 | yes |
-| tt | inv_x1 | A | combinational | - | cell_rise | 0.16 | 0.004 | 82.305 | 83.242 | -0.937 | 4.1621 | 0.225127 | yes |
-| tt | inv_x1 | A | combinational | - | cell_rise | 0.41 | 0.004 | 124.426 | 126.882 | -2.456 | 6.3441 | 0.387132 | yes |
-| tt | inv_x1 | A | combinational | - | cell_rise | 0.975 | 0.004 | 197.232 | 199.901 | -2.669 | 9.99505 | 0.267033 | yes |
-| tt | inv_x1 | A | combinational | - | cell_rise | 1.9287 | 0.004 | 295.803 | 297.922 | -2.119 | 14.8961 | 0.142252 | yes |
-| tt | inv_x1 | A | combinational | - | cell_rise | 0.0966 | 0.01 | 94.234 | 94.169 | 0.065 | 4.70845 | 0.013805 | yes |
-| tt | inv_x1 | A | combinational | - | rise_transition | 2.5074 | 0.0060865 | 311.735 | 313.530 | -1.795 | 15.6765 | 0.114503 | yes |
-| tt | inv_x1 | A | combinational | - | rise_transition | 2.5074 | 0.0124365 | 384.785 | 387.800 | -3.015 | 19.39 | 0.155493 | yes |
-| tt | inv_x1 | A | combinational | - | rise_transition | 2.5074 | 0.02541 | 497.625 | 502.470 | -4.845 | 25.1235 | 0.192848 | yes |
-| tt | inv_x1 | A | combinational | - | rise_transition | 2.5074 | 0.051915 | 674.595 | 680.200 | -5.605 | 34.01 | 0.164805 | yes |
-| tt | inv_x1 | A | combinational | - | rise_transition | 2.5074 | 0.106055 | 964.360 | 974.350 | -9.990 | 48.7175 | 0.205060 | yes |
-| tt | inv_x1 | A | combinational | - | rise_transition | 2.5074 | 0.2167 | 1468.735 | 1461.080 | 7.655 | 73.054 | 0.104786 | yes |
-| tt | inv_x1 | A | combinational | - | rise_transition | 0.0343 | 0.004 | 38.342 | 37.907 | 0.435 | 2 | 0.217500 | yes |
-| tt | inv_x1 | A | combinational | - | rise_transition | 0.075 | 0.004 | 43.959 | 43.377 | 0.582 | 2.16885 | 0.268345 | yes |
-| tt | inv_x1 | A | combinational | - | rise_transition | 0.16 | 0.004 | 59.950 | 61.642 | -1.692 | 3.0821 | 0.548977 | yes |
-| tt | inv_x1 | A | combinational | - | rise_transition | 0.41 | 0.004 | 94.812 | 96.330 | -1.518 | 4.8165 | 0.315167 | yes |
-| tt | inv_x1 | A | combinational | - | rise_transition | 0.975 | 0.004 | 155.415 | 157.627 | -2.212 | 7.88135 | 0.280663 | yes |
-| tt | inv_x1 | A | combinational | - | rise_transition | 1.9287 | 0.004 | 237.588 | 239.620 | -2.032 | 11.981 | 0.169602 | yes |
-| tt | inv_x1 | A | combinational | - | rise_transition | 0.0966 | 0.01 | 75.439 | 74.555 | 0.884 | 3.72775 | 0.237141 | yes |
-| tt | inv_x1 | A | combinational | - | cell_fall | 2.5074 | 0.0060865 | 82.382 | 84.177 | -1.795 | 4.20885 | 0.426483 | yes |
-| tt | inv_x1 | A | combinational | - | cell_fall | 2.5074 | 0.0124365 | 170.127 | 173.565 | -3.438 | 8.67825 | 0.396163 | yes |
-| tt | inv_x1 | A | combinational | - | cell_fall | 2.5074 | 0.02541 | 308.839 | 314.565 | -5.726 | 15.72825 | 0.364059 | yes |
-| tt | inv_x1 | A | combinational | - | cell_fall | 2.5074 | 0.051915 | 523.408 | 532.514 | -9.106 | 26.6257 | 0.342001 | yes |
-| tt | inv_x1 | A | combinational | - | cell_fall | 2.5074 | 0.106055 | 852.738 | 867.137 | -14.399 | 43.35685 | 0.332105 | yes |
-| tt | inv_x1 | A | combinational | - | cell_fall | 2.5074 | 0.2167 | 1361.780 | 1382.571 | -20.791 | 69.12855 | 0.300759 | yes |
-| tt | inv_x1 | A | combinational | - | cell_fall | 0.0343 | 0.004 | 44.156 | 43.828 | 0.328 | 2.1914 | 0.149677 | yes |
-| tt | inv_x1 | A | combinational | - | cell_fall | 0.075 | 0.004 | 52.811 | 53.734 | -0.923 | 2.6867 | 0.343545 | yes |
-| tt | inv_x1 | A | combinational | - | cell_fall | 0.16 | 0.004 | 63.420 | 64.424 | -1.004 | 3.2212 | 0.311686 | yes |
-| tt | inv_x1 | A | combinational | - | cell_fall | 0.41 | 0.004 | 75.465 | 77.935 | -2.470 | 3.89675 | 0.633862 | yes |
-| tt | inv_x1 | A | combinational | - | cell_fall | 0.975 | 0.004 | 79.832 | 82.397 | -2.565 | 4.11985 | 0.622596 | yes |
-| tt | inv_x1 | A | combinational | - | cell_fall | 1.9287 | 0.004 | 63.302 | 65.347 | -2.045 | 3.26735 | 0.625890 | yes |
-| tt | inv_x1 | A | combinational | - | cell_fall | 0.0966 | 0.01 | 80.803 | 81.449 | -0.646 | 4.07245 | 0.158627 | yes |
-| tt | inv_x1 | A | combinational | - | fall_transition | 2.5074 | 0.0060865 | 321.775 | 323.689 | -1.914 | 16.18445 | 0.118262 | yes |
-| tt | inv_x1 | A | combinational | - | fall_transition | 2.5074 | 0.0124365 | 393.894 | 397.172 | -3.278 | 19.8586 | 0.165068 | yes |
-| tt | inv_x1 | A | combinational | - | fall_transition | 2.5074 | 0.02541 | 502.058 | 507.152 | -5.094 | 25.3576 | 0.200887 | yes |
-| tt | inv_x1 | A | combinational | - | fall_transition | 2.5074 | 0.051915 | 663.368 | 670.440 | -7.072 | 33.522 | 0.210966 | yes |
-| tt | inv_x1 | A | combinational | - | fall_transition | 2.5074 | 0.106055 | 913.722 | 921.381 | -7.659 | 46.06905 | 0.166251 | yes |
-| tt | inv_x1 | A | combinational | - | fall_transition | 2.5074 | 0.2167 | 1320.420 | 1330.256 | -9.836 | 66.5128 | 0.147882 | yes |
-| tt | inv_x1 | A | combinational | - | fall_transition | 0.0343 | 0.004 | 30.104 | 29.176 | 0.928 | 2 | 0.464000 | yes |
-| tt | inv_x1 | A | combinational | - | fall_transition | 0.075 | 0.004 | 36.909 | 36.362 | 0.547 | 2 | 0.273500 | yes |
-| tt | inv_x1 | A | combinational | - | fall_transition | 0.16 | 0.004 | 53.722 | 54.427 | -0.705 | 2.72135 | 0.259063 | yes |
-| tt | inv_x1 | A | combinational | - | fall_transition | 0.41 | 0.004 | 90.231 | 92.117 | -1.886 | 4.60585 | 0.409480 | yes |
-| tt | inv_x1 | A | combinational | - | fall_transition | 0.975 | 0.004 | 155.182 | 157.670 | -2.488 | 7.8835 | 0.315596 | yes |
-| tt | inv_x1 | A | combinational | - | fall_transition | 1.9287 | 0.004 | 243.826 | 245.886 | -2.060 | 12.2943 | 0.167558 | yes |
-| tt | inv_x1 | A | combinational | - | fall_transition | 0.0966 | 0.01 | 62.498 | 61.849 | 0.649 | 3.09245 | 0.209866 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_rise | 2.5074 | 0.0058545 | 414.390 | 415.360 | -0.970 | 20.768 | 0.046707 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_rise | 2.5074 | 0.0112845 | 483.580 | 485.530 | -1.950 | 24.2765 | 0.080325 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_rise | 2.5074 | 0.02175 | 594.040 | 597.650 | -3.610 | 29.8825 | 0.120807 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_rise | 2.5074 | 0.041915 | 765.415 | 771.520 | -6.105 | 38.576 | 0.158260 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_rise | 2.5074 | 0.080795 | 1029.065 | 1038.190 | -9.125 | 51.9095 | 0.175787 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_rise | 2.5074 | 0.1557 | 1433.855 | 1448.320 | -14.465 | 72.416 | 0.199749 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_rise | 0.0343 | 0.004 | 63.046 | 62.806 | 0.240 | 3.1403 | 0.076426 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_rise | 0.075 | 0.004 | 76.018 | 75.713 | 0.305 | 3.78565 | 0.080568 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_rise | 0.16 | 0.004 | 99.781 | 101.225 | -1.444 | 5.06125 | 0.285306 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_rise | 0.41 | 0.004 | 147.684 | 150.724 | -3.040 | 7.5362 | 0.403387 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_rise | 0.975 | 0.004 | 226.820 | 230.018 | -3.198 | 11.5009 | 0.278066 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_rise | 1.9287 | 0.004 | 330.710 | 333.266 | -2.556 | 16.6633 | 0.153391 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_rise | 0.0966 | 0.01 | 107.113 | 107.092 | 0.021 | 5.3546 | 0.003922 | yes |
-| tt | nand2_x1 | A | combinational | - | rise_transition | 2.5074 | 0.0058545 | 375.670 | 376.860 | -1.190 | 18.843 | 0.063154 | yes |
-| tt | nand2_x1 | A | combinational | - | rise_transition | 2.5074 | 0.0112845 | 436.850 | 439.120 | -2.270 | 21.956 | 0.103389 | yes |
-| tt | nand2_x1 | A | combinational | - | rise_transition | 2.5074 | 0.02175 | 529.235 | 532.880 | -3.645 | 26.644 | 0.136804 | yes |
-| tt | nand2_x1 | A | combinational | - | rise_transition | 2.5074 | 0.041915 | 666.905 | 671.490 | -4.585 | 33.5745 | 0.136562 | yes |
-| tt | nand2_x1 | A | combinational | - | rise_transition | 2.5074 | 0.080795 | 880.870 | 886.560 | -5.690 | 44.328 | 0.128362 | yes |
-| tt | nand2_x1 | A | combinational | - | rise_transition | 2.5074 | 0.1557 | 1224.180 | 1231.710 | -7.530 | 61.5855 | 0.122270 | yes |
-| tt | nand2_x1 | A | combinational | - | rise_transition | 0.0343 | 0.004 | 53.500 | 53.550 | -0.050 | 2.6775 | 0.018675 | yes |
-| tt | nand2_x1 | A | combinational | - | rise_transition | 0.075 | 0.004 | 56.943 | 55.962 | 0.981 | 2.7981 | 0.350596 | yes |
-| tt | nand2_x1 | A | combinational | - | rise_transition | 0.16 | 0.004 | 73.362 | 74.497 | -1.135 | 3.72485 | 0.304711 | yes |
-| tt | nand2_x1 | A | combinational | - | rise_transition | 0.41 | 0.004 | 115.753 | 117.646 | -1.893 | 5.8823 | 0.321813 | yes |
-| tt | nand2_x1 | A | combinational | - | rise_transition | 0.975 | 0.004 | 190.755 | 193.379 | -2.624 | 9.66895 | 0.271385 | yes |
-| tt | nand2_x1 | A | combinational | - | rise_transition | 1.9287 | 0.004 | 293.915 | 296.359 | -2.444 | 14.81795 | 0.164936 | yes |
-| tt | nand2_x1 | A | combinational | - | rise_transition | 0.0966 | 0.01 | 89.008 | 88.325 | 0.683 | 4.41625 | 0.154657 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_fall | 2.5074 | 0.0058545 | 122.544 | 123.810 | -1.266 | 6.1905 | 0.204507 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_fall | 2.5074 | 0.0112845 | 200.006 | 202.457 | -2.451 | 10.12285 | 0.242126 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_fall | 2.5074 | 0.02175 | 320.934 | 325.105 | -4.171 | 16.25525 | 0.256595 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_fall | 2.5074 | 0.041915 | 506.290 | 512.874 | -6.584 | 25.6437 | 0.256750 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_fall | 2.5074 | 0.080795 | 792.044 | 800.824 | -8.780 | 40.0412 | 0.219275 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_fall | 2.5074 | 0.1557 | 1248.673 | 1257.262 | -8.589 | 62.8631 | 0.136631 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_fall | 0.0343 | 0.004 | 71.904 | 71.797 | 0.107 | 3.58985 | 0.029807 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_fall | 0.075 | 0.004 | 75.917 | 75.944 | -0.027 | 3.7972 | 0.007111 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_fall | 0.16 | 0.004 | 83.432 | 83.904 | -0.472 | 4.1952 | 0.112510 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_fall | 0.41 | 0.004 | 96.067 | 97.991 | -1.924 | 4.89955 | 0.392690 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_fall | 0.975 | 0.004 | 106.614 | 109.253 | -2.639 | 5.46265 | 0.483099 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_fall | 1.9287 | 0.004 | 100.917 | 103.152 | -2.235 | 5.1576 | 0.433342 | yes |
-| tt | nand2_x1 | A | combinational | - | cell_fall | 0.0966 | 0.01 | 112.293 | 112.305 | -0.012 | 5.61525 | 0.002138 | yes |
-| tt | nand2_x1 | A | combinational | - | fall_transition | 2.5074 | 0.0058545 | 364.027 | 364.790 | -0.763 | 18.2395 | 0.041833 | yes |
-| tt | nand2_x1 | A | combinational | - | fall_transition | 2.5074 | 0.0112845 | 423.804 | 425.524 | -1.720 | 21.2762 | 0.080842 | yes |
-| tt | nand2_x1 | A | combinational | - | fall_transition | 2.5074 | 0.02175 | 519.398 | 522.619 | -3.221 | 26.13095 | 0.123264 | yes |
-| tt | nand2_x1 | A | combinational | - | fall_transition | 2.5074 | 0.041915 | 671.320 | 675.761 | -4.441 | 33.78805 | 0.131438 | yes |
-| tt | nand2_x1 | A | combinational | - | fall_transition | 2.5074 | 0.080795 | 926.683 | 927.187 | -0.504 | 46.35935 | 0.010872 | yes |
-| tt | nand2_x1 | A | combinational | - | fall_transition | 2.5074 | 0.1557 | 1391.550 | 1393.831 | -2.281 | 69.69155 | 0.032730 | yes |
-| tt | nand2_x1 | A | combinational | - | fall_transition | 0.0343 | 0.004 | 53.290 | 53.289 | 0.001 | 2.66445 | 0.000376 | yes |
-| tt | nand2_x1 | A | combinational | - | fall_transition | 0.075 | 0.004 | 56.395 | 55.735 | 0.660 | 2.78675 | 0.236836 | yes |
-| tt | nand2_x1 | A | combinational | - | fall_transition | 0.16 | 0.004 | 70.568 | 71.170 | -0.602 | 3.5585 | 0.169173 | yes |
-| tt | nand2_x1 | A | combinational | - | fall_transition | 0.41 | 0.004 | 110.615 | 112.231 | -1.616 | 5.61155 | 0.287978 | yes |
-| tt | nand2_x1 | A | combinational | - | fall_transition | 0.975 | 0.004 | 184.385 | 187.083 | -2.698 | 9.35415 | 0.288429 | yes |
-| tt | nand2_x1 | A | combinational | - | fall_transition | 1.9287 | 0.004 | 285.280 | 287.815 | -2.535 | 14.39075 | 0.176155 | yes |
-| tt | nand2_x1 | A | combinational | - | fall_transition | 0.0966 | 0.01 | 99.279 | 98.746 | 0.533 | 4.9373 | 0.107954 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_rise | 2.5074 | 0.0058545 | 287.140 | 288.850 | -1.710 | 14.4425 | 0.118401 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_rise | 2.5074 | 0.0112845 | 373.070 | 376.180 | -3.110 | 18.809 | 0.165347 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_rise | 2.5074 | 0.02175 | 503.135 | 508.210 | -5.075 | 25.4105 | 0.199721 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_rise | 2.5074 | 0.041915 | 696.130 | 703.540 | -7.410 | 35.177 | 0.210650 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_rise | 2.5074 | 0.080795 | 980.980 | 991.660 | -10.680 | 49.583 | 0.215397 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_rise | 2.5074 | 0.1557 | 1403.460 | 1420.160 | -16.700 | 71.008 | 0.235185 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_rise | 0.0343 | 0.004 | 51.463 | 51.150 | 0.313 | 2.5575 | 0.122386 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_rise | 0.075 | 0.004 | 63.421 | 64.297 | -0.876 | 3.21485 | 0.272486 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_rise | 0.16 | 0.004 | 82.114 | 83.244 | -1.130 | 4.1622 | 0.271492 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_rise | 0.41 | 0.004 | 115.690 | 118.417 | -2.727 | 5.92085 | 0.460576 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_rise | 0.975 | 0.004 | 165.915 | 168.870 | -2.955 | 8.4435 | 0.349974 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_rise | 1.9287 | 0.004 | 223.542 | 225.931 | -2.389 | 11.29655 | 0.211481 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_rise | 0.0966 | 0.01 | 95.873 | 95.862 | 0.011 | 4.7931 | 0.002295 | yes |
-| tt | nand2_x1 | B | combinational | - | rise_transition | 2.5074 | 0.0058545 | 335.615 | 337.370 | -1.755 | 16.8685 | 0.104041 | yes |
-| tt | nand2_x1 | B | combinational | - | rise_transition | 2.5074 | 0.0112845 | 405.495 | 408.330 | -2.835 | 20.4165 | 0.138859 | yes |
-| tt | nand2_x1 | B | combinational | - | rise_transition | 2.5074 | 0.02175 | 507.265 | 511.680 | -4.415 | 25.584 | 0.172569 | yes |
-| tt | nand2_x1 | B | combinational | - | rise_transition | 2.5074 | 0.041915 | 654.680 | 659.970 | -5.290 | 32.9985 | 0.160311 | yes |
-| tt | nand2_x1 | B | combinational | - | rise_transition | 2.5074 | 0.080795 | 875.010 | 881.360 | -6.350 | 44.068 | 0.144096 | yes |
-| tt | nand2_x1 | B | combinational | - | rise_transition | 2.5074 | 0.1557 | 1219.480 | 1231.770 | -12.290 | 61.5885 | 0.199551 | yes |
-| tt | nand2_x1 | B | combinational | - | rise_transition | 0.0343 | 0.004 | 38.169 | 38.026 | 0.143 | 2 | 0.071500 | yes |
-| tt | nand2_x1 | B | combinational | - | rise_transition | 0.075 | 0.004 | 43.088 | 42.449 | 0.639 | 2.12245 | 0.301068 | yes |
-| tt | nand2_x1 | B | combinational | - | rise_transition | 0.16 | 0.004 | 59.758 | 61.214 | -1.456 | 3.0607 | 0.475709 | yes |
-| tt | nand2_x1 | B | combinational | - | rise_transition | 0.41 | 0.004 | 98.516 | 100.318 | -1.802 | 5.0159 | 0.359258 | yes |
-| tt | nand2_x1 | B | combinational | - | rise_transition | 0.975 | 0.004 | 166.132 | 168.590 | -2.458 | 8.4295 | 0.291595 | yes |
-| tt | nand2_x1 | B | combinational | - | rise_transition | 1.9287 | 0.004 | 257.104 | 259.421 | -2.317 | 12.97105 | 0.178629 | yes |
-| tt | nand2_x1 | B | combinational | - | rise_transition | 0.0966 | 0.01 | 74.675 | 73.816 | 0.859 | 3.6908 | 0.232741 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_fall | 2.5074 | 0.0058545 | 244.238 | 245.949 | -1.711 | 12.29745 | 0.139135 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_fall | 2.5074 | 0.0112845 | 333.806 | 336.835 | -3.029 | 16.84175 | 0.179851 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_fall | 2.5074 | 0.02175 | 471.313 | 476.292 | -4.979 | 23.8146 | 0.209074 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_fall | 2.5074 | 0.041915 | 679.565 | 687.039 | -7.474 | 34.35195 | 0.217572 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_fall | 2.5074 | 0.080795 | 996.447 | 1006.756 | -10.309 | 50.3378 | 0.204797 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_fall | 2.5074 | 0.1557 | 1487.380 | 1502.611 | -15.231 | 75.13055 | 0.202728 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_fall | 0.0343 | 0.004 | 62.904 | 62.382 | 0.522 | 3.1191 | 0.167356 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_fall | 0.075 | 0.004 | 71.374 | 71.394 | -0.020 | 3.5697 | 0.005603 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_fall | 0.16 | 0.004 | 86.700 | 87.712 | -1.012 | 4.3856 | 0.230756 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_fall | 0.41 | 0.004 | 114.092 | 116.558 | -2.466 | 5.8279 | 0.423137 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_fall | 0.975 | 0.004 | 152.418 | 155.233 | -2.815 | 7.76165 | 0.362681 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_fall | 1.9287 | 0.004 | 190.950 | 193.286 | -2.336 | 9.6643 | 0.241715 | yes |
-| tt | nand2_x1 | B | combinational | - | cell_fall | 0.0966 | 0.01 | 109.762 | 109.717 | 0.045 | 5.48585 | 0.008203 | yes |
-| tt | nand2_x1 | B | combinational | - | fall_transition | 2.5074 | 0.0058545 | 345.636 | 347.381 | -1.745 | 17.36905 | 0.100467 | yes |
-| tt | nand2_x1 | B | combinational | - | fall_transition | 2.5074 | 0.0112845 | 421.256 | 424.099 | -2.843 | 21.20495 | 0.134073 | yes |
-| tt | nand2_x1 | B | combinational | - | fall_transition | 2.5074 | 0.02175 | 534.811 | 539.012 | -4.201 | 26.9506 | 0.155878 | yes |
-| tt | nand2_x1 | B | combinational | - | fall_transition | 2.5074 | 0.041915 | 707.086 | 712.012 | -4.926 | 35.6006 | 0.138369 | yes |
-| tt | nand2_x1 | B | combinational | - | fall_transition | 2.5074 | 0.080795 | 982.794 | 987.905 | -5.111 | 49.39525 | 0.103472 | yes |
-| tt | nand2_x1 | B | combinational | - | fall_transition | 2.5074 | 0.1557 | 1447.840 | 1454.372 | -6.532 | 72.7186 | 0.089826 | yes |
-| tt | nand2_x1 | B | combinational | - | fall_transition | 0.0343 | 0.004 | 53.248 | 53.292 | -0.044 | 2.6646 | 0.016513 | yes |
-| tt | nand2_x1 | B | combinational | - | fall_transition | 0.075 | 0.004 | 57.097 | 56.170 | 0.927 | 2.8085 | 0.330070 | yes |
-| tt | nand2_x1 | B | combinational | - | fall_transition | 0.16 | 0.004 | 71.989 | 74.482 | -2.493 | 3.7241 | 0.669424 | yes |
-| tt | nand2_x1 | B | combinational | - | fall_transition | 0.41 | 0.004 | 108.322 | 109.388 | -1.066 | 5.4694 | 0.194903 | yes |
-| tt | nand2_x1 | B | combinational | - | fall_transition | 0.975 | 0.004 | 173.932 | 176.197 | -2.265 | 8.80985 | 0.257099 | yes |
-| tt | nand2_x1 | B | combinational | - | fall_transition | 1.9287 | 0.004 | 264.925 | 267.117 | -2.192 | 13.35585 | 0.164123 | yes |
-| tt | nand2_x1 | B | combinational | - | fall_transition | 0.0966 | 0.01 | 99.474 | 98.652 | 0.822 | 4.9326 | 0.166647 | yes |
+| Corner | Cell | Pin | Output | Timing type | When | Table | Slew (ns) | Load (pF) | Liberty (ps) | ngspice (ps) | Error (ps) | Allowance (ps) | Share | Within |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 2.5074 | 0.00606 | 806.283 | 806.487 | -0.204 | 40.32435 | 0.005059 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 2.5074 | 0.012305 | 838.772 | 839.263 | -0.491 | 41.96315 | 0.011701 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 2.5074 | 0.02498 | 898.836 | 899.866 | -1.030 | 44.9933 | 0.022893 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 2.5074 | 0.050705 | 1009.960 | 1011.158 | -1.198 | 50.5579 | 0.023696 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 2.5074 | 0.10292 | 1221.845 | 1222.795 | -0.950 | 61.13975 | 0.015539 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 2.5074 | 0.20895 | 1640.310 | 1641.214 | -0.904 | 82.0607 | 0.011017 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 0.0343 | 0.004 | 398.639 | 398.489 | 0.150 | 19.92445 | 0.007529 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 0.075 | 0.004 | 402.386 | 401.995 | 0.391 | 20.09975 | 0.019453 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 0.16 | 0.004 | 416.071 | 414.895 | 1.176 | 20.74475 | 0.056690 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 0.41 | 0.004 | 470.791 | 472.892 | -2.101 | 23.6446 | 0.088858 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 0.975 | 0.004 | 578.709 | 582.662 | -3.953 | 29.1331 | 0.135688 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 1.9287 | 0.004 | 718.872 | 723.928 | -5.056 | 36.1964 | 0.139683 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | cell_rise | 0.0966 | 0.01 | 437.867 | 438.124 | -0.257 | 21.9062 | 0.011732 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 2.5074 | 0.00606 | 155.829 | 155.679 | 0.150 | 7.78395 | 0.019271 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 2.5074 | 0.012305 | 187.699 | 187.510 | 0.189 | 9.3755 | 0.020159 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 2.5074 | 0.02498 | 252.431 | 252.624 | -0.193 | 12.6312 | 0.015280 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 2.5074 | 0.050705 | 385.097 | 384.499 | 0.598 | 19.22495 | 0.031106 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 2.5074 | 0.10292 | 660.009 | 659.281 | 0.728 | 32.96405 | 0.022085 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 2.5074 | 0.20895 | 1229.776 | 1230.588 | -0.812 | 61.5294 | 0.013197 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 0.0343 | 0.004 | 121.789 | 121.808 | -0.019 | 6.0904 | 0.003120 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 0.075 | 0.004 | 121.813 | 121.945 | -0.132 | 6.09725 | 0.021650 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 0.16 | 0.004 | 121.740 | 121.753 | -0.013 | 6.08765 | 0.002136 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 0.41 | 0.004 | 124.196 | 122.278 | 1.918 | 6.1139 | 0.313712 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 0.975 | 0.004 | 129.563 | 128.750 | 0.813 | 6.4375 | 0.126292 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 1.9287 | 0.004 | 138.860 | 138.906 | -0.046 | 6.9453 | 0.006624 | yes |
+| tt | c2_x1 | A | Y | combinational_rise | B&RN | rise_transition | 0.0966 | 0.01 | 153.865 | 153.957 | -0.092 | 7.69785 | 0.011952 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.00606 | 907.458 | 907.687 | -0.229 | 45.38435 | 0.005046 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.012305 | 936.446 | 937.040 | -0.594 | 46.852 | 0.012679 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.02498 | 988.514 | 989.578 | -1.064 | 49.4789 | 0.021505 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.050705 | 1082.475 | 1083.794 | -1.319 | 54.1897 | 0.024341 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.10292 | 1259.150 | 1259.876 | -0.726 | 62.9938 | 0.011525 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 2.5074 | 0.20895 | 1607.935 | 1608.576 | -0.641 | 80.4288 | 0.007970 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 0.0343 | 0.004 | 360.859 | 360.929 | -0.070 | 18.04645 | 0.003879 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 0.075 | 0.004 | 367.498 | 367.228 | 0.270 | 18.3614 | 0.014705 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 0.16 | 0.004 | 386.258 | 385.017 | 1.241 | 19.25085 | 0.064465 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 0.41 | 0.004 | 455.487 | 456.994 | -1.507 | 22.8497 | 0.065953 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 0.975 | 0.004 | 596.203 | 600.716 | -4.513 | 30.0358 | 0.150255 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 1.9287 | 0.004 | 789.637 | 794.960 | -5.323 | 39.748 | 0.133919 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | cell_fall | 0.0966 | 0.01 | 399.578 | 399.838 | -0.260 | 19.9919 | 0.013006 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.00606 | 148.679 | 148.881 | -0.202 | 7.44405 | 0.027136 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.012305 | 172.219 | 172.162 | 0.057 | 8.6081 | 0.006622 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.02498 | 219.442 | 219.355 | 0.087 | 10.96775 | 0.007933 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.050705 | 318.298 | 317.017 | 1.281 | 15.85085 | 0.080816 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.10292 | 531.306 | 528.977 | 2.329 | 26.44885 | 0.088057 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 2.5074 | 0.20895 | 983.322 | 981.529 | 1.793 | 49.07645 | 0.036535 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 0.0343 | 0.004 | 104.534 | 104.533 | 0.001 | 5.22665 | 0.000192 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 0.075 | 0.004 | 104.512 | 104.560 | -0.048 | 5.228 | 0.009182 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 0.16 | 0.004 | 104.527 | 104.442 | 0.085 | 5.2221 | 0.016277 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 0.41 | 0.004 | 107.623 | 105.348 | 2.275 | 5.2674 | 0.431902 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 0.975 | 0.004 | 117.040 | 116.758 | 0.282 | 5.8379 | 0.048306 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 1.9287 | 0.004 | 132.067 | 132.670 | -0.603 | 6.6335 | 0.090903 | yes |
+| tt | c2_x1 | A | Y | combinational_fall | !B&RN | fall_transition | 0.0966 | 0.01 | 128.898 | 128.945 | -0.047 | 6.44725 | 0.007290 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 2.5074 | 0.00606 | 668.825 | 669.057 | -0.232 | 33.45285 | 0.006936 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 2.5074 | 0.012305 | 703.068 | 703.638 | -0.570 | 35.1819 | 0.016202 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 2.5074 | 0.02498 | 765.762 | 766.920 | -1.158 | 38.346 | 0.030199 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 2.5074 | 0.050705 | 880.010 | 881.556 | -1.546 | 44.0778 | 0.035075 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 2.5074 | 0.10292 | 1094.920 | 1096.450 | -1.530 | 54.8225 | 0.027909 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 2.5074 | 0.20895 | 1514.270 | 1515.278 | -1.008 | 75.7639 | 0.013305 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 0.0343 | 0.004 | 373.544 | 372.869 | 0.675 | 18.64345 | 0.036206 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 0.075 | 0.004 | 374.659 | 374.270 | 0.389 | 18.7135 | 0.020788 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 0.16 | 0.004 | 384.541 | 383.540 | 1.001 | 19.177 | 0.052198 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 0.41 | 0.004 | 423.990 | 425.999 | -2.009 | 21.29995 | 0.094320 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 0.975 | 0.004 | 503.688 | 507.512 | -3.824 | 25.3756 | 0.150696 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 1.9287 | 0.004 | 604.477 | 609.549 | -5.072 | 30.47745 | 0.166419 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | cell_rise | 0.0966 | 0.01 | 409.129 | 409.394 | -0.265 | 20.4697 | 0.012946 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 2.5074 | 0.00606 | 162.646 | 162.662 | -0.016 | 8.1331 | 0.001968 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 2.5074 | 0.012305 | 195.291 | 195.280 | 0.011 | 9.764 | 0.001127 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 2.5074 | 0.02498 | 260.528 | 260.915 | -0.387 | 13.04575 | 0.029665 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 2.5074 | 0.050705 | 392.312 | 391.974 | 0.338 | 19.5987 | 0.017247 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 2.5074 | 0.10292 | 665.437 | 664.672 | 0.765 | 33.2336 | 0.023019 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 2.5074 | 0.20895 | 1231.139 | 1230.986 | 0.153 | 61.5493 | 0.002486 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 0.0343 | 0.004 | 121.746 | 121.785 | -0.039 | 6.08925 | 0.006405 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 0.075 | 0.004 | 121.748 | 121.745 | 0.003 | 6.08725 | 0.000493 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 0.16 | 0.004 | 121.758 | 121.788 | -0.030 | 6.0894 | 0.004927 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 0.41 | 0.004 | 124.469 | 123.953 | 0.516 | 6.19765 | 0.083258 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 0.975 | 0.004 | 131.840 | 131.343 | 0.497 | 6.56715 | 0.075680 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 1.9287 | 0.004 | 144.142 | 144.368 | -0.226 | 7.2184 | 0.031309 | yes |
+| tt | c2_x1 | B | Y | combinational_rise | A&RN | rise_transition | 0.0966 | 0.01 | 153.880 | 154.001 | -0.121 | 7.70005 | 0.015715 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.00606 | 684.835 | 685.082 | -0.247 | 34.2541 | 0.007211 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.012305 | 715.696 | 716.303 | -0.607 | 35.81515 | 0.016949 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.02498 | 771.122 | 772.371 | -1.249 | 38.61855 | 0.032342 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.050705 | 870.008 | 871.872 | -1.864 | 43.5936 | 0.042759 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.10292 | 1052.293 | 1053.628 | -1.335 | 52.6814 | 0.025342 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 2.5074 | 0.20895 | 1405.115 | 1406.177 | -1.062 | 70.30885 | 0.015105 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 0.0343 | 0.004 | 348.693 | 349.001 | -0.308 | 17.45005 | 0.017651 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 0.075 | 0.004 | 352.392 | 352.169 | 0.223 | 17.60845 | 0.012665 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 0.16 | 0.004 | 363.112 | 362.164 | 0.948 | 18.1082 | 0.052352 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 0.41 | 0.004 | 405.264 | 406.126 | -0.862 | 20.3063 | 0.042450 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 0.975 | 0.004 | 493.749 | 497.730 | -3.981 | 24.8865 | 0.159967 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 1.9287 | 0.004 | 611.235 | 615.925 | -4.690 | 30.79625 | 0.152292 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | cell_fall | 0.0966 | 0.01 | 382.587 | 382.893 | -0.306 | 19.14465 | 0.015984 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.00606 | 151.664 | 151.933 | -0.269 | 7.59665 | 0.035411 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.012305 | 176.860 | 177.016 | -0.156 | 8.8508 | 0.017626 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.02498 | 226.360 | 226.601 | -0.241 | 11.33005 | 0.021271 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.050705 | 326.842 | 325.923 | 0.919 | 16.29615 | 0.056394 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.10292 | 538.769 | 536.951 | 1.818 | 26.84755 | 0.067716 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 2.5074 | 0.20895 | 987.216 | 985.232 | 1.984 | 49.2616 | 0.040275 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 0.0343 | 0.004 | 104.568 | 104.525 | 0.043 | 5.22625 | 0.008228 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 0.075 | 0.004 | 104.561 | 104.517 | 0.044 | 5.22585 | 0.008420 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 0.16 | 0.004 | 104.584 | 104.569 | 0.015 | 5.22845 | 0.002869 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 0.41 | 0.004 | 107.681 | 106.777 | 0.904 | 5.33885 | 0.169325 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 0.975 | 0.004 | 117.848 | 118.008 | -0.160 | 5.9004 | 0.027117 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 1.9287 | 0.004 | 134.047 | 134.649 | -0.602 | 6.73245 | 0.089418 | yes |
+| tt | c2_x1 | B | Y | combinational_fall | !A&RN | fall_transition | 0.0966 | 0.01 | 128.939 | 128.892 | 0.047 | 6.4446 | 0.007293 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 2.5074 | 0.00606 | 610.522 | 610.816 | -0.294 | 30.5408 | 0.009627 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 2.5074 | 0.012305 | 647.289 | 647.948 | -0.659 | 32.3974 | 0.020342 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 2.5074 | 0.02498 | 713.746 | 715.125 | -1.379 | 35.75625 | 0.038567 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 2.5074 | 0.050705 | 832.671 | 834.694 | -2.023 | 41.7347 | 0.048473 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 2.5074 | 0.10292 | 1051.096 | 1053.047 | -1.951 | 52.65235 | 0.037055 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 2.5074 | 0.20895 | 1470.030 | 1471.432 | -1.402 | 73.5716 | 0.019057 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 0.0343 | 0.004 | 412.736 | 412.655 | 0.081 | 20.63275 | 0.003926 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 0.075 | 0.004 | 418.872 | 418.867 | 0.005 | 20.94335 | 0.000239 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 0.16 | 0.004 | 431.267 | 431.700 | -0.433 | 21.585 | 0.020061 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 0.41 | 0.004 | 460.177 | 462.080 | -1.903 | 23.104 | 0.082367 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 0.975 | 0.004 | 509.153 | 511.382 | -2.229 | 25.5691 | 0.087176 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 1.9287 | 0.004 | 567.620 | 570.987 | -3.367 | 28.54935 | 0.117937 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | cell_rise | 0.0966 | 0.01 | 455.264 | 455.617 | -0.353 | 22.78085 | 0.015496 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 2.5074 | 0.00606 | 169.346 | 169.250 | 0.096 | 8.4625 | 0.011345 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 2.5074 | 0.012305 | 203.687 | 203.686 | 0.001 | 10.1843 | 0.000099 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 2.5074 | 0.02498 | 271.008 | 271.509 | -0.501 | 13.57545 | 0.036905 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 2.5074 | 0.050705 | 403.592 | 403.427 | 0.165 | 20.17135 | 0.008180 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 2.5074 | 0.10292 | 673.396 | 671.373 | 2.023 | 33.56865 | 0.060265 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 2.5074 | 0.20895 | 1234.346 | 1229.852 | 4.494 | 61.4926 | 0.073082 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 0.0343 | 0.004 | 121.684 | 121.668 | 0.016 | 6.0834 | 0.002631 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 0.075 | 0.004 | 121.768 | 121.722 | 0.046 | 6.0861 | 0.007559 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 0.16 | 0.004 | 121.756 | 121.678 | 0.078 | 6.0839 | 0.012821 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 0.41 | 0.004 | 123.432 | 122.141 | 1.291 | 6.10705 | 0.211396 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 0.975 | 0.004 | 131.123 | 130.301 | 0.822 | 6.51505 | 0.126170 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 1.9287 | 0.004 | 147.474 | 147.686 | -0.212 | 7.3843 | 0.028710 | yes |
+| tt | c2_x1 | RN | Y | combinational_rise | A&B | rise_transition | 0.0966 | 0.01 | 153.772 | 153.880 | -0.108 | 7.694 | 0.014037 | yes |
+| tt | c2_x1 | RN | Y | clear | - | cell_fall | 2.5074 | 0.00606 | 819.789 | 820.047 | -0.258 | 41.00235 | 0.006293 | yes |
+| tt | c2_x1 | RN | Y | clear | - | cell_fall | 2.5074 | 0.012305 | 848.340 | 849.007 | -0.667 | 42.45035 | 0.015713 | yes |
+| tt | c2_x1 | RN | Y | clear | - | cell_fall | 2.5074 | 0.02498 | 898.584 | 899.679 | -1.095 | 44.98395 | 0.024343 | yes |
+| tt | c2_x1 | RN | Y | clear | - | cell_fall | 2.5074 | 0.050705 | 989.428 | 990.410 | -0.982 | 49.5205 | 0.019831 | yes |
+| tt | c2_x1 | RN | Y | clear | - | cell_fall | 2.5074 | 0.10292 | 1164.125 | 1164.499 | -0.374 | 58.22495 | 0.006424 | yes |
+| tt | c2_x1 | RN | Y | clear | - | cell_fall | 2.5074 | 0.20895 | 1512.620 | 1513.336 | -0.716 | 75.6668 | 0.009463 | yes |
+| tt | c2_x1 | RN | Y | clear | - | cell_fall | 0.0343 | 0.004 | 268.902 | 268.784 | 0.118 | 13.4392 | 0.008781 | yes |
+| tt | c2_x1 | RN | Y | clear | - | cell_fall | 0.075 | 0.004 | 281.112 | 280.932 | 0.180 | 14.0466 | 0.012815 | yes |
+| tt | c2_x1 | RN | Y | clear | - | cell_fall | 0.16 | 0.004 | 309.092 | 308.761 | 0.331 | 15.43805 | 0.021441 | yes |
+| tt | c2_x1 | RN | Y | clear | - | cell_fall | 0.41 | 0.004 | 389.732 | 394.250 | -4.518 | 19.7125 | 0.229195 | yes |
+| tt | c2_x1 | RN | Y | clear | - | cell_fall | 0.975 | 0.004 | 533.475 | 540.430 | -6.955 | 27.0215 | 0.257388 | yes |
+| tt | c2_x1 | RN | Y | clear | - | cell_fall | 1.9287 | 0.004 | 713.154 | 719.065 | -5.911 | 35.95325 | 0.164408 | yes |
+| tt | c2_x1 | RN | Y | clear | - | cell_fall | 0.0966 | 0.01 | 313.272 | 313.533 | -0.261 | 15.67665 | 0.016649 | yes |
+| tt | c2_x1 | RN | Y | clear | - | fall_transition | 2.5074 | 0.00606 | 146.760 | 146.849 | -0.089 | 7.34245 | 0.012122 | yes |
+| tt | c2_x1 | RN | Y | clear | - | fall_transition | 2.5074 | 0.012305 | 170.395 | 170.498 | -0.103 | 8.5249 | 0.012083 | yes |
+| tt | c2_x1 | RN | Y | clear | - | fall_transition | 2.5074 | 0.02498 | 216.938 | 217.036 | -0.098 | 10.8518 | 0.009031 | yes |
+| tt | c2_x1 | RN | Y | clear | - | fall_transition | 2.5074 | 0.050705 | 314.004 | 312.742 | 1.262 | 15.6371 | 0.080706 | yes |
+| tt | c2_x1 | RN | Y | clear | - | fall_transition | 2.5074 | 0.10292 | 527.964 | 525.587 | 2.377 | 26.27935 | 0.090452 | yes |
+| tt | c2_x1 | RN | Y | clear | - | fall_transition | 2.5074 | 0.20895 | 984.008 | 983.587 | 0.421 | 49.17935 | 0.008561 | yes |
+| tt | c2_x1 | RN | Y | clear | - | fall_transition | 0.0343 | 0.004 | 91.765 | 91.767 | -0.002 | 4.58835 | 0.000436 | yes |
+| tt | c2_x1 | RN | Y | clear | - | fall_transition | 0.075 | 0.004 | 91.674 | 91.742 | -0.068 | 4.5871 | 0.014825 | yes |
+| tt | c2_x1 | RN | Y | clear | - | fall_transition | 0.16 | 0.004 | 91.648 | 91.680 | -0.032 | 4.584 | 0.006981 | yes |
+| tt | c2_x1 | RN | Y | clear | - | fall_transition | 0.41 | 0.004 | 96.638 | 95.707 | 0.931 | 4.78535 | 0.194553 | yes |
+| tt | c2_x1 | RN | Y | clear | - | fall_transition | 0.975 | 0.004 | 110.521 | 111.340 | -0.819 | 5.567 | 0.147117 | yes |
+| tt | c2_x1 | RN | Y | clear | - | fall_transition | 1.9287 | 0.004 | 129.046 | 129.919 | -0.873 | 6.49595 | 0.134392 | yes |
+| tt | c2_x1 | RN | Y | clear | - | fall_transition | 0.0966 | 0.01 | 115.740 | 115.702 | 0.038 | 5.7851 | 0.006569 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 2.5074 | 0.005651 | 942.280 | 942.984 | -0.704 | 47.1492 | 0.014932 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 2.5074 | 0.010316 | 993.056 | 994.366 | -1.310 | 49.7183 | 0.026349 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 2.5074 | 0.01883 | 1072.190 | 1073.844 | -1.654 | 53.6922 | 0.030806 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 2.5074 | 0.03437 | 1199.775 | 1200.972 | -1.197 | 60.0486 | 0.019934 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 2.5074 | 0.062745 | 1418.640 | 1419.206 | -0.566 | 70.9603 | 0.007977 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 2.5074 | 0.11454 | 1811.555 | 1812.193 | -0.638 | 90.60965 | 0.007042 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 0.0343 | 0.004 | 483.460 | 483.358 | 0.102 | 24.1679 | 0.004221 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 0.075 | 0.004 | 487.952 | 487.711 | 0.241 | 24.38555 | 0.009883 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 0.16 | 0.004 | 501.923 | 500.871 | 1.052 | 25.04355 | 0.042007 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 0.41 | 0.004 | 559.381 | 558.193 | 1.188 | 27.90965 | 0.042566 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 0.975 | 0.004 | 678.340 | 683.431 | -5.091 | 34.17155 | 0.148984 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 1.9287 | 0.004 | 836.574 | 842.020 | -5.446 | 42.101 | 0.129356 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | cell_rise | 0.0966 | 0.01 | 560.441 | 561.777 | -1.336 | 28.08885 | 0.047564 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 2.5074 | 0.005651 | 173.812 | 174.298 | -0.486 | 8.7149 | 0.055767 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 2.5074 | 0.010316 | 217.871 | 218.095 | -0.224 | 10.90475 | 0.020542 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 2.5074 | 0.01883 | 295.820 | 295.698 | 0.122 | 14.7849 | 0.008252 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 2.5074 | 0.03437 | 442.059 | 440.924 | 1.135 | 22.0462 | 0.051483 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 2.5074 | 0.062745 | 723.424 | 721.170 | 2.254 | 36.0585 | 0.062510 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 2.5074 | 0.11454 | 1254.819 | 1255.759 | -0.940 | 62.78795 | 0.014972 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 0.0343 | 0.004 | 138.732 | 138.676 | 0.056 | 6.9338 | 0.008077 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 0.075 | 0.004 | 138.738 | 138.792 | -0.054 | 6.9396 | 0.007782 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 0.16 | 0.004 | 138.752 | 138.781 | -0.029 | 6.93905 | 0.004180 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 0.41 | 0.004 | 139.705 | 138.748 | 0.957 | 6.9374 | 0.137948 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 0.975 | 0.004 | 144.304 | 145.014 | -0.710 | 7.2507 | 0.097922 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 1.9287 | 0.004 | 152.690 | 152.732 | -0.042 | 7.6366 | 0.005500 | yes |
+| tt | c2h_x1 | A | Y | combinational_rise | B&RN0&RN1 | rise_transition | 0.0966 | 0.01 | 199.874 | 200.398 | -0.524 | 10.0199 | 0.052296 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 2.5074 | 0.005651 | 1042.585 | 1043.620 | -1.035 | 52.181 | 0.019835 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 2.5074 | 0.010316 | 1079.820 | 1080.987 | -1.167 | 54.04935 | 0.021592 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 2.5074 | 0.01883 | 1134.260 | 1135.501 | -1.241 | 56.77505 | 0.021859 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 2.5074 | 0.03437 | 1220.670 | 1221.331 | -0.661 | 61.06655 | 0.010825 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 2.5074 | 0.062745 | 1370.715 | 1370.428 | 0.287 | 68.5214 | 0.004189 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 2.5074 | 0.11454 | 1643.035 | 1643.409 | -0.374 | 82.17045 | 0.004552 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 0.0343 | 0.004 | 448.066 | 448.143 | -0.077 | 22.40715 | 0.003437 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 0.075 | 0.004 | 454.917 | 454.704 | 0.213 | 22.7352 | 0.009369 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 0.16 | 0.004 | 473.159 | 472.071 | 1.088 | 23.60355 | 0.046095 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 0.41 | 0.004 | 543.545 | 542.011 | 1.534 | 27.10055 | 0.056605 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 0.975 | 0.004 | 695.451 | 701.460 | -6.009 | 35.073 | 0.171329 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 1.9287 | 0.004 | 909.018 | 915.009 | -5.991 | 45.75045 | 0.130950 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | cell_fall | 0.0966 | 0.01 | 508.650 | 509.766 | -1.116 | 25.4883 | 0.043785 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 2.5074 | 0.005651 | 155.793 | 155.915 | -0.122 | 7.79575 | 0.015650 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 2.5074 | 0.010316 | 170.936 | 169.971 | 0.965 | 8.49855 | 0.113549 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 2.5074 | 0.01883 | 209.328 | 206.411 | 2.917 | 10.32055 | 0.282640 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 2.5074 | 0.03437 | 302.040 | 300.196 | 1.844 | 15.0098 | 0.122854 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 2.5074 | 0.062745 | 495.219 | 494.001 | 1.218 | 24.70005 | 0.049312 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 2.5074 | 0.11454 | 866.118 | 866.294 | -0.176 | 43.3147 | 0.004064 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 0.0343 | 0.004 | 103.036 | 102.883 | 0.153 | 5.14415 | 0.029743 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 0.075 | 0.004 | 103.087 | 103.154 | -0.067 | 5.1577 | 0.012991 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 0.16 | 0.004 | 103.214 | 103.218 | -0.004 | 5.1609 | 0.000776 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 0.41 | 0.004 | 104.288 | 103.556 | 0.732 | 5.1778 | 0.141373 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 0.975 | 0.004 | 114.484 | 112.606 | 1.878 | 5.6303 | 0.333553 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 1.9287 | 0.004 | 137.230 | 138.387 | -1.157 | 6.91935 | 0.167213 | yes |
+| tt | c2h_x1 | A | Y | combinational_fall | !B | fall_transition | 0.0966 | 0.01 | 138.974 | 139.015 | -0.041 | 6.95075 | 0.005899 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 2.5074 | 0.005651 | 799.326 | 800.113 | -0.787 | 40.00565 | 0.019673 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 2.5074 | 0.010316 | 851.200 | 852.620 | -1.420 | 42.631 | 0.033310 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 2.5074 | 0.01883 | 931.220 | 933.025 | -1.805 | 46.65125 | 0.038692 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 2.5074 | 0.03437 | 1059.147 | 1060.530 | -1.383 | 53.0265 | 0.026082 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 2.5074 | 0.062745 | 1277.785 | 1278.367 | -0.582 | 63.91835 | 0.009106 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 2.5074 | 0.11454 | 1669.895 | 1669.990 | -0.095 | 83.4995 | 0.001138 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 0.0343 | 0.004 | 463.535 | 462.856 | 0.679 | 23.1428 | 0.029340 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 0.075 | 0.004 | 464.803 | 464.439 | 0.364 | 23.22195 | 0.015675 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 0.16 | 0.004 | 474.529 | 473.603 | 0.926 | 23.68015 | 0.039105 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 0.41 | 0.004 | 515.946 | 515.795 | 0.151 | 25.78975 | 0.005856 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 0.975 | 0.004 | 602.899 | 606.197 | -3.298 | 30.30985 | 0.108810 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 1.9287 | 0.004 | 717.676 | 722.735 | -5.059 | 36.13675 | 0.139996 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | cell_rise | 0.0966 | 0.01 | 536.137 | 537.429 | -1.292 | 26.87145 | 0.048081 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 2.5074 | 0.005651 | 177.608 | 178.083 | -0.475 | 8.90415 | 0.053346 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 2.5074 | 0.010316 | 221.576 | 222.083 | -0.507 | 11.10415 | 0.045659 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 2.5074 | 0.01883 | 298.884 | 298.434 | 0.450 | 14.9217 | 0.030158 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 2.5074 | 0.03437 | 443.790 | 441.183 | 2.607 | 22.05915 | 0.118183 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 2.5074 | 0.062745 | 723.744 | 721.556 | 2.188 | 36.0778 | 0.060647 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 2.5074 | 0.11454 | 1254.430 | 1254.122 | 0.308 | 62.7061 | 0.004912 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 0.0343 | 0.004 | 138.850 | 138.967 | -0.117 | 6.94835 | 0.016839 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 0.075 | 0.004 | 138.849 | 138.919 | -0.070 | 6.94595 | 0.010078 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 0.16 | 0.004 | 138.931 | 138.900 | 0.031 | 6.945 | 0.004464 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 0.41 | 0.004 | 141.097 | 139.423 | 1.674 | 6.97115 | 0.240133 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 0.975 | 0.004 | 146.623 | 146.410 | 0.213 | 7.3205 | 0.029097 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 1.9287 | 0.004 | 155.560 | 155.839 | -0.279 | 7.79195 | 0.035807 | yes |
+| tt | c2h_x1 | B | Y | combinational_rise | A&RN0&RN1 | rise_transition | 0.0966 | 0.01 | 200.142 | 200.443 | -0.301 | 10.02215 | 0.030034 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 2.5074 | 0.005651 | 805.377 | 806.372 | -0.995 | 40.3186 | 0.024679 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 2.5074 | 0.010316 | 843.448 | 844.758 | -1.310 | 42.2379 | 0.031015 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 2.5074 | 0.01883 | 898.962 | 900.379 | -1.417 | 45.01895 | 0.031476 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 2.5074 | 0.03437 | 986.328 | 987.127 | -0.799 | 49.35635 | 0.016189 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 2.5074 | 0.062745 | 1136.885 | 1136.791 | 0.094 | 56.83955 | 0.001654 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 2.5074 | 0.11454 | 1409.130 | 1409.589 | -0.459 | 70.47945 | 0.006513 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 0.0343 | 0.004 | 431.956 | 432.291 | -0.335 | 21.61455 | 0.015499 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 0.075 | 0.004 | 436.501 | 436.418 | 0.083 | 21.8209 | 0.003804 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 0.16 | 0.004 | 447.227 | 446.445 | 0.782 | 22.32225 | 0.035033 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 0.41 | 0.004 | 490.384 | 489.484 | 0.900 | 24.4742 | 0.036774 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 0.975 | 0.004 | 586.026 | 589.609 | -3.583 | 29.48045 | 0.121539 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 1.9287 | 0.004 | 718.159 | 723.117 | -4.958 | 36.15585 | 0.137129 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | cell_fall | 0.0966 | 0.01 | 488.862 | 490.069 | -1.207 | 24.50345 | 0.049259 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 2.5074 | 0.005651 | 152.076 | 152.255 | -0.179 | 7.61275 | 0.023514 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 2.5074 | 0.010316 | 170.098 | 169.636 | 0.462 | 8.4818 | 0.054470 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 2.5074 | 0.01883 | 210.706 | 208.469 | 2.237 | 10.42345 | 0.214613 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 2.5074 | 0.03437 | 303.703 | 301.648 | 2.055 | 15.0824 | 0.136252 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 2.5074 | 0.062745 | 495.760 | 493.466 | 2.294 | 24.6733 | 0.092975 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 2.5074 | 0.11454 | 865.682 | 864.410 | 1.272 | 43.2205 | 0.029431 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 0.0343 | 0.004 | 103.447 | 103.474 | -0.027 | 5.1737 | 0.005219 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 0.075 | 0.004 | 103.438 | 103.608 | -0.170 | 5.1804 | 0.032816 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 0.16 | 0.004 | 103.532 | 103.606 | -0.074 | 5.1803 | 0.014285 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 0.41 | 0.004 | 105.419 | 104.356 | 1.063 | 5.2178 | 0.203726 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 0.975 | 0.004 | 113.672 | 113.004 | 0.668 | 5.6502 | 0.118226 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 1.9287 | 0.004 | 132.877 | 133.598 | -0.721 | 6.6799 | 0.107936 | yes |
+| tt | c2h_x1 | B | Y | combinational_fall | !A | fall_transition | 0.0966 | 0.01 | 139.636 | 139.441 | 0.195 | 6.97205 | 0.027969 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 2.5074 | 0.005651 | 674.409 | 675.180 | -0.771 | 33.759 | 0.022839 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 2.5074 | 0.010316 | 730.629 | 732.080 | -1.451 | 36.604 | 0.039641 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 2.5074 | 0.01883 | 817.450 | 819.615 | -2.165 | 40.98075 | 0.052830 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 2.5074 | 0.03437 | 953.355 | 955.597 | -2.242 | 47.77985 | 0.046924 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 2.5074 | 0.062745 | 1178.070 | 1179.644 | -1.574 | 58.9822 | 0.026687 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 2.5074 | 0.11454 | 1571.115 | 1571.405 | -0.290 | 78.57025 | 0.003691 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 0.0343 | 0.004 | 486.808 | 486.806 | 0.002 | 24.3403 | 0.000083 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 0.075 | 0.004 | 493.530 | 493.631 | -0.101 | 24.68155 | 0.004093 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 0.16 | 0.004 | 505.638 | 506.190 | -0.552 | 25.3095 | 0.021810 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 0.41 | 0.004 | 532.746 | 533.889 | -1.143 | 26.69445 | 0.042818 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 0.975 | 0.004 | 578.738 | 581.636 | -2.898 | 29.0818 | 0.099650 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 1.9287 | 0.004 | 629.052 | 633.322 | -4.270 | 31.6661 | 0.134845 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | cell_rise | 0.0966 | 0.01 | 559.925 | 560.988 | -1.063 | 28.0494 | 0.037898 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 2.5074 | 0.005651 | 160.208 | 160.510 | -0.302 | 8.0255 | 0.037631 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 2.5074 | 0.010316 | 213.383 | 214.488 | -1.105 | 10.7244 | 0.103037 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 2.5074 | 0.01883 | 299.731 | 300.496 | -0.765 | 15.0248 | 0.050916 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 2.5074 | 0.03437 | 449.885 | 449.183 | 0.702 | 22.45915 | 0.031257 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 2.5074 | 0.062745 | 729.368 | 726.153 | 3.215 | 36.30765 | 0.088549 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 2.5074 | 0.11454 | 1254.494 | 1251.638 | 2.856 | 62.5819 | 0.045637 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 0.0343 | 0.004 | 114.111 | 114.137 | -0.026 | 5.70685 | 0.004556 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 0.075 | 0.004 | 114.082 | 114.133 | -0.051 | 5.70665 | 0.008937 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 0.16 | 0.004 | 114.065 | 114.103 | -0.038 | 5.70515 | 0.006661 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 0.41 | 0.004 | 114.704 | 114.120 | 0.584 | 5.706 | 0.102349 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 0.975 | 0.004 | 119.563 | 119.069 | 0.494 | 5.95345 | 0.082978 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 1.9287 | 0.004 | 131.866 | 131.798 | 0.068 | 6.5899 | 0.010319 | yes |
+| tt | c2h_x1 | RN0 | Y | combinational_rise | A&B&RN1 | rise_transition | 0.0966 | 0.01 | 178.971 | 179.554 | -0.583 | 8.9777 | 0.064939 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 2.5074 | 0.005651 | 812.971 | 813.728 | -0.757 | 40.6864 | 0.018606 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 2.5074 | 0.010316 | 860.352 | 861.829 | -1.477 | 43.09145 | 0.034276 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 2.5074 | 0.01883 | 930.548 | 932.986 | -2.438 | 46.6493 | 0.052263 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 2.5074 | 0.03437 | 1034.075 | 1036.546 | -2.471 | 51.8273 | 0.047678 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 2.5074 | 0.062745 | 1197.010 | 1198.935 | -1.925 | 59.94675 | 0.032112 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 2.5074 | 0.11454 | 1475.355 | 1476.094 | -0.739 | 73.8047 | 0.010013 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 0.0343 | 0.004 | 295.701 | 295.609 | 0.092 | 14.78045 | 0.006225 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 0.075 | 0.004 | 308.169 | 308.018 | 0.151 | 15.4009 | 0.009805 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 0.16 | 0.004 | 336.573 | 336.311 | 0.262 | 16.81555 | 0.015581 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 0.41 | 0.004 | 416.671 | 421.037 | -4.366 | 21.05185 | 0.207393 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 0.975 | 0.004 | 553.250 | 561.472 | -8.222 | 28.0736 | 0.292874 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 1.9287 | 0.004 | 712.154 | 718.684 | -6.530 | 35.9342 | 0.181722 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | cell_fall | 0.0966 | 0.01 | 360.708 | 361.323 | -0.615 | 18.06615 | 0.034042 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 2.5074 | 0.005651 | 141.716 | 142.225 | -0.509 | 7.11125 | 0.071577 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 2.5074 | 0.010316 | 179.440 | 180.516 | -1.076 | 9.0258 | 0.119214 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 2.5074 | 0.01883 | 238.440 | 239.411 | -0.971 | 11.97055 | 0.081116 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 2.5074 | 0.03437 | 337.367 | 336.862 | 0.505 | 16.8431 | 0.029983 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 2.5074 | 0.062745 | 522.874 | 521.215 | 1.659 | 26.06075 | 0.063659 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 2.5074 | 0.11454 | 881.281 | 877.689 | 3.592 | 43.88445 | 0.081852 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 0.0343 | 0.004 | 79.012 | 79.062 | -0.050 | 3.9531 | 0.012649 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 0.075 | 0.004 | 78.972 | 79.018 | -0.046 | 3.9509 | 0.011643 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 0.16 | 0.004 | 78.822 | 78.793 | 0.029 | 3.93965 | 0.007362 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 0.41 | 0.004 | 81.015 | 79.164 | 1.851 | 3.9582 | 0.467637 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 0.975 | 0.004 | 92.146 | 92.222 | -0.076 | 4.6111 | 0.016482 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 1.9287 | 0.004 | 113.970 | 114.123 | -0.153 | 5.70615 | 0.026814 | yes |
+| tt | c2h_x1 | RN0 | Y | clear | !RN1 | fall_transition | 0.0966 | 0.01 | 126.054 | 126.581 | -0.527 | 6.32905 | 0.083267 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 2.5074 | 0.005651 | 557.353 | 558.389 | -1.036 | 27.91945 | 0.037107 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 2.5074 | 0.010316 | 617.724 | 619.477 | -1.753 | 30.97385 | 0.056597 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 2.5074 | 0.01883 | 709.164 | 711.543 | -2.379 | 35.57715 | 0.066869 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 2.5074 | 0.03437 | 849.952 | 852.726 | -2.774 | 42.6363 | 0.065062 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 2.5074 | 0.062745 | 1078.666 | 1080.658 | -1.992 | 54.0329 | 0.036867 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 2.5074 | 0.11454 | 1474.710 | 1475.460 | -0.750 | 73.773 | 0.010167 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 0.0343 | 0.004 | 410.466 | 410.475 | -0.009 | 20.52375 | 0.000439 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 0.075 | 0.004 | 417.132 | 417.250 | -0.118 | 20.8625 | 0.005657 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 0.16 | 0.004 | 428.672 | 429.223 | -0.551 | 21.46115 | 0.025675 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 0.41 | 0.004 | 452.924 | 454.792 | -1.868 | 22.7396 | 0.082148 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 0.975 | 0.004 | 489.377 | 492.622 | -3.245 | 24.6311 | 0.131745 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 1.9287 | 0.004 | 521.206 | 525.088 | -3.882 | 26.2544 | 0.147861 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | cell_rise | 0.0966 | 0.01 | 486.007 | 486.982 | -0.975 | 24.3491 | 0.040043 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 2.5074 | 0.005651 | 183.031 | 182.936 | 0.095 | 9.1468 | 0.010387 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 2.5074 | 0.010316 | 228.347 | 228.888 | -0.541 | 11.4444 | 0.047273 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 2.5074 | 0.01883 | 307.901 | 308.119 | -0.218 | 15.40595 | 0.014151 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 2.5074 | 0.03437 | 452.784 | 451.316 | 1.468 | 22.5658 | 0.065055 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 2.5074 | 0.062745 | 728.412 | 725.334 | 3.078 | 36.2667 | 0.084872 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 2.5074 | 0.11454 | 1252.706 | 1249.615 | 3.091 | 62.48075 | 0.049472 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 0.0343 | 0.004 | 126.187 | 126.205 | -0.018 | 6.31025 | 0.002853 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 0.075 | 0.004 | 126.216 | 126.209 | 0.007 | 6.31045 | 0.001110 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 0.16 | 0.004 | 126.180 | 126.121 | 0.059 | 6.30605 | 0.009357 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 0.41 | 0.004 | 127.480 | 126.715 | 0.765 | 6.33575 | 0.120744 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 0.975 | 0.004 | 135.439 | 134.761 | 0.678 | 6.73805 | 0.100623 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 1.9287 | 0.004 | 154.418 | 154.461 | -0.043 | 7.72305 | 0.005568 | yes |
+| tt | c2h_x1 | RN1 | Y | combinational_rise | A&B&RN0 | rise_transition | 0.0966 | 0.01 | 188.321 | 188.931 | -0.610 | 9.44655 | 0.064574 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 2.5074 | 0.005651 | 695.247 | 696.896 | -1.649 | 34.8448 | 0.047325 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 2.5074 | 0.010316 | 750.800 | 753.049 | -2.249 | 37.65245 | 0.059731 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 2.5074 | 0.01883 | 827.596 | 830.532 | -2.936 | 41.5266 | 0.070702 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 2.5074 | 0.03437 | 936.843 | 939.935 | -3.092 | 46.99675 | 0.065792 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 2.5074 | 0.062745 | 1103.710 | 1105.854 | -2.144 | 55.2927 | 0.038776 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 2.5074 | 0.11454 | 1384.120 | 1385.074 | -0.954 | 69.2537 | 0.013776 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 0.0343 | 0.004 | 240.250 | 240.152 | 0.098 | 12.0076 | 0.008162 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 0.075 | 0.004 | 252.762 | 252.572 | 0.190 | 12.6286 | 0.015046 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 0.16 | 0.004 | 281.298 | 281.058 | 0.240 | 14.0529 | 0.017079 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 0.41 | 0.004 | 356.391 | 363.097 | -6.706 | 18.15485 | 0.369378 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 0.975 | 0.004 | 475.410 | 483.039 | -7.629 | 24.15195 | 0.315876 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 1.9287 | 0.004 | 605.843 | 611.646 | -5.803 | 30.5823 | 0.189751 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | cell_fall | 0.0966 | 0.01 | 305.816 | 306.349 | -0.533 | 15.31745 | 0.034797 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 2.5074 | 0.005651 | 168.369 | 168.049 | 0.320 | 8.40245 | 0.038085 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 2.5074 | 0.010316 | 193.205 | 192.924 | 0.281 | 9.6462 | 0.029131 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 2.5074 | 0.01883 | 241.109 | 240.875 | 0.234 | 12.04375 | 0.019430 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 2.5074 | 0.03437 | 334.066 | 332.826 | 1.240 | 16.6413 | 0.074514 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 2.5074 | 0.062745 | 517.244 | 514.848 | 2.396 | 25.7424 | 0.093077 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 2.5074 | 0.11454 | 875.132 | 873.278 | 1.854 | 43.6639 | 0.042461 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 0.0343 | 0.004 | 83.027 | 83.065 | -0.038 | 4.15325 | 0.009150 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 0.075 | 0.004 | 82.937 | 82.733 | 0.204 | 4.13665 | 0.049316 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 0.16 | 0.004 | 82.663 | 82.562 | 0.101 | 4.1281 | 0.024467 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 0.41 | 0.004 | 88.944 | 87.047 | 1.897 | 4.35235 | 0.435857 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 0.975 | 0.004 | 108.810 | 110.126 | -1.316 | 5.5063 | 0.238999 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 1.9287 | 0.004 | 141.076 | 141.653 | -0.577 | 7.08265 | 0.081467 | yes |
+| tt | c2h_x1 | RN1 | Y | clear | !RN0 | fall_transition | 0.0966 | 0.01 | 124.688 | 125.005 | -0.317 | 6.25025 | 0.050718 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.0060865 | 385.575 | 387.460 | -1.885 | 19.373 | 0.097301 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.0124365 | 475.700 | 479.280 | -3.580 | 23.964 | 0.149391 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.02541 | 617.390 | 623.390 | -6.000 | 31.1695 | 0.192496 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.051915 | 836.325 | 845.430 | -9.105 | 42.2715 | 0.215394 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.106055 | 1176.830 | 1189.530 | -12.700 | 59.4765 | 0.213530 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.2167 | 1710.710 | 1733.740 | -23.030 | 86.687 | 0.265669 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_rise | 0.0343 | 0.004 | 49.563 | 49.095 | 0.468 | 2.45475 | 0.190651 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_rise | 0.075 | 0.004 | 61.809 | 62.883 | -1.074 | 3.14415 | 0.341587 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_rise | 0.16 | 0.004 | 82.305 | 83.242 | -0.937 | 4.1621 | 0.225127 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_rise | 0.41 | 0.004 | 124.426 | 126.882 | -2.456 | 6.3441 | 0.387132 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_rise | 0.975 | 0.004 | 197.232 | 199.901 | -2.669 | 9.99505 | 0.267033 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_rise | 1.9287 | 0.004 | 295.803 | 297.922 | -2.119 | 14.8961 | 0.142252 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_rise | 0.0966 | 0.01 | 94.234 | 94.169 | 0.065 | 4.70845 | 0.013805 | yes |
+| tt | inv_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.0060865 | 311.735 | 313.530 | -1.795 | 15.6765 | 0.114503 | yes |
+| tt | inv_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.0124365 | 384.785 | 387.800 | -3.015 | 19.39 | 0.155493 | yes |
+| tt | inv_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.02541 | 497.625 | 502.470 | -4.845 | 25.1235 | 0.192848 | yes |
+| tt | inv_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.051915 | 674.595 | 680.200 | -5.605 | 34.01 | 0.164805 | yes |
+| tt | inv_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.106055 | 964.360 | 974.350 | -9.990 | 48.7175 | 0.205060 | yes |
+| tt | inv_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.2167 | 1468.735 | 1461.080 | 7.655 | 73.054 | 0.104786 | yes |
+| tt | inv_x1 | A | Y | combinational | - | rise_transition | 0.0343 | 0.004 | 38.342 | 37.907 | 0.435 | 2 | 0.217500 | yes |
+| tt | inv_x1 | A | Y | combinational | - | rise_transition | 0.075 | 0.004 | 43.959 | 43.377 | 0.582 | 2.16885 | 0.268345 | yes |
+| tt | inv_x1 | A | Y | combinational | - | rise_transition | 0.16 | 0.004 | 59.950 | 61.642 | -1.692 | 3.0821 | 0.548977 | yes |
+| tt | inv_x1 | A | Y | combinational | - | rise_transition | 0.41 | 0.004 | 94.812 | 96.330 | -1.518 | 4.8165 | 0.315167 | yes |
+| tt | inv_x1 | A | Y | combinational | - | rise_transition | 0.975 | 0.004 | 155.415 | 157.627 | -2.212 | 7.88135 | 0.280663 | yes |
+| tt | inv_x1 | A | Y | combinational | - | rise_transition | 1.9287 | 0.004 | 237.588 | 239.620 | -2.032 | 11.981 | 0.169602 | yes |
+| tt | inv_x1 | A | Y | combinational | - | rise_transition | 0.0966 | 0.01 | 75.439 | 74.555 | 0.884 | 3.72775 | 0.237141 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.0060865 | 82.382 | 84.177 | -1.795 | 4.20885 | 0.426483 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.0124365 | 170.127 | 173.565 | -3.438 | 8.67825 | 0.396163 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.02541 | 308.839 | 314.565 | -5.726 | 15.72825 | 0.364059 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.051915 | 523.408 | 532.514 | -9.106 | 26.6257 | 0.342001 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.106055 | 852.738 | 867.137 | -14.399 | 43.35685 | 0.332105 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.2167 | 1361.780 | 1382.571 | -20.791 | 69.12855 | 0.300759 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_fall | 0.0343 | 0.004 | 44.156 | 43.828 | 0.328 | 2.1914 | 0.149677 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_fall | 0.075 | 0.004 | 52.811 | 53.734 | -0.923 | 2.6867 | 0.343545 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_fall | 0.16 | 0.004 | 63.420 | 64.424 | -1.004 | 3.2212 | 0.311686 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_fall | 0.41 | 0.004 | 75.465 | 77.935 | -2.470 | 3.89675 | 0.633862 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_fall | 0.975 | 0.004 | 79.832 | 82.397 | -2.565 | 4.11985 | 0.622596 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_fall | 1.9287 | 0.004 | 63.302 | 65.347 | -2.045 | 3.26735 | 0.625890 | yes |
+| tt | inv_x1 | A | Y | combinational | - | cell_fall | 0.0966 | 0.01 | 80.803 | 81.449 | -0.646 | 4.07245 | 0.158627 | yes |
+| tt | inv_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.0060865 | 321.775 | 323.689 | -1.914 | 16.18445 | 0.118262 | yes |
+| tt | inv_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.0124365 | 393.894 | 397.172 | -3.278 | 19.8586 | 0.165068 | yes |
+| tt | inv_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.02541 | 502.058 | 507.152 | -5.094 | 25.3576 | 0.200887 | yes |
+| tt | inv_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.051915 | 663.368 | 670.440 | -7.072 | 33.522 | 0.210966 | yes |
+| tt | inv_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.106055 | 913.722 | 921.381 | -7.659 | 46.06905 | 0.166251 | yes |
+| tt | inv_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.2167 | 1320.420 | 1330.256 | -9.836 | 66.5128 | 0.147882 | yes |
+| tt | inv_x1 | A | Y | combinational | - | fall_transition | 0.0343 | 0.004 | 30.104 | 29.176 | 0.928 | 2 | 0.464000 | yes |
+| tt | inv_x1 | A | Y | combinational | - | fall_transition | 0.075 | 0.004 | 36.909 | 36.362 | 0.547 | 2 | 0.273500 | yes |
+| tt | inv_x1 | A | Y | combinational | - | fall_transition | 0.16 | 0.004 | 53.722 | 54.427 | -0.705 | 2.72135 | 0.259063 | yes |
+| tt | inv_x1 | A | Y | combinational | - | fall_transition | 0.41 | 0.004 | 90.231 | 92.117 | -1.886 | 4.60585 | 0.409480 | yes |
+| tt | inv_x1 | A | Y | combinational | - | fall_transition | 0.975 | 0.004 | 155.182 | 157.670 | -2.488 | 7.8835 | 0.315596 | yes |
+| tt | inv_x1 | A | Y | combinational | - | fall_transition | 1.9287 | 0.004 | 243.826 | 245.886 | -2.060 | 12.2943 | 0.167558 | yes |
+| tt | inv_x1 | A | Y | combinational | - | fall_transition | 0.0966 | 0.01 | 62.498 | 61.849 | 0.649 | 3.09245 | 0.209866 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.0058545 | 414.390 | 415.360 | -0.970 | 20.768 | 0.046707 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.0112845 | 483.580 | 485.530 | -1.950 | 24.2765 | 0.080325 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.02175 | 594.040 | 597.650 | -3.610 | 29.8825 | 0.120807 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.041915 | 765.415 | 771.520 | -6.105 | 38.576 | 0.158260 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.080795 | 1029.065 | 1038.190 | -9.125 | 51.9095 | 0.175787 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_rise | 2.5074 | 0.1557 | 1433.855 | 1448.320 | -14.465 | 72.416 | 0.199749 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_rise | 0.0343 | 0.004 | 63.046 | 62.806 | 0.240 | 3.1403 | 0.076426 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_rise | 0.075 | 0.004 | 76.018 | 75.713 | 0.305 | 3.78565 | 0.080568 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_rise | 0.16 | 0.004 | 99.781 | 101.225 | -1.444 | 5.06125 | 0.285306 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_rise | 0.41 | 0.004 | 147.684 | 150.724 | -3.040 | 7.5362 | 0.403387 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_rise | 0.975 | 0.004 | 226.820 | 230.018 | -3.198 | 11.5009 | 0.278066 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_rise | 1.9287 | 0.004 | 330.710 | 333.266 | -2.556 | 16.6633 | 0.153391 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_rise | 0.0966 | 0.01 | 107.113 | 107.092 | 0.021 | 5.3546 | 0.003922 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.0058545 | 375.670 | 376.860 | -1.190 | 18.843 | 0.063154 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.0112845 | 436.850 | 439.120 | -2.270 | 21.956 | 0.103389 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.02175 | 529.235 | 532.880 | -3.645 | 26.644 | 0.136804 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.041915 | 666.905 | 671.490 | -4.585 | 33.5745 | 0.136562 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.080795 | 880.870 | 886.560 | -5.690 | 44.328 | 0.128362 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | rise_transition | 2.5074 | 0.1557 | 1224.180 | 1231.710 | -7.530 | 61.5855 | 0.122270 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | rise_transition | 0.0343 | 0.004 | 53.500 | 53.550 | -0.050 | 2.6775 | 0.018675 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | rise_transition | 0.075 | 0.004 | 56.943 | 55.962 | 0.981 | 2.7981 | 0.350596 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | rise_transition | 0.16 | 0.004 | 73.362 | 74.497 | -1.135 | 3.72485 | 0.304711 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | rise_transition | 0.41 | 0.004 | 115.753 | 117.646 | -1.893 | 5.8823 | 0.321813 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | rise_transition | 0.975 | 0.004 | 190.755 | 193.379 | -2.624 | 9.66895 | 0.271385 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | rise_transition | 1.9287 | 0.004 | 293.915 | 296.359 | -2.444 | 14.81795 | 0.164936 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | rise_transition | 0.0966 | 0.01 | 89.008 | 88.325 | 0.683 | 4.41625 | 0.154657 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.0058545 | 122.544 | 123.810 | -1.266 | 6.1905 | 0.204507 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.0112845 | 200.006 | 202.457 | -2.451 | 10.12285 | 0.242126 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.02175 | 320.934 | 325.105 | -4.171 | 16.25525 | 0.256595 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.041915 | 506.290 | 512.874 | -6.584 | 25.6437 | 0.256750 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.080795 | 792.044 | 800.824 | -8.780 | 40.0412 | 0.219275 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_fall | 2.5074 | 0.1557 | 1248.673 | 1257.262 | -8.589 | 62.8631 | 0.136631 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_fall | 0.0343 | 0.004 | 71.904 | 71.797 | 0.107 | 3.58985 | 0.029807 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_fall | 0.075 | 0.004 | 75.917 | 75.944 | -0.027 | 3.7972 | 0.007111 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_fall | 0.16 | 0.004 | 83.432 | 83.904 | -0.472 | 4.1952 | 0.112510 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_fall | 0.41 | 0.004 | 96.067 | 97.991 | -1.924 | 4.89955 | 0.392690 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_fall | 0.975 | 0.004 | 106.614 | 109.253 | -2.639 | 5.46265 | 0.483099 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_fall | 1.9287 | 0.004 | 100.917 | 103.152 | -2.235 | 5.1576 | 0.433342 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | cell_fall | 0.0966 | 0.01 | 112.293 | 112.305 | -0.012 | 5.61525 | 0.002138 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.0058545 | 364.027 | 364.790 | -0.763 | 18.2395 | 0.041833 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.0112845 | 423.804 | 425.524 | -1.720 | 21.2762 | 0.080842 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.02175 | 519.398 | 522.619 | -3.221 | 26.13095 | 0.123264 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.041915 | 671.320 | 675.761 | -4.441 | 33.78805 | 0.131438 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.080795 | 926.683 | 927.187 | -0.504 | 46.35935 | 0.010872 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | fall_transition | 2.5074 | 0.1557 | 1391.550 | 1393.831 | -2.281 | 69.69155 | 0.032730 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | fall_transition | 0.0343 | 0.004 | 53.290 | 53.289 | 0.001 | 2.66445 | 0.000376 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | fall_transition | 0.075 | 0.004 | 56.395 | 55.735 | 0.660 | 2.78675 | 0.236836 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | fall_transition | 0.16 | 0.004 | 70.568 | 71.170 | -0.602 | 3.5585 | 0.169173 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | fall_transition | 0.41 | 0.004 | 110.615 | 112.231 | -1.616 | 5.61155 | 0.287978 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | fall_transition | 0.975 | 0.004 | 184.385 | 187.083 | -2.698 | 9.35415 | 0.288429 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | fall_transition | 1.9287 | 0.004 | 285.280 | 287.815 | -2.535 | 14.39075 | 0.176155 | yes |
+| tt | nand2_x1 | A | Y | combinational | - | fall_transition | 0.0966 | 0.01 | 99.279 | 98.746 | 0.533 | 4.9373 | 0.107954 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_rise | 2.5074 | 0.0058545 | 287.140 | 288.850 | -1.710 | 14.4425 | 0.118401 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_rise | 2.5074 | 0.0112845 | 373.070 | 376.180 | -3.110 | 18.809 | 0.165347 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_rise | 2.5074 | 0.02175 | 503.135 | 508.210 | -5.075 | 25.4105 | 0.199721 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_rise | 2.5074 | 0.041915 | 696.130 | 703.540 | -7.410 | 35.177 | 0.210650 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_rise | 2.5074 | 0.080795 | 980.980 | 991.660 | -10.680 | 49.583 | 0.215397 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_rise | 2.5074 | 0.1557 | 1403.460 | 1420.160 | -16.700 | 71.008 | 0.235185 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_rise | 0.0343 | 0.004 | 51.463 | 51.150 | 0.313 | 2.5575 | 0.122386 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_rise | 0.075 | 0.004 | 63.421 | 64.297 | -0.876 | 3.21485 | 0.272486 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_rise | 0.16 | 0.004 | 82.114 | 83.244 | -1.130 | 4.1622 | 0.271492 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_rise | 0.41 | 0.004 | 115.690 | 118.417 | -2.727 | 5.92085 | 0.460576 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_rise | 0.975 | 0.004 | 165.915 | 168.870 | -2.955 | 8.4435 | 0.349974 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_rise | 1.9287 | 0.004 | 223.542 | 225.931 | -2.389 | 11.29655 | 0.211481 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_rise | 0.0966 | 0.01 | 95.873 | 95.862 | 0.011 | 4.7931 | 0.002295 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | rise_transition | 2.5074 | 0.0058545 | 335.615 | 337.370 | -1.755 | 16.8685 | 0.104041 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | rise_transition | 2.5074 | 0.0112845 | 405.495 | 408.330 | -2.835 | 20.4165 | 0.138859 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | rise_transition | 2.5074 | 0.02175 | 507.265 | 511.680 | -4.415 | 25.584 | 0.172569 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | rise_transition | 2.5074 | 0.041915 | 654.680 | 659.970 | -5.290 | 32.9985 | 0.160311 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | rise_transition | 2.5074 | 0.080795 | 875.010 | 881.360 | -6.350 | 44.068 | 0.144096 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | rise_transition | 2.5074 | 0.1557 | 1219.480 | 1231.770 | -12.290 | 61.5885 | 0.199551 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | rise_transition | 0.0343 | 0.004 | 38.169 | 38.026 | 0.143 | 2 | 0.071500 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | rise_transition | 0.075 | 0.004 | 43.088 | 42.449 | 0.639 | 2.12245 | 0.301068 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | rise_transition | 0.16 | 0.004 | 59.758 | 61.214 | -1.456 | 3.0607 | 0.475709 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | rise_transition | 0.41 | 0.004 | 98.516 | 100.318 | -1.802 | 5.0159 | 0.359258 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | rise_transition | 0.975 | 0.004 | 166.132 | 168.590 | -2.458 | 8.4295 | 0.291595 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | rise_transition | 1.9287 | 0.004 | 257.104 | 259.421 | -2.317 | 12.97105 | 0.178629 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | rise_transition | 0.0966 | 0.01 | 74.675 | 73.816 | 0.859 | 3.6908 | 0.232741 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_fall | 2.5074 | 0.0058545 | 244.238 | 245.949 | -1.711 | 12.29745 | 0.139135 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_fall | 2.5074 | 0.0112845 | 333.806 | 336.835 | -3.029 | 16.84175 | 0.179851 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_fall | 2.5074 | 0.02175 | 471.313 | 476.292 | -4.979 | 23.8146 | 0.209074 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_fall | 2.5074 | 0.041915 | 679.565 | 687.039 | -7.474 | 34.35195 | 0.217572 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_fall | 2.5074 | 0.080795 | 996.447 | 1006.756 | -10.309 | 50.3378 | 0.204797 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_fall | 2.5074 | 0.1557 | 1487.380 | 1502.611 | -15.231 | 75.13055 | 0.202728 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_fall | 0.0343 | 0.004 | 62.904 | 62.382 | 0.522 | 3.1191 | 0.167356 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_fall | 0.075 | 0.004 | 71.374 | 71.394 | -0.020 | 3.5697 | 0.005603 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_fall | 0.16 | 0.004 | 86.700 | 87.712 | -1.012 | 4.3856 | 0.230756 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_fall | 0.41 | 0.004 | 114.092 | 116.558 | -2.466 | 5.8279 | 0.423137 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_fall | 0.975 | 0.004 | 152.418 | 155.233 | -2.815 | 7.76165 | 0.362681 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_fall | 1.9287 | 0.004 | 190.950 | 193.286 | -2.336 | 9.6643 | 0.241715 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | cell_fall | 0.0966 | 0.01 | 109.762 | 109.717 | 0.045 | 5.48585 | 0.008203 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | fall_transition | 2.5074 | 0.0058545 | 345.636 | 347.381 | -1.745 | 17.36905 | 0.100467 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | fall_transition | 2.5074 | 0.0112845 | 421.256 | 424.099 | -2.843 | 21.20495 | 0.134073 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | fall_transition | 2.5074 | 0.02175 | 534.811 | 539.012 | -4.201 | 26.9506 | 0.155878 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | fall_transition | 2.5074 | 0.041915 | 707.086 | 712.012 | -4.926 | 35.6006 | 0.138369 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | fall_transition | 2.5074 | 0.080795 | 982.794 | 987.905 | -5.111 | 49.39525 | 0.103472 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | fall_transition | 2.5074 | 0.1557 | 1447.840 | 1454.372 | -6.532 | 72.7186 | 0.089826 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | fall_transition | 0.0343 | 0.004 | 53.248 | 53.292 | -0.044 | 2.6646 | 0.016513 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | fall_transition | 0.075 | 0.004 | 57.097 | 56.170 | 0.927 | 2.8085 | 0.330070 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | fall_transition | 0.16 | 0.004 | 71.989 | 74.482 | -2.493 | 3.7241 | 0.669424 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | fall_transition | 0.41 | 0.004 | 108.322 | 109.388 | -1.066 | 5.4694 | 0.194903 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | fall_transition | 0.975 | 0.004 | 173.932 | 176.197 | -2.265 | 8.80985 | 0.257099 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | fall_transition | 1.9287 | 0.004 | 264.925 | 267.117 | -2.192 | 13.35585 | 0.164123 | yes |
+| tt | nand2_x1 | B | Y | combinational | - | fall_transition | 0.0966 | 0.01 | 99.474 | 98.652 | 0.822 | 4.9326 | 0.166647 | yes |
 

@@ -107,7 +107,7 @@ Section 3.2 of the reference paper (Improving the Soft-Error Tolerance of Self-T
 
 ## 7. Redundant Node Pairs
 
-A double strike flips a cell only through junctions that collect: the NMOS drains of a node that is high and the PMOS drains of a node that is low. The spacing of a pair is therefore the least distance between NMOS drains or between PMOS drains where its two nodes hold the same value, and between the NMOS drains of one and the PMOS drains of the other where they hold opposite values. Every NMOS diffusion of the template lies at least 2.72 um from every PMOS diffusion. The script spacing is taken from the diffusions that the layout script draws for each net. The measured spacing is taken from the built GDS by `python3 -m vorsa.spacing CELL`, which derives the MOS layers as the kit's LVS deck does and compares the extracted netlist with the cell's CDL, so that every net is named by the comparison. The junctions of a net are its NMOS and PMOS S/D shapes, and the measured spacing is the exact distance between their polygons. The margin is the measured spacing, rounded down to whole nanometres, less the rule, a pair below the rule is flagged, and `--bench` prints the least margin of the cell as spacing_margin_um. The following table gives both spacings for every pair of the rule table. The two spacings agree within 1 nm for every pair.
+A double strike flips a cell only through junctions that collect: the NMOS drains of a node that is high and the PMOS drains of a node that is low. The spacing of a pair is therefore the least distance between NMOS drains or between PMOS drains where its two nodes hold the same value, and between the NMOS drains of one and the PMOS drains of the other where they hold opposite values. Every NMOS diffusion of the template lies at least 2.72 um from every PMOS diffusion. The script spacing is taken from the diffusions that the layout script draws for each net. The measured spacing is taken from the built GDS by `python3 -m vorsa.spacing CELL`, which derives the MOS layers as the kit's LVS deck does and compares the extracted netlist with the cell's CDL, so that every net is named by the comparison. The junctions of a net are its NMOS and PMOS S/D shapes, and the measured spacing is the exact distance between their polygons. The margin is the measured spacing, rounded down to whole nanometres, less the rule, a pair below the rule is flagged, and `--bench` prints the least margin of the cell as spacing_margin_um. The following table gives both spacings for every pair of the rule table. The two spacings agree within 1 nm for every pair. The pairs of rbit_x1 are not listed, because it has no layout yet.
 
 | Cell | Pair | Values | Script (um) | Measured (um) | Rule (um) | Margin (um) | Below rule |
 |---|---|---|---|---|---|---|---|
