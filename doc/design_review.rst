@@ -903,7 +903,7 @@ The findings that each pending row must cover when its part is built are listed 
      - Findings
    * - ``brief:rbit_x1``
      - R3, S1, S3, V5, R12-1, R12-2, R12-3, R12-5, R12-6
-   * - ``vorsa:spec:glitch_rbit_x1``
+   * - ``brief:reset`` and ``vorsa:spec:glitch_rbit_x1``
      - U2, V6, V7 (rbit_x1)
    * - ``brief:fill``
      - R9, T1

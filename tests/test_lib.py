@@ -726,3 +726,22 @@ def test_slew_measured_twice_fails():
     job = lib.Job("inv_x1_A_c2_s0", "timing", "inv_x1", "tt", "", "A", (lib.SLEWS[0],), 0.016)
     with pytest.raises(ValueError, match="slew 0, step 0, Y is measured twice"):
         lib.gather([(job, ""), (job, "")], [{(0, 0, "Y"): {}}, {(0, 0, "Y"): {}}], DRIVES)
+
+
+@pytest.mark.parametrize("when, split", [
+    ("A&B&RN0&!RN1&Y", True), ("A&B&!RN0&RN1", True), ("A&B&RN0&RN1", False), ("!A&!B&!RN0&!RN1", False),
+    ("A&!B&RN", False), ("A&RN0", False),
+])
+def test_split_reset_states_are_named(when, split):
+    assert lib.split_reset(when) is split
+
+
+def test_cell_leakage_leaves_split_states_out_of_the_mean():
+    states = [("A&B&RN0&RN1", 2.0), ("A&B&RN0&!RN1&Y", 1.4e9), ("A&B&!RN0&!RN1", 4.0)]
+    assert lib.mean_leakage(states) == 3.0
+    assert lib.mean_leakage(states[::-1]) == 3.0
+
+
+def test_leakage_of_split_states_only_fails():
+    with pytest.raises(ValueError, match="reset pins together"):
+        lib.mean_leakage([("A&RN0&!RN1", 1.0)])

@@ -131,7 +131,7 @@ def report(ours_path=OURS, kit_path=None):
         "lib/vorsa_tt_3p30V_25C.lib, written by `vorsa lib --corner tt --update` on the netlists of "
         "`signoff extract`, and the kit's from its sg13g2_stdcell_typ_1p20V_25C.lib. Internal energy is the mean "
         "of the rise and fall internal energy of the arc and leaves out the energy that charges the load. "
-        "Leakage is the cell's mean leakage over its states.",
+        "Leakage is the cell's mean leakage over its states, leaving out those with one of two reset pins low alone.",
         "## 1. Combinational Cells",
         f"The following table sets {' and '.join(cell.name for cell in peered)} (arc A to Y) beside the kit's "
         "cells of the same function at their own typical corner.",

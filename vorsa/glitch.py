@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from vorsa import command, cstate, facts, spice, strike
-from vorsa.cstate import CORNERS, Corner
+from vorsa.cstate import CORNERS
 from vorsa.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -703,18 +702,8 @@ def bench(args, cell):
     if args.netlist or args.driver or args.schematic or args.load is not None:
         raise GlitchError("--bench runs signoff's netlist with the schematic driver and the stated load, "
                           "and takes no --netlist, --driver, --schematic or --load")
-    names = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise GlitchError(f"--bench needs {', '.join(missing)}")
-    environment = {name: os.environ[name] for name in names}
     try:
-        vdd, temperature = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
-    except ValueError:
-        raise GlitchError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
-    corner = Corner(environment["SIGNOFF_CORNER"], "", vdd, temperature)
-    try:
-        strike.header_temperature(environment["SIGNOFF_HEADER"], temperature)
+        environment, corner = strike.signoff_environment()
     except strike.StrikeError as error:
         raise GlitchError(str(error)) from None
 

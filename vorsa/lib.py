@@ -77,6 +77,7 @@ OPTIONS      = "method=gear reltol=1e-4 trtol=1"
 CAPACITANCE_POINT = (3, 3)  # (slew, load) index at which pin capacitance is read
 
 NETS = {"VDD": "vdd", "VSS": "vss"}
+SPLIT_RESET = ("RN0", "RN1")
 
 
 # ------------------------------------------------------------------------------
@@ -1137,6 +1138,24 @@ def output_function(cell, pin):
     return lines
 
 
+def split_reset(when):
+    """A leakage state in which the two reset pins of a hardened cell differ."""
+    levels = {term.lstrip("!"): not term.startswith("!") for term in when.split("&")}
+    return set(SPLIT_RESET) <= set(levels) and levels[SPLIT_RESET[0]] != levels[SPLIT_RESET[1]]
+
+
+def mean_leakage(states):
+    """Mean of (when, value) over the states that a cell can stay in.
+
+    One reset pin low alone lasts a glitch or the skew of the two reset trees, so the
+    crowbar current of such a state has its own group but stays out of the mean.
+    """
+    kept = [value for when, value in states if not split_reset(when)]
+    if not kept:
+        raise ValueError("no leakage state with the reset pins together")
+    return sum(kept) / len(kept)
+
+
 def cell_text(data):
     cell = CELLS[data.name]
     delay, energy = f"delay_{data.name}", f"energy_{data.name}"
@@ -1145,8 +1164,7 @@ def cell_text(data):
         lines += ["    dont_touch : true;", "    dont_use : true;"]
         return lines + supply_pins(4) + ["  }"]
 
-    leakage = [value for _, value in data.leakage]
-    lines.append(f"    cell_leakage_power : {number(sum(leakage) / len(leakage))};")
+    lines.append(f"    cell_leakage_power : {number(mean_leakage(data.leakage))};")
     lines += supply_pins(4)
     for when, value in data.leakage:
         lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {number(value)};", "    }"]

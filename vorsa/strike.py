@@ -812,10 +812,8 @@ def header_temperature(path, temperature):
         raise StrikeError(f"{path}: .temp {value:g} differs from SIGNOFF_TEMP {temperature:g}")
 
 
-def bench(args, cell):
-    """Grid at the corner that signoff names, on its netlist and header."""
-    if args.charges:
-        raise StrikeError("--bench runs the grid of --q and takes no --charges")
+def signoff_environment():
+    """What signoff hands a bench: its netlist, header, folder and corner, with the header's temperature checked."""
     names = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -825,8 +823,15 @@ def bench(args, cell):
         vdd, temperature = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
     except ValueError:
         raise StrikeError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
-    corner = Corner(environment["SIGNOFF_CORNER"], "", vdd, temperature)
     header_temperature(environment["SIGNOFF_HEADER"], temperature)
+    return environment, Corner(environment["SIGNOFF_CORNER"], "", vdd, temperature)
+
+
+def bench(args, cell):
+    """Grid at the corner that signoff names, on its netlist and header."""
+    if args.charges:
+        raise StrikeError("--bench runs the grid of --q and takes no --charges")
+    environment, corner = signoff_environment()
     netlist = read_netlist(environment["SIGNOFF_NETLIST"], cell.name)
     setup = Setup(cell, corner.name, corner.vdd, (f".include \"{environment['SIGNOFF_HEADER']}\"",),
                   netlist.path, tuple(netlist.ports), args.tau_f, args.tau_r, args.k)

@@ -3,8 +3,10 @@
 c2_x1 and c2h_x1 are the two Muller C-elements of vorsa, with an active-low reset. c2_x1 is the classic
 hysteresis C-element, a complex gate yb = !(A·B + Y·(A + B)) followed by an output inverter, in 14
 transistors. c2h_x1 stores its state on four interlocked nodes in the manner of the DICE cell, in 32
-transistors. Its nodes yb0 and yb2 hold !Y and its nodes y1 and y3 hold Y. In both cells RN low cuts the
-pull-down of every yb node and pulls it high, so Y goes to 0. Every NMOS is sg13_hv_nmos at W/L =
+transistors. Its nodes yb0 and yb2 hold !Y and its nodes y1 and y3 hold Y. In c2_x1 RN low cuts the
+pull-down of yb and pulls it high, so Y goes to 0. c2h_x1 has two reset pins from separate nets: RN0
+does the same to yb0 and RN1 to yb2, so both low clear Y, and a glitch on one net reaches one half only
+(doc/design_review.rst, U2). Every NMOS is sg13_hv_nmos at W/L =
 1.2/0.6 um and every PMOS is sg13_hv_pmos at W/L = 2.4/0.5 um.
 
 The output of c2h_x1 is a guard gate on yb0 and yb2. Y is pulled down through two NMOS in series, gated
@@ -23,7 +25,8 @@ Both cells have the pins in the following table.
 | Pin | Direction | Function |
 |---|---|---|
 | A, B | Input | C-element inputs |
-| RN | Input | Reset, active low, forces Y = 0 |
+| RN | Input | Reset of c2_x1, active low, forces Y = 0 |
+| RN0, RN1 | Input | Reset of c2h_x1, one pin for each half, both low force Y = 0 |
 | Y | Output | C(A, B) |
 | VDD, VSS | Supply | 3.3 V nominal and ground |
 
@@ -38,6 +41,9 @@ The next value of Y is given in the following table.
 | 1 | 0 | 1 | Y |
 | 1 | 1 | 0 | Y |
 | 0 | x | x | 0 |
+
+For c2h_x1 RN stands for both pins together. One pin low alone holds Y, except that A = B = 0 still
+clears it, and a set is blocked until the pin returns (Section 5.1).
 
 ## 3. Testbench
 
@@ -145,6 +151,30 @@ The results for c2h_x1 are given in the following table.
 | 4 | 1 | 0 | 0 | Reset held | 0 | 0.00000 | pass | 0.00000 | pass |
 | 5 | 1 | 0 | 1 | RN released, hold 0 | 0 | 0.00000 | pass | 0.00000 | pass |
 | 6 | 0 | 1 | 1 | Hold 0 | 0 | 0.00000 | pass | 0.00000 | pass |
+
+### 5.1 Split Reset of c2h_x1
+
+The figures above are those of the schematic with one RN, before the reset was split. `vorsa cstate
+--cell rbit_x1 --cell c2h_x1 --corner tt --corner ss` on the schematic with two reset pins (commit 5614799
+with the working tree of the split, 2026-12-21) walked the statetable of the facts and passed every one
+of its 366 steps of c2h_x1 at tt and ss, including the power-up runs of Section 6 with both pins. Its
+reset sequence is given in the following table. Steps 2 and 6 hold Y = 1 with one pin low, in which the
+output floats above VDD by coupling, and steps 4 and 10 show a set blocked by one pin, with Y floating
+near 0 V.
+
+| No. | A | B | RN0 | RN1 | Expected Y | Y at tt (V) | tt | Y at ss (V) | ss |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1 | 1 | 1 | 1 | 1 | 3.30000 | pass | 3.00000 | pass |
+| 2 | 1 | 1 | 0 | 1 | 1 | 3.47979 | pass | 3.12347 | pass |
+| 3 | 1 | 1 | 0 | 0 | 0 | 0.00000 | pass | 0.00001 | pass |
+| 4 | 1 | 1 | 1 | 0 | 0 | 0.06590 | pass | 0.09785 | pass |
+| 5 | 1 | 1 | 1 | 1 | 1 | 3.30000 | pass | 3.00000 | pass |
+| 6 | 1 | 1 | 1 | 0 | 1 | 3.45123 | pass | 3.11563 | pass |
+| 7 | 0 | 1 | 1 | 0 | 1 | 3.45111 | pass | 3.11316 | pass |
+| 8 | 0 | 0 | 1 | 0 | 0 | 0.00000 | pass | 0.00000 | pass |
+| 9 | 0 | 1 | 1 | 0 | 0 | 0.00000 | pass | 0.00000 | pass |
+| 10 | 1 | 1 | 1 | 0 | 0 | 0.02507 | pass | 0.08641 | pass |
+| 11 | 1 | 1 | 1 | 1 | 1 | 3.30000 | pass | 2.99999 | pass |
 
 ## 6. Power-Up
 

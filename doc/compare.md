@@ -2,7 +2,7 @@
 
 # vorsa Cells Beside the Kit's
 
-The vorsa cells are thick-oxide cells at 3.3 V, and the kit's sg13g2 standard cells are thin-oxide cells at 1.2 V, so the comparison shows what the hardened template costs and is not a like-for-like race. Every figure is read from Liberty by bilinear interpolation at an input slew of 0.0966 ns and an output load of 10 fF. The vorsa figures come from lib/vorsa_tt_3p30V_25C.lib, written by `vorsa lib --corner tt --update` on the netlists of `signoff extract`, and the kit's from its sg13g2_stdcell_typ_1p20V_25C.lib. Internal energy is the mean of the rise and fall internal energy of the arc and leaves out the energy that charges the load. Leakage is the cell's mean leakage over its states.
+The vorsa cells are thick-oxide cells at 3.3 V, and the kit's sg13g2 standard cells are thin-oxide cells at 1.2 V, so the comparison shows what the hardened template costs and is not a like-for-like race. Every figure is read from Liberty by bilinear interpolation at an input slew of 0.0966 ns and an output load of 10 fF. The vorsa figures come from lib/vorsa_tt_3p30V_25C.lib, written by `vorsa lib --corner tt --update` on the netlists of `signoff extract`, and the kit's from its sg13g2_stdcell_typ_1p20V_25C.lib. Internal energy is the mean of the rise and fall internal energy of the arc and leaves out the energy that charges the load. Leakage is the cell's mean leakage over its states, leaving out those with one of two reset pins low alone.
 
 ## 1. Combinational Cells
 
@@ -12,15 +12,15 @@ The following table sets inv_x1 and nand2_x1 (arc A to Y) beside the kit's cells
 |---|---|---|---|---|---|
 | inv_x1 (3.3 V) | 18.14 | 94.2 | 80.8 | 24.44 | 0.413 |
 | sg13g2_inv_1 (1.2 V) | 5.44 | 75.0 | 71.1 | 1.58 | 63 |
-| nand2_x1 (3.3 V) | 29.03 | 107.1 | 112.3 | 37.18 | 0.418 |
+| nand2_x1 (3.3 V) | 29.03 | 107.1 | 112.3 | 37.19 | 0.418 |
 | sg13g2_nand2_1 (1.2 V) | 7.26 | 78.2 | 98.2 | 2.00 | 81.2 |
 
 ## 2. C-Elements
 
-The following table sets the DICE-like c2h_x1 beside the classic c2_x1, for the arc A to Y with the side input B in the state that lets Y move and RN high.
+The following table sets the DICE-like c2h_x1 beside the classic c2_x1, for the arc A to Y with the side input B in the state that lets Y move and every reset pin high.
 
 | Cell | Area (um2) | Rise delay (ps) | Fall delay (ps) | Internal energy (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|
-| c2_x1 | 61.69 | 437.9 | 399.6 | 253.36 | 1.19 |
-| c2h_x1 | 137.89 | 561.2 | 508.5 | 626.37 | 2.77 |
+| c2_x1 | 61.69 | 437.9 | 399.6 | 253.32 | 1.19 |
+| c2h_x1 | 137.89 | 560.4 | 508.7 | 650.60 | 2.77 |
 
