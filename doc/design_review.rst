@@ -595,7 +595,10 @@ The findings and their coverage are listed in the following table.
        at tt and ss and its check took 24.0 core-minutes in the clean CI run at commit 4dbd298
        (doc/ci_budget.md). At that cost a point, eleven cells would take about 50 core-minutes against
        the 29 of the budget, so this finding stays open for the issues that add cells. The ff corner is
-       not characterised.
+       not characterised. With the arcs of the storing cells derived from their reachable states and two
+       reset pins on c2h_x1, the five cells have 27 cases and the stage took 40.2 core-minutes at commit
+       86f78c8, and rbit_x1 derives 54 cases of its own, so the cost of a case must come down before it
+       is characterised in CI.
      - doc/ci_budget.md, measured again by each issue that adds a cell or a corner.
    * - V4
      - The between-point check and the pin-access check were to fail ``vorsa lib`` and ``vorsa build``,

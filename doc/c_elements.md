@@ -155,8 +155,8 @@ The results for c2h_x1 are given in the following table.
 ### 5.1 Split Reset of c2h_x1
 
 The figures above are those of the schematic with one RN, before the reset was split. `vorsa cstate
---cell rbit_x1 --cell c2h_x1 --corner tt --corner ss` on the schematic with two reset pins (commit 5614799
-with the working tree of the split, 2026-12-21) walked the statetable of the facts and passed every one
+--cell rbit_x1 --cell c2h_x1 --corner tt --corner ss` on the schematic with two reset pins (commit 5614799,
+2026-12-21) walked the statetable of the facts and passed every one
 of its 366 steps of c2h_x1 at tt and ss, including the power-up runs of Section 6 with both pins. Its
 reset sequence is given in the following table. Steps 2 and 6 hold Y = 1 with one pin low, in which the
 output floats above VDD by coupling, and steps 4 and 10 show a set blocked by one pin, with Y floating

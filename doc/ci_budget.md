@@ -8,26 +8,29 @@ every child process.
 ## 1. Measured Stages
 
 The following table gives the stages of `.ci/run` as measured on a clean clone of main with an empty
-HOME, on an 8-core machine, in the run that closed issue 11 (commit ede17cf, 356 s of wall time). The lib
-stage holds one ngspice run for each case, load and slew (641 a corner, with 26 probes) and the
-between-point check (169 runs a corner). The signoff stage holds the strike bench strike_c2h_x1 at tt and
-ss, the planted faults c2h_uncoupled and pair_too_close, and the benches pin_access, lib_between and
-pair_c2h_x1, which take seconds.
+HOME, on an 8-core machine, in the run of issue 12 at commit 86f78c8 (858 s of wall time, exit 0). The
+lib stage holds one ngspice run for each case, load and slew of the five drawn cells (1,363 a corner
+with the leakage states, and 54 probes) and the between-point check (351 runs a corner). The signoff
+stage holds the strike bench strike_c2h_x1 and the glitch bench glitch_c2h_x1 at tt and ss, the planted
+faults c2h_uncoupled and pair_too_close, and the benches pin_access, lib_between and pair_c2h_x1, which
+take seconds. rbit_x1 has no layout yet, so none of its benches runs.
 
 | Stage | Content | Wall (s) | CPU (s) | Core-minutes |
 |---|---|---|---|---|
-| install | venv and `pip install -e .[test]` | 22.0 | 21.2 | 0.4 |
-| unit-tests | pytest, 620 tests and 1 listed miss | 28.1 | 31.2 | 0.5 |
-| build | `vorsa build --all`, 5 cells with tie, pin-access and pair-spacing measurement | 1.9 | 2.8 | 0.1 |
-| lib | `vorsa lib --corner tt --corner ss`, 1,672 ngspice runs | 156.1 | 1203.0 | 20.1 |
-| block | `make -C flow central`, from an empty work area | 56.4 | 64.8 | 1.1 |
-| signoff | `signoff run signoff/vorsa.toml`, whole | 90.9 | 474.8 | 7.9 |
-| Total | | 356 | 1798 | 30.0 |
+| install | venv and `pip install -e .[test]` | 19.3 | 18.9 | 0.3 |
+| unit-tests | pytest, 900 tests and 4 listed misses | 75.2 | 80.1 | 1.3 |
+| build | `vorsa build --all`, 5 cells with tie, pin-access and pair-spacing measurement | 2.2 | 2.8 | 0.0 |
+| lib | `vorsa lib --corner tt --corner ss`, 3,536 ngspice runs | 506.9 | 2413.8 | 40.2 |
+| block | `make -C flow central`, from an empty work area | 76.7 | 191.6 | 3.2 |
+| signoff | `signoff run signoff/vorsa.toml`, whole | 177.6 | 794.9 | 13.2 |
+| Total | | 858 | 3502 | 58.4 |
 
-On 2 cores the CPU time is spread over two workers, so the run takes about 15 minutes of wall time. The
-lib stage took 24.0 core-minutes in the run that closed issue 10 (commit 4dbd298) and 21.9 core-minutes in
-a first clean run of this issue (commit 46639f4) with the same runs, so it varies by about 15 % with the
-load of the machine.
+On 2 cores the CPU time is spread over two workers, so the run takes about 30 minutes of wall time.
+The lib stage doubled against the run that closed issue 11 (20.1 core-minutes at commit ede17cf),
+because the arcs of the storing cells are now derived from their reachable states. c2h_x1 with two
+reset pins has 16 cases where the hand-written C-element tables gave 5, and c2_x1 has 8, so the five
+cells have 27 cases against 13. The signoff stage grew by 5.3 core-minutes, which is the glitch bench of
+c2h_x1 in the spec check and again in the clean run that the faults check makes first.
 
 ### 1.1 Pair Bench and Fault
 
@@ -68,17 +71,19 @@ which counts eleven cells where five are drawn today.
 
 | Stage | Budget (core-minutes) | Measured (core-minutes) |
 |---|---|---|
-| Install and build all cells | 1 | 0.5 for 5 cells |
-| Characterise tt and ss | 23 | about 15 for 5 cells |
-| Between-point check | 6 | about 5 for 5 cells |
-| Place and route the block | 2 | 1.1 |
-| Own tests | 1 | 0.5 |
-| signoff drawn, logic, liberty, arcs, routed, with the strike bench of c2h_x1 and its fault copy | 17 | 7.7 |
+| Install and build all cells | 1 | 0.3 for 5 cells |
+| Characterise tt and ss, and the between-point check | 29 | 40.2 for 5 cells |
+| Place and route the block | 2 | 3.2 |
+| Own tests | 1 | 1.3 |
+| signoff drawn, logic, liberty, arcs, routed, with the strike and glitch benches of c2h_x1 and the fault copies | 17 | 13.2 |
 | Pair benches and pair_too_close | 1 | about 0.2 (pair_c2h_x1 only) |
 | Pipe bench | 22 | not built |
-| Total | 73 | 30.0 |
+| Total | 73 | 58.4 |
 
-The lib stage is split between its two lines in the proportion that issue 10 estimated (18 to 6). The characterisation of five cells already takes most of its line, because one run a slew costs about
-twice the runs of the plan's count of 0.27 CPU-s a point. With eleven cells at the same cost a point, the
-two lib lines would come to about 50 core-minutes against 29, so the issues that add cells must measure
-this stage again and may have to share a run between slews of cells without floating stack nodes.
+The characterisation is over its line with five cells. rbit_x1 alone derives 54 cases from its reachable
+states, twice the 27 of the five drawn cells, so at today's cost of a case it would add about 80
+core-minutes, and its strike bench about 22 on the schematic (Section 1.2), twice over in signoff. The
+library cannot take rbit_x1 within the 100 core-minutes of Section 12 until the cost of a case or the
+count of cases comes down, for example by measuring every slew of a case in one run where no stack node
+floats, or by sharing the runs of cases that differ only in
+a side input that the arc does not read. This stands as finding V3 of doc/design_review.rst.

@@ -84,7 +84,7 @@ falls (finding R12-1, open).
 ### 3.1 Testbench of the State Table
 
 `vorsa cstate --cell rbit_x1 --cell c2h_x1 --corner tt --corner ss` (vorsa/cstate.py, run on the schematic
-at commit 5614799 with the working tree of this change, 2026-12-21) walks the statetable of the facts
+at commit 5614799 on 2026-12-21) walks the statetable of the facts
 through every legal input and reachable state in ngspice, runs the vector sequence (E, R, S) = (1,1,0),
 (1,0,0), (1,0,1) of review case R3, and powers the cell up from mixed node states with both reset pins
 low, with the inputs forcing a clear, and with the inputs holding, by fast and slow supply ramps. Every
