@@ -20,7 +20,8 @@ P2 to P11 from a review of that study by a helper with no part in it, which rera
 at the rule and tried the fault and bad inputs. Findings V6 to V10 are those of Section 4 of the vorsa design
 review, on the split reset. Findings R12-1 to R12-7 come from a review of the rbit_x1 schematic and of the split
 reset of rbit_x1 and c2h_x1, made by a helper with no part in them with about 6,000 ngspice runs of the
-schematics at tt and ss, before any layout of rbit_x1 existed. A row whose test is not built yet names the row of the pending
+schematics at tt and ss, before any layout of rbit_x1 existed. Findings C1 to C4 are weaknesses that the helper
+which derived the arcs of the storing cells reported in its own work. A row whose test is not built yet names the row of the pending
 list (signoff/pending) that stands for it. Section numbers in the table refer to the vorsa architecture unless
 another document is named.
 
@@ -875,6 +876,37 @@ The findings and their coverage are listed in the following table.
        move one other node, none moves two).
      - ``vorsa pair rbit_x1`` and the pair bench; pending rows ``brief:rbit_x1`` and
        ``vorsa:spec:rbit_pair_spacing``.
+   * - C1
+     - A floating output of a split reset state sits past its rail (Y of c2h_x1 at 3.45 to 3.48 V at tt with
+       RN0 or RN1 low alone), which the two-sided settle check of characterisation (within 1 % of VDD of the
+       rail) refused, so the cases that lead through a split state to a clear arc could not run.
+     - low
+     - The check was made one-sided in the change that derived the arcs (e04c7ce): an output counts as
+       settled once it lies within 1 % of its rail or past it. This widens an own check. A driven output
+       that overshoots its rail at the next edge is no longer flagged, which the settle time before every
+       edge makes unlikely but no test shows.
+     - tests/test_lib.py (test_settle_band_edges, test_output_coupled_past_its_rail_is_settled); signoff
+       arcs on c2h_x1, which re-simulates the tables.
+   * - C2
+     - In the dc runs of leakage, a floating output is tied to its expected level through 1 GOhm, so a wrong
+       inner state that leaves the output floating would not show in the run.
+     - low
+     - No fix. A wrong inner state that drives the output is still caught, and signoff arcs re-simulates
+       three leakage states within a factor of 1.35.
+     - tests/test_lib_state.py; signoff arcs.
+   * - C3
+     - The reset pins of a storing cell are found by their names (RN, or RN with a digit), because the facts
+       carry no reset marker, and the mean leakage leaves out the states in which RN0 and RN1 differ by name
+       as well.
+     - low
+     - No fix yet. A reset key in the facts would name them.
+     - tests/test_lib.py (test_split_reset_states_are_named).
+   * - C4
+     - Every output of a cell carries the same load in characterisation, so the delay of I of rbit_x1
+       includes the load on Q and QB.
+     - low
+     - Open until rbit_x1 is characterised; signoff arcs will judge it.
+     - Pending row ``brief:rbit_x1``.
 
 The review also worked the following cases and found them sound. Every code at every legal input with both
 pins high ends at the code of the facts and holds statically for 20 us, at 1 nA or less, at tt and ss. The
